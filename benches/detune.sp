@@ -1,0 +1,53 @@
+Tanlock locking range: lock with the bit rate offset by detune_mhz at the clock
+* Tanlock specification, rows detune_period and detune_phase: the trim search reaches the
+* code and measures the free-running frequency f_fr at it (INJEN = 0); the bit rate is
+* then set to 2 x (f_fr + detune_mhz), injection enabled, and the lock run and its figures
+* are those of the lock bench, with the UI of that bit rate. 40 mVpp.
+* The new bit rate needs `alterparam ui` and `reset`; the code is carried across in the
+* parameters c6v..c0v (include/trim.spice), and the run keeps its mismatch across reset:
+* the mismatch probe v(xdut.vbn) is compared with the trim passes' and the bench prints
+* nothing if it moved (R7).
+* model_err_ui (row model_match) needs the phase model and is not printed yet.
+.include include/models_tt.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/inbuf.spice
+.include ../build/netlist/delay.spice
+.include ../build/netlist/xor.spice
+.include ../build/netlist/tff.spice
+.include ../build/netlist/dac.spice
+.include ../build/netlist/div2.spice
+.include ../build/netlist/cml2cmos.spice
+.include ../spice/div32.spice
+.include ../spice/tanlock.spice
+.include ../tests/cases/prbs7.spice
+.param vin_pp = 0.04
+.csparam detunec = {detune_mhz}
+.include include/chain.spice
+.control
+save ckp ckn xdut.vbn
+.endc
+.include include/trim.spice
+.control
+let uinew = 1/(2*($ffr_mhz + detunec)*1e6)
+alterparam ui = $&uinew
+alterparam injv = $&vdddc
+reset
+tran 1p 45.2n 0 2p
+meas tran vbnr find v(xdut.vbn) at=0
+let moved = abs(vbnr - $vbn_first)
+if moved > 1e-7
+  set trim_ok = 0
+end
+let vd = v(ckp) - v(ckn)
+wrdata lock_ck.txt vd
+let tend = tdatac + 40n
+compose par values $&uinew $&tdatac $&tend
+if $trim_ok = 1
+  wrdata lock_par.txt par
+end
+echo "detune: f_fr $ffr_mhz MHz, bit rate clock $&uinew s UI, mismatch kept $trim_ok"
+if $trim_ok = 1
+  echo "ffr_mhz = $ffr_mhz"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+* Fixture of the whole-macro benches (lock, power, detune, freerun): supplies, IREF,
+* the PRBS7 source, the macro, its loads and its code and INJEN sources.
+* Conditions: Tanlock specification, section Conditions. The deck that includes this
+* gives vin_pp (signoff's `at`, or a .param of its own) and includes tests/cases/prbs7.spice.
+*
+* CODE and INJEN sources take their values from parameters, so that `alter` (trim passes,
+* no reset) and `alterparam` + `reset` (detune: a new bit rate) both reach them.
+.param ui = 102.0512p
+.param tdata = 5n
+.param c6v = 0 c5v = 0 c4v = 0 c3v = 0 c2v = 0 c1v = 0 c0v = 0 injv = 0
+.csparam vdddc = {vddd}
+.csparam uic = {ui}
+.csparam tdatac = {tdata}
+VCC  vcc  0 {vdd}
+VDDD vddd 0 {vddd}
+* IREF: 100 uA into the macro's IREF pin, ideal
+IIREF 0 iref 100u
+* PRBS7, 50 ohm a side, DC-coupled, common mode vdd - 0.4 V, 30 ps 20-80 % edges;
+* logic 0 until tdata
+Xsrc dinp dinn prbs7_src ui={ui} tdata={tdata} vin_pp={vin_pp} vcc={vdd}
+Xdut vcc vddd 0 dinp dinn iref ckp ckn ckdiv c6 c5 c4 c3 c2 c1 c0 injen tanlock
+* clock load 50 fF a side; CKDIV drives 20 fF (the calibration logic's input and wire)
+CLP ckp 0 50f
+CLN ckn 0 50f
+CLD ckdiv 0 20f
+VC6 c6 0 {c6v}
+VC5 c5 0 {c5v}
+VC4 c4 0 {c4v}
+VC3 c3 0 {c3v}
+VC2 c2 0 {c2v}
+VC1 c1 0 {c1v}
+VC0 c0 0 {c0v}
+VINJ injen 0 {injv}
+* The T-F/F's defined imbalance at time zero, the same in every run: its divider
+* followers (master latch) start 120 mV apart.
+.ic v(xdut.cdp) = 1.70 v(xdut.cdn) = 1.58

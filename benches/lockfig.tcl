@@ -1,0 +1,131 @@
+#!/usr/bin/env tclsh
+# Lock figures of the Tanlock specification (section Definitions), from the clock that a
+# lock bench wrote into its run folder:
+#   lock_ck.txt   wrdata of vd = v(ckp) - v(ckn): lines "time value"
+#   lock_par.txt  wrdata of par = [ui, t_data, t_end]: lines "index value"; a bench
+#                 writes it only when its trim search kept its mismatch sample (R7)
+#   power.txt     (bench power only) wrdata of the total power: lines "time value"
+# Prints period_err_pct, phase_drift_ui, ddj_rms_ps (the rows' figures) and, for the
+# record, mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI) and
+# window_start_ns. Exits 1, printing no figure, on any missing file, unread line or a
+# window with fewer than 129 rising crossings. With power.txt present it also prints
+# total_mw, the time average of the total power over the window (trapezoids).
+#
+# Usage: tclsh benches/lockfig.tcl [RUN_FOLDER]   (default: $SIGNOFF_DIR)
+
+proc fail {msg} { puts stderr "lockfig: $msg"; exit 1 }
+
+set dir [expr {$argc > 0 ? [lindex $argv 0] : ([info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "")}]
+if {$dir eq ""} { fail "no run folder (argument or SIGNOFF_DIR)" }
+
+proc numbers {path ncol} {
+    if {![file readable $path]} { fail "missing $path" }
+    set f [open $path r]
+    set rows {}
+    set n 0
+    while {[gets $f line] >= 0} {
+        incr n
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set cols [regexp -all -inline {\S+} $line]
+        if {[llength $cols] != $ncol} { close $f; fail "$path line $n: $ncol columns wanted: $line" }
+        foreach c $cols { if {![string is double -strict $c]} { close $f; fail "$path line $n: not a number: $c" } }
+        lappend rows $cols
+    }
+    close $f
+    return $rows
+}
+
+set par [numbers [file join $dir lock_par.txt] 2]
+if {[llength $par] != 3} { fail "lock_par.txt: 3 values wanted (ui, t_data, t_end)" }
+lassign [lmap r $par {lindex $r 1}] ui tdata tend
+if {!($ui > 0)} { fail "ui not positive" }
+set rows [numbers [file join $dir lock_ck.txt] 2]
+
+# Clock crossings: zero crossings of vd, linear interpolation between time points.
+set rise {}
+set fall {}
+set tp ""; set vp ""
+foreach r $rows {
+    lassign $r t v
+    if {$tp ne ""} {
+        if {$vp < 0 && $v >= 0} { lappend rise [expr {$tp - $vp*($t - $tp)/($v - $vp)}] }
+        if {$vp > 0 && $v <= 0} { lappend fall [expr {$tp - $vp*($t - $tp)/($v - $vp)}] }
+    }
+    set tp $t; set vp $v
+}
+if {$tp < $tend} { fail "the run ends at $tp s, before the window's end $tend s" }
+
+# The window: the last 128 cycles that end at or before t_end (129 rising crossings).
+set before {}
+foreach t $rise { if {$t <= $tend} { lappend before $t } }
+if {[llength $before] < 129} { fail "[llength $before] rising crossings before t_end, 129 wanted" }
+set w [lrange $before end-128 end]
+set t0 [lindex $w 0]
+set t1 [lindex $w end]
+
+# Period error.
+set period [expr {($t1 - $t0)/128.0}]
+set perr [expr {abs($period/(2.0*$ui) - 1.0)*100.0}]
+
+# Clock phase of each cycle's rising crossing, unwrapped against the window's first one.
+set ph {}
+set p0 ""
+foreach t [lrange $w 0 127] {
+    set x [expr {fmod(($t - $tdata)/$ui, 2.0)}]
+    if {$x < 0} { set x [expr {$x + 2.0}] }
+    if {$p0 eq ""} { set p0 $x }
+    while {$x - $p0 > 1.0} { set x [expr {$x - 2.0}] }
+    while {$p0 - $x > 1.0} { set x [expr {$x + 2.0}] }
+    lappend ph $x
+}
+proc mean {l} { expr {[tcl::mathop::+ {*}$l]/double([llength $l])} }
+set drift [expr {abs([mean [lrange $ph 64 127]] - [mean [lrange $ph 0 63]])}]
+set mphase [mean $ph]
+
+# Data-dependent jitter: every rising and falling crossing in the window against a grid
+# of exactly one UI, fitted in offset only (least squares: the mean deviation).
+set all $w
+foreach t $fall { if {$t >= $t0 && $t <= $t1} { lappend all $t } }
+# deviations modulo 1 UI, unwrapped about their circular mean
+set sx 0.0; set sy 0.0
+set pi [expr {acos(-1)}]
+foreach t $all {
+    set x [expr {($t - $tdata)/$ui}]
+    set sx [expr {$sx + cos(2*$pi*$x)}]
+    set sy [expr {$sy + sin(2*$pi*$x)}]
+}
+set c [expr {atan2($sy, $sx)/(2*$pi)}]
+set dev {}
+foreach t $all {
+    set x [expr {($t - $tdata)/$ui - $c}]
+    set x [expr {$x - round($x)}]
+    lappend dev $x
+}
+set m [mean $dev]
+set ss 0.0
+foreach x $dev { set ss [expr {$ss + ($x - $m)**2}] }
+set ddj [expr {sqrt($ss/[llength $dev])*$ui*1e12}]
+
+if {[file exists [file join $dir power.txt]]} {
+    set prow [numbers [file join $dir power.txt] 2]
+    set e 0.0; set tp ""
+    foreach r $prow {
+        lassign $r t p
+        if {$tp ne "" && $t > $t0 && $tp < $t1} {
+            set a [expr {max($tp, $t0)}]; set b [expr {min($t, $t1)}]
+            # linear interpolation of p at a and b within the segment
+            set pa [expr {$pp + ($p - $pp)*($a - $tp)/($t - $tp)}]
+            set pb [expr {$pp + ($p - $pp)*($b - $tp)/($t - $tp)}]
+            set e [expr {$e + 0.5*($pa + $pb)*($b - $a)}]
+        }
+        set tp $t; set pp $p
+    }
+    set pmw [expr {$e/($t1 - $t0)*1e3}]
+}
+puts [format "period_err_pct = %.5f" $perr]
+puts [format "phase_drift_ui = %.5f" $drift]
+puts [format "ddj_rms_ps = %.4f" $ddj]
+puts [format "mean_phase_ui = %.4f" $mphase]
+puts [format "window_start_ns = %.4f" [expr {($t0 - $tdata)*1e9}]]
+if {[info exists pmw]} { puts [format "total_mw = %.3f" $pmw] }

@@ -1,0 +1,40 @@
+Tanlock total power: locked to PRBS7 at 40 mVpp, typical corner
+* Tanlock specification, row power: total_mw, the mean of VCC*I(VCC) + VDDD*I(VDDD) +
+* VCC*IREF over the lock window while locked to PRBS7 at 40 mVpp (the data source's power
+* not counted). The run is the lock bench's; the power waveform goes to power.txt and the
+* post script benches/lockfig.tcl averages it over the same window as the lock figures
+* (which it prints too, so the figure is known to come from a locked run).
+.include include/models_tt.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/inbuf.spice
+.include ../build/netlist/delay.spice
+.include ../build/netlist/xor.spice
+.include ../build/netlist/tff.spice
+.include ../build/netlist/dac.spice
+.include ../build/netlist/div2.spice
+.include ../build/netlist/cml2cmos.spice
+.include ../spice/div32.spice
+.include ../spice/tanlock.spice
+.include ../tests/cases/prbs7.spice
+.param vin_pp = 0.04
+.csparam vddc = {vdd}
+.include include/chain.spice
+.control
+save ckp ckn xdut.vbn vcc#branch vddd#branch
+.endc
+.include include/trim.spice
+.control
+alter vinj dc = $&vdddc
+tran 1p 45.2n 0 2p
+let vd = v(ckp) - v(ckn)
+wrdata lock_ck.txt vd
+let tend = tdatac + 40n
+compose par values $&uic $&tdatac $&tend
+if $trim_ok = 1
+  wrdata lock_par.txt par
+end
+* supply currents flow out of the sources' + nodes: i(vcc) < 0 while it supplies
+let ptot = -vddc*i(vcc) - vdddc*i(vddd) + vddc*100u
+wrdata power.txt ptot
+.endc
+.end

@@ -1,0 +1,35 @@
+* Tanlock: injection-locked half-rate clock recovery, 9.799 Gb/s NRZ in, 4.8995 GHz out.
+* The analog macro: the leaf cells (xschem, cells/) and the divider (spice/div32.spice),
+* with estimated wire loads on the nets between blocks. Ports as in the architecture
+* (Tanlock architecture, section Blocks); CODE6..CODE0 are the DAC code, MSB first.
+*
+* Signal path: DINP/N -> inbuf -> D (L1) -> xor B and delay -> DD (L0) -> xor A ->
+* E (L1) -> tff injection pair; tff CK -> CKP/N, tff CD -> div32 -> CKDIV.
+* The DAC sets the T-F/F read and hold tails (its free-running frequency) and the
+* injection tail; INJEN = 0 holds the EX-OR idle (calibration).
+.subckt tanlock VCC VDDD VSS DINP DINN IREF CKP CKN CKDIV
++ CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INJEN
+Xbias VCC VSS IREF VBN VBH bias
+Xin   VCC VSS DINP DINN DP DN VBN VBH inbuf
+Xdel  VCC VSS DP DN DDP DDN VBN VBH delay
+Xxor  VCC VDDD VSS DDP DDN DP DN EP EN INJEN VBN VBH xor
+Xdac  VCC VDDD VSS CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++     TAILM HOLDM TAILS HOLDS TINJ VBN dac
+Xtff  VCC VSS EP EN TAILM HOLDM TAILS HOLDS TINJ CKP CKN CDP CDN VBN VBH tff
+Xdiv  VCC VDDD VSS CDP CDN CKDIV VBN div32
+* Wire loads (estimated, first floor plan: blocks in a row, about 50-100 um apart;
+* 0.1 fF/um on Metal3 to substrate). Removed from a net once both its ends are drawn.
+CwDP  DP  VSS 10f
+CwDN  DN  VSS 10f
+CwDDP DDP VSS 8f
+CwDDN DDN VSS 8f
+CwEP  EP  VSS 8f
+CwEN  EN  VSS 8f
+CwCDP CDP VSS 10f
+CwCDN CDN VSS 10f
+CwTM  TAILM VSS 15f
+CwHM  HOLDM VSS 15f
+CwTS  TAILS VSS 15f
+CwHS  HOLDS VSS 15f
+CwTI  TINJ  VSS 15f
+.ends tanlock
