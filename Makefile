@@ -14,6 +14,27 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 .PHONY: all netlist patterns demo test clean
 all: netlist
 
+SIGNOFF := signoff
+CONFIG  := signoff/tanlock.toml
+
+# Test patterns: committed in tests/cases/, rebuilt into build/cases/ for the check.
+patterns:
+	tclsh scripts/patterns.tcl
+
+build/cases: scripts/patterns.tcl
+	tclsh scripts/patterns.tcl build/cases
+
+# The main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp, with the code
+# that the trim search reaches (mismatch samples left out).
+demo: netlist
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0
+
+# What .ci/run calls: netlists, the sign-off run (every corner and sample), the pending list.
+test: netlist build/cases
+	$(SIGNOFF) run $(CONFIG)
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
 netlist: $(NETLISTS)
 
 # Each leaf is netlisted as a .subckt of its own; HOME/.xschem must exist for xschem.

@@ -29,23 +29,27 @@ save ckp ckn xdut.vbn
 .include include/trim.spice
 .control
 let uinew = 1/(2*($ffr_mhz + detunec)*1e6)
-alterparam ui = $&uinew
+set ui_new = "$&uinew"
+alterparam ui = $ui_new
 alterparam injv = $&vdddc
 reset
 tran 1p 45.2n 0 2p
 meas tran vbnr find v(xdut.vbn) at=0
 let moved = abs(vbnr - $vbn_first)
-if moved > 1e-7
+if moved > 1e-6
   set trim_ok = 0
 end
 let vd = v(ckp) - v(ckn)
 wrdata lock_ck.txt vd
-let tend = tdatac + 40n
-compose par values $&uinew $&tdatac $&tend
+let tendv = tdatac + 40n
+set tend_s = "$&tendv"
+* a new plot, so that par is its own scale and wrdata writes its three values
+setplot new
+compose par values $ui_new $&tdatac $tend_s
 if $trim_ok = 1
   wrdata lock_par.txt par
 end
-echo "detune: f_fr $ffr_mhz MHz, bit rate clock $&uinew s UI, mismatch kept $trim_ok"
+echo "detune: f_fr $ffr_mhz MHz, UI $ui_new s, mismatch kept $trim_ok"
 if $trim_ok = 1
   echo "ffr_mhz = $ffr_mhz"
 end

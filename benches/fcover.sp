@@ -22,8 +22,10 @@ save ckp ckn
 foreach c 0 127
   if $c = 0
     set v = 0
+    set name = f_code0_mhz
   else
     set v = "$&vdddc"
+    set name = f_code127_mhz
   end
   alter vc6 dc = $v
   alter vc5 dc = $v
@@ -32,11 +34,11 @@ foreach c 0 127
   alter vc2 dc = $v
   alter vc1 dc = $v
   alter vc0 dc = $v
-  tran 2p 5.5n
+  tran 2p 9n
   meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
   meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
   let f = 16/(tb - ta)/1e6
-  echo "f_code$c""_mhz = $&f"
+  echo "$name = $&f"
 end
 .endc
 .end

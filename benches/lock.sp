@@ -29,8 +29,11 @@ alter vinj dc = $&vdddc
 tran 1p 45.2n 0 2p
 let vd = v(ckp) - v(ckn)
 wrdata lock_ck.txt vd
-let tend = tdatac + 40n
-compose par values $&uic $&tdatac $&tend
+let tendv = tdatac + 40n
+set tend_s = "$&tendv"
+* a new plot, so that par is its own scale and wrdata writes its three values
+setplot new
+compose par values $&uic $&tdatac $tend_s
 if $trim_ok = 1
   wrdata lock_par.txt par
 end

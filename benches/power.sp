@@ -28,13 +28,16 @@ alter vinj dc = $&vdddc
 tran 1p 45.2n 0 2p
 let vd = v(ckp) - v(ckn)
 wrdata lock_ck.txt vd
-let tend = tdatac + 40n
-compose par values $&uic $&tdatac $&tend
-if $trim_ok = 1
-  wrdata lock_par.txt par
-end
 * supply currents flow out of the sources' + nodes: i(vcc) < 0 while it supplies
 let ptot = -vddc*i(vcc) - vdddc*i(vddd) + vddc*100u
 wrdata power.txt ptot
+let tendv = tdatac + 40n
+set tend_s = "$&tendv"
+* a new plot, so that par is its own scale and wrdata writes its three values
+setplot new
+compose par values $&uic $&tdatac $tend_s
+if $trim_ok = 1
+  wrdata lock_par.txt par
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes the data patterns of the benches into tests/cases/ (generated files; run
-# `make patterns` after changing this script, and commit both).
+# `make patterns` after changing this script, and commit both). With a folder as its
+# argument it writes there instead (the sign-off's rebuilt check compares the two).
 #
 # PRBS7 is x^7 + x^6 + 1 with the register seeded all ones (Tanlock specification,
 # Conditions). Each pattern is a subcircuit: a PWL of the normalised data d = -1/+1,
@@ -51,7 +52,7 @@ proc write_source {path name bits comment} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root tests cases]
+set out [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root tests cases]}]
 file mkdir $out
 # 430 bits cover 40 ns after data start at the lowest bit rate of the detune row.
 write_source [file join $out prbs7.spice] prbs7_src [prbs7 430] \

@@ -31,6 +31,8 @@ VC2 c2 0 {c2v}
 VC1 c1 0 {c1v}
 VC0 c0 0 {c0v}
 VINJ injen 0 {injv}
-* The T-F/F's defined imbalance at time zero, the same in every run: its divider
-* followers (master latch) start 120 mV apart.
-.ic v(xdut.cdp) = 1.70 v(xdut.cdn) = 1.58
+* The T-F/F's defined imbalance at time zero, the same in every run: from the balanced
+* operating point, 0.5 mA drawn from the master latch's MP node for 50 ps at t = 0 (the
+* node by its flattened name). An .ic on the latch nodes instead left the operating point
+* unsolved at 1 Vpp (docs/failures.md).
+IKICK xdut.xtff.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)

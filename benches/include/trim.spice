@@ -8,13 +8,15 @@
 * `.csparam vdddc = {vddd}`. The final code is applied with `alter` and also written
 * into c6v..c0v with `alterparam`, for a deck that must `reset` afterwards. Code bits are changed with `alter`
 * between `tran` runs, with no `reset`, so a mismatch sample stays the same sample (R7);
-* each pass prints v(xdut.vbn), which depends on the bias mismatch, and the search stops
-* with trim_ok = 0 if it moves.
+* each pass prints v(xdut.vbn), which depends on the bias mismatch (a new draw moves it by
+* millivolts), and trim_ok becomes 0 if it moves by more than 1 uV.
 *
 * Leaves (ngspice variables): code_final, ffr_mhz (free-running frequency at code_final),
 * fstep_mhz (frequency of code_final + 1 less that of code_final, or of code_final less
 * code_final - 1 at the top code), trim_ok (1 when every pass ran and measured).
 .control
+* ten digits in $& strings, so values carried in variables keep their precision
+set numdgt = 10
 set target_mhz = 4899.5
 set code = 0
 set trim_ok = 1
@@ -77,7 +79,7 @@ foreach step 1 2 3 4 5 6 7 8 9 10
   alter vc0 dc = $&v0
   set trial = "$&trial"
   if $step < 10
-    tran 2p 5.5n
+    tran 2p 7n
     meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
     meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
     meas tran vbnp find v(xdut.vbn) at=0
@@ -86,7 +88,7 @@ foreach step 1 2 3 4 5 6 7 8 9 10
       set vbn_first = "$&vbnp"
     end
     let moved = abs(vbnp - $vbn_first)
-    if moved > 1e-7
+    if moved > 1e-6
       set trim_ok = 0
     end
     echo "trim: pass $step code $trial f_mhz $&f vbn_v $&vbnp"

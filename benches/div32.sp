@@ -1,0 +1,79 @@
+* div32 bench: 4.8995 GHz sinusoid, 150 mVpp differential at L1 -> OUT 0-VDDD at f/32 into 20 fF
+* Run in build/work/div32/ (paths below are relative to it). Prints fout_mhz, duty_pct,
+* trise_ps, tfall_ps (10-90 % of VDDD), icc_ma (div32 only, from VCC), iddd_ma, and vin_mvpp.
+.include ../../../benches/include/models_tt.spice
+.include ../../netlist/bias.spice
+.include ../../netlist/div2.spice
+.include ../../netlist/cml2cmos.spice
+.include ../../../spice/div32.spice
+
+.param vdd=2.5 vddd=1.2
+.param fin=4.8995g
+* per-side amplitude at the source bases; the followers pass ~0.97 of it
+.param vamp=0.0385
+.temp 27
+
+* supplies: div32 alone on VCCD and VDDD, so that icc and iddd are its own
+Vccd vccd 0 {vdd}
+Vdd vddd 0 {vddd}
+Vccb vcc 0 {vdd}
+Iref 0 iref 100u
+Xbias vcc 0 iref vbn vbh bias
+
+* source: a stand-in for the T-F/F's divider followers CDP/CDN (npn13G2, 0.4 mA each),
+* bases 125 mV below VCC (centre of L0), so CDP/CDN sit at L1 at every corner
+Vbp bp vcc sin(-0.125 {vamp} {fin} 0 0 0)
+Vbn bn vcc sin(-0.125 {vamp} {fin} 0 0 180)
+Xqp vcc bp cdp 0 npn13G2 Nx=1
+Xqn vcc bn cdn 0 npn13G2 Nx=1
+Ip cdp 0 0.4m
+In cdn 0 0.4m
+
+Xdut vccd vddd 0 cdp cdn out vbn div32
+Cl out 0 20f
+
+* bias comes up wrong without a hint (VBH runs away in the op)
+.nodeset v(vbh)=0.93 v(vbn)=0.31 v(iref)=0.93
+* start each divider on purpose: master latch of every stage unbalanced
+.ic v(xdut.xd1.mp)={vdd} v(xdut.xd1.mn)={vdd-0.25}
+.ic v(xdut.xd2.mp)={vdd} v(xdut.xd2.mn)={vdd-0.25}
+.ic v(xdut.xd3.mp)={vdd} v(xdut.xd3.mn)={vdd-0.25}
+.ic v(xdut.xd4.mp)={vdd} v(xdut.xd4.mn)={vdd-0.25}
+.ic v(xdut.xd5.mp)={vdd} v(xdut.xd5.mn)={vdd-0.25}
+
+.csparam vdddc={vddd}
+.options method=gear reltol=1e-4
+* 12 output periods; 50 points per input period at most
+.tran {0.02/fin} {12*32/fin} 0 {0.02/fin}
+
+.control
+set num_threads=1
+save v(out) v(cdp) v(cdn) i(vccd) i(vdd)
+run
+let vh = 0.5*vdddc
+meas tran t1 when v(out)=vh rise=4
+meas tran t2 when v(out)=vh rise=10
+meas tran tf when v(out)=vh fall=4
+let per = (t2-t1)/6
+let fout_mhz = 1e-6/per
+let th = tf - t1
+if th < 0
+  let th = th + per
+end
+let duty_pct = 100*th/per
+let vlo = 0.1*vdddc
+let vhi = 0.9*vdddc
+meas tran tr trig v(out) val=$&vlo rise=5 targ v(out) val=$&vhi rise=5
+meas tran tfl trig v(out) val=$&vhi fall=5 targ v(out) val=$&vlo fall=5
+let trise_ps = tr*1e12
+let tfall_ps = tfl*1e12
+meas tran iccm avg i(vccd) from=$&t1 to=$&t2
+meas tran idm avg i(vdd) from=$&t1 to=$&t2
+let icc_ma = -1e3*iccm
+let iddd_ma = -1e3*idm
+let vdif = v(cdp)-v(cdn)
+meas tran vpp pp vdif from=$&t1 to=$&t2
+let vin_mvpp = vpp*1e3
+print fout_mhz duty_pct trise_ps tfall_ps icc_ma iddd_ma vin_mvpp
+.endc
+.end

@@ -1,0 +1,77 @@
+# Design failures
+
+Each failure met while designing Tanlock: what failed, its cause, its fix. Figures name the
+run that showed them (block runs in a run folder under build/work/, not committed).
+
+## tff: tail-current tuning at fixed loads barely moves the frequency
+- **What:** a T-F/F latch pair with ideal tails, read share 0.6, 250 ohm loads and 150 fF per
+  node oscillated at 5.07, 5.18 and 5.14 GHz for total tails of 0.7, 1.0 and 1.4 mA (block run,
+  tt).
+- **Cause:** in self-oscillation the loop settles where the hold pair's large-signal gain is
+  one; the frequency then follows the read-to-hold current ratio and 1/(R C), not the
+  absolute current. The plan's f proportional to I holds only with regulated loads.
+- **Fix:** the DAC steers a fixed 1 mA per latch between read and hold tails (R2's second
+  option); the read share 0.55-0.67 over the code range spans 3.9-5.8 GHz at tt, and the
+  static swing 1 mA x 250 ohm is the same at every code.
+
+## tff, xor, delay: operating point not found with the whole chain
+- **What:** ngspice's operating point failed (gmin and source stepping, then the transient
+  operating point) for delay + xor + tff with the bias cell, with and without `.ic`.
+- **Causes:** (1) the first bias cell passed VBH through an rppd filter resistor into gates
+  only, and the resistor model converged to a solution with IREF at 70 V; (2) the EX-OR's
+  INJEN gating switched one tail fully off, leaving a forcing transistor at zero current, where
+  the HBT self-heating model stalls; (3) even then the operating point of the chain needed
+  help.
+- **Fix:** (1) VBN and VBH are now diodes of their own fed by a pmos mirror from the IREF
+  diode; (2) 5 uA keep-alive sinks on both EX-OR tail nodes; (3) `rshunt=1e9` (a 1 Gohm shunt
+  on every node, 2.5 nA at most) in every simulation's options.
+
+## Whole chain: operating point lost with `.ic`, and at ff_cold
+- **What:** with the whole macro, `.ic` on the T-F/F (on its divider followers, or on two or
+  four latch nodes) left the operating point unsolved at 1 Vpp input, though it solved at
+  40 mVpp; at ff_cold (-20 C) the operating point failed even without `.ic` (fcover bench,
+  signoff sim, ff_cold).
+- **Cause:** `.ic` clamps nodes during the operating point, which in this netlist (regulated
+  DAC loops, the input buffer hard-switched by 1 Vpp) stops gmin and source stepping from
+  converging; in the cold, off-state and keep-alive currents are tiny and the HBT
+  self-heating model makes the Jacobian poor (kit notes).
+- **Fix:** no `.ic`: the benches start from the balanced operating point and draw 0.5 mA
+  from the master latch node MP for 50 ps at t = 0, the same defined imbalance in every run
+  (benches/include/chain.spice); `gmin=1e-10` (100 pA/V across each junction) with
+  `rshunt=1e9` in the sign-off's simulator options, which solved the operating point at all
+  four corners.
+
+## delay: 25 ps instead of 0.5 UI, and 346 mV swing
+- **What:** first cut of the delay cell gave 26 ps rising and 24 ps falling (B to A at the
+  EX-OR), and a 346 mV single-ended swing (chain run, tt).
+- **Cause:** 38 fF per node was too little; the l = 1 um tail at 0.76 V drain carries 28 %
+  more than the VBN diode at 0.31 V (channel-length modulation).
+- **Fix:** 112 fF per node; tail w = 470u for 1 mA at its own drain voltage (the same in the
+  EX-OR). The chain then locked with 1.28 ps rms data-dependent jitter at tt with ideal DAC
+  currents.
+
+## inbuf (first cuts)
+- Three stages of Nx = 2 devices gave 33 dB but only 7.8 GHz at ss. Cause: small devices'
+  emitter resistance and collector capacitance. Fix: four stages of Nx = 1 devices.
+- At 1 Vpp, stage 1 reached 0.44 V base-collector forward bias. Cause: charging the large tail
+  nmos drain capacitance pulled a current spike through the on device. Fix: 250 ohm tail
+  resistors and smaller level shifts: 0.29 V at tt; 0.33-0.335 V at ss_cold and ss_hot is
+  still open (pending).
+- A 6 ps duty error at 40 mVpp. Cause: self-heating after the block bench started from a
+  steady level (about 11.6 K/mW a device, 5 ns). Fix: the block bench starts balanced; the
+  lock bench's 5 ns of logic 0 leaves about 6 % of it when the window opens.
+
+## dac (first cuts)
+- A plain long-channel unit (R10's plan) moved 7-19 % between 0.25 V and 0.8 V at
+  l = 4-16 um in this kit (PSP output conductance); a cascode fits 0.25 V only to about 3 %.
+  Fix: a regulated cascode on each output (an amplifier holds the summing node at 0.12 V)
+  and a replica loop for the unit gate line.
+- Open: the DAC's gain follows the drain voltage of its copy of the bias diode, so a latch
+  gets 0.90 mA (ss_cold) to 1.19 mA (ff_cold) instead of 1.00 mA (bench dacout, four
+  corners). Proposed fix: a cascode that holds that copy's drain at VBN.
+
+## trim search: the mismatch probe read as moved
+- **What:** the first trim search reported trim_ok 0 at tt with no mismatch at all.
+- **Cause:** the first pass's probe value was kept in an ngspice variable at 6 digits and
+  compared with the full-precision vector at 0.1 uV.
+- **Fix:** `set numdgt = 10` and a 1 uV threshold (a new mismatch draw moves VBN by mV).
