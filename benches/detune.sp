@@ -8,15 +8,7 @@ Tanlock locking range: lock with the bit rate offset by detune_mhz at the clock
 * the mismatch probe v(xdut.vbn) is compared with the trim passes' and the bench prints
 * nothing if it moved (R7).
 * model_err_ui (row model_match) needs the phase model and is not printed yet.
-.include include/models_tt.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/inbuf.spice
-.include ../build/netlist/delay.spice
-.include ../build/netlist/xor.spice
-.include ../build/netlist/tff.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/div2.spice
-.include ../build/netlist/cml2cmos.spice
+* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -29,8 +21,8 @@ save ckp ckn xdut.vbn
 .include include/trim.spice
 .control
 let uinew = 1/(2*($ffr_mhz + detunec)*1e6)
-set ui_new = "$&uinew"
-alterparam ui = $ui_new
+set ui_s = "$&uinew"
+alterparam ui = $ui_s
 alterparam injv = $&vdddc
 reset
 tran 1p 45.2n 0 2p
@@ -39,19 +31,10 @@ let moved = abs(vbnr - $vbn_first)
 if moved > 1e-6
   set trim_ok = 0
 end
-let vd = v(ckp) - v(ckn)
-wrdata lock_ck.txt vd
-let tendv = tdatac + 40n
-set tend_s = "$&tendv"
-* a new plot, so that par is its own scale and wrdata writes its three values
-setplot new
-compose par values $ui_new $&tdatac $tend_s
-if $trim_ok = 1
-  wrdata lock_par.txt par
-end
-echo "detune: f_fr $ffr_mhz MHz, UI $ui_new s, mismatch kept $trim_ok"
+echo "detune: f_fr $ffr_mhz MHz, UI $ui_s s, mismatch kept $trim_ok"
 if $trim_ok = 1
   echo "ffr_mhz = $ffr_mhz"
 end
 .endc
+.include include/lockout.spice
 .end

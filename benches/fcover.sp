@@ -3,15 +3,7 @@ Tanlock DAC coverage: free-running frequency at codes 0 and 127, injection off
 * the code range covers 4.8995 GHz at every corner. Prints f_code0_mhz and f_code127_mhz,
 * each the mean frequency over 16 cycles after 2 ns of settling, as fosc_mhz is measured.
 * No row of the specification reads it; it is run by hand at each corner (README).
-.include include/models_tt.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/inbuf.spice
-.include ../build/netlist/delay.spice
-.include ../build/netlist/xor.spice
-.include ../build/netlist/tff.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/div2.spice
-.include ../build/netlist/cml2cmos.spice
+* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -34,7 +26,7 @@ foreach c 0 127
   alter vc2 dc = $v
   alter vc1 dc = $v
   alter vc0 dc = $v
-  tran 2p 9n
+  tran 1p 9n
   meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
   meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
   let f = 16/(tb - ta)/1e6

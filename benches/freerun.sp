@@ -5,15 +5,7 @@ Tanlock free-running frequency: injection off, at the code that the trim search 
 * Also printed: code (the code reached) and step_mhz, the frequency step to the next code
 * at that code (R9: 7-20 MHz). Nothing is printed when a trim pass moved the mismatch
 * probe (R7), so the row then fails for a missing figure.
-.include include/models_tt.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/inbuf.spice
-.include ../build/netlist/delay.spice
-.include ../build/netlist/xor.spice
-.include ../build/netlist/tff.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/div2.spice
-.include ../build/netlist/cml2cmos.spice
+* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice

@@ -6,15 +6,7 @@ Tanlock lock bench: PRBS7 at vin_pp, code from the trim search, lock figures ove
 * [ui, tdata, tend] to lock_par.txt; benches/lockfig.tcl (the bench's post script) prints
 * period_err_pct, phase_drift_ui and ddj_rms_ps as the specification defines them.
 * vin_pp comes from the row's `at` (0.04 and 1.0 V differential peak-to-peak at the pins).
-.include include/models_tt.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/inbuf.spice
-.include ../build/netlist/delay.spice
-.include ../build/netlist/xor.spice
-.include ../build/netlist/tff.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/div2.spice
-.include ../build/netlist/cml2cmos.spice
+* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -27,18 +19,10 @@ save ckp ckn xdut.vbn
 * injection on, then the lock run to 40 ns after data start (plus 0.2 ns of margin)
 alter vinj dc = $&vdddc
 tran 1p 45.2n 0 2p
-let vd = v(ckp) - v(ckn)
-wrdata lock_ck.txt vd
-let tendv = tdatac + 40n
-set tend_s = "$&tendv"
-* a new plot, so that par is its own scale and wrdata writes its three values
-setplot new
-compose par values $&uic $&tdatac $tend_s
-if $trim_ok = 1
-  wrdata lock_par.txt par
-end
+set ui_s = "$&uic"
 if $trim_ok = 1
   echo "code = $code_final"
 end
 .endc
+.include include/lockout.spice
 .end

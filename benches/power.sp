@@ -4,15 +4,7 @@ Tanlock total power: locked to PRBS7 at 40 mVpp, typical corner
 * not counted). The run is the lock bench's; the power waveform goes to power.txt and the
 * post script benches/lockfig.tcl averages it over the same window as the lock figures
 * (which it prints too, so the figure is known to come from a locked run).
-.include include/models_tt.spice
-.include ../build/netlist/bias.spice
-.include ../build/netlist/inbuf.spice
-.include ../build/netlist/delay.spice
-.include ../build/netlist/xor.spice
-.include ../build/netlist/tff.spice
-.include ../build/netlist/dac.spice
-.include ../build/netlist/div2.spice
-.include ../build/netlist/cml2cmos.spice
+* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -26,18 +18,10 @@ save ckp ckn xdut.vbn vcc#branch vddd#branch
 .control
 alter vinj dc = $&vdddc
 tran 1p 45.2n 0 2p
-let vd = v(ckp) - v(ckn)
-wrdata lock_ck.txt vd
+set ui_s = "$&uic"
 * supply currents flow out of the sources' + nodes: i(vcc) < 0 while it supplies
 let ptot = -vddc*i(vcc) - vdddc*i(vddd) + vddc*100u
 wrdata power.txt ptot
-let tendv = tdatac + 40n
-set tend_s = "$&tendv"
-* a new plot, so that par is its own scale and wrdata writes its three values
-setplot new
-compose par values $&uic $&tdatac $tend_s
-if $trim_ok = 1
-  wrdata lock_par.txt par
-end
 .endc
+.include include/lockout.spice
 .end

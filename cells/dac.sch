@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Tanlock dac: 7-bit current-steering tail DAC for the T-F/F (R2, R3, R9, R10).
-Per latch a fixed 1.00 mA: read = 0.55 mA + code x LSB, hold = 0.45 mA - code x LSB (LSB = 100 uA/106 = 0.943 uA,
-span 127 LSB = 0.120 mA). TINJ = 0.10 mA from the same unit device. All outputs sink; full scale 2.1 mA.
+Per latch a fixed 1.00 mA: read = 0.55 mA + code x LSB, hold = 0.45 mA - code x LSB (LSB = 100 uA/88 = 1.136 uA,
+span 127 LSB = 0.144 mA: the read share 0.55-0.69 covers the corners' spread, README). TINJ = 0.10 mA from the same unit device. All outputs sink; full scale 2.1 mA.
 Every current device is one finger of the unit (w = 1.5u, l = 8u, sg13_lv_nmos) or a whole number of them,
-all gated by VG, which a replica loop sets so that a 106-finger replica sinks the reference (100 uA from VBN).
+all gated by VG, which a replica loop sets so that an 88-finger replica sinks the reference (100 uA from VBN).
 Why not a plain long-L source (R10's plan): in this kit a 4u..16u sg13_lv_nmos still moves 7-19 % from 0.25 V
 to 0.8 V, and a plain cascode fits 0.25 V only to 3 % (docs/failures.md). So every output is a regulated cascode:
 an OTA holds its summing node at VREF = 0.12 V, the units' drains never move, and the replica sits at the same
@@ -64,8 +64,8 @@ C {lab_pin.sym} -680 -560 0 0 {name=l20 lab=VCC}
 C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=RREF w=0.5e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -430 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} -700 -370 0 0 {name=l22 lab=VSS}
-T {MR: replica, 106 unit fingers: sinks IREF at drain = VREF, so one finger = 0.943 uA} -940 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -240 0 0 {name=MR l=8u w=159u ng=106 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MR: replica, 88 unit fingers: sinks IREF at drain = VREF, so one finger = 1.136 uA} -940 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -240 0 0 {name=MR l=8u w=132u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -270 0 0 {name=l23 lab=xr}
 C {lab_pin.sym} -920 -240 0 0 {name=l24 lab=VG}
 C {lab_pin.sym} -880 -210 0 0 {name=l25 lab=VSS}
@@ -254,31 +254,31 @@ C {lab_pin.sym} 1430 -380 0 0 {name=l164 lab=gi}
 C {lab_pin.sym} 1470 -350 0 0 {name=l165 lab=xinj}
 C {lab_pin.sym} 1470 -380 0 0 {name=l166 lab=VSS}
 T {Cascodes MCx, l=0.5u: wide so they stay in weak/moderate inversion (Vdsat ~0.1 V) and keep saturation with
-0.13 V across them at a 0.25 V output: TAILM/S w=200u (<= 0.67 mA), HOLDM/S w=150u (<= 0.45 mA), TINJ w=32u.} -100 -300 0 0 0.2 0.2 {}
-T {Fixed parts, each one device whose finger count alone sets it (units of 0.943 uA):
-MFTM/MFTS read 583 -> 0.550 mA; MFHM/MFHS hold 350 -> 0.330 mA (+ 127 steered at code 0 = 0.450 mA);
-MINJ 106 -> 0.100 mA, the replica's own size, so I_inj / I_latch is a width ratio at every code and corner (R3).} -1100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 160 0 0 {name=MFTM l=8u w=874.5u ng=583 m=1 model=sg13_lv_nmos spiceprefix=X}
+0.13 V across them at a 0.25 V output: TAILM/S w=200u (<= 0.70 mA), HOLDM/S w=150u (<= 0.45 mA), TINJ w=32u.} -100 -300 0 0 0.2 0.2 {}
+T {Fixed parts, each one device whose finger count alone sets it (units of 1.136 uA):
+MFTM/MFTS read 484 -> 0.550 mA; MFHM/MFHS hold 269 -> 0.306 mA (+ 127 steered at code 0 = 0.450 mA);
+MINJ 88 -> 0.100 mA, the replica's own size, so I_inj / I_latch is a width ratio at every code and corner (R3).} -1100 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 160 0 0 {name=MFTM l=8u w=726u ng=484 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 130 0 0 {name=l167 lab=xtm}
 C {lab_pin.sym} -1020 160 0 0 {name=l168 lab=VG}
 C {lab_pin.sym} -980 190 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} -980 160 0 0 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -780 160 0 0 {name=MFHM l=8u w=525u ng=350 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -780 160 0 0 {name=MFHM l=8u w=403.5u ng=269 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -760 130 0 0 {name=l171 lab=xhm}
 C {lab_pin.sym} -800 160 0 0 {name=l172 lab=VG}
 C {lab_pin.sym} -760 190 0 0 {name=l173 lab=VSS}
 C {lab_pin.sym} -760 160 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 160 0 0 {name=MFTS l=8u w=874.5u ng=583 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 160 0 0 {name=MFTS l=8u w=726u ng=484 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 130 0 0 {name=l175 lab=xts}
 C {lab_pin.sym} -580 160 0 0 {name=l176 lab=VG}
 C {lab_pin.sym} -540 190 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} -540 160 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 160 0 0 {name=MFHS l=8u w=525u ng=350 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 160 0 0 {name=MFHS l=8u w=403.5u ng=269 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 130 0 0 {name=l179 lab=xhs}
 C {lab_pin.sym} -360 160 0 0 {name=l180 lab=VG}
 C {lab_pin.sym} -320 190 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} -320 160 0 0 {name=l182 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 160 0 0 {name=MINJ l=8u w=159u ng=106 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 160 0 0 {name=MINJ l=8u w=132u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 130 0 0 {name=l183 lab=xinj}
 C {lab_pin.sym} -140 160 0 0 {name=l184 lab=VG}
 C {lab_pin.sym} -100 190 0 0 {name=l185 lab=VSS}

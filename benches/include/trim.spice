@@ -4,16 +4,19 @@
 * as the calibration logic decides. Included by the benches before their own control block.
 *
 * The deck provides (benches/include/chain.spice): sources VC6..VC0 (CODE bits, 0 or
-* VDDD) with parameters c6v..c0v, VINJ (INJEN), nodes ckp and ckn of the clock, and
-* `.csparam vdddc = {vddd}`. The final code is applied with `alter` and also written
-* into c6v..c0v with `alterparam`, for a deck that must `reset` afterwards. Code bits are changed with `alter`
-* between `tran` runs, with no `reset`, so a mismatch sample stays the same sample (R7);
-* each pass prints v(xdut.vbn), which depends on the bias mismatch (a new draw moves it by
-* millivolts), and trim_ok becomes 0 if it moves by more than 1 uV.
+* VDDD) whose values are the parameters c6v..c0v, VINJ (parameter injv), nodes ckp and ckn
+* of the clock, and `.csparam vdddc = {vddd}`.
+* Each pass sets the code bits with `alterparam` and `reset`, so every pass solves its
+* operating point from the same start (after an `alter`, the operating point of a pass
+* depended on the one before and failed at ff_cold: docs/failures.md). The sign-off keeps a
+* run's mismatch sample across `reset`; each pass prints v(xdut.vbn), which depends on the
+* bias mismatch (a new draw moves it by millivolts), and trim_ok becomes 0 if it moves by
+* more than 1 uV from the first pass (R7). The final code stays applied (parameters and
+* a last `reset`) for the deck's own runs.
 *
 * Leaves (ngspice variables): code_final, ffr_mhz (free-running frequency at code_final),
 * fstep_mhz (frequency of code_final + 1 less that of code_final, or of code_final less
-* code_final - 1 at the top code), trim_ok (1 when every pass ran and measured).
+* code_final - 1 at the top code), trim_ok (1 when every pass kept the mismatch probe).
 .control
 * ten digits in $& strings, so values carried in variables keep their precision
 set numdgt = 10
@@ -21,7 +24,7 @@ set target_mhz = 4899.5
 set code = 0
 set trim_ok = 1
 set vbn_first = 0
-alter vinj dc = 0
+alterparam injv = 0
 * passes 1-7: binary search; 8: the search result; 9: its neighbour; 10: applies the
 * nearer of the two, with no simulation
 foreach step 1 2 3 4 5 6 7 8 9 10
@@ -70,16 +73,17 @@ foreach step 1 2 3 4 5 6 7 8 9 10
   let v2 = b2*vdddc
   let v1 = b1*vdddc
   let v0 = b0*vdddc
-  alter vc6 dc = $&v6
-  alter vc5 dc = $&v5
-  alter vc4 dc = $&v4
-  alter vc3 dc = $&v3
-  alter vc2 dc = $&v2
-  alter vc1 dc = $&v1
-  alter vc0 dc = $&v0
+  alterparam c6v = $&v6
+  alterparam c5v = $&v5
+  alterparam c4v = $&v4
+  alterparam c3v = $&v3
+  alterparam c2v = $&v2
+  alterparam c1v = $&v1
+  alterparam c0v = $&v0
+  reset
   set trial = "$&trial"
   if $step < 10
-    tran 2p 7n
+    tran 1p 7n
     meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
     meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
     meas tran vbnp find v(xdut.vbn) at=0
@@ -105,13 +109,6 @@ foreach step 1 2 3 4 5 6 7 8 9 10
     end
   else
     set code_final = $trial
-    alterparam c6v = $&v6
-    alterparam c5v = $&v5
-    alterparam c4v = $&v4
-    alterparam c3v = $&v3
-    alterparam c2v = $&v2
-    alterparam c1v = $&v1
-    alterparam c0v = $&v0
   end
 end
 echo "trim: final code $code_final f_mhz $ffr_mhz step_mhz $fstep_mhz ok $trim_ok"

@@ -28,7 +28,38 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 
 ## Results
 
-RESULTS_TABLE
+Transistor-level figures on the schematic netlists (no layout yet), with the code that
+the trim search reaches (code 62 at tt). Each figure names the bench, corner and run that
+made it: "sim" is `signoff sim signoff/tanlock.toml BENCH --corner tt --samples 0` on
+2026-12-21; run times are one ngspice thread each, measured with 7 other runs on 8 cores.
+
+| row of the specification | figure | limit | tt (schematic) | bench, run | run time |
+|---|---|---|---|---|---|
+| lock_period, 40 mVpp / 1 Vpp | period_err_pct | <= 0.1 % | 0.00852 / 0.00893 % | lock, sim | 260 / 333 s |
+| lock_phase, 40 mVpp / 1 Vpp | phase_drift_ui | < 0.05 UI | 0.00230 / 0.00244 UI | lock, sim | (same runs) |
+| ddj (and ddj_stretch), 40 mVpp | ddj_rms_ps | <= 5 (3) ps rms | 1.19 ps rms | lock, sim | (same run) |
+| freerun | fosc_mhz | 4879.5-4919.5 MHz | 4897.5 MHz (code 62, step 15.3 MHz) | freerun, sim | 151 s |
+| detune_period, -40 / +40 MHz | period_err_pct | <= 0.1 % | 0.00054 / 0.00636 % | detune, sim | 267 s |
+| detune_phase, -40 / +40 MHz | phase_drift_ui | < 0.05 UI | 0.00192 / 0.00267 UI | detune, sim | (same runs) |
+| power, 40 mVpp, locked | total_mw | <= 110 mW | 45.4 mW | power, sim | 265 s |
+| model_match, cid, cal_code, cal_time, templock_stretch | | | not built (phase model, calibration logic) | | |
+
+CORNER_TABLE
+
+The code range against the corners, the principal risk of the plan: free-running
+frequency at codes 0 and 127, injection off (bench `fcover`, `signoff sim ... fcover
+--corner C --samples 0`, 2026-12-21, schematic, about 55 s each):
+
+| corner | f at code 0 | f at code 127 | covers 4899.5 MHz |
+|---|---|---|---|
+| tt | 3998.1 MHz | 5925.8 MHz | yes (code 62) |
+| ss_cold | 3344.5 MHz | 4977.7 MHz | yes, near the top |
+| ss_hot | 3347.7 MHz | 4701.6 MHz | **no**: 198 MHz short at the top code |
+| ff_cold | 4782.4 MHz | 7467.6 MHz | yes, near the bottom |
+
+At a fixed code the four corners spread 1.43:1 (code 0) to 1.59:1 (code 127), against
+1.48:1 that the code range spans at tt: the range must grow, and the spread shrink, before
+the freerun row can hold at every corner (signoff/pending).
 
 ## Set-up and use
 
