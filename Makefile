@@ -30,10 +30,13 @@ demo: netlist
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0
 
 # What .ci/run calls: netlists, the sign-off run (every corner and sample), the pending list.
+# The pending list is printed whatever the verdict; the target fails when signoff does
+# (SIGNOFF FAIL or ERROR), not on SIGNOFF OPEN.
 test: netlist build/cases
-	$(SIGNOFF) run $(CONFIG)
-	@echo "== signoff/pending: what is not met or not built yet"
-	@cat signoff/pending
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending: what is not met or not built yet"; \
+	cat signoff/pending; \
+	exit $$status
 
 netlist: $(NETLISTS)
 

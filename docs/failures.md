@@ -38,8 +38,33 @@ run that showed them (block runs in a run folder under build/work/, not committe
 - **Fix:** no `.ic`: the benches start from the balanced operating point and draw 0.5 mA
   from the master latch node MP for 50 ps at t = 0, the same defined imbalance in every run
   (benches/include/chain.spice); `gmin=1e-10` (100 pA/V across each junction) with
-  `rshunt=1e9` in the sign-off's simulator options, which solved the operating point at all
-  four corners.
+  `rshunt=1e9` in the sign-off's simulator options, which solved the operating point of the
+  fcover bench at all four corners.
+- **Then:** at ff_cold the operating point still failed at some codes (16 after a `reset`;
+  32 and 8 after an `alter`) with the whole chain (sign-off runs 1 and 2), though each of
+  the input buffer and delay, the EX-OR, or the divider left out solved it: a convergence
+  margin of the whole netlist, not one block. `rshunt=1e7` (100 nA/V on every node: 1 % of
+  a DAC LSB at its 0.12 V summing nodes, negligible on the mA-level CML) solved codes 5, 8,
+  16, 32 and 64 at ff_cold; `abstol`, `vntol`, larger `gmin`, more source steps and a
+  transient operating point with picosecond steps did not.
+
+## Trim search: a pass's operating point depended on the pass before
+- **What:** at ff_cold, trim passes at codes 32 and 8 failed their operating point after the
+  pass at code 64 had solved (sign-off run, lock and freerun benches, ff_cold); a fresh deck
+  solved code 32 at once.
+- **Cause:** after `alter`, ngspice starts the next operating point from the last solution,
+  and from there gmin and source stepping did not converge.
+- **Fix:** each pass sets its code with `alterparam` and `reset`, so every operating point
+  starts from the same guess; the sign-off keeps the mismatch sample across `reset` and the
+  trim still checks its mismatch probe at every pass (R7).
+
+## Free-running frequency read low at a 2 ps time step
+- **What:** the trim passes ran `tran 2p`; the settle bench showed the mean frequency of the
+  T-F/F reading 5.2 MHz lower at a 2 ps maximum step than at 1 ps, and 1.4 MHz lower at 1 ps
+  than at 0.5 ps (at 5.4 GHz, tt).
+- **Cause:** the phase error of the gear method grows as the square of the step.
+- **Fix:** the trim passes and `fcover` run at a 1 ps maximum step (about 1 MHz low at
+  4.9 GHz), inside the +-20 MHz of the freerun row by a wide margin.
 
 ## delay: 25 ps instead of 0.5 UI, and 346 mV swing
 - **What:** first cut of the delay cell gave 26 ps rising and 24 ps falling (B to A at the

@@ -13,9 +13,9 @@ under build/work/, not committed; benches are in `benches/` and run under `signo
 | R4 calibration and data states differ in mean injection | cells/tff.sch: injection pair driven as a clock, collector into the master read tail (pulse) or the slave read tail (idle); bench `centre` not built yet | `centre`: pending |
 | R5 the phase model had no latency and no lock branch | the phase model (not built yet; its rules in docs/model.md) | pending |
 | R6 levels between blocks did not fit | every port has a level (spice/tanlock.spice, cell text blocks); `benches/inbuf.sp` prints out_high_v/out_low_v (L1); `soa` (two-level tail voltages at ss_cold) not built yet | inbuf at L1 at all four corners (block bench, helper run). `soa`: pending |
-| R7 the trim search could draw new mismatch at each step | benches/include/trim.spice: code bits changed by `alter` between `tran` runs, no `reset`; each pass prints v(xdut.vbn) and a bench prints no figure if it moved by more than 1 uV; `detune` also checks it after its one `reset` | tt: no movement in any pass. Mismatch samples: run by CI (freerun_mc, lock_mc rows) |
+| R7 the trim search could draw new mismatch at each step | benches/include/trim.spice: each pass sets the code bits with `alterparam` and `reset` (after an `alter` with no `reset`, the operating point failed at ff_cold: docs/failures.md); the sign-off keeps a run's mismatch sample across `reset`, and each pass prints v(xdut.vbn), a mismatch-sensitive value: a bench prints no figure if it moved by more than 1 uV (the post script finds no lock_par.txt, the freerun deck prints nothing) | no pass moved it in the tt, corner or ten mismatch runs of the sign-off run (README) |
 | R8 the simulation budget did not close | README results table gives each bench's run time; `.ci/run` time | see README |
 | R9 the 7-bit DAC left no room between counting and step | bench `freerun` prints step_mhz at the code reached (7-20 MHz wanted); the model's cal_err_lsb (not built) | tt: see README |
 | R10 the DAC output stack did not fit in 0.25 V | bench `dacout` at every corner: output current at 0.25 V against 0.8 V | worst 1.52 % (ss_hot) against 2 %; regulated cascode outputs (cells/dac.sch) |
-| Case 1 (second review): calibration waits 104 ns per code, but no block must settle in that time | block bench `settle` (tff with dac, one continuous transient, code 64 to 96 and 64 to 32); the T-F/F has no regulated loads, so only the DAC's output loops and the oscillator settle | see README (settle) |
+| Case 1 (second review): calibration waits 104 ns per code, but no block must settle in that time | block bench `settle` (bias, dac and tff, injection off; from the operating point at code 64, a step to 96 and one to 32 at 10 ns; 272 ns each, 1 ps step); the T-F/F has no regulated loads, so only the DAC's output loops and the oscillator settle | 100 ns after the step the frequency is within 0.006 MHz of its final value, and within 2 MHz after 23.0 / 23.6 ns (tt) and 28.7 / 31.6 ns (ss_hot), against 2 MHz and 100 ns (signoff sim settle, tt and ss_hot, 2026-12-21, DAC of the first cut: span 0.120 mA). Holds: no change needed |
 | Case 2 (second review): the Adler equation mixes clock and bit phase | rule in docs/model.md: sin(2 phi) with phi the clock phase (UI = phi/pi); check of the drift with s = 0 | the model is not built: pending |
