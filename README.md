@@ -28,38 +28,59 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 
 ## Results
 
-Transistor-level figures on the schematic netlists (no layout yet), with the code that
-the trim search reaches (code 62 at tt). Each figure names the bench, corner and run that
-made it: "sim" is `signoff sim signoff/tanlock.toml BENCH --corner tt --samples 0` on
-2026-12-21; run times are one ngspice thread each, measured with 7 other runs on 8 cores.
+Transistor-level figures on the schematic netlists (no layout is drawn yet), each run with
+the code that its trim search reached. **Sign-off run 2** is `signoff run
+signoff/tanlock.toml` on the design of commit 7dd5454 (2026-12-21, 36 min on 8 cores); per-run times are one ngspice thread
+each with 8 runs sharing 8 cores.
 
-| row of the specification | figure | limit | tt (schematic) | bench, run | run time |
-|---|---|---|---|---|---|
-| lock_period, 40 mVpp / 1 Vpp | period_err_pct | <= 0.1 % | 0.00852 / 0.00893 % | lock, sim | 260 / 333 s |
-| lock_phase, 40 mVpp / 1 Vpp | phase_drift_ui | < 0.05 UI | 0.00230 / 0.00244 UI | lock, sim | (same runs) |
-| ddj (and ddj_stretch), 40 mVpp | ddj_rms_ps | <= 5 (3) ps rms | 1.19 ps rms | lock, sim | (same run) |
-| freerun | fosc_mhz | 4879.5-4919.5 MHz | 4897.5 MHz (code 62, step 15.3 MHz) | freerun, sim | 151 s |
-| detune_period, -40 / +40 MHz | period_err_pct | <= 0.1 % | 0.00054 / 0.00636 % | detune, sim | 267 s |
-| detune_phase, -40 / +40 MHz | phase_drift_ui | < 0.05 UI | 0.00192 / 0.00267 UI | detune, sim | (same runs) |
-| power, 40 mVpp, locked | total_mw | <= 110 mW | 45.4 mW | power, sim | 265 s |
-| model_match, cid, cal_code, cal_time, templock_stretch | | | not built (phase model, calibration logic) | | |
+| row of the specification | limit | tt | ss_cold | ss_hot | ff_cold | mismatch, 10 samples at tt |
+|---|---|---|---|---|---|---|
+| code reached (trim search) | | 51 | 101 | 122 | 5 | 45-57 (the 8 lock samples read) |
+| freerun: fosc_mhz | 4879.5-4919.5 MHz | 4892.0 | 4903.2 | 4903.4 | no value (1) | 4890.1-4905.2 |
+| step to the next code (R9, 7-20 MHz) | | 18.3 | 16.0 | 12.6 | 22.2 (1) | 17.9-19.2 |
+| lock_period, 40 mVpp / 1 Vpp | <= 0.1 % | 0.0130 / 0.0125 | 0.0049 / 0.0051 | 0.0072 / 0.0066 | no value (1) / 0.0008 | <= 0.0153 |
+| lock_phase, 40 mVpp / 1 Vpp | < 0.05 UI | 0.0008 / 0.0011 | 0.0019 / 0.0019 | 0.0017 / 0.0014 | no value (1) / 0.0019 | <= 0.0041 |
+| ddj, 40 mVpp (stretch 3) | <= 5 ps rms | 1.32 | 1.19 | 1.37 | no value (1) | 1.31-2.43 |
+| detune_period, -40 / +40 MHz | <= 0.1 % | 0.0007 / 0.0090 | 0.0026 / 0.0029 | 0.0023 / 0.0013 | no value (1) | |
+| detune_phase, -40 / +40 MHz | < 0.05 UI | 0.0021 / 0.0018 | 0.0017 / 0.0015 | 0.0028 / 0.0009 | no value (1) | |
+| power (tt only) | <= 110 mW | 45.3 mW | | | | |
+| model_match, cid, cal_code, cal_time, templock_stretch | | not built: phase model and calibration logic | | | | |
 
-CORNER_TABLE
+(1) At ff_cold the whole chain's operating point fails at some trim codes (gmin and source
+stepping do not converge; docs/failures.md), and ngspice's error voids the run; the 1 Vpp
+lock run converged at every pass. Pending.
+
+Run times in sign-off run 2 (one thread each, 8 runs at once): a lock, power or detune run
+5-8 min (trim search of 9 passes, then 45 ns of PRBS7), a freerun run 3-4 min; at tt alone
+on a quiet machine, `signoff sim` took 260-333 s for a lock run and 151 s for freerun
+(with the trim passes at 2 ps, before they moved to 1 ps).
 
 The code range against the corners, the principal risk of the plan: free-running
-frequency at codes 0 and 127, injection off (bench `fcover`, `signoff sim ... fcover
---corner C --samples 0`, 2026-12-21, schematic, about 55 s each):
+frequency at codes 0 and 127, injection off (bench `fcover`, `signoff sim
+signoff/tanlock.toml fcover --corner C --samples 0`, 2026-12-21, schematic; no row reads it):
 
-| corner | f at code 0 | f at code 127 | covers 4899.5 MHz |
+| corner | f at code 0 | f at code 127 | 4899.5 MHz inside? |
 |---|---|---|---|
-| tt | 3998.1 MHz | 5925.8 MHz | yes (code 62) |
-| ss_cold | 3344.5 MHz | 4977.7 MHz | yes, near the top |
-| ss_hot | 3347.7 MHz | 4701.6 MHz | **no**: 198 MHz short at the top code |
-| ff_cold | 4782.4 MHz | 7467.6 MHz | yes, near the bottom |
+| tt | 4005.8 MHz | 6343.2 MHz | yes (code 51) |
+| ss_cold | 3350.1 MHz | 5326.1 MHz | yes (code 101) |
+| ss_hot | 3352.8 MHz | 4966.4 MHz | yes, 67 MHz below the top (code 122) |
+| ff_cold | 4791.8 MHz | 8104.4 MHz | yes, 108 MHz above the bottom (code 5) |
 
-At a fixed code the four corners spread 1.43:1 (code 0) to 1.59:1 (code 127), against
-1.48:1 that the code range spans at tt: the range must grow, and the spread shrink, before
-the freerun row can hold at every corner (signoff/pending).
+At a fixed code the four corners spread 1.43:1 (code 0) to 1.63:1 (code 127). The first
+cut, with a span of 0.120 mA, missed ss_hot by 198 MHz at code 127 (fcover, same day); the
+span is now 0.144 mA (read share 0.55-0.69), which covers all four corners but leaves the
+codes reached at 5 and 122, outside the planned 8-119, and the step at ff_cold at 22 MHz:
+the spread itself (R, C and device speed together) must shrink in the corners issue.
+
+Block benches, run by hand (`signoff sim signoff/tanlock.toml settle --corner C`, or plain
+ngspice in a run folder for `inbuf`, `dacout`, `div32`):
+
+| bench | what | result |
+|---|---|---|
+| settle (second review, case 1) | bias, DAC and T-F/F, injection off; code 64 to 96 and 64 to 32 | within 2 MHz of the final frequency after 23.0 / 23.6 ns (tt) and 28.7 / 31.6 ns (ss_hot); 100 ns after the step within 0.006 MHz (first-cut DAC span; about 18 min a corner) |
+| dacout (R10) | DAC outputs at 0.25 V against 0.8 V | worst 1.52 % (ss_hot) of 2 %; monotonic at every corner (first-cut span) |
+| inbuf | input buffer, 40 mVpp and 1 Vpp | gain 32.2-40.9 dB, -3 dB 9.35-13.7 GHz, 6.1-6.5 mA over the four corners |
+| div32 | divider and CML-to-CMOS at 3.5, 4.9, 7 GHz | divides by 32 at every corner; duty 46.5-49.0 %; 1.9-2.4 mA from VCC |
 
 ## Set-up and use
 

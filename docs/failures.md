@@ -46,7 +46,11 @@ run that showed them (block runs in a run folder under build/work/, not committe
   margin of the whole netlist, not one block. `rshunt=1e7` (100 nA/V on every node: 1 % of
   a DAC LSB at its 0.12 V summing nodes, negligible on the mA-level CML) solved codes 5, 8,
   16, 32 and 64 at ff_cold; `abstol`, `vntol`, larger `gmin`, more source steps and a
-  transient operating point with picosecond steps did not.
+  transient operating point with picosecond steps did not. But `rshunt=1e7` moved the
+  free-running frequency at ss_hot, code 127, from 4966.4 to 4907.8 MHz (fcover): the shunts
+  load the DAC's microamp-level amplifier and bias nodes. Rejected; `rshunt=1e9` stays,
+  and the ff_cold operating point is open (signoff/pending). A larger gmin (3e-10) solved
+  code 16 but lost codes 0, 4, 5, 8, 32, 64 and 127.
 
 ## Trim search: a pass's operating point depended on the pass before
 - **What:** at ff_cold, trim passes at codes 32 and 8 failed their operating point after the
