@@ -30,8 +30,7 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 
 Transistor-level figures on the schematic netlists (no layout is drawn yet), each run with
 the code that its trim search reached. **Sign-off run 2** is `signoff run
-signoff/tanlock.toml` on the design of commit 7dd5454 (2026-12-21, 36 min on 8 cores); per-run times are one ngspice thread
-each with 8 runs sharing 8 cores.
+signoff/tanlock.toml` on the design of commit 7dd5454 (2026-12-21, 36 min on 8 cores).
 
 | row of the specification | limit | tt | ss_cold | ss_hot | ff_cold | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|
@@ -72,8 +71,9 @@ span is now 0.144 mA (read share 0.55-0.69), which covers all four corners but l
 codes reached at 5 and 122, outside the planned 8-119, and the step at ff_cold at 22 MHz:
 the spread itself (R, C and device speed together) must shrink in the corners issue.
 
-Block benches, run by hand (`signoff sim signoff/tanlock.toml settle --corner C`, or plain
-ngspice in a run folder for `inbuf`, `dacout`, `div32`):
+Block benches, run by hand on 2026-12-21 (`signoff sim signoff/tanlock.toml settle --corner
+C`; plain ngspice in a run folder build/work/BLOCK for `inbuf`, `dacout`, `div32`, whose
+include lines count from that folder); no row of the specification reads them:
 
 | bench | what | result |
 |---|---|---|
@@ -88,6 +88,7 @@ Two commands, from a fresh clone on a machine of this project's kind (the kit IH
 under `$PDK_ROOT`, ngspice, xschem and `signoff` installed):
 
     make demo      # the main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp
+                   # (two runs in parallel, 5-11 min; prints the lock figures)
     bash .ci/run   # the tests: installs what they use, then `make test`
 
 `make test` netlists the xschem leaves, rebuilds the test patterns and runs
@@ -111,3 +112,4 @@ yet, with its reason and best figure.
 | `signoff/` | `tanlock.toml` (cells, benches), the locked `tanlock.limits.toml`, `pending` |
 | `docs/review.md` | each design-review finding and what covers it |
 | `docs/failures.md` | each design failure: what, cause, fix |
+| `docs/model.md` | the rules that the phase model (not built yet) must follow |
