@@ -32,17 +32,17 @@ Transistor-level figures on the schematic netlists (no layout is drawn yet), eac
 the code that its trim search reached. **Sign-off run 2** is `signoff run
 signoff/tanlock.toml` on the design of commit 7dd5454 (2026-12-21, 36 min on 8 cores).
 
-| row of the specification | limit | tt | ss_cold | ss_hot | ff_cold | mismatch, 10 samples at tt |
+| row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|
-| code reached (trim search) | | 51 | 101 | 122 | 5 | 45-57 (the 8 lock samples read) |
-| freerun: fosc_mhz | 4879.5-4919.5 MHz | 4892.0 | 4903.2 | 4903.4 | no value (1) | 4890.1-4905.2 |
-| step to the next code (R9, 7-20 MHz) | | 18.3 | 16.0 | 12.6 | 22.2 (1) | 17.9-19.2 |
-| lock_period, 40 mVpp / 1 Vpp | <= 0.1 % | 0.0130 / 0.0125 | 0.0049 / 0.0051 | 0.0072 / 0.0066 | no value (1) / 0.0008 | <= 0.0153 |
-| lock_phase, 40 mVpp / 1 Vpp | < 0.05 UI | 0.0008 / 0.0011 | 0.0019 / 0.0019 | 0.0017 / 0.0014 | no value (1) / 0.0019 | <= 0.0041 |
-| ddj, 40 mVpp (stretch 3) | <= 5 ps rms | 1.32 | 1.19 | 1.37 | no value (1) | 1.31-2.43 |
-| detune_period, -40 / +40 MHz | <= 0.1 % | 0.0007 / 0.0090 | 0.0026 / 0.0029 | 0.0023 / 0.0013 | no value (1) | |
-| detune_phase, -40 / +40 MHz | < 0.05 UI | 0.0021 / 0.0018 | 0.0017 / 0.0015 | 0.0028 / 0.0009 | no value (1) | |
-| power (tt only) | <= 110 mW | 45.3 mW | | | | |
+| code reached (trim search in each bench) | | 51 | 101 | 122 | 5 | 45-57 (the 8 lock samples read) |
+| freerun: fosc_mhz (freerun) | 4879.5-4919.5 MHz | 4892.0 | 4903.2 | 4903.4 | no value (1) | 4890.1-4905.2 |
+| step to the next code, R9 7-20 MHz (freerun) | | 18.3 | 16.0 | 12.6 | 22.2 (1) | 17.9-19.2 |
+| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0130 / 0.0125 | 0.0049 / 0.0051 | 0.0072 / 0.0066 | no value (1) / 0.0008 | <= 0.0153 |
+| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0008 / 0.0011 | 0.0019 / 0.0019 | 0.0017 / 0.0014 | no value (1) / 0.0019 | <= 0.0041 |
+| ddj, 40 mVpp, stretch 3 (lock) | <= 5 ps rms | 1.32 | 1.19 | 1.37 | no value (1) | 1.31-2.43 |
+| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0007 / 0.0090 | 0.0026 / 0.0029 | 0.0023 / 0.0013 | no value (1) | |
+| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0021 / 0.0018 | 0.0017 / 0.0015 | 0.0028 / 0.0009 | no value (1) | |
+| power, tt only (power) | <= 110 mW | 45.3 mW | | | | |
 | model_match, cid, cal_code, cal_time, templock_stretch | | not built: phase model and calibration logic | | | | |
 
 (1) At ff_cold the whole chain's operating point fails at some trim codes (gmin and source

@@ -104,3 +104,11 @@ run that showed them (block runs in a run folder under build/work/, not committe
 - **Cause:** the first pass's probe value was kept in an ngspice variable at 6 digits and
   compared with the full-precision vector at 0.1 uV.
 - **Fix:** `set numdgt = 10` and a 1 uV threshold (a new mismatch draw moves VBN by mV).
+
+## settle bench: the start-up `.ic` was ignored
+- **What:** the first settle runs started from the balanced operating point, with ngspice's
+  warning "IC on non-existent node".
+- **Cause:** in that bench CDP and CDN are the T-F/F's ports, so top-level nets, and the `.ic`
+  named them as inner nets (v(xt.cdp)).
+- **Fix:** `.ic v(cdp)=1.70 v(cdn)=1.58`. (The whole-chain benches start with a current pull
+  instead: see above.)
