@@ -1,7 +1,7 @@
 # Tanlock: clock recovery macro, 9.799 Gb/s NRZ -> 4.8995 GHz, IHP SG13G2.
 #   make netlist   leaf cells (xschem) -> build/netlist/CELL.spice
 #   make layout    drawn leaves (Magic Tcl) -> build/layout/CELL.gds
-#   make patterns  test patterns (Tcl) -> tests/cases/
+#   make patterns  test patterns and the phase model's frequency tables (Tcl) -> tests/cases/
 #   make demo      the whole chain locking at tt (bench lock, 40 mVpp and 1 Vpp)
 #   make test      what .ci/run calls: netlists, signoff run, pending list
 SHELL    := /bin/bash
@@ -24,9 +24,11 @@ CONFIG  := signoff/tanlock.toml
 # Test patterns: committed in tests/cases/, rebuilt into build/cases/ for the check.
 patterns:
 	tclsh scripts/patterns.tcl
+	tclsh scripts/ftables.tcl
 
-build/cases: scripts/patterns.tcl
+build/cases: scripts/patterns.tcl scripts/ftables.tcl
 	tclsh scripts/patterns.tcl build/cases
+	tclsh scripts/ftables.tcl build/cases
 
 # The main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp, with the code
 # that the trim search reaches (mismatch samples left out).

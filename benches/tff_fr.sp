@@ -1,9 +1,11 @@
 Tanlock tff alone: free-running frequency with ideal tails at codes 0, 64 and 127
 * Three copies of the T-F/F, one per code, in one transient. Per latch 1 mA total, read share
-* a = (358 + code) x 100 uA/69 / 1 mA as cells/dac.sch steers it: 0.5188, 0.6116, 0.7029.
+* a = (457 x 100 uA/88 + code x LSB) / 1 mA as cells/dac.sch steers it, LSB = 100 uA/88 x 1.915/1.5:
+* 0.5193, 0.6122, 0.7036.
 .param ilat = 1m
-.param lsb = {100u/69}
-.param ar0 = {358*lsb/ilat} ar64 = {(358 + 64)*lsb/ilat} ar127 = {(358 + 127)*lsb/ilat}
+.param ufix = {100u/88}
+.param lsb = {100u/88*1.915/1.5}
+.param ar0 = {457*ufix/ilat} ar64 = {(457*ufix + 64*lsb)/ilat} ar127 = {(457*ufix + 127*lsb)/ilat}
 VCC vcc 0 {vdd}
 * EX-OR output at rest (injection off), L1 levels that follow VCC: INN high, so TINJ flows
 * into the slave's read tail through QI2

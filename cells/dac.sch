@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {Tanlock dac: 7-bit current-steering tail DAC for the T-F/F (R2, R3, R9, R10).
-Per latch a fixed 1.00 mA: read = 0.519 mA + code x LSB, hold = 0.481 mA - code x LSB (LSB = 100 uA/69 = 1.449 uA,
+Per latch a fixed 1.00 mA: read = 0.519 mA + code x LSB, hold = 0.481 mA - code x LSB (LSB = 1.451 uA,
 span 127 LSB = 0.184 mA: the read share 0.519-0.703 covers the five corners with 3 sigma of mismatch, extracted core,
 R11 and R14; README). TINJ = 0.10 mA from the same unit device. All outputs sink; full scale 2.1 mA.
-Every current device is one finger of the unit (w = 1.5u, l = 8u, sg13_lv_nmos) or a whole number of them,
-all gated by VG, which a replica loop sets so that a 69-finger replica sinks the reference (100 uA from VBN).
+Every fixed current device is a whole number of unit fingers (w = 1.5u, l = 8u, sg13_lv_nmos, 1.136 uA each),
+the steered bits' fingers are 1.915u wide (1.451 uA each), all gated by VG, which a replica loop sets so that
+an 88-finger replica sinks the reference (100 uA from VBN).
 Why not a plain long-L source (R10's plan): in this kit a 4u..16u sg13_lv_nmos still moves 7-19 % from 0.25 V
 to 0.8 V, and a plain cascode fits 0.25 V only to 3 % (doc/failures.md). So every output is a regulated cascode:
 an OTA holds its summing node at VREF = 0.12 V, the units' drains never move, and the replica sits at the same
@@ -67,8 +68,8 @@ C {lab_pin.sym} -680 -560 0 0 {name=l20 lab=VCC}
 C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=RREF w=0.5e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -430 0 0 {name=l21 lab=vref}
 C {lab_pin.sym} -700 -370 0 0 {name=l22 lab=VSS}
-T {MR: replica, 69 unit fingers: sinks IREF at drain = VREF, so one finger = 1.449 uA (the LSB: 127 of them span a read share of 0.184, R11; step 19-23 MHz at the code reached, R12)} -940 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -240 0 0 {name=MR l=8u w=103.5u ng=69 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MR: replica, 88 unit fingers: sinks IREF at drain = VREF, so one 1.5u finger = 1.136 uA and one 1.915u steered finger = 1.451 uA (the LSB: 127 of them span a read share of 0.184, R11; step 18-25 MHz at the code reached, R12). 88, not 69: with 69 the macro found no operating point at ff_cold (R16)} -940 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -240 0 0 {name=MR l=8u w=132u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -270 0 0 {name=l23 lab=xr}
 C {lab_pin.sym} -920 -240 0 0 {name=l24 lab=VG}
 C {lab_pin.sym} -880 -210 0 0 {name=l25 lab=VSS}
@@ -268,37 +269,37 @@ C {lab_pin.sym} 1470 -350 0 0 {name=l165 lab=xinj}
 C {lab_pin.sym} 1470 -380 0 0 {name=l166 lab=VSS}
 T {Cascodes MCx, l=0.5u: wide so they stay in weak/moderate inversion (Vdsat ~0.1 V) and keep saturation with
 0.13 V across them at a 0.25 V output: TAILM/S w=200u (<= 0.70 mA), HOLDM/S w=150u (<= 0.45 mA), TINJ w=32u.} -100 -300 0 0 0.2 0.2 {}
-T {Fixed parts, each one device whose finger count alone sets it (units of 1.449 uA):
-MFTM/MFTS read 358 -> 0.519 mA (f(code 0) 3 sigma below 4.8995 GHz at ff_cold and ff_hot); MFHM/MFHS hold 205 -> 0.297 mA
-(+ 127 steered at code 0 = 0.481 mA; 358 + 205 + 127 = 690 fingers = 1.000 mA); MINJ 69 -> 0.100 mA, the replica's own size, so I_inj / I_latch is a width ratio at every code and corner (R3).} -1100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 160 0 0 {name=MFTM l=8u w=537u ng=358 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Fixed parts, each one device whose finger count alone sets it (1.5u fingers of 1.136 uA):
+MFTM/MFTS read 457 -> 0.519 mA (f(code 0) 3 sigma below 4.8995 GHz at ff_cold and ff_hot); MFHM/MFHS hold 261 -> 0.297 mA
+(+ 127 steered LSB of 1.451 uA at code 0 = 0.481 mA; 0.519 + 0.297 + 0.184 = 1.000 mA); MINJ 88 -> 0.100 mA, the replica's own size, so I_inj / I_latch is a width ratio at every code and corner (R3).} -1100 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 160 0 0 {name=MFTM l=8u w=685.5u ng=457 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 130 0 0 {name=l167 lab=xtm}
 C {lab_pin.sym} -1020 160 0 0 {name=l168 lab=VG}
 C {lab_pin.sym} -980 190 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} -980 160 0 0 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -780 160 0 0 {name=MFHM l=8u w=307.5u ng=205 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -780 160 0 0 {name=MFHM l=8u w=391.5u ng=261 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -760 130 0 0 {name=l171 lab=xhm}
 C {lab_pin.sym} -800 160 0 0 {name=l172 lab=VG}
 C {lab_pin.sym} -760 190 0 0 {name=l173 lab=VSS}
 C {lab_pin.sym} -760 160 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 160 0 0 {name=MFTS l=8u w=537u ng=358 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 160 0 0 {name=MFTS l=8u w=685.5u ng=457 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 130 0 0 {name=l175 lab=xts}
 C {lab_pin.sym} -580 160 0 0 {name=l176 lab=VG}
 C {lab_pin.sym} -540 190 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} -540 160 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 160 0 0 {name=MFHS l=8u w=307.5u ng=205 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 160 0 0 {name=MFHS l=8u w=391.5u ng=261 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 130 0 0 {name=l179 lab=xhs}
 C {lab_pin.sym} -360 160 0 0 {name=l180 lab=VG}
 C {lab_pin.sym} -320 190 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} -320 160 0 0 {name=l182 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 160 0 0 {name=MINJ l=8u w=103.5u ng=69 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 160 0 0 {name=MINJ l=8u w=132u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 130 0 0 {name=l183 lab=xinj}
 C {lab_pin.sym} -140 160 0 0 {name=l184 lab=VG}
 C {lab_pin.sym} -100 190 0 0 {name=l185 lab=VSS}
 C {lab_pin.sym} -100 160 0 0 {name=l186 lab=VSS}
-T {Steered bits: bit k is ONE instance of 2^k unit fingers (w = 2^k x 1.5u, ng = 2^k), chosen over 2^k separate
+T {Steered bits: bit k is ONE instance of 2^k fingers (w = 2^k x 1.915u, ng = 2^k), chosen over 2^k separate
 units: the kit's mismatch sigma goes as 1/sqrt(w l), so its sigma equals that of 2^k independent units, and the
-finger width stays 1.5u so the ratio is exact. Master (m) and slave (s) bits are separate instances.
+finger width is the same in every bit so the binary ratio is exact; 1.915u against the replica's 1.5u sets the LSB. Master (m) and slave (s) bits are separate instances.
 Switches l=0.13u, w = 2^k x 0.5u: gate at VDDD, source at ~0.12 V, so ~0.45 V overdrive even at 1.08 V; drop
 <= 3 mV at every bit (same per finger), off side at Vgs = -0.12 V. Read switch on CODEk, hold switch on its complement.
 Drivers: two inverters a bit on VDDD (n 0.5u, p 1u, l=0.13u): cbk = not CODEk, ctk = CODEk; edges ~1 ns into
@@ -333,7 +334,7 @@ C {lab_pin.sym} -830 920 0 0 {name=l207 lab=xhm}
 C {lab_pin.sym} -870 950 0 0 {name=l208 lab=cb0}
 C {lab_pin.sym} -830 980 0 0 {name=l209 lab=um0}
 C {lab_pin.sym} -830 950 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -925 1100 0 0 {name=MUm0 l=8u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -925 1100 0 0 {name=MUm0 l=8u w=1.915u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -905 1070 0 0 {name=l211 lab=um0}
 C {lab_pin.sym} -945 1100 0 0 {name=l212 lab=VG}
 C {lab_pin.sym} -905 1130 0 0 {name=l213 lab=VSS}
@@ -348,7 +349,7 @@ C {lab_pin.sym} -830 1270 0 0 {name=l219 lab=xhs}
 C {lab_pin.sym} -870 1300 0 0 {name=l220 lab=cb0}
 C {lab_pin.sym} -830 1330 0 0 {name=l221 lab=us0}
 C {lab_pin.sym} -830 1300 0 0 {name=l222 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -925 1450 0 0 {name=MUs0 l=8u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -925 1450 0 0 {name=MUs0 l=8u w=1.915u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -905 1420 0 0 {name=l223 lab=us0}
 C {lab_pin.sym} -945 1450 0 0 {name=l224 lab=VG}
 C {lab_pin.sym} -905 1480 0 0 {name=l225 lab=VSS}
@@ -383,7 +384,7 @@ C {lab_pin.sym} -500 920 0 0 {name=l247 lab=xhm}
 C {lab_pin.sym} -540 950 0 0 {name=l248 lab=cb1}
 C {lab_pin.sym} -500 980 0 0 {name=l249 lab=um1}
 C {lab_pin.sym} -500 950 0 0 {name=l250 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -595 1100 0 0 {name=MUm1 l=8u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -595 1100 0 0 {name=MUm1 l=8u w=3.83u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -575 1070 0 0 {name=l251 lab=um1}
 C {lab_pin.sym} -615 1100 0 0 {name=l252 lab=VG}
 C {lab_pin.sym} -575 1130 0 0 {name=l253 lab=VSS}
@@ -398,7 +399,7 @@ C {lab_pin.sym} -500 1270 0 0 {name=l259 lab=xhs}
 C {lab_pin.sym} -540 1300 0 0 {name=l260 lab=cb1}
 C {lab_pin.sym} -500 1330 0 0 {name=l261 lab=us1}
 C {lab_pin.sym} -500 1300 0 0 {name=l262 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -595 1450 0 0 {name=MUs1 l=8u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -595 1450 0 0 {name=MUs1 l=8u w=3.83u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -575 1420 0 0 {name=l263 lab=us1}
 C {lab_pin.sym} -615 1450 0 0 {name=l264 lab=VG}
 C {lab_pin.sym} -575 1480 0 0 {name=l265 lab=VSS}
@@ -433,7 +434,7 @@ C {lab_pin.sym} -170 920 0 0 {name=l287 lab=xhm}
 C {lab_pin.sym} -210 950 0 0 {name=l288 lab=cb2}
 C {lab_pin.sym} -170 980 0 0 {name=l289 lab=um2}
 C {lab_pin.sym} -170 950 0 0 {name=l290 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -265 1100 0 0 {name=MUm2 l=8u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -265 1100 0 0 {name=MUm2 l=8u w=7.66u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -245 1070 0 0 {name=l291 lab=um2}
 C {lab_pin.sym} -285 1100 0 0 {name=l292 lab=VG}
 C {lab_pin.sym} -245 1130 0 0 {name=l293 lab=VSS}
@@ -448,7 +449,7 @@ C {lab_pin.sym} -170 1270 0 0 {name=l299 lab=xhs}
 C {lab_pin.sym} -210 1300 0 0 {name=l300 lab=cb2}
 C {lab_pin.sym} -170 1330 0 0 {name=l301 lab=us2}
 C {lab_pin.sym} -170 1300 0 0 {name=l302 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -265 1450 0 0 {name=MUs2 l=8u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -265 1450 0 0 {name=MUs2 l=8u w=7.66u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -245 1420 0 0 {name=l303 lab=us2}
 C {lab_pin.sym} -285 1450 0 0 {name=l304 lab=VG}
 C {lab_pin.sym} -245 1480 0 0 {name=l305 lab=VSS}
@@ -483,7 +484,7 @@ C {lab_pin.sym} 160 920 0 0 {name=l327 lab=xhm}
 C {lab_pin.sym} 120 950 0 0 {name=l328 lab=cb3}
 C {lab_pin.sym} 160 980 0 0 {name=l329 lab=um3}
 C {lab_pin.sym} 160 950 0 0 {name=l330 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 65 1100 0 0 {name=MUm3 l=8u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 65 1100 0 0 {name=MUm3 l=8u w=15.32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 85 1070 0 0 {name=l331 lab=um3}
 C {lab_pin.sym} 45 1100 0 0 {name=l332 lab=VG}
 C {lab_pin.sym} 85 1130 0 0 {name=l333 lab=VSS}
@@ -498,7 +499,7 @@ C {lab_pin.sym} 160 1270 0 0 {name=l339 lab=xhs}
 C {lab_pin.sym} 120 1300 0 0 {name=l340 lab=cb3}
 C {lab_pin.sym} 160 1330 0 0 {name=l341 lab=us3}
 C {lab_pin.sym} 160 1300 0 0 {name=l342 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 65 1450 0 0 {name=MUs3 l=8u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 65 1450 0 0 {name=MUs3 l=8u w=15.32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 85 1420 0 0 {name=l343 lab=us3}
 C {lab_pin.sym} 45 1450 0 0 {name=l344 lab=VG}
 C {lab_pin.sym} 85 1480 0 0 {name=l345 lab=VSS}
@@ -533,7 +534,7 @@ C {lab_pin.sym} 490 920 0 0 {name=l367 lab=xhm}
 C {lab_pin.sym} 450 950 0 0 {name=l368 lab=cb4}
 C {lab_pin.sym} 490 980 0 0 {name=l369 lab=um4}
 C {lab_pin.sym} 490 950 0 0 {name=l370 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 395 1100 0 0 {name=MUm4 l=8u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 395 1100 0 0 {name=MUm4 l=8u w=30.64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 415 1070 0 0 {name=l371 lab=um4}
 C {lab_pin.sym} 375 1100 0 0 {name=l372 lab=VG}
 C {lab_pin.sym} 415 1130 0 0 {name=l373 lab=VSS}
@@ -548,7 +549,7 @@ C {lab_pin.sym} 490 1270 0 0 {name=l379 lab=xhs}
 C {lab_pin.sym} 450 1300 0 0 {name=l380 lab=cb4}
 C {lab_pin.sym} 490 1330 0 0 {name=l381 lab=us4}
 C {lab_pin.sym} 490 1300 0 0 {name=l382 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 395 1450 0 0 {name=MUs4 l=8u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 395 1450 0 0 {name=MUs4 l=8u w=30.64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 415 1420 0 0 {name=l383 lab=us4}
 C {lab_pin.sym} 375 1450 0 0 {name=l384 lab=VG}
 C {lab_pin.sym} 415 1480 0 0 {name=l385 lab=VSS}
@@ -583,7 +584,7 @@ C {lab_pin.sym} 820 920 0 0 {name=l407 lab=xhm}
 C {lab_pin.sym} 780 950 0 0 {name=l408 lab=cb5}
 C {lab_pin.sym} 820 980 0 0 {name=l409 lab=um5}
 C {lab_pin.sym} 820 950 0 0 {name=l410 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 725 1100 0 0 {name=MUm5 l=8u w=48u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 725 1100 0 0 {name=MUm5 l=8u w=61.28u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 745 1070 0 0 {name=l411 lab=um5}
 C {lab_pin.sym} 705 1100 0 0 {name=l412 lab=VG}
 C {lab_pin.sym} 745 1130 0 0 {name=l413 lab=VSS}
@@ -598,7 +599,7 @@ C {lab_pin.sym} 820 1270 0 0 {name=l419 lab=xhs}
 C {lab_pin.sym} 780 1300 0 0 {name=l420 lab=cb5}
 C {lab_pin.sym} 820 1330 0 0 {name=l421 lab=us5}
 C {lab_pin.sym} 820 1300 0 0 {name=l422 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 725 1450 0 0 {name=MUs5 l=8u w=48u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 725 1450 0 0 {name=MUs5 l=8u w=61.28u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 745 1420 0 0 {name=l423 lab=us5}
 C {lab_pin.sym} 705 1450 0 0 {name=l424 lab=VG}
 C {lab_pin.sym} 745 1480 0 0 {name=l425 lab=VSS}
@@ -633,7 +634,7 @@ C {lab_pin.sym} 1150 920 0 0 {name=l447 lab=xhm}
 C {lab_pin.sym} 1110 950 0 0 {name=l448 lab=cb6}
 C {lab_pin.sym} 1150 980 0 0 {name=l449 lab=um6}
 C {lab_pin.sym} 1150 950 0 0 {name=l450 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1055 1100 0 0 {name=MUm6 l=8u w=96u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1055 1100 0 0 {name=MUm6 l=8u w=122.56u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1075 1070 0 0 {name=l451 lab=um6}
 C {lab_pin.sym} 1035 1100 0 0 {name=l452 lab=VG}
 C {lab_pin.sym} 1075 1130 0 0 {name=l453 lab=VSS}
@@ -648,7 +649,7 @@ C {lab_pin.sym} 1150 1270 0 0 {name=l459 lab=xhs}
 C {lab_pin.sym} 1110 1300 0 0 {name=l460 lab=cb6}
 C {lab_pin.sym} 1150 1330 0 0 {name=l461 lab=us6}
 C {lab_pin.sym} 1150 1300 0 0 {name=l462 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1055 1450 0 0 {name=MUs6 l=8u w=96u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1055 1450 0 0 {name=MUs6 l=8u w=122.56u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1075 1420 0 0 {name=l463 lab=us6}
 C {lab_pin.sym} 1035 1450 0 0 {name=l464 lab=VG}
 C {lab_pin.sym} 1075 1480 0 0 {name=l465 lab=VSS}

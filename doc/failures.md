@@ -245,3 +245,29 @@ run that showed them (block runs in a run folder under build/work/, not committe
   T-F/F deck).
 - **Fix:** the bench holds the idle inputs 0.2 V apart (off device about 50 nA, 0.05 % of
   TINJ): solved at tt. The macro itself still takes the EX-OR's own idle levels.
+
+## dac: ff_cold operating point lost again with the 69-finger replica (R16)
+- **What:** after the share change (read share 0.519-0.703 with a 69-finger replica and
+  injection copy), the whole macro's operating point failed at ff_cold at most codes; every
+  ff_cold item of lock, detune, freerun and startup had no value (sign-off run 3).
+- **Cause:** not isolated. The change had raised the unit finger's current from 1.136 to
+  1.449 uA (69 fingers for the same IREF), and the macro had solved 25 of 25 at the lower
+  density; the margin was already thin (note above).
+- **Fix:** replica and MINJ back to 88 fingers of 1.5u (1.136 uA each); fixed read and hold
+  parts 457 and 261 fingers; steered bit k 2^k fingers of 1.915u (LSB 1.451 uA); share law
+  still 0.519-0.704. dacop solves at ff_cold at codes 0, 16, 32, 64, 127 (signoff sim,
+  2026-12-22). freerun's step at ff_cold is then 28.3 MHz, over the 7-26 MHz row (open).
+
+## Phase model: out of memory before the first reset
+- **What:** the first calibration bench run grew to 24 GB and was killed before printing.
+- **Cause:** the model's code input is X until the calibration is reset; the table lookup then
+  gave 0 MHz, an infinite wait time, and a zero-delay loop of forked waits.
+- **Fix:** the model holds its phase while code or injen is unknown, and forks a wake-up on
+  s, code and injen only while injection is on (injection off: plain waits to the next half
+  period, 24 s instead of 32 s for the typical table).
+
+## Calibration bench: a second calibration read the first one's done
+- **What:** the CKDIV-stuck case reported done at 0 us with code 50.
+- **Cause:** done stays high after a calibration until en rises again and passes its
+  synchroniser; the bench waited for done alone.
+- **Fix:** the bench waits for busy, then for done.
