@@ -39,6 +39,7 @@ demo: netlist
 unit:
 	tclsh tests/lockfig_test.tcl build/tests/lockfig
 	tclsh tests/soa_test.tcl build/tests/soa
+	tclsh tests/model_test.tcl build/tests/model
 
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
 soa: netlist layout

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Bench calbench: the calibration RTL (rtl/cal.sv) in Icarus around the phase model
 # (model/tanlock_model.sv) as oscillator and divider, with the self-checking bench
-# benches/calbench/cal_tb.sv, once per frequency table: typical, and the two edge tables with
-# the target exactly at code 0 and at code 127 (tests/cases, written by scripts/ftables.tcl).
+# benches/calbench/cal_tb.sv, once per frequency table: each corner's, and the two edge tables
+# with the target exactly at code 0 and at code 127 (tests/cases, written by
+# scripts/ftables.tcl); about 25 s a table.
 #
 #   tclsh benches/calbench.tcl [RTL]        RTL: another source of module cal (fault tests)
 #
@@ -22,7 +23,8 @@ set rtl [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root 
 set work [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""
                 ? $env(SIGNOFF_DIR) : [file join $root build calbench]}]
 file mkdir $work
-set tables {ftable_tt.txt ftable_edge0.txt ftable_edge127.txt}
+set tables {ftable_tt.txt ftable_ss_cold.txt ftable_ss_hot.txt ftable_ff_cold.txt ftable_ff_hot.txt
+            ftable_edge0.txt ftable_edge127.txt}
 set srcs [list [file join $root benches calbench cal_tb.sv] \
               [file join $root model tanlock_model.sv] $rtl]
 foreach f [concat $srcs [lmap t $tables {file join $root tests cases $t}]] {

@@ -137,13 +137,18 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
    * - Second review, case 1: calibration waits 104 ns per code
      - a block that settles slower than 100 ns misleads the search
      - low
-     - none needed: no regulated loads; only the DAC loops and the oscillator settle
+     - none needed: no regulated loads; only the DAC loops and the oscillator settle; rtl/cal.sv
+       waits 16 REFCLK cycles (104.5 ns) after each code step
      - block bench ``settle`` (tt, ss_hot)
      - within 2 MHz 23-32 ns after a code step, within 0.006 MHz after 100 ns (signoff sim
        settle, 2026-12-21, first-cut DAC span; not rerun since)
    * - Second review, case 2: the Adler equation mixes clock and bit phase
      - sin(phi) with phi the clock phase halves the CID drift
      - high
-     - rule in doc/model.md: sin(2 phi), UI = phi / pi, drift check with s = 0
-     - the phase model (calibration issue)
-     - not built: pending ``review2_case2``
+     - rule in doc/model.md: sin(2 phi), UI = phi / pi, drift check with s = 0;
+       model/tanlock_model.sv uses sin(2 phi - psi) with phi the clock phase
+     - tests/model_test.tcl (``make unit``): locks 1010 data at half the bit rate; with s = 0
+       the clock runs at f_fr; the cid row (bench ``model``) is not built
+     - model_test: locked at 4899.511 MHz against 4899.5; with sin(phi) instead 4917.7 MHz,
+       which fails (2026-12-22); the drift through 31 identical digits waits for the cid run:
+       pending ``review2_case2``

@@ -2,7 +2,7 @@
 // Timed phase model of Tanlock (Tanlock architecture, section Injection and locking; phase
 // model rules: clock phase phi in radians, 2 pi per clock period = 2 UI):
 //
-//     d phi / dt = 2 pi f_fr(code) - omega_L * s(t) * sin(2 phi - psi)
+//     d phi / dt = 2 pi (f_fr(code) + shift * s(t)) - omega_L * s(t) * sin(2 phi - psi)
 //
 // s(t) = 1 for pulse_ps after each din transition delayed by latency_ps, only while
 // injen = 1. ck = 1 in the first half of each 2 pi period; ckdiv = ck / 32. With injection
@@ -14,7 +14,10 @@
 //                   linear between the codes listed)
 //   omega_l GRAD/S  injection strength, 1e9 rad/s     psi_rad     phase of the injection
 //   latency_ps      EX-OR to tail delay     pulse_ps    EX-OR pulse width
-//   shift_mhz       added to f_fr while injen = 1
+//   shift_mhz       added to f_fr while s = 1: a pulse moves the injection tail from the
+//                   slave's read tail to the master's, so the locking range's centre sits
+//                   off f_fr by shift x the pulse density (design review R18), and a run
+//                   of identical digits (s = 0) runs at f_fr, the state calibration saw
 // A missing file, fr missing at code 0 or 127, or an unparsed line is fatal; so is a din
 // transition with injen = 1 when an injection key is missing.
 module tanlock_model #(
@@ -71,14 +74,13 @@ module tanlock_model #(
             end else begin
                 n = $sscanf(line, "%s %f %s", key, v, extra);
                 if (n != 2) $fatal(1, "tanlock_model: %s line %0d: unparsed: %s", path, lineno, line);
-                case (key)
-                    "omega_l":    begin omega_l = v;    have_om = 1'b1; end
-                    "psi_rad":    begin psi_rad = v;    have_psi = 1'b1; end
-                    "latency_ps": begin latency_ps = v; have_lat = 1'b1; end
-                    "pulse_ps":   begin pulse_ps = v;   have_pw = 1'b1; end
-                    "shift_mhz":  begin shift_mhz = v;  have_sh = 1'b1; end
-                    default: $fatal(1, "tanlock_model: %s line %0d: unknown key %s", path, lineno, key);
-                endcase
+                // An if chain: Icarus compares a string case item by width and misses it.
+                if (key == "omega_l")         begin omega_l = v;    have_om = 1'b1; end
+                else if (key == "psi_rad")    begin psi_rad = v;    have_psi = 1'b1; end
+                else if (key == "latency_ps") begin latency_ps = v; have_lat = 1'b1; end
+                else if (key == "pulse_ps")   begin pulse_ps = v;   have_pw = 1'b1; end
+                else if (key == "shift_mhz")  begin shift_mhz = v;  have_sh = 1'b1; end
+                else $fatal(1, "tanlock_model: %s line %0d: unknown key %s", path, lineno, key);
             end
         end
         $fclose(fd);
@@ -95,7 +97,7 @@ module tanlock_model #(
 
     // Frequency in cycles per ps.
     function automatic real f_per_ps();
-        return (fr_mhz[code] + (injen ? shift_mhz : 0.0)) * 1.0e-6;
+        return (fr_mhz[code] + (s === 1'b1 ? shift_mhz : 0.0)) * 1.0e-6;
     endfunction
 
     // ck and the divider follow the count of half periods.

@@ -11,16 +11,14 @@ set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. tests cases]}]
 file mkdir $out
 set ftarget 4899.5
 
-# corner f(0) f(127) code_reached note. f(0) and f(127): bench fcover on the present DAC
-# (signoff sim, schematic core, 2026-12-22); code reached: bench freerun's trim search, at
-# ff_cold on the present DAC (2026-12-22), elsewhere sign-off run 3 (the DAC before its finger
-# counts changed, same share law within 0.1 %).
+# corner f(0) f(127) code_reached note: bench fcover (codes 0 and 127) and bench freerun's
+# trim search (the code reached) in sign-off run 4 (README, Results), schematic core.
 set corners {
-    tt      3765.6 6861.9 50 "fcover 2026-12-22; code 50 from sign-off run 3"
-    ss_cold 3079.0 5904.6 86 "fcover 2026-12-22; code 86 from sign-off run 3"
-    ss_hot  3175.8 5443.2 98 "fcover 2026-12-22; code 98 from sign-off run 3"
-    ff_hot  4664.0 7960.7 10 "fcover 2026-12-22; code 10 from sign-off run 3"
-    ff_cold 4516.3 8724.5 14 "fcover and freerun 2026-12-22"
+    tt      3765.56 6861.85 50 "sign-off run 4"
+    ss_cold 3078.96 5904.61 85 "sign-off run 4"
+    ss_hot  3175.79 5443.17 97 "sign-off run 4"
+    ff_cold 4516.34 8724.48 14 "sign-off run 4"
+    ff_hot  4664.04 7960.71 10 "sign-off run 4"
 }
 
 proc quad {x0 y0 x1 y1 x2 y2 x} {
@@ -50,7 +48,7 @@ foreach {name f0 f127 c note} $corners {
 }
 
 # Edge tables: the target exactly at an end of the range; the tt span.
-set span [expr {6861.9 - 3765.6}]
+set span [expr {6861.85 - 3765.56}]
 foreach {name f0} [list edge0 $ftarget edge127 [expr {$ftarget - $span}]] {
     set f127 [expr {$f0 + $span}]
     write_table [file join $out ftable_$name.txt] [list \

@@ -16,7 +16,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# 12,500 um2 of cells (880) at about half the core; the ring sits in the 20 um margin.
+# About 12,500 um2 of logic (some 880 cells after synthesis) at about half the core; the ring sits in the 20 um margin.
 export DIE_AREA  = 0 0 200 200
 export CORE_AREA = 20 20 180 180
 export PLACE_DENSITY = 0.55
@@ -29,7 +29,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(CAL_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(CAL_DIR)/fastroute.tcl
 
-# Decaps placed before detailed routing are not clean.
+# Fill without decap cells: fill placed before detailed routing is clean on this kit.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES ?= 2

@@ -1,0 +1,549 @@
+#!/usr/bin/env tclsh
+# Bench model_params: the phase model's parameters from block runs at one corner (phase model
+# rules; Tanlock architecture, section Injection and locking). The T-F/F with ideal tails as
+# the DAC's share law sets them, and the EX-OR driving its injection pair, in five short
+# ngspice transients, then the phase model in Icarus as a self-check:
+#
+#   1 table   tff alone at codes 0, 32, 64, 96, 127, EX-OR output at rest (ideal levels):
+#             fr CODE MHZ, 16 cycles after 2 ns
+#   2 inject  at the code cs whose interpolated table frequency lies nearest 4899.5 MHz, the
+#             EX-OR cell driving the tff: two data edges, then rest (latency_ps, pulse_ps and
+#             fr at cs); and a copy with the EX-OR held in its pulse state (shift_mhz)
+#   3, 4 lock 1010 data (a pulse every UI) with the clock Delta = 30 MHz above and below the
+#             centre fr(cs) + shift x pulse x bit rate: the locked clock phase at both gives
+#             omega_l and psi_rad
+#   5 check   as 3 at 3 Delta, a detuning that the fit does not see
+#   6 model   the phase model with these parameters, the same data and bit rates: its locked
+#             phases against the transistors' (at +-Delta a test of units and signs, at
+#             3 Delta of the fit itself)
+#
+# Definitions (the model's: s = 1 for pulse_ps from latency_ps after each data transition):
+#   latency_ps  the ideal data edge (the zero crossing of D, the EX-OR's undelayed input) to
+#               the rising zero crossing of the EX-OR output E = OUTP - OUTN (pulse start)
+#   pulse_ps    E's rising to falling zero crossing
+#   shift_mhz   tff frequency with E held in its pulse state less that with E at rest
+#   phase       the clock phase phi in radians, 2 pi a clock period, 0 at the rising zero
+#               crossing of CKP - CKN (the model's rising ck edge), taken at the ideal data
+#               edge, modulo pi (the two lock states are pi apart)
+#   omega_l, psi_rad  from the averaged equation, with the pulse middle's phase
+#               phi_m = phi + 2 pi f_c (latency + pulse / 2) and <s> = pulse x bit rate:
+#                   2 pi (fr + shift <s> - f_b / 2) = omega_l <s> g sin(2 phi_m - psi)
+#               g = sin(w) / w, w = 2 pi f_c pulse: sin(2 phi - psi) averaged over the pulse,
+#               through which phi advances by w. The stable state has cos(2 phi_m - psi) > 0,
+#               so 2 phi_m at -Delta lies ahead of that at +Delta by asin(k-/omega_l) +
+#               asin(k+/omega_l), k = 2 pi Delta / (<s> g): that gap gives omega_l, then psi.
+#               This first fit is then refined on the model's equation itself over one UI
+#               (see "refined" below), which matches both phases exactly.
+#
+# Prints "name = number" lines (fr at the codes, code_inj, latency_ps, pulse_ps, shift_mhz,
+# omega_l in 1e9 rad/s, psi_rad, the transistor and model phases at +-Delta and 3 Delta and
+# their gaps) and writes $SIGNOFF_DIR/params.txt in the model's format (+params=FILE). A failed
+# simulation, a missing measure, an unparsed value, a run that is not locked, or no solution
+# for omega_l exits non-zero.
+#
+# Run as a command bench of signoff (cell tff: $SIGNOFF_HEADER holds the corner's models and
+# parameters, $SIGNOFF_NETLIST the tff); the EX-OR and the bias cell come from the library's
+# schematic netlists, build/netlist/{xor,bias}.spice, unless the netlist holds them.
+
+proc fail {msg} {
+    puts stderr "model_params: $msg"
+    exit 1
+}
+
+set PI 3.14159265358979323846
+set root [pwd]
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set (run it from signoff)" }
+}
+set work $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+file mkdir $work
+foreach tool {ngspice iverilog vvp /usr/bin/time} {
+    if {[auto_execok $tool] eq ""} { fail "$tool not found" }
+}
+set fh [open $env(SIGNOFF_NETLIST)]; set nltext [read $fh]; close $fh
+set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+foreach c {tff xor bias} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$c\\s" $nltext]} {
+        if {$c eq "tff"} { fail "the netlist holds no tff (bench entry: cell = \"tff\")" }
+        set f [file join $root build netlist $c.spice]
+        if {![file readable $f]} { fail "missing $f (make netlist)" }
+        lappend includes $f
+    }
+}
+foreach f [list [file join $root model tanlock_model.sv] \
+               [file join $root benches model_params model_tb.sv]] {
+    if {![file readable $f]} { fail "missing $f" }
+}
+
+# ---- settings --------------------------------------------------------------------------------
+set codes {0 32 64 96 127}
+set target 4899.5       ;# MHz, the clock at 9.799 Gb/s
+set delta 30.0          ;# MHz, the clock's offset from the centre in the lock runs
+set tsk 51e-12          ;# the delay cell's copy DD: 0.5 UI at 9.799 Gb/s, as bench xor_pulse
+set tedge 20e-12        ;# ideal data edges, 0-100 %
+set tdata 1e-9          ;# 1010 data from here (the tff's start kick settles in about 1 ns)
+set tstop_lock 40e-9    ;# lock runs: 40 ns; lock_check fails a run not settled by its window
+set nwin 32             ;# lock runs: the phase is read over the last nwin clock cycles
+
+set core_s 0.0
+
+# ---- ngspice ---------------------------------------------------------------------------------
+# Writes NAME.sp in the work folder, runs it in batch (one thread), and returns the
+# "name = number" lines it echoed as a dict. Any ngspice error or a non-numeric value fails.
+proc run_deck {name body} {
+    global work includes core_s
+    set deck [file join $work $name.sp]
+    set log [file join $work $name.log]
+    set fh [open $deck w]
+    puts $fh "model_params $name"
+    foreach f $includes { puts $fh ".include $f" }
+    puts -nonewline $fh $body
+    puts $fh ".end"
+    close $fh
+    set tfile [file join $work $name.time]
+    set rc [catch {exec /usr/bin/time -f "%U %S" -o $tfile ngspice -b $deck > $log 2>@1} err]
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {[file readable $tfile]} {
+        set fh [open $tfile]; set tt [read $fh]; close $fh
+        if {[regexp {([0-9.]+) ([0-9.]+)\s*$} $tt -> u s]} {
+            set core_s [expr {$core_s + $u + $s}]
+            puts "note: deck $name took [format %.1f [expr {$u + $s}]] core-seconds"
+        }
+    }
+    if {$rc} { fail "$name: ngspice failed ($err), see $log" }
+    foreach pat {{(?i)^\s*error} {(?i)simulation\(s\) aborted} {(?i)timestep too small}
+                 {(?i)no convergence} {(?i)measure.*failed} {(?i)^.*: no such vector}} {
+        if {[regexp -line $pat $text line]} { fail "$name: \"$line\" in $log" }
+    }
+    set res [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
+        if {![string is double -strict $v] || [string match -nocase *nan* $v]
+            || [string match -nocase *inf* $v]} {
+            fail "$name: $k = $v is not a number"
+        }
+        dict set res $k $v
+    }
+    return $res
+}
+
+proc need {res name keys} {
+    foreach k $keys {
+        if {![dict exists $res $k]} { fail "$name: no value for $k" }
+    }
+}
+
+# Ideal DAC tails of one tff copy at a code: per latch 1 mA split read/hold by the share
+# a = (457 x 100 uA/88 + code x 100 uA/88 x 1.915/1.5) / 1 mA (cells/dac.sch), TINJ 0.1 mA.
+proc tails {tag code} {
+    set a [expr {(457 * 100e-6 / 88 + $code * 100e-6 / 88 * 1.915 / 1.5) / 1e-3}]
+    set r [expr {$a * 1e-3}]
+    set h [expr {(1 - $a) * 1e-3}]
+    return "ITM$tag tm$tag 0 $r\nIHM$tag hm$tag 0 $h\nITS$tag ts$tag 0 $r\nIHS$tag hs$tag 0 $h\nITI$tag ti$tag 0 0.1m\n"
+}
+
+# One tff copy: injection inputs INP INN, its tails, clock and divider loads, start kick.
+proc tff_copy {tag code inp inn} {
+    set s "Xt$tag vcc 0 $inp $inn tm$tag hm$tag ts$tag hs$tag ti$tag ckp$tag ckn$tag cdp$tag cdn$tag vbn vbh tff\n"
+    append s [tails $tag $code]
+    # loads: clock 50 fF a side, divider input about 20 fF a side (as bench tff_fr)
+    append s "CLP$tag ckp$tag 0 50f\nCLN$tag ckn$tag 0 50f\nCDP$tag cdp$tag 0 20f\nCDN$tag cdn$tag 0 20f\n"
+    # defined start: 0.5 mA from the master node MP for 50 ps (as the whole-chain benches)
+    append s "IK$tag xt$tag.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)\n"
+    return $s
+}
+
+# The EX-OR driving a tff copy's injection pair: data D (B input, L1) and DD (A input, L0),
+# +-0.125 V a side about their levels as bench xor_pulse, from ideal sources vd$tag, vdd$tag
+# (-1 .. +1), and the wire from the EX-OR to the tff, 8 fF a side (spice/tanlock.spice).
+proc xor_copy {tag dsrc ddsrc} {
+    set s "Vd$tag d$tag 0 $dsrc\nVdd$tag dd$tag 0 $ddsrc\n"
+    append s "Bap$tag ap$tag 0 V = v(vcc) - 0.125 + 0.125*v(dd$tag)\n"
+    append s "Ban$tag an$tag 0 V = v(vcc) - 0.125 - 0.125*v(dd$tag)\n"
+    append s "Bbp$tag bp$tag 0 V = v(l1) - 0.125 + 0.125*v(d$tag)\n"
+    append s "Bbn$tag bn$tag 0 V = v(l1) - 0.125 - 0.125*v(d$tag)\n"
+    append s "Xx$tag vcc vddd 0 ap$tag an$tag bp$tag bn$tag ep$tag en$tag injen vbn vbh xor\n"
+    append s "CwEP$tag ep$tag 0 8f\nCwEN$tag en$tag 0 8f\n"
+    return $s
+}
+
+# Supplies and bias. Deck table: the bias cell at IREF = 100 uA, its VBN and VBH copied by
+# ideal buffers and read at 1 ns. The decks with the EX-OR: those two readings as ideal
+# sources (as the EX-OR's own bench takes them), and the L1 reference of bench xor_pulse (one
+# Vbe of an npn13G2 at 0.5 mA below VCC, own supply); with the bias cell in these decks the
+# operating point failed (NaN in the HBT temperature limiting, at tt). These decks also set
+# rshunt=1e8 (10 nA/V on every node, against the sign-off's 1e9): with 1e9 the EX-OR's own
+# operating point fails at ff_hot on the schematic (bench xor_pulse alone as well); at tt
+# 1e8 moves latency and pulse by 0.04 ps and fr by 0.14 MHz. No DAC here for it to load.
+set supplies {VCC vcc 0 {vdd}
+VDDD vddd 0 {vddd}
+VINJ injen 0 {vddd}
+}
+set biascell {IIREF 0 iref 100u
+Xbias vcc 0 iref vbnb vbhb bias
+EVBN vbn 0 vbnb 0 1
+EVBH vbh 0 vbhb 0 1
+}
+proc fixedbias {vbn vbh} {
+    return ".option rshunt=1e8\nVBN vbn 0 $vbn\nVBH vbh 0 $vbh\nVccr vccr 0 {vdd}\nXQR vccr vccr l1 0 npn13G2 Nx=1\nIr l1 0 0.5m\n"
+}
+
+# 16 clock cycles from td: frequency in MHz as variable f$tag.
+proc freq_meas {tag td} {
+    return "let dk$tag = v(ckp$tag) - v(ckn$tag)\nmeas tran a$tag when dk$tag=0 rise=1 td=$td\nmeas tran b$tag when dk$tag=0 rise=17 td=$td\nlet f$tag = 16/(b$tag - a$tag)/1e6\n"
+}
+
+proc fmt {x} { return [format %.6g $x] }
+
+# ---- 1: frequency table ----------------------------------------------------------------------
+set body "$supplies$biascell"
+# EX-OR output at rest, ideal levels as bench tff_fr: INN high, so TINJ flows into the slave's
+# read tail; 0.2 V apart so that the off injection device keeps about 50 nA
+append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
+set save ""
+set ctl ""
+foreach c $codes {
+    append body [tff_copy $c $c inp inn]
+    append save " ckp$c ckn$c"
+    append ctl [freq_meas $c 2n]
+    append ctl "echo \"fr_code${c}_mhz = \$&f$c\"\n"
+}
+# 2 ns to settle, then 16 cycles: 8 ns covers down to 2.7 GHz
+append body ".control\nset num_threads=1\nsave$save vbn vbh\ntran 1p 8n\n$ctl"
+append body "meas tran vbn_v find v(vbn) at=1n\nmeas tran vbh_v find v(vbh) at=1n\n"
+append body "echo \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"
+set r1 [run_deck table $body]
+need $r1 table [concat [lmap c $codes {set _ fr_code${c}_mhz}] {vbn_v vbh_v}]
+set fr [dict create]
+foreach c $codes { dict set fr $c [dict get $r1 fr_code${c}_mhz] }
+set vbn [dict get $r1 vbn_v]
+set vbh [dict get $r1 vbh_v]
+puts "note: bias cell at 100 uA: vbn $vbn V, vbh $vbh V"
+set common "$supplies[fixedbias $vbn $vbh]"
+
+# The code whose interpolated frequency (linear between the listed codes, as the model
+# interpolates; the share a is linear in the code) lies nearest the target.
+proc fr_interp {fr code} {
+    set ks [lsort -integer [dict keys $fr]]
+    for {set i 1} {$i < [llength $ks]} {incr i} {
+        set k0 [lindex $ks [expr {$i - 1}]]; set k1 [lindex $ks $i]
+        if {$code <= $k1} {
+            set f0 [dict get $fr $k0]; set f1 [dict get $fr $k1]
+            return [expr {$f0 + ($f1 - $f0) * ($code - $k0) / double($k1 - $k0)}]
+        }
+    }
+    return [dict get $fr [lindex $ks end]]
+}
+set cs -1
+set best 1e99
+for {set c 0} {$c < 128} {incr c} {
+    set e [expr {abs([fr_interp $fr $c] - $target)}]
+    if {$e < $best} { set best $e; set cs $c }
+}
+if {$best > 60.0} {
+    fail "no code within 60 MHz of $target MHz (nearest: code $cs at [fmt [fr_interp $fr $cs]] MHz)"
+}
+
+# ---- 2: latency, pulse width, frequencies at rest and in the pulse state at code cs ----------
+set t1 0.6e-9
+set t2 1.4e-9
+set body $common
+# copy r: a rising data edge at t1 and a falling one at t2, DD 0.5 UI later, then at rest
+set ta [expr {$t1 - $tedge / 2}]
+set tb [expr {$t2 - $tedge / 2}]
+set pwl_d "PWL(0 -1 $ta -1 [expr {$ta + $tedge}] 1 $tb 1 [expr {$tb + $tedge}] -1)"
+set pwl_dd "PWL(0 -1 [expr {$ta + $tsk}] -1 [expr {$ta + $tsk + $tedge}] 1 [expr {$tb + $tsk}] 1 [expr {$tb + $tsk + $tedge}] -1)"
+append body [xor_copy r $pwl_d $pwl_dd] [tff_copy r $cs epr enr]
+# copy p: D high, DD low: the EX-OR held in its pulse state
+append body [xor_copy p "DC 1" "DC -1"] [tff_copy p $cs epp enp]
+set ctl "let ve = v(epr) - v(enr)\n"
+append ctl "meas tran td1 when v(dr)=0 rise=1\nmeas tran td2 when v(dr)=0 fall=1\n"
+append ctl "meas tran te1 when ve=0 rise=1 td=[expr {$t1 - 0.1e-9}]\nmeas tran te2 when ve=0 fall=1 td=[expr {$t1 - 0.1e-9}]\n"
+append ctl "meas tran te3 when ve=0 rise=1 td=[expr {$t2 - 0.1e-9}]\nmeas tran te4 when ve=0 fall=1 td=[expr {$t2 - 0.1e-9}]\n"
+append ctl "let lat = (te1 - td1 + te3 - td2)/2*1e12\nlet pw = (te2 - te1 + te4 - te3)/2*1e12\n"
+append ctl "let pwr = (te2 - te1)*1e12\nlet pwf = (te4 - te3)*1e12\n"
+append ctl [freq_meas r 2.2n] [freq_meas p 2.2n]
+append ctl "meas tran epv find ve at=2n\nlet sh = fp - fr\n"
+foreach k {lat pw pwr pwf fr fp sh} { append ctl "echo \"x_$k = \$&$k\"\n" }
+append ctl "echo \"x_ep = \$&epv\"\n"
+append body ".control\nset num_threads=1\nsave dr epr enr ckpr cknr ckpp cknp\ntran 1p 7n\n$ctl.endc\n"
+set r2 [run_deck inject $body]
+need $r2 inject {x_lat x_pw x_pwr x_pwf x_fr x_fp x_sh x_ep}
+set lat [dict get $r2 x_lat]
+set pw [dict get $r2 x_pw]
+set frs [dict get $r2 x_fr]
+set shift [dict get $r2 x_sh]
+if {$pw < 10 || $pw > 100} { fail "inject: pulse width $pw ps out of any sense" }
+if {$lat < 0 || $lat > 100} { fail "inject: latency $lat ps out of any sense" }
+puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict get $r2 x_pwf]] ps (falling D); E at rest [fmt [dict get $r2 x_ep]] V; fr $frs MHz here against [fmt [fr_interp $fr $cs]] MHz interpolated"
+
+# ---- 3, 4: locked runs at +-delta -------------------------------------------------------------
+# f_b / 2 = fr + shift x pulse x f_b + delta  ->  f_b = (fr + delta) / (1/2 - shift x pulse)
+proc bitrate {frs shift pw d} {
+    return [expr {($frs + $d) * 1e6 / (0.5 - $shift * 1e6 * $pw * 1e-12)}]
+}
+proc wrap {x m} {
+    set y [expr {fmod($x, $m)}]
+    if {$y < 0} { set y [expr {$y + $m}] }
+    return $y
+}
+
+# Circular mean of 2 phi_m (pulse middle) over the rising clock crossings in rises.
+proc locked_x {rises fc tdata lat pw} {
+    global PI
+    set sx 0.0; set cx 0.0
+    foreach r $rises {
+        set x [expr {4 * $PI * $fc * ($tdata + ($lat + $pw / 2) * 1e-12 - $r)}]
+        set sx [expr {$sx + sin($x)}]; set cx [expr {$cx + cos($x)}]
+    }
+    return [wrap [expr {atan2($sx, $cx)}] [expr {2 * $PI}]]
+}
+
+# Lock checks on the window's rising crossings: mean period against 2 UI, and the phase of the
+# window's second half less that of its first.
+proc lock_check {name rises fc tdata lat pw} {
+    global PI
+    set n [llength $rises]
+    set per [expr {([lindex $rises end] - [lindex $rises 0]) / ($n - 1)}]
+    set perr [expr {abs($per * $fc - 1)}]
+    set h [expr {$n / 2}]
+    set xa [locked_x [lrange $rises 0 [expr {$h - 1}]] $fc $tdata $lat $pw]
+    set xb [locked_x [lrange $rises $h end] $fc $tdata $lat $pw]
+    set dx [expr {[wrap [expr {$xb - $xa + $PI}] [expr {2 * $PI}]] - $PI}]
+    puts "note: $name: period off 2 UI by [format %.4f [expr {$perr * 100}]] %, clock phase drift [format %.4f [expr {$dx / 2}]] rad over [expr {$n / 2}] cycles"
+    if {$perr > 2e-4 || abs($dx / 2) > 0.02} { fail "$name: not locked by the window" }
+}
+
+set fb [dict create]
+set xtr [dict create]
+set twin [dict create]
+foreach sgn {plus minus check} d [list $delta [expr {-$delta}] [expr {3 * $delta}]] {
+    set f_b [bitrate $frs $shift $pw $d]
+    set ui [expr {1.0 / $f_b}]
+    set fc [expr {$f_b / 2}]
+    dict set fb $sgn $f_b
+    set tw [expr {$tstop_lock - ($nwin + 1.5) / $fc}]
+    dict set twin $sgn $tw
+    set body $common
+    set td [expr {$tdata - $tedge / 2}]
+    set pd "PULSE(-1 1 $td $tedge $tedge [expr {$ui - $tedge}] [expr {2 * $ui}])"
+    set pdd "PULSE(-1 1 [expr {$td + $tsk}] $tedge $tedge [expr {$ui - $tedge}] [expr {2 * $ui}])"
+    append body [xor_copy l $pd $pdd] [tff_copy l $cs epl enl]
+    set ctl "let dk = v(ckpl) - v(cknl)\nlet ve = v(epl) - v(enl)\n"
+    for {set i 1} {$i <= $nwin} {incr i} {
+        append ctl "meas tran r$i when dk=0 rise=$i td=$tw\necho \"rise$i = \$&r$i\"\n"
+    }
+    # the EX-OR pulse in the window (in-run latency, against the data edge before it)
+    append ctl "meas tran ea when ve=0 rise=1 td=$tw\nmeas tran eb when ve=0 fall=1 td=$tw\n"
+    append ctl "meas tran ec when ve=0 fall=2 td=$tw\n"
+    append ctl "echo \"erise = \$&ea\"\necho \"efall = \$&eb\"\necho \"efall2 = \$&ec\"\n"
+    append body ".control\nset num_threads=1\nsave ckpl cknl epl enl\ntran 1p $tstop_lock\n$ctl.endc\n"
+    set r [run_deck lock_$sgn $body]
+    set keys {erise efall efall2}
+    for {set i 1} {$i <= $nwin} {incr i} { lappend keys rise$i }
+    need $r lock_$sgn $keys
+    set rises {}
+    for {set i 1} {$i <= $nwin} {incr i} { lappend rises [dict get $r rise$i] }
+    lock_check "lock $sgn (f_b [format %.2f [expr {$f_b / 1e6}]] Mb/s)" $rises $fc $tdata $lat $pw
+    set ea [dict get $r erise]
+    set k [expr {floor(($ea - $tdata) / $ui)}]
+    set ef [dict get $r efall]
+    if {$ef < $ea} { set ef [dict get $r efall2] }
+    puts "note: lock $sgn: in-run latency [fmt [expr {($ea - $tdata - $k * $ui) * 1e12}]] ps, pulse [fmt [expr {($ef - $ea) * 1e12}]] ps"
+    dict set xtr $sgn [locked_x $rises $fc $tdata $lat $pw]
+}
+
+# ---- omega_l and psi --------------------------------------------------------------------------
+set xp [dict get $xtr plus]
+set xm [dict get $xtr minus]
+set dgap [wrap [expr {$xm - $xp}] [expr {2 * $PI}]]
+set k [dict create]
+foreach sgn {plus minus} {
+    set f_b [dict get $fb $sgn]
+    set s_avg [expr {$pw * 1e-12 * $f_b}]
+    set w [expr {2 * $PI * $f_b / 2 * $pw * 1e-12}]
+    set g [expr {sin($w) / $w}]
+    # rad/s
+    dict set k $sgn [expr {2 * $PI * $delta * 1e6 / ($s_avg * $g)}]
+}
+set kp [dict get $k plus]
+set km [dict get $k minus]
+set kmax [expr {max($kp, $km)}]
+proc gapof {kp km om} { return [expr {asin($kp / $om) + asin($km / $om)}] }
+if {$dgap <= 0 || $dgap >= [gapof $kp $km $kmax]} {
+    fail "2 phi_m at -delta less that at +delta is [fmt $dgap] rad, outside (0, [fmt [gapof $kp $km $kmax]]): no stable solution (a sign error, or not locked)"
+}
+set lo $kmax
+set hi [expr {$kmax * 1e6}]
+for {set i 0} {$i < 200} {incr i} {
+    set mid [expr {($lo + $hi) / 2}]
+    if {[gapof $kp $km $mid] > $dgap} { set lo $mid } else { set hi $mid }
+}
+set omega [expr {($lo + $hi) / 2}]
+set psi [expr {[wrap [expr {$xp + asin($kp / $omega) + $PI}] [expr {2 * $PI}]] - $PI}]
+set omega_avg $omega
+set psi_avg $psi
+
+# Refined: the averaged equation takes phi as linear through the pulse; with omega_l x pulse near 0.4
+# rad it is not, and the model run with the averaged fit sat 0.1 rad off the transistors at
+# both detunings (tt). So the fit is refined on the model's own equation over one UI: from
+# phi0 at a data edge, phi runs at 2 pi fr to the pulse, through the pulse by the equation
+# (RK4, 200 steps), then at 2 pi fr to the next edge; locked, it returns phi0 + pi. The
+# clock crossing (phi through a multiple of pi) in that UI gives 2 phi_m as the decks read
+# it from CKP - CKN. Newton on (omega_l, psi) matches both detunings, from the averaged fit.
+proc ui_map {phi0 om psi f fsh lat pw tb} {
+    global PI
+    set tau -1
+    set w0 [expr {2 * $PI * $f}]
+    set w1 [expr {2 * $PI * ($f + $fsh)}]
+    # segment 1: linear to the pulse
+    set phi [expr {$phi0 + $w0 * $lat}]
+    if {floor($phi / $PI) > floor($phi0 / $PI)} {
+        set tau [expr {(floor($phi / $PI) * $PI - $phi0) / $w0}]
+    }
+    # segment 2: the pulse
+    set n 200
+    set h [expr {$pw / $n}]
+    for {set i 0} {$i < $n} {incr i} {
+        set p0 $phi
+        set k1 [expr {$w1 - $om * sin(2 * $p0 - $psi)}]
+        set k2 [expr {$w1 - $om * sin(2 * ($p0 + $h / 2 * $k1) - $psi)}]
+        set k3 [expr {$w1 - $om * sin(2 * ($p0 + $h / 2 * $k2) - $psi)}]
+        set k4 [expr {$w1 - $om * sin(2 * ($p0 + $h * $k3) - $psi)}]
+        set phi [expr {$p0 + $h / 6 * ($k1 + 2 * $k2 + 2 * $k3 + $k4)}]
+        if {$tau < 0 && floor($phi / $PI) > floor($p0 / $PI)} {
+            set tau [expr {$lat + ($i + (floor($phi / $PI) * $PI - $p0) / ($phi - $p0)) * $h}]
+        }
+    }
+    # segment 3: linear to the next data edge
+    set p0 $phi
+    set phi [expr {$p0 + $w0 * ($tb - $lat - $pw)}]
+    if {$tau < 0 && floor($phi / $PI) > floor($p0 / $PI)} {
+        set tau [expr {$lat + $pw + (floor($phi / $PI) * $PI - $p0) / $w0}]
+    }
+    return [list $phi $tau]
+}
+
+# 2 phi_m of the locked state (the stable fixed point of the map, by iteration).
+proc map_x {om psi f fsh lat pw tb} {
+    global PI
+    set phi0 0.0
+    for {set it 0} {$it < 5000} {incr it} {
+        lassign [ui_map $phi0 $om $psi $f $fsh $lat $pw $tb] phi tau
+        set next [wrap [expr {$phi - $PI}] [expr {2 * $PI}]]
+        set d [expr {[wrap [expr {$next - $phi0 + $PI}] [expr {2 * $PI}]] - $PI}]
+        set phi0 $next
+        if {abs($d) < 1e-12} { break }
+    }
+    if {abs($d) >= 1e-9} { return -code error "the one-UI map did not settle" }
+    lassign [ui_map $phi0 $om $psi $f $fsh $lat $pw $tb] phi tau
+    if {$tau < 0} { return -code error "no clock crossing in the UI" }
+    set fc [expr {1.0 / (2 * $tb)}]
+    return [wrap [expr {4 * $PI * $fc * ($lat + $pw / 2 - $tau)}] [expr {2 * $PI}]]
+}
+
+proc resid {om psi} {
+    global PI fb frs shift lat pw xtr
+    set r {}
+    foreach sgn {plus minus} {
+        set tb [expr {1.0 / [dict get $fb $sgn]}]
+        set x [map_x $om $psi [expr {$frs * 1e6}] [expr {$shift * 1e6}] [expr {$lat * 1e-12}] \
+                   [expr {$pw * 1e-12}] $tb]
+        lappend r [expr {[wrap [expr {$x - [dict get $xtr $sgn] + $PI}] [expr {2 * $PI}]] - $PI}]
+    }
+    return $r
+}
+
+set conv 0
+for {set it 0} {$it < 30} {incr it} {
+    if {[catch {resid $omega $psi} r0]} { fail "refinement: $r0 (omega_l [fmt $omega], psi [fmt $psi])" }
+    if {max(abs([lindex $r0 0]), abs([lindex $r0 1])) < 1e-7} { set conv 1; break }
+    set dom [expr {$omega * 1e-4}]
+    set dps 1e-4
+    if {[catch {resid [expr {$omega + $dom}] $psi} ro]} { fail "refinement: $ro" }
+    if {[catch {resid $omega [expr {$psi + $dps}]} rp]} { fail "refinement: $rp" }
+    set a11 [expr {([lindex $ro 0] - [lindex $r0 0]) / $dom}]
+    set a21 [expr {([lindex $ro 1] - [lindex $r0 1]) / $dom}]
+    set a12 [expr {([lindex $rp 0] - [lindex $r0 0]) / $dps}]
+    set a22 [expr {([lindex $rp 1] - [lindex $r0 1]) / $dps}]
+    set det [expr {$a11 * $a22 - $a12 * $a21}]
+    if {$det == 0} { fail "refinement: singular Jacobian" }
+    set dom_n [expr {-( $a22 * [lindex $r0 0] - $a12 * [lindex $r0 1]) / $det}]
+    set dps_n [expr {-(-$a21 * [lindex $r0 0] + $a11 * [lindex $r0 1]) / $det}]
+    # damped: at most 30 % in omega_l and 0.3 rad in psi a step
+    set lim [expr {0.3 * $omega}]
+    if {abs($dom_n) > $lim} { set sc [expr {$lim / abs($dom_n)}]; set dom_n [expr {$dom_n * $sc}]; set dps_n [expr {$dps_n * $sc}] }
+    if {abs($dps_n) > 0.3} { set sc [expr {0.3 / abs($dps_n)}]; set dom_n [expr {$dom_n * $sc}]; set dps_n [expr {$dps_n * $sc}] }
+    set omega [expr {$omega + $dom_n}]
+    set psi [expr {[wrap [expr {$psi + $dps_n + $PI}] [expr {2 * $PI}]] - $PI}]
+    if {$omega <= 0} { fail "refinement: omega_l went negative" }
+}
+if {!$conv} { fail "refinement: no convergence in 30 Newton steps" }
+puts "note: averaged fit omega_l [fmt [expr {$omega_avg / 1e9}]], psi_rad [fmt $psi_avg]; on the one-UI map omega_l [fmt [expr {$omega / 1e9}]], psi_rad [fmt $psi]"
+set omega_g [expr {$omega / 1e9}]
+
+# The clock phase at the ideal data edge, modulo pi, from 2 phi_m.
+proc phase_d {x fc lat pw} {
+    global PI
+    return [wrap [expr {$x / 2 - 2 * $PI * $fc * ($lat + $pw / 2) * 1e-12}] $PI]
+}
+
+# ---- parameter file ---------------------------------------------------------------------------
+set frall $fr
+dict set frall $cs $frs
+set pfile [file join $work params.txt]
+set fh [open $pfile w]
+puts $fh "# phase model parameters, corner $corner: block runs of bench model_params"
+puts $fh "# fr: tff with ideal tails, EX-OR output at rest (code $cs: with the EX-OR cell at rest)"
+foreach c [lsort -integer [dict keys $frall]] { puts $fh "fr $c [format %.2f [dict get $frall $c]]" }
+puts $fh "omega_l [format %.6g $omega_g]"
+puts $fh "psi_rad [format %.6g $psi]"
+puts $fh "latency_ps [format %.6g $lat]"
+puts $fh "pulse_ps [format %.6g $pw]"
+puts $fh "shift_mhz [format %.6g $shift]"
+close $fh
+
+# ---- 5: the model with these parameters ---------------------------------------------------------
+set vvp [file join $work model_tb.vvp]
+if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $root benches model_params model_tb.sv] \
+                [file join $root model tanlock_model.sv] 2>@1} out]} {
+    fail "model compile failed:\n$out"
+}
+set xmod [dict create]
+foreach sgn {plus minus check} {
+    set f_b [dict get $fb $sgn]
+    set log [file join $work model_$sgn.log]
+    set rc [catch {exec vvp -n $vvp +params=$pfile +code=$cs +ui_ps=[expr {1e12 / $f_b}] \
+                       +tdata_ps=[expr {$tdata * 1e12}] +twin_ps=[expr {[dict get $twin $sgn] * 1e12}] \
+                       +tstop_ps=[expr {$tstop_lock * 1e12}] > $log 2>@1} err]
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {$rc || [regexp -line {(?i)fatal|error} $text]} { fail "model $sgn: vvp failed: $err, see $log" }
+    set rises {}
+    foreach {- t} [regexp -all -inline -line {^RISE ([0-9.eE+-]+)$} $text] { lappend rises [expr {$t * 1e-12}] }
+    if {![regexp -line {^DONE (\d+)$} $text -> n] || $n != [llength $rises] || $n < $nwin} {
+        fail "model $sgn: [llength $rises] rising edges in the window, no DONE line or too few"
+    }
+    lock_check "model $sgn" $rises [expr {$f_b / 2}] $tdata $lat $pw
+    dict set xmod $sgn [locked_x $rises [expr {$f_b / 2}] $tdata $lat $pw]
+}
+
+# ---- figures ------------------------------------------------------------------------------------
+foreach c $codes { puts "fr_code${c}_mhz = [format %.2f [dict get $fr $c]]" }
+puts "code_inj = $cs"
+puts "fr_inj_mhz = [format %.2f $frs]"
+puts "latency_ps = [format %.3f $lat]"
+puts "pulse_ps = [format %.3f $pw]"
+puts "shift_mhz = [format %.3f $shift]"
+puts "omega_l = [format %.5g $omega_g]"
+puts "psi_rad = [format %.5f $psi]"
+foreach sgn {plus minus check} {
+    set fc [expr {[dict get $fb $sgn] / 2}]
+    set pt [phase_d [dict get $xtr $sgn] $fc $lat $pw]
+    set pm [phase_d [dict get $xmod $sgn] $fc $lat $pw]
+    set gap [expr {[wrap [expr {$pm - $pt + $PI / 2}] $PI] - $PI / 2}]
+    puts "bitrate_${sgn}_mbps = [format %.3f [expr {[dict get $fb $sgn] / 1e6}]]"
+    puts "phase_tr_${sgn}_rad = [format %.4f $pt]"
+    puts "phase_model_${sgn}_rad = [format %.4f $pm]"
+    puts "phase_gap_${sgn}_rad = [format %.5f $gap]"
+}
+puts "note: ngspice core time [format %.1f $core_s] s; parameters in $pfile"

@@ -16,7 +16,10 @@ target. There is no VCO, charge pump or loop filter.
                                                                 │       │          (master)   ÷32, CML→CMOS   153.1 MHz
  IREF ─► bias ─► VBN, VBH                                    INJEN   TAILM/HOLDM, TAILS/HOLDS, TINJ
                                                                         ▲
-                                                     CODE[6:0] ─► dac ──┘   (calibration logic: next issue)
+                                                     CODE[6:0] ─► dac ──┘
+                                                         ▲
+ REFCLK (bit rate / 64) ─► cal (SystemVerilog) ◄── CKDIV │   binary search, then INJEN = 1, DONE
+                           EN, RST_N ──────────┘ CODE ───┘
 ```
 
 The EX-OR of the data with a half-bit delayed copy gives a pulse at every transition; a
@@ -29,48 +32,48 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 ## Results
 
 Transistor-level figures, each run with the code that its own trim search reached. **Sign-off
-run 3** is `bash .ci/run` on a clean clone of commit 7e2d00b (2026-12-22, empty HOME,
-CI=true; the commits after it change the pending list, docs, comments and time limits only): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
+run 4** is `bash .ci/run` on a clean clone of commit RUN4_COMMIT (2026-12-22, empty HOME,
+CI=true): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
 (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each), then `signoff run
-signoff/tanlock.toml`, whose whole-macro rows simulate the schematic netlists of every leaf
-(the extracted core doubles a run's cost: signoff/pending, extracted_chain).
+signoff/tanlock.toml` (SIGNOFF OPEN), whose whole-macro rows simulate the schematic netlists
+of every leaf (the extracted core doubles a run's cost: signoff/pending, extracted_chain).
 
 | row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| code reached (trim search) | | 50 | 86 | 98 | no value (1) | 10 | 48-57 |
-| freerun: fosc_mhz (freerun) | 4879.5-4919.5 MHz | 4894.9 | 4899.4 | 4898.6 | no value (1) | 4899.9 | 4888.2-4909.6 |
-| step to the next code (freerun; project row, R12) | 7-26 MHz | 23.7 | 22.9 | 17.9 | no value (1) | 23.2 | 22.1-24.7 |
-| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0075 / 0.0132 | 0.0059 / 0.0063 | 0.0007 / 0.0106 | no value (1) | 0.0115 / 0.0106 | <= 0.0178 |
-| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0025 / 0.0008 | 0.0012 / 0.0011 | 0.0023 / 0.0007 | no value (1) | 0.0006 / 0.0000 | <= 0.0059 |
-| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.29 | 1.37 | 1.43 | no value (1) | 1.03 | 1.40-3.33 |
-| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0016 / 0.0105 | 0.0020 / 0.0058 | 0.0019 / 0.0120 | no value (1) | 0.0014 / 0.0029 | | |
-| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0024 / 0.0016 | 0.0009 / 0.0016 | 0.0026 / 0.0002 | no value (1) | 0.0023 / 0.0007 | | |
-| loop_stability, codes 0 / 127 (stability) | >= 45 deg | 71.9 / 68.5 | 68.6 / 66.1 | 73.9 / 70.1 | 70.7 / 67.6 | 78.2 / 74.4 | | |
-| startup, codes 0 / 127 (startup) | <= 10 ns | 0.66 / 1.50 ns | 0.62 / 1.15 | 1.09 / 4.03 | 0.43 / no value (1) | 0.77 / 7.94 (2) | | |
+| code reached (trim search) | | 50 | 85 | 97 | 14 | 10 | 49-56 |
+| freerun: fosc_mhz (freerun) | 4879.5-4919.5 MHz | 4893.1 | 4890.1 | 4896.4 | 4903.0 | 4897.9 | 4889.2-4907.3 |
+| step to the next code (freerun; project row, R12) | 7-26 MHz | 24.1 | 23.7 | 18.3 | **28.3** (open) | 23.7 | 22.5-25.4 |
+| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0139 / 0.0133 | 0.0029 / 0.0126 | 0.0008 / 0.0108 | 0.0101 / 0.0088 | 0.0117 / 0.0109 | <= 0.0198 |
+| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0008 / 0.0011 | 0.0008 / 0.0028 | 0.0022 / 0.0007 | 0.0015 / 0.0013 | 0.0007 / 0.0001 | <= 0.0058 |
+| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.32 | 1.53 | 1.47 | 0.87 | 1.06 | 1.44-3.32 |
+| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0018 / 0.0105 | 0.0037 / 0.0091 | 0.0017 / 0.0122 | 0.0058 / 0.0002 | 0.0015 / 0.0107 | |
+| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0021 / 0.0019 | 0.0005 / 0.0033 | 0.0026 / 0.0001 | 0.0010 / 0.0020 | 0.0015 / 0.0004 | |
+| loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.0 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
+| startup, codes 0 / 127 (startup) | <= 10 ns | 0.66 / 1.56 ns | 0.63 / 1.14 | 1.10 / 4.02 | 0.43 / 0.81 | 0.77 / 8.10 (1) | |
 | power, tt only (power) | <= 110 mW | 45.3 mW | | | | | |
-| model_match, cid, cal_code, cal_time, cal_*, templock_stretch | | not built: phase model and calibration logic (next issue) | | | | | |
+| cal_code, cal_time (model: cal.sv on the corner's frequency table) | <= 1 LSB, <= 50 us | 0 LSB, 41.60 us | 0, 41.61 | 0, 41.62 | 0, 41.59 | 0, 41.59 | |
+| cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
+| cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
+| model_match, cid, templock_stretch | | not built: the model's injection parameters from block runs (signoff/pending) | | | | | |
 
-(2) The clock's final swing at code 127, ff_hot, is only 51 mV differential peak-to-peak
-(the T-F/F is RC-limited at 7.9 GHz); at the codes reached it is 139-342 mV (startup's
-code 0 runs).
+(1) The clock's final swing at code 127, ff_hot, is only about 51 mV differential
+peak-to-peak (the T-F/F is RC-limited at 7.9 GHz); at the codes reached it is 139-342 mV
+(startup's code 0 runs, sign-off run 3).
 
-(1) At ff_cold the whole macro's operating point fails at most trim codes with this DAC (its
-share law of 0.519-0.703, chosen for the frequency plan below). The same chain with the DAC's
-earlier finger counts (an 88-finger replica) solved codes 0, 16, 32, 64 and 127 at ff_cold
-(bench dacop, 2026-12-22), so the fix is to keep that replica and scale the steered units'
-width instead; pending (signoff/pending, R16_margin; doc/failures.md).
+At ff_cold every trim pass still solves its operating point only by source stepping (dynamic
+and true gmin stepping fail): signoff/pending, R16_margin.
 
 The code range against the corners (R11), free-running frequency at codes 0 and 127,
 injection off (bench `fcover`, project rows `fcover_code0` <= 4488 MHz and `fcover_code127`
->= 5113 MHz, 3 sigma of mismatch each side of the target), sign-off run 3, schematic core:
+>= 5113 MHz, 3 sigma of mismatch each side of the target), sign-off run 4, schematic core:
 
 | corner | f at code 0 | f at code 127 | rows (<= 4488 / >= 5113 MHz) |
 |---|---|---|---|
-| tt | 3785.6 MHz | 6827.7 MHz | met / met |
-| ss_cold | 3119.2 MHz | 5857.1 MHz | met / met |
-| ss_hot | 3193.0 MHz | 5416.8 MHz | met / met |
-| ff_cold | (4534.0 MHz; run void) | no value (1) | open / open |
-| ff_hot | 4668.0 MHz | 7935.3 MHz | missed by 180 MHz / met |
+| tt | 3765.6 MHz | 6861.9 MHz | met / met |
+| ss_cold | 3079.0 MHz | 5904.6 MHz | met / met |
+| ss_hot | 3175.8 MHz | 5443.2 MHz | met / met |
+| ff_cold | 4516.3 MHz | 8724.5 MHz | missed by 28 MHz / met |
+| ff_hot | 4664.0 MHz | 7960.7 MHz | missed by 176 MHz / met |
 
 The schematic T-F/F runs about 4 % above its drawn layout (its MIMs are sized for the drawn
 wiring); the drawn T-F/F alone meets both bounds at every corner (below).
@@ -81,10 +84,10 @@ share law): 111 MHz (2.8 %) at code 0 and 91 MHz (1.45 %) at code 127. The T-F/F
 with ideal tails (bench `tff_fr`, 10 samples, three T-F/Fs a sample) gives 1.0-1.15 %; the
 rest comes from outside the T-F/F and is not isolated yet (pending, sigma_cut).
 
-The drawn T-F/F and EX-OR (signoff/tff.toml, signoff/xor.toml; sign-off run 3): DRC clean
+The drawn T-F/F and EX-OR (signoff/tff.toml, signoff/xor.toml; sign-off run 4): DRC clean
 (KLayout, one thread), LVS matched, extracted with capacitance only, and their own rows met
 at five corners: the T-F/F's free-running frequency with ideal tails at codes 0, 64, 127
-(extracted: code 0 at 2998.8-4368.7 MHz, the fastest at ff_hot; code 127 at 5168.0-8163.5 MHz, the slowest at ss_hot: 4.8995 GHz inside with 531 and 268 MHz to spare), the EX-OR's pulse asymmetry 0.57-0.92 ps against 2 ps and widths 46.6-49.0 ps.
+(extracted, sign-off run 4: code 0 at 3003.6-4377.9 MHz, the fastest at ff_hot; code 127 at 5194.8-8211.3 MHz, the slowest at ss_hot: 4.8995 GHz inside with 522 and 295 MHz to spare), the EX-OR's pulse asymmetry 0.57-0.92 ps against 2 ps and widths 46.6-49.0 ps.
 The first extraction of the T-F/F ran 4.3-5.3 % slow at tt and ss_hot (11.4-11.6 fF of
 wiring per timing node); its timing MIMs went from 10.75 to 10.4 um a side to take that back
 (R14). Layouts: doc/tff_layout.png, doc/xor_layout.png.
@@ -102,7 +105,29 @@ The misses are on signoff/pending.
 DAC (bench `dacout`, five corners, 2026-12-22, before the share change): output current at
 0.25 V within 0.52-1.50 % of that at 0.8 V (R10: 2 %); latch total 0.996-1.061 mA after the
 copy's cascode (was 0.905-1.202 mA); TINJ 0.0996-0.1060 mA. Loop stability on the final DAC:
-sign-off run 3 above.
+sign-off run 4 above.
+
+## Calibration logic and phase model
+
+`rtl/cal.sv` (ports clk_ref, rst_n, en, ckdiv, code[6:0], injen, busy, done) holds injection
+off and searches the code from the MSB: each trial sets a bit, waits 16 REFCLK cycles
+(104.5 ns; the settle bench's codes settle within 0.006 MHz after 100 ns), counts both
+CKDIV edges over 768 REFCLK cycles in CKDIV's own domain, and keeps the bit if the count is
+at most 2 x 768 (the frequency rises with the code). The count crosses into REFCLK's domain
+by a request/acknowledge handshake through two-stage synchronisers. After the LSB it measures
+the neighbour of the last code and keeps the nearer one, then sets injen and done: eight
+measurements, 41.6 us. If CKDIV never toggles, each count times out after 64 cycles and
+reads 0, so every bit is kept and the search ends at code 127 with done. If en falls during
+the search, it stops: the code stays on the DAC, injen = 1, busy = done = 0. rst_n
+(asynchronous) gives code 64, injen = 0, busy = done = 0. A new search starts on a rising en.
+
+The phase model (`model/tanlock_model.sv`, doc/model.md) stands in for the oscillator and
+divider. Its frequency tables (`tests/cases/ftable_*.txt`, from `scripts/ftables.tcl`) are
+quadratics through whole-macro readings at each corner: f at codes 0 and 127 (bench
+fcover) and the code that the trim search reached at 4899.5 MHz. Its injection parameters
+from block runs are not built yet (signoff/pending: model).
+
+RESULTS_CAL_PLACEHOLDER
 
 ## Trim search: cost and accuracy (design review R15)
 
@@ -150,7 +175,9 @@ the specification reads them:
 ## Set-up and use
 
 Two commands, from a fresh clone on a machine of this project's kind (the kit IHP SG13G2
-under `$PDK_ROOT`; ngspice, xschem, Magic, KLayout, Netgen and `signoff` installed):
+under `$PDK_ROOT`; ngspice, xschem, Magic, KLayout, Netgen, OpenROAD with Yosys and the
+OpenROAD flow scripts under /opt/orfs/flow (or `$FLOW_HOME`), and `signoff` installed;
+`.ci/run` installs make, Tcl and Icarus Verilog from Debian packages where missing):
 
     make demo      # the main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp
                    # (two runs in parallel, about 10 min; prints the lock figures)
@@ -175,10 +202,15 @@ yet, with its reason and best figure.
 | `cells/*.sch` | leaf cells (xschem): bias, inbuf, delay, xor, tff, dac, div2, cml2cmos |
 | `spice/` | the levels above: `div32.spice`, `tanlock.spice` (the macro) |
 | `layout/` | the drawn leaves, one Magic Tcl script each (`tff.tcl`, `xor.tcl`), and the scripts of their pictures |
-| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim search; `lockfig.tcl` and `soa.tcl` compute figures |
+| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim search; `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench) |
+| `rtl/cal.sv` | the start-up calibration (SystemVerilog) |
+| `model/tanlock_model.sv` | the timed phase model (doc/model.md) |
+| `flow/cal/` | the stock OpenROAD flow's configuration and constraints for `rtl/cal.sv` |
 | `scripts/patterns.tcl` | writes the PRBS7 and CID patterns into `tests/cases/` |
-| `tests/` | `lockfig_test.tcl`, `soa_test.tcl` (the measurement scripts' tests), `faults/` (planted faults), `cases/` |
+| `scripts/ftables.tcl` | writes the phase model's frequency tables (`tests/cases/ftable_*.txt`) |
+| `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty |
+| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl` (the measurement scripts' and the model's tests), `faults/` (planted faults), `cases/` |
 | `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `pending` |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |
 | `doc/failures.md` | each design failure: what, cause, fix |
-| `doc/model.md` | the rules that the phase model (not built yet) must follow |
+| `doc/model.md` | the phase model: its equation, parameters, tests, and what is not built yet |

@@ -271,3 +271,13 @@ run that showed them (block runs in a run folder under build/work/, not committe
 - **Cause:** done stays high after a calibration until en rises again and passes its
   synchroniser; the bench waited for done alone.
 - **Fix:** the bench waits for busy, then for done.
+
+## tff_fr: the operating point failed again at tt (second time)
+- **What:** in the clean-clone CI run after the DAC's finger change (2026-12-22), tff_fr at
+  tt found no operating point (HBT temperature limiting received NaN; gmin, source stepping
+  and the transient operating point failed), although only the read shares had moved by
+  0.1 %. Idle inputs 0.225 V apart solved it, 0.2 and 0.3 V apart did not: the solve is luck.
+- **Cause:** as before, HBT self-heating near zero current during the operating-point search
+  of three extracted T-F/Fs with ideal tails.
+- **Fix:** the bench solves no operating point: supply, tails and idle inputs ramp up from
+  zero over 0.5 ns (uic) and the figures start 2 ns after the ramp. All five corners run.
