@@ -277,7 +277,7 @@ if {$pw < 10 || $pw > 100} { fail "inject: pulse width $pw ps out of any sense" 
 if {$lat < 0 || $lat > 100} { fail "inject: latency $lat ps out of any sense" }
 puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict get $r2 x_pwf]] ps (falling D); E at rest [fmt [dict get $r2 x_ep]] V; fr $frs MHz here against [fmt [fr_interp $fr $cs]] MHz interpolated"
 
-# ---- 3, 4: locked runs at +-delta -------------------------------------------------------------
+# ---- 3-5: locked runs at +-delta, and the check at 3 delta ---------------------------------------
 # f_b / 2 = fr + shift x pulse x f_b + delta  ->  f_b = (fr + delta) / (1/2 - shift x pulse)
 proc bitrate {frs shift pw d} {
     return [expr {($frs + $d) * 1e6 / (0.5 - $shift * 1e6 * $pw * 1e-12)}]

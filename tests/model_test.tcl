@@ -4,7 +4,7 @@
 #     the divider, injection on without data, and lock to 1010 data at half the bit rate;
 #   - a missing, garbled or incomplete parameter file stops the model ($fatal);
 #   - benches/calbench.tcl and benches/model.tcl exit non-zero, printing no figure, on an RTL
-#     that does not compile or a corner with no frequency table.
+#     that does not compile or without the sign-off's netlists.
 #   tclsh tests/model_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -31,10 +31,13 @@ set good "fr 0 4919.5\nfr 127 4919.5\nomega_l 2\npsi_rad 0\nlatency_ps 0\npulse_
 write $work/good.txt $good
 set rc [catch {exec vvp -n $vvp +params=$work/good.txt 2>@1} out]
 check model_runs [expr {!$rc}] "exit [expr {$rc ? {non-zero} : 0}]"
-# expected value and tolerance (MHz); a factor of 2, a missing divider stage or a lock at
-# the bit rate instead of half of it are each off by hundreds of MHz
+# expected value and tolerance (MHz; UI for the drift); a factor of 2, a missing divider stage
+# or a lock at the bit rate instead of half of it are each off by hundreds of MHz; the drift
+# with s = 0 is 31 x 20 / 4899.5 UI, negative as the clock runs ahead of the bit grid (a phase
+# counted with 2 pi a UI instead of a clock period would read twice that)
 foreach {name want tol} {freerun_mhz 4919.5 0.5  ckdiv_mhz 153.734 0.02
-                         nodata_mhz 4919.5 0.5   locked_mhz 4899.5 0.5} {
+                         nodata_mhz 4919.5 0.5   locked_mhz 4899.5 0.5
+                         cid_s0_ui -0.1266 0.002} {
     if {[regexp -line "^model_test $name = (\[-0-9.\]+)\$" $out -> v]} {
         check $name [expr {abs($v - $want) <= $tol}] "$v against $want +- $tol"
     } else {
@@ -65,9 +68,10 @@ set env(SIGNOFF_DIR) $work/calbench_broken
 set rc [catch {exec tclsh benches/calbench.tcl $work/broken_cal.sv 2>@1} out]
 check calbench_compile_error [expr {$rc && ![regexp -line {^failures = } $out]}] \
     [expr {$rc ? "exit non-zero" : "exit 0"}]
-set env(SIGNOFF_DIR) $work/model_nokit
-set rc [catch {exec tclsh benches/model.tcl nokit 2>@1} out]
-check model_no_table [expr {$rc && ![regexp -line {^cal_err_lsb = } $out]}] \
+set env(SIGNOFF_DIR) $work/model_nosignoff
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} { catch {unset env($v)} }
+set rc [catch {exec tclsh benches/model.tcl 2>@1} out]
+check model_without_netlists [expr {$rc && ![regexp -line {^cal_err_lsb = } $out]}] \
     [expr {$rc ? "exit non-zero" : "exit 0"}]
 unset env(SIGNOFF_DIR)
 

@@ -49,6 +49,95 @@ module cal_tb;
         t_us = (done === 1'b1) ? ($realtime - t0) * 1.0e-6 : -1.0;
     endtask
 
+    // ---- consecutive identical digits (model bench, +cid) ----------------------------------
+    // After calibration (injection on), PRBS7 (x^7 + x^6 + 1) at 9.799 Gb/s for NLOCK bits, then
+    // 31 bits equal to the complement of the last one (a transition, then 31 identical digits),
+    // then PRBS7 again. The clock phase of a rising ck edge is its place on the bit grid,
+    // frac((t - tdata) / UI) in UI (the two lock states lie 1 UI apart, so modulo 1 UI). Locked
+    // phase: the circular mean over the edges of the last NREF bits before the run, each within
+    // LOCKTOL of it, or the run is not locked. At the run's end (31 UI after its transition):
+    // the last rising edge before it (plus the EX-OR's latency: no new pulse has acted),
+    // advanced to the end at the clock's own rate, read from that edge and the one before.
+    // Prints
+    // "SUMMARY cid_drift_ui=D" (|end - locked|, wrapped to half a UI) or "SUMMARY nolock".
+    localparam realtime TBIT = 1.0e6 / 9799.0;   // ps
+    localparam int NLOCK = 400, NREF = 64;
+    localparam real LOCKTOL = 0.02;              // UI
+    realtime t_rise[$];
+
+    always @(posedge ck) t_rise.push_back($realtime);
+
+    function automatic real grid_ui(realtime t, realtime t0);
+        real u;
+        u = (t - t0) / TBIT;
+        return u - $floor(u);
+    endfunction
+
+    function automatic real wrap_ui(real d);
+        return d - $floor(d + 0.5);
+    endfunction
+
+    task automatic cid_run();
+        realtime t0, t_run, t_end, t_a, t_b;
+        logic [6:0] lfsr = 7'h7f;
+        logic last;
+        real sx, sy, u, u_lock, u_end, d, worst;
+        int n;
+        bit found;
+        @(negedge clk_ref);
+        t0 = $realtime + 1000.0;
+        // PRBS7
+        for (int k = 0; k < NLOCK; k++) begin
+            #(t0 + k * TBIT - $realtime);
+            last = lfsr[6] ^ lfsr[5];
+            lfsr = {lfsr[5:0], last};
+            din = last;
+        end
+        // the run: one transition, then 31 identical digits
+        t_run = t0 + NLOCK * TBIT;
+        #(t_run - $realtime);
+        din = ~last;
+        t_end = t_run + 31 * TBIT;
+        #(t_end + m.latency_ps + 10.0 - $realtime);
+        // locked phase over the last NREF bits before the run
+        sx = 0.0; sy = 0.0; n = 0;
+        foreach (t_rise[i]) if (t_rise[i] >= t_run - NREF * TBIT && t_rise[i] < t_run) begin
+            u = grid_ui(t_rise[i], t0);
+            sx += $cos(2.0 * 3.14159265358979 * u); sy += $sin(2.0 * 3.14159265358979 * u); n++;
+        end
+        if (n < NREF / 4) begin
+            $display("SUMMARY nolock (%0d edges)", n);
+            return;
+        end
+        u_lock = $atan2(sy, sx) / (2.0 * 3.14159265358979);
+        worst = 0.0;
+        foreach (t_rise[i]) if (t_rise[i] >= t_run - NREF * TBIT && t_rise[i] < t_run) begin
+            d = wrap_ui(grid_ui(t_rise[i], t0) - u_lock);
+            if (d < 0) d = -d;
+            if (d > worst) worst = d;
+        end
+        if (worst > LOCKTOL) begin
+            $display("SUMMARY nolock (spread %.4f UI)", worst);
+            return;
+        end
+        // The last two rising edges in the run (free-running there: s = 0); the phase at the
+        // run's end is the last edge's, advanced by the clock's own rate less the grid's.
+        found = 0; t_a = 0.0; t_b = 0.0;
+        foreach (t_rise[i]) if (t_rise[i] > t_run + m.latency_ps + m.pulse_ps
+                                && t_rise[i] <= t_end + m.latency_ps) begin
+            t_a = t_b; t_b = t_rise[i]; found = (t_a > 0.0);
+        end
+        if (!found) begin
+            $display("SUMMARY nolock (fewer than two edges in the run)");
+            return;
+        end
+        u_end = grid_ui(t_b, t0) + (t_end - t_b) * (1.0 / TBIT - 2.0 / (t_b - t_a));
+        d = wrap_ui(u_end - u_lock);
+        $display("RESULT cid locked %.4f UI, end %.4f UI, drift %.4f UI, f %.2f MHz at code %0d",
+                 u_lock, u_end, d, m.fr_mhz[code], code);
+        $display("SUMMARY cid_drift_ui=%.4f", d < 0 ? -d : d);
+    endtask
+
     function automatic int nearest();
         real e, eb;
         int b = 0;
@@ -73,13 +162,18 @@ module cal_tb;
         best = nearest();
         $display("table best code %0d (%.1f MHz)", best, m.fr_mhz[best]);
 
-        // +only_cal: one calibration from reset, for the model bench at a corner.
+        // +only_cal: one calibration from reset, for the model bench at a corner; with +cid,
+        // then PRBS7 at the code reached and a run of 31 identical digits.
         if ($test$plusargs("only_cal")) begin
             calibrate(t_us);
             c = code;
             $display("RESULT code %0d best %0d time_us %.2f f %.1f MHz", c, best, t_us, m.fr_mhz[c]);
-            if (t_us < 0.0) $display("SUMMARY nodone");
-            else $display("SUMMARY cal_err_lsb=%0d cal_time_us=%.3f", (c > best) ? c - best : best - c, t_us);
+            if (t_us < 0.0) begin
+                $display("SUMMARY nodone");
+                $finish;
+            end
+            $display("SUMMARY cal_err_lsb=%0d cal_time_us=%.3f", (c > best) ? c - best : best - c, t_us);
+            if ($test$plusargs("cid")) cid_run();
             $finish;
         end
 

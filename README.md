@@ -127,7 +127,19 @@ quadratics through whole-macro readings at each corner: f at codes 0 and 127 (be
 fcover) and the code that the trim search reached at 4899.5 MHz. Its injection parameters
 from block runs are not built yet (signoff/pending: model).
 
-RESULTS_CAL_PLACEHOLDER
+Results (sign-off run 4): bench `model` (cal.sv driving the model, one calibration from
+reset at each corner's table) ends on the best code at all five corners in 41.59-41.62 us;
+bench `calbench` (the self-checking testbench on the five corner tables and the two edge
+tables: a full calibration, en falling mid-search, rst_n mid-search and a restart, CKDIV
+stuck low) fails no check and leaves no output bit X or Z at any clock edge after reset.
+The planted logic fault (tests/faults/cal_keep_rule_slip.patch: the keep rule's comparison
+reversed) fails 3 checks a table and is caught by the cal_bench row. Bench `calflow` (the
+stock OpenROAD flow on sg13g2_stdcell, CORNERS slow fast, then OpenSTA at each Liberty alone
+with 5 % derates early and late; REFCLK 6.531 ns, CKDIV 3.5 ns, asynchronous to each other):
+0 violations after detailed routing; setup / hold slack 0.776 / 0.259 ns at slow and
+1.386 / 0.110 ns at fast Liberty; 4206 instances with fill and taps on a 200 x 200 um die;
+about 4 core-minutes on 2 cores (a run on 2026-12-22 beside other work: 218 s user, 20 s
+system, 160 s wall).
 
 ## Trim search: cost and accuracy (design review R15)
 

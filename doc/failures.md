@@ -281,3 +281,37 @@ run that showed them (block runs in a run folder under build/work/, not committe
   of three extracted T-F/Fs with ideal tails.
 - **Fix:** the bench solves no operating point: supply, tails and idle inputs ramp up from
   zero over 0.5 ns (uic) and the figures start 2 ns after the ramp. All five corners run.
+
+## model_params: the EX-OR's operating point at ff_hot
+- **What:** the block runs of the phase model's parameters (EX-OR driving the T-F/F) found no
+  operating point at ff_hot on the schematic with rshunt = 1e9; bench xor_pulse alone fails
+  the same way there on the schematic (`signoff sim signoff/xor.toml xor_pulse --corner
+  ff_hot --schematic`, 2026-12-22), while its extracted run, which the sign-off judges, solves.
+- **Cause:** not isolated (HBT self-heating near zero current, as in the T-F/F notes above, is
+  the likely one).
+- **Fix:** the decks with the EX-OR set rshunt = 1e8 (10 nA/V on every node): solved at all
+  five corners; at tt it moves latency and pulse width by 0.04 ps and f_fr by 0.14 MHz.
+
+## model_params: the bias cell in the EX-OR decks
+- **What:** bias cell, L1 reference, EX-OR and T-F/F in one deck gave no operating point at tt
+  (NaN in the HBT temperature limiting).
+- **Fix:** those decks take VBN and VBH as ideal sources at the values that the bias cell gives
+  in the table deck, as the EX-OR's own bench does.
+
+## model_params: the averaged Adler equation misread the injection
+- **What:** omega_L and psi from the averaged equation alone left the model 0.1 rad off the
+  transistor's locked phase at tt.
+- **Cause:** omega_L x pulse width is about 0.43 rad, so the phase is not linear through a
+  pulse and averaging sin(2 phi - psi) over it is not exact.
+- **Fix:** the first fit is refined by Newton's method on the model's own equation stepped
+  through one UI; the model then lands within 0.013 rad of the transistors at +-30 MHz and at
+  +90 MHz, a detuning left out of the fit (five corners, 2026-12-22).
+
+## Calibration bench: the CID phase extrapolated the wrong way
+- **What:** the known-answer test of a 20 MHz detuned clock through 31 bits with s = 0 read
+  -0.102 UI against -0.1266 UI.
+- **Cause:** the phase at the run's end was advanced from the last edge by the clock's rate
+  less the grid's, the reverse of the edge-on-grid phase's own sign; and the test's start
+  included the last pulse.
+- **Fix:** grid rate less clock rate, and the test starts from the first edge after the last
+  pulse: -0.1265 UI.

@@ -2,10 +2,10 @@
 
 The timed SystemVerilog phase model of Tanlock (Tanlock specification, Requirements; Tanlock
 architecture, section Injection and locking) is model/tanlock_model.sv. It runs in Icarus as
-the oscillator and divider of the calibration benches (calbench, model). Built so far: the
-free-running part with per-corner frequency tables, and the injection term; not built: its
-injection parameters from block runs (signoff/pending: model, R1_lockrange, R4_centre,
-R5_latency), and so the rows cid, model_match and templock_stretch.
+the oscillator and divider of the calibration benches (calbench, model). Its parameters come
+from block runs at each corner (benches/model_params.tcl, inside bench model). Not built: the
+detune bench's comparison with transistors (row model_match), the temperature stretch, and a
+centre shift measured from PRBS7 lock edges (signoff/pending).
 
 ## The equation and its phase variable
 phi is the clock phase in radians, 2 pi per clock period, that is per 2 UI: the phase in UI
@@ -51,13 +51,40 @@ pulse_ps, shift_mhz. A missing file, an unparsed line, an unknown key or no fr a
 127 stops it; so does a data transition with injection on while an injection key is
 missing.
 
-Frequency tables (tests/cases/ftable_CORNER.txt, written by scripts/ftables.tcl): a
-quadratic in code through f(0), the trim search's code reached at 4899.5 MHz, and f(127),
-from whole-macro runs on the schematic core (the script names each reading's run).
+## Parameters from block runs (bench model, benches/model_params.tcl)
+At each corner, on the corner's models and netlists, in five short ngspice transients:
+- f_fr: the T-F/F with ideal tails set by the DAC's share law, EX-OR output at rest, at codes
+  0, 32, 64, 96 and 127 (16 cycles after 2 ns), plus the code cs nearest 4899.5 MHz measured
+  with the EX-OR cell at rest; linear between them.
+- latency_ps: ideal data edge (the EX-OR's undelayed input) to the rising zero crossing of
+  the EX-OR output; pulse_ps: its width at the zero crossing (the input buffer's delay is not
+  in it; the delayed copy is an ideal 51 ps).
+- shift_mhz: the T-F/F at cs with the EX-OR held in its pulse state, less at rest. It reads
+  -0.07 to -0.41 MHz: the pulse only moves TINJ between two like latches. A centre shift of
+  the PRBS7 locking range that comes from the dynamics is not measured (R4, R18; pending).
+- omega_l, psi_rad: the locked clock phase with 1010 data at the clock 30 MHz above and below
+  the centre: a first fit from the averaged equation, refined by Newton's method on the
+  model's own equation over one UI. A third run at +90 MHz, outside the fit, checks it: the
+  model lands within 0.013 rad of the transistors there (five corners, 2026-12-22).
+The phase of these runs is the clock phase in radians at the ideal data edge, 0 at the rising
+zero crossing of CKP - CKN, modulo pi.
+
+## Calibration and identical digits in the model (bench model)
+cal.sv calibrates the model (injection off), then PRBS7 at 9.799 Gb/s for 400 bits, a
+transition and 31 identical digits. The clock phase of a rising edge is its place on the bit
+grid in UI, modulo 1 UI; the locked phase is the circular mean over the last 64 bits before
+the run (every edge within 0.02 UI of it, or the run counts as not locked); the phase at the
+run's end is extrapolated from the last two edges in it. cid_drift_ui is the difference.
+
+## Frequency tables for the calibration bench
+tests/cases/ftable_CORNER.txt, written by scripts/ftables.tcl: a quadratic in code through
+f(0), the trim search's code reached at 4899.5 MHz, and f(127), from whole-macro runs on the
+schematic core (sign-off run 4), and two edge tables with the target at code 0 and at 127.
 
 ## Its tests (tests/model_test.tcl, in `make unit`)
 Known answers with f_fr = 4919.5 MHz at every code: the clock at 4919.5 MHz and ckdiv at
 153.734 MHz with injection off; 4919.5 MHz with injection on and no data (s = 0); locked at
-4899.5 MHz to 1010 data at 9.799 Gb/s (omega_L 2e9 rad/s, 50 ps pulses). With sin(phi) in
+4899.5 MHz to 1010 data at 9.799 Gb/s (omega_L 2e9 rad/s, 50 ps pulses); then, the data
+stopped, a drift of -31 x 20 / 4899.5 = -0.1266 UI over 31 bits (read -0.1265). With sin(phi) in
 place of sin(2 phi) the last reads 4917.7 MHz and fails (a copy patched by hand,
 2026-12-22). Five bad parameter files must each stop the model.
