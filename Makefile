@@ -40,6 +40,7 @@ unit:
 	tclsh tests/lockfig_test.tcl build/tests/lockfig
 	tclsh tests/soa_test.tcl build/tests/soa
 	tclsh tests/model_test.tcl build/tests/model
+	tclsh tests/model_fit_test.tcl
 
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
 soa: netlist layout

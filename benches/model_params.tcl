@@ -50,8 +50,9 @@ proc fail {msg} {
     exit 1
 }
 
-set PI 3.14159265358979323846
 set root [pwd]
+# PI, wrap, and the injection fit
+source [file join $root benches model_params fit.tcl]
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set (run it from signoff)" }
 }
@@ -282,11 +283,6 @@ puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict
 proc bitrate {frs shift pw d} {
     return [expr {($frs + $d) * 1e6 / (0.5 - $shift * 1e6 * $pw * 1e-12)}]
 }
-proc wrap {x m} {
-    set y [expr {fmod($x, $m)}]
-    if {$y < 0} { set y [expr {$y + $m}] }
-    return $y
-}
 
 # Circular mean of 2 phi_m (pulse middle) over the rising clock crossings in rises.
 proc locked_x {rises fc tdata lat pw} {
@@ -353,133 +349,15 @@ foreach sgn {plus minus check} d [list $delta [expr {-$delta}] [expr {3 * $delta
     dict set xtr $sgn [locked_x $rises $fc $tdata $lat $pw]
 }
 
-# ---- omega_l and psi --------------------------------------------------------------------------
-set xp [dict get $xtr plus]
-set xm [dict get $xtr minus]
-set dgap [wrap [expr {$xm - $xp}] [expr {2 * $PI}]]
-set k [dict create]
-foreach sgn {plus minus} {
-    set f_b [dict get $fb $sgn]
-    set s_avg [expr {$pw * 1e-12 * $f_b}]
-    set w [expr {2 * $PI * $f_b / 2 * $pw * 1e-12}]
-    set g [expr {sin($w) / $w}]
-    # rad/s
-    dict set k $sgn [expr {2 * $PI * $delta * 1e6 / ($s_avg * $g)}]
+# ---- omega_l and psi (benches/model_params/fit.tcl) --------------------------------------------
+if {[catch {fit_injection [dict get $xtr plus] [dict get $xtr minus] [dict get $fb plus] \
+                [dict get $fb minus] [expr {$frs * 1e6}] [expr {$shift * 1e6}] [expr {$lat * 1e-12}] \
+                [expr {$pw * 1e-12}] [expr {$delta * 1e6}]} fit]} {
+    fail "fit: $fit"
 }
-set kp [dict get $k plus]
-set km [dict get $k minus]
-set kmax [expr {max($kp, $km)}]
-proc gapof {kp km om} { return [expr {asin($kp / $om) + asin($km / $om)}] }
-if {$dgap <= 0 || $dgap >= [gapof $kp $km $kmax]} {
-    fail "2 phi_m at -delta less that at +delta is [fmt $dgap] rad, outside (0, [fmt [gapof $kp $km $kmax]]): no stable solution (a sign error, or not locked)"
-}
-set lo $kmax
-set hi [expr {$kmax * 1e6}]
-for {set i 0} {$i < 200} {incr i} {
-    set mid [expr {($lo + $hi) / 2}]
-    if {[gapof $kp $km $mid] > $dgap} { set lo $mid } else { set hi $mid }
-}
-set omega [expr {($lo + $hi) / 2}]
-set psi [expr {[wrap [expr {$xp + asin($kp / $omega) + $PI}] [expr {2 * $PI}]] - $PI}]
-set omega_avg $omega
-set psi_avg $psi
-
-# Refined: the averaged equation takes phi as linear through the pulse; with omega_l x pulse near 0.4
-# rad it is not, and the model run with the averaged fit sat 0.1 rad off the transistors at
-# both detunings (tt). So the fit is refined on the model's own equation over one UI: from
-# phi0 at a data edge, phi runs at 2 pi fr to the pulse, through the pulse by the equation
-# (RK4, 200 steps), then at 2 pi fr to the next edge; locked, it returns phi0 + pi. The
-# clock crossing (phi through a multiple of pi) in that UI gives 2 phi_m as the decks read
-# it from CKP - CKN. Newton on (omega_l, psi) matches both detunings, from the averaged fit.
-proc ui_map {phi0 om psi f fsh lat pw tb} {
-    global PI
-    set tau -1
-    set w0 [expr {2 * $PI * $f}]
-    set w1 [expr {2 * $PI * ($f + $fsh)}]
-    # segment 1: linear to the pulse
-    set phi [expr {$phi0 + $w0 * $lat}]
-    if {floor($phi / $PI) > floor($phi0 / $PI)} {
-        set tau [expr {(floor($phi / $PI) * $PI - $phi0) / $w0}]
-    }
-    # segment 2: the pulse
-    set n 200
-    set h [expr {$pw / $n}]
-    for {set i 0} {$i < $n} {incr i} {
-        set p0 $phi
-        set k1 [expr {$w1 - $om * sin(2 * $p0 - $psi)}]
-        set k2 [expr {$w1 - $om * sin(2 * ($p0 + $h / 2 * $k1) - $psi)}]
-        set k3 [expr {$w1 - $om * sin(2 * ($p0 + $h / 2 * $k2) - $psi)}]
-        set k4 [expr {$w1 - $om * sin(2 * ($p0 + $h * $k3) - $psi)}]
-        set phi [expr {$p0 + $h / 6 * ($k1 + 2 * $k2 + 2 * $k3 + $k4)}]
-        if {$tau < 0 && floor($phi / $PI) > floor($p0 / $PI)} {
-            set tau [expr {$lat + ($i + (floor($phi / $PI) * $PI - $p0) / ($phi - $p0)) * $h}]
-        }
-    }
-    # segment 3: linear to the next data edge
-    set p0 $phi
-    set phi [expr {$p0 + $w0 * ($tb - $lat - $pw)}]
-    if {$tau < 0 && floor($phi / $PI) > floor($p0 / $PI)} {
-        set tau [expr {$lat + $pw + (floor($phi / $PI) * $PI - $p0) / $w0}]
-    }
-    return [list $phi $tau]
-}
-
-# 2 phi_m of the locked state (the stable fixed point of the map, by iteration).
-proc map_x {om psi f fsh lat pw tb} {
-    global PI
-    set phi0 0.0
-    for {set it 0} {$it < 5000} {incr it} {
-        lassign [ui_map $phi0 $om $psi $f $fsh $lat $pw $tb] phi tau
-        set next [wrap [expr {$phi - $PI}] [expr {2 * $PI}]]
-        set d [expr {[wrap [expr {$next - $phi0 + $PI}] [expr {2 * $PI}]] - $PI}]
-        set phi0 $next
-        if {abs($d) < 1e-12} { break }
-    }
-    if {abs($d) >= 1e-9} { return -code error "the one-UI map did not settle" }
-    lassign [ui_map $phi0 $om $psi $f $fsh $lat $pw $tb] phi tau
-    if {$tau < 0} { return -code error "no clock crossing in the UI" }
-    set fc [expr {1.0 / (2 * $tb)}]
-    return [wrap [expr {4 * $PI * $fc * ($lat + $pw / 2 - $tau)}] [expr {2 * $PI}]]
-}
-
-proc resid {om psi} {
-    global PI fb frs shift lat pw xtr
-    set r {}
-    foreach sgn {plus minus} {
-        set tb [expr {1.0 / [dict get $fb $sgn]}]
-        set x [map_x $om $psi [expr {$frs * 1e6}] [expr {$shift * 1e6}] [expr {$lat * 1e-12}] \
-                   [expr {$pw * 1e-12}] $tb]
-        lappend r [expr {[wrap [expr {$x - [dict get $xtr $sgn] + $PI}] [expr {2 * $PI}]] - $PI}]
-    }
-    return $r
-}
-
-set conv 0
-for {set it 0} {$it < 30} {incr it} {
-    if {[catch {resid $omega $psi} r0]} { fail "refinement: $r0 (omega_l [fmt $omega], psi [fmt $psi])" }
-    if {max(abs([lindex $r0 0]), abs([lindex $r0 1])) < 1e-7} { set conv 1; break }
-    set dom [expr {$omega * 1e-4}]
-    set dps 1e-4
-    if {[catch {resid [expr {$omega + $dom}] $psi} ro]} { fail "refinement: $ro" }
-    if {[catch {resid $omega [expr {$psi + $dps}]} rp]} { fail "refinement: $rp" }
-    set a11 [expr {([lindex $ro 0] - [lindex $r0 0]) / $dom}]
-    set a21 [expr {([lindex $ro 1] - [lindex $r0 1]) / $dom}]
-    set a12 [expr {([lindex $rp 0] - [lindex $r0 0]) / $dps}]
-    set a22 [expr {([lindex $rp 1] - [lindex $r0 1]) / $dps}]
-    set det [expr {$a11 * $a22 - $a12 * $a21}]
-    if {$det == 0} { fail "refinement: singular Jacobian" }
-    set dom_n [expr {-( $a22 * [lindex $r0 0] - $a12 * [lindex $r0 1]) / $det}]
-    set dps_n [expr {-(-$a21 * [lindex $r0 0] + $a11 * [lindex $r0 1]) / $det}]
-    # damped: at most 30 % in omega_l and 0.3 rad in psi a step
-    set lim [expr {0.3 * $omega}]
-    if {abs($dom_n) > $lim} { set sc [expr {$lim / abs($dom_n)}]; set dom_n [expr {$dom_n * $sc}]; set dps_n [expr {$dps_n * $sc}] }
-    if {abs($dps_n) > 0.3} { set sc [expr {0.3 / abs($dps_n)}]; set dom_n [expr {$dom_n * $sc}]; set dps_n [expr {$dps_n * $sc}] }
-    set omega [expr {$omega + $dom_n}]
-    set psi [expr {[wrap [expr {$psi + $dps_n + $PI}] [expr {2 * $PI}]] - $PI}]
-    if {$omega <= 0} { fail "refinement: omega_l went negative" }
-}
-if {!$conv} { fail "refinement: no convergence in 30 Newton steps" }
-puts "note: averaged fit omega_l [fmt [expr {$omega_avg / 1e9}]], psi_rad [fmt $psi_avg]; on the one-UI map omega_l [fmt [expr {$omega / 1e9}]], psi_rad [fmt $psi]"
+set omega [dict get $fit omega]
+set psi [dict get $fit psi]
+puts "note: averaged fit omega_l [fmt [expr {[dict get $fit omega_avg] / 1e9}]], psi_rad [fmt [dict get $fit psi_avg]]; on the one-UI map omega_l [fmt [expr {$omega / 1e9}]], psi_rad [fmt $psi]"
 set omega_g [expr {$omega / 1e9}]
 
 # The clock phase at the ideal data edge, modulo pi, from 2 phi_m.

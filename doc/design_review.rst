@@ -4,8 +4,8 @@ Tanlock design review: findings and what covers them
 One row per finding of the Tanlock design review (review of the plan, R1-R10; review of
 the first landed chain, R11-R18; second review, cases 1-2). Severity: *high* breaks a
 binding row, *medium* breaks a budget or a review bound with a binding row at risk, *low*
-costs margin or time only. "Result" names the run that gave it; "sign-off run 3" is
-``signoff run`` on this commit (README, Results). A finding whose bench is not built is on
+costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
+clean-clone ``.ci/run`` runs of the commits that README, Results, names. A finding whose bench is not built is on
 ``signoff/pending`` under its own key.
 
 .. list-table::
@@ -24,7 +24,7 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - high
      - PRBS7 half-range >= 80 MHz at the clock; injection tail a DAC output (TINJ)
      - bench ``detune`` (+-40 MHz, every corner); block bench ``lockrange``; ``startphase``
-     - detune: locked at -40 and +40 MHz at tt, ss_cold, ss_hot, ff_hot (sign-off run 3; README); ff_cold no value (R16). ``lockrange``, ``startphase`` not built: pending ``R1_lockrange``, ``R1_startphase``
+     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). ``lockrange``, ``startphase`` not built: pending ``R1_lockrange``, ``R1_startphase``
    * - R2 tail tuning at fixed loads breaks swing and saturation budgets
      - swing 1.9:1 over code and corner; hold pair's base-collector bias past 0.3 V
      - high
@@ -43,14 +43,17 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - medium
      - injection pair driven as a clock (master read tail on a pulse, slave read tail
        idle); bound replaced by R18's budget
-     - block bench ``centre``
-     - ``centre`` not built: pending ``R4_centre``
+     - block bench ``centre``; bench ``model`` reads the static shift
+     - static shift -0.07 to -0.41 MHz (bench ``model``'s block runs, five corners, 2026-12-22);
+       ``centre`` (the dynamic shift from PRBS7 lock edges) not built: pending ``R4_centre``
    * - R5 the phase model had no latency and no lock branch
      - model_err compares absolute phase; two lock states 1 UI apart
      - high
      - per-corner latency from block runs; phase modulo 1 UI
-     - the phase model (calibration issue)
-     - not built: pending ``R5_latency``
+     - bench ``model`` (block runs: EX-OR latency, lock phase modulo pi of the clock, i.e. 1 UI)
+     - EX-OR latency 7.6-11.8 ps over five corners, model within 0.013 rad of the transistor
+       block's locked phase at +-30 and +90 MHz (2026-12-22); the input buffer's and delay's
+       part for model_match not measured: pending ``R5_latency``
    * - R6 levels between blocks did not fit
      - follower output on an upper level forward-biases the lower pair
      - high
@@ -63,8 +66,8 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - each pass by ``alterparam`` and ``reset`` (the sign-off keeps the sample); probe
        v(xdut.vbn) checked every pass
      - benches/include/trim.spice; ``lock``, ``freerun``, ``detune``, ``power``
-     - sign-off run 3: every run outside ff_cold printed its figures, so no pass moved the
-       probe by 1 uV; the ff_cold runs are void (operating point), their probe not judged
+     - sign-off run 4: every run at five corners and ten samples printed its figures, so no
+       pass moved the probe by 1 uV
    * - R8 the simulation budget did not close
      - 79 whole-macro runs at 8 min each
      - medium
@@ -76,7 +79,7 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - medium
      - count both CKDIV edges; neighbour comparison; step bound 7-26 MHz (R12)
      - ``freerun`` prints step_mhz; row ``freerun_step``; model cal_err_lsb
-     - ``freerun``: step 17.9-23.7 MHz at the code reached at four corners and 22.1-24.7 MHz over the ten samples (sign-off run 3); model cal_err_lsb pending
+     - ``freerun``: step 18.3-24.1 MHz at four corners, 28.3 MHz at ff_cold (over 26: pending), 22.5-25.4 MHz over the ten samples (sign-off run 4); bench ``model``: cal_err_lsb 0 at five corners (sign-off run 5)
    * - R10 the DAC output stack did not fit in 0.25 V
      - a plain source moves 7-19 % from 0.25 to 0.8 V
      - medium
@@ -89,13 +92,13 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - fifth corner ``ff_hot``; span and centre for +-3 sigma; sigma cut where cheap
      - rows ``fcover_code0``, ``fcover_code127`` (every corner); ``freerun`` at five
        corners; make target ``freerun-mc-corners``
-     - ``fcover`` rows at five corners: README (sign-off run 3, schematic core); the extracted T-F/F alone keeps 531 MHz below and 268 MHz above the target at codes 0 and 127 (signoff/tff.toml); sigma 2.8 % / 1.45 % at codes 0 / 127 (10 samples, tt), not cut yet: pending ``sigma_cut``, ``freerun_mc_corners``
+     - ``fcover`` rows at five corners: README (sign-off run 4, schematic core: code 0 misses 4488 MHz at ff_cold, 4516 MHz, and ff_hot, 4664 MHz); the extracted T-F/F alone keeps 522 MHz below and 295 MHz above the target at codes 0 and 127 (signoff/tff.toml); sigma 2.8 % / 1.45 % at codes 0 / 127 (10 samples, tt), not cut yet: pending ``sigma_cut``, ``freerun_mc_corners``
    * - R12 widening the span breaks the step, and the bound was the wrong one
      - 22.2 MHz step at ff_cold
      - medium
      - step 7-26 MHz at the code reached
      - row ``freerun_step``
-     - row ``freerun_step``: 17.9-23.7 MHz at four corners, 22.1-24.7 MHz in mismatch (sign-off run 3); ff_cold no value
+     - row ``freerun_step``: 18.3-24.1 MHz at four corners, 22.5-25.4 MHz in mismatch; 28.3 MHz at ff_cold (sign-off run 4): pending
    * - R13 the latch total follows its bias copy over corners
      - 0.90-1.19 mA per latch; swing 205-300 mV
      - medium
@@ -107,7 +110,7 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - high
      - extracted T-F/F measured alone first; wiring taken out of the timing capacitors
      - signoff/tff.toml rows (f at codes 0, 64, 127, extracted); ``fcover`` on the drawn core
-     - first extraction 4.3-5.3 % slow (tt, ss_hot); MIMs now 10.4 um; signoff/tff.toml SIGNOFF PASS at five corners (sign-off run 3); the macro rows still simulate the schematic core: pending ``extracted_chain``
+     - first extraction 4.3-5.3 % slow (tt, ss_hot); MIMs now 10.4 um; signoff/tff.toml SIGNOFF PASS at five corners (sign-off run 4); the macro rows still simulate the schematic core: pending ``extracted_chain``
    * - R15 CI will outgrow its time
      - 301 core-minutes at four corners
      - medium
@@ -115,25 +118,27 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
        simulated twice (benches/include/trim.spice; doc/failures.md for the proposal that
        failed)
      - README (each bench's core time, ``.ci/run``'s core-minutes)
-     - trim readings within 0.32 MHz of gear 1 ps (README); ``.ci/run`` took 431 core-minutes, 64 min on 8 cores (sign-off run 3), over 200: pending ``ci_budget``
+     - trim readings within 0.32 MHz of gear 1 ps (README); ``.ci/run`` took 202 core-minutes, 30 min on 8 cores (sign-off run 4), and 210 core-minutes with the model's block runs (sign-off run 5), over 200: pending ``ci_budget``
    * - R16 no unique operating point at ff_cold
      - gmin and source stepping fail at some codes; every ff_cold item void
      - high
-     - VG is the replica's own diode (IREF through a replica cascode), no longer an OTA output (cells/dac.sch)
+     - VG is the replica's own diode (IREF through a replica cascode), no longer an OTA output; replica and
+       injection copy back to 88 fingers of 1.5u, steered fingers 1.915u (cells/dac.sch)
      - every ff_cold and ff_hot item of ``lock``, ``detune``, ``freerun``
-     - dacop solved 25 of 25 with the DAC before its share change; with the share change (69-finger replica) ff_cold fails again at most codes (sign-off run 3: no ff_cold value in lock, detune, freerun): pending ``R16_margin``
+     - with the 69-finger replica ff_cold failed at most codes (sign-off run 3); with 88 fingers every ff_cold run has its figures (sign-off run 4), but each trim pass solves only by source stepping: pending ``R16_margin``
    * - R17 loops and start-up were never shown
      - no phase margin figure; benches start the T-F/F with a 0.5 mA kick
      - high
      - rows ``loop_stability`` and ``startup``
      - benches ``stability`` and ``startup`` (every corner, codes 0 and 127)
-     - loop_stability: least 66.1 deg (ss_cold, code 127) over five corners and both codes; startup: 0.43-7.94 ns, ff_cold code 127 no value (R16) (sign-off run 3); the planted fault (compensation MIMs at a tenth) is caught, 34.3 deg
+     - loop_stability: least 64.0 deg (ss_cold, code 127) over five corners and both codes; startup: 0.43-8.10 ns (sign-off run 4); the planted fault (compensation MIMs at a tenth) is caught, 30.8 deg
    * - R18 the injection pair's mirror image does not centre the locking range
      - centre shift 4-42 MHz worked from first-cut figures
      - medium
      - budget: PRBS7 half-range >= 2 x (40 MHz + shift); the model carries the shift
      - ``centre``, ``lockrange`` (every corner)
-     - ``centre``, ``lockrange`` not built: pending
+     - ``centre``, ``lockrange`` not built: pending; the model's fit implies a 1010 half-range
+       of about 455 MHz at tt (about 230 MHz for PRBS7), not checked by a run
    * - Second review, case 1: calibration waits 104 ns per code
      - a block that settles slower than 100 ns misleads the search
      - low
@@ -147,8 +152,8 @@ costs margin or time only. "Result" names the run that gave it; "sign-off run 3"
      - high
      - rule in doc/model.md: sin(2 phi), UI = phi / pi, drift check with s = 0;
        model/tanlock_model.sv uses sin(2 phi - psi) with phi the clock phase
-     - tests/model_test.tcl (``make unit``): locks 1010 data at half the bit rate; with s = 0
-       the clock runs at f_fr; the cid row (bench ``model``) is not built
-     - model_test: locked at 4899.511 MHz against 4899.5; with sin(phi) instead 4917.7 MHz,
-       which fails (2026-12-22); the drift through 31 identical digits waits for the cid run:
-       pending ``review2_case2``
+     - tests/model_test.tcl (``make unit``): locks 1010 data at half the bit rate, then the
+       drift over 31 bits with s = 0; row ``cid`` (bench ``model``)
+     - model_test: locked at 4899.511 MHz against 4899.5 (with sin(phi) instead 4917.7 MHz,
+       which fails, 2026-12-22); drift -0.1265 UI against -31 x 20 / 4899.5 = -0.1266 UI;
+       cid 0.016-0.068 UI at five corners (sign-off run 5)

@@ -32,8 +32,10 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 ## Results
 
 Transistor-level figures, each run with the code that its own trim search reached. **Sign-off
-run 4** is `bash .ci/run` on a clean clone of commit RUN4_COMMIT (2026-12-22, empty HOME,
-CI=true): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
+run 4** is `bash .ci/run` on a clean clone of commit 56393ad (2026-12-22, empty HOME,
+CI=true; **sign-off run 5**, of commit 03a8135, adds the model's block runs and the cid row,
+and gave the same figures in the transistor rows compared (lock, ddj, detune, startup, power,
+stability, fcover, freerun_step)): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
 (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each), then `signoff run
 signoff/tanlock.toml` (SIGNOFF OPEN), whose whole-macro rows simulate the schematic netlists
 of every leaf (the extracted core doubles a run's cost: signoff/pending, extracted_chain).
@@ -51,10 +53,11 @@ of every leaf (the extracted core doubles a run's cost: signoff/pending, extract
 | loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.0 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
 | startup, codes 0 / 127 (startup) | <= 10 ns | 0.66 / 1.56 ns | 0.63 / 1.14 | 1.10 / 4.02 | 0.43 / 0.81 | 0.77 / 8.10 (1) | |
 | power, tt only (power) | <= 110 mW | 45.3 mW | | | | | |
-| cal_code, cal_time (model: cal.sv on the corner's frequency table) | <= 1 LSB, <= 50 us | 0 LSB, 41.60 us | 0, 41.61 | 0, 41.62 | 0, 41.59 | 0, 41.59 | |
+| cal_code, cal_time (model, run 5: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.61 us | 0, 41.61 | 0, 41.60 | 0, 41.59 | 0, 41.59 | |
+| cid (model, run 5: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.038 UI | 0.039 | 0.016 | 0.068 | 0.046 | |
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
-| model_match, cid, templock_stretch | | not built: the model's injection parameters from block runs (signoff/pending) | | | | | |
+| model_match, templock_stretch | | not built: the detune bench does not run the model yet; no block runs over temperature (signoff/pending) | | | | | |
 
 (1) The clock's final swing at code 127, ff_hot, is only about 51 mV differential
 peak-to-peak (the T-F/F is RC-limited at 7.9 GHz); at the codes reached it is 139-342 mV
@@ -122,18 +125,28 @@ the search, it stops: the code stays on the DAC, injen = 1, busy = done = 0. rst
 (asynchronous) gives code 64, injen = 0, busy = done = 0. A new search starts on a rising en.
 
 The phase model (`model/tanlock_model.sv`, doc/model.md) stands in for the oscillator and
-divider. Its frequency tables (`tests/cases/ftable_*.txt`, from `scripts/ftables.tcl`) are
-quadratics through whole-macro readings at each corner: f at codes 0 and 127 (bench
-fcover) and the code that the trim search reached at 4899.5 MHz. Its injection parameters
-from block runs are not built yet (signoff/pending: model).
+divider. In bench `calbench` it runs frequency tables (`tests/cases/ftable_*.txt`, from
+`scripts/ftables.tcl`): quadratics through whole-macro readings at each corner (f at codes 0
+and 127, bench fcover, and the code that the trim search reached at 4899.5 MHz). In bench
+`model` it takes every parameter from block runs at the corner (`benches/model_params.tcl`:
+the T-F/F with ideal tails at five codes, the EX-OR driving it for latency, pulse width and
+shift, and two locked runs with 1010 data for the injection strength and phase; a third
+locked run, outside the fit, checks it).
 
-Results (sign-off run 4): bench `model` (cal.sv driving the model, one calibration from
-reset at each corner's table) ends on the best code at all five corners in 41.59-41.62 us;
-bench `calbench` (the self-checking testbench on the five corner tables and the two edge
+Results: bench `model` (sign-off run 5; cal.sv driving the model with the corner's block
+runs, one calibration from reset, then PRBS7 and 31 identical digits) ends on the best code
+at all five corners in 41.59-41.61 us, and drifts 0.016-0.068 UI through the digits (the
+most at ff_cold, where the code reached sits 11.6 MHz above the target in the model's
+table). Its block runs: EX-OR latency 7.6-11.8 ps, pulse 47.6-48.9 ps, omega_l 5.8-11.3e9
+rad/s (the least at ss_hot), static shift -0.07 to -0.41 MHz; the model with these lands
+within 0.013 rad of the transistor block's locked phase at +-30 MHz and at +90 MHz, a
+detuning outside the fit; 112-159 core-seconds of ngspice a corner. Bench `calbench`
+(sign-off run 4; the self-checking testbench on the five corner tables and the two edge
 tables: a full calibration, en falling mid-search, rst_n mid-search and a restart, CKDIV
 stuck low) fails no check and leaves no output bit X or Z at any clock edge after reset.
 The planted logic fault (tests/faults/cal_keep_rule_slip.patch: the keep rule's comparison
-reversed) fails 3 checks a table and is caught by the cal_bench row. Bench `calflow` (the
+reversed) fails 21 checks over the seven tables and is caught by the cal_bench row (sign-off
+run 4). Bench `calflow` (sign-off run 4; the
 stock OpenROAD flow on sg13g2_stdcell, CORNERS slow fast, then OpenSTA at each Liberty alone
 with 5 % derates early and late; REFCLK 6.531 ns, CKDIV 3.5 ns, asynchronous to each other):
 0 violations after detailed routing; setup / hold slack 0.776 / 0.259 ns at slow and
@@ -167,9 +180,12 @@ went from 537 to 209 core-seconds on this machine (runs of 2026-12-22 with other
 beside them); a lock deck at ss_cold took 554 core-seconds and a detune deck at ss_cold 835
 (the latter still with the old trim).
 
-CI (sign-off run 3): `bash .ci/run` took 64 min on 8 cores, 25770 core-seconds of user and
-106 of system time: 431 core-minutes, against the budget of 200 (R15; signoff/pending,
-ci_budget). The drawn leaves' configurations took under 3 min each; the macro's, 61 min. Each
+CI: `bash .ci/run` took 30 min on 8 cores and 202 core-minutes in sign-off run 4 (12028 s
+user, 81 s system), and 30.5 min and 210 core-minutes in sign-off run 5 (12522 s user, 78 s
+system), with the model's block runs (about 13 core-minutes over five corners), against the
+budget of 200 (R15; signoff/pending, ci_budget). Sign-off run 3 had taken 431 core-minutes,
+most of it in ff_cold runs whose operating point failed at every trim pass. The drawn leaves'
+configurations take under 3 min each. Each
 bench's time a run, from its run folder's files at CI's full load (one core each): lock
 10 min, detune 11, power 10, freerun 4, startup 2, fcover 2, stability under 1; with other
 work beside them, a lock deck at ss_cold took 554 core-seconds and freerun 209 (2026-12-22).
@@ -214,14 +230,14 @@ yet, with its reason and best figure.
 | `cells/*.sch` | leaf cells (xschem): bias, inbuf, delay, xor, tff, dac, div2, cml2cmos |
 | `spice/` | the levels above: `div32.spice`, `tanlock.spice` (the macro) |
 | `layout/` | the drawn leaves, one Magic Tcl script each (`tff.tcl`, `xor.tcl`), and the scripts of their pictures |
-| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim search; `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench) |
+| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim search; `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench), `model_params.tcl` (the model's block runs, inside bench `model`; `model_params/fit.tcl` the injection fit, `model_params/model_tb.sv` its check) |
 | `rtl/cal.sv` | the start-up calibration (SystemVerilog) |
 | `model/tanlock_model.sv` | the timed phase model (doc/model.md) |
 | `flow/cal/` | the stock OpenROAD flow's configuration and constraints for `rtl/cal.sv` |
 | `scripts/patterns.tcl` | writes the PRBS7 and CID patterns into `tests/cases/` |
 | `scripts/ftables.tcl` | writes the phase model's frequency tables (`tests/cases/ftable_*.txt`) |
 | `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty |
-| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl` (the measurement scripts' and the model's tests), `faults/` (planted faults), `cases/` |
+| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl` (the measurement scripts', the model's and its fit's tests), `faults/` (planted faults), `cases/` |
 | `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `pending` |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |
 | `doc/failures.md` | each design failure: what, cause, fix |

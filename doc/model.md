@@ -64,7 +64,9 @@ At each corner, on the corner's models and netlists, in five short ngspice trans
   the PRBS7 locking range that comes from the dynamics is not measured (R4, R18; pending).
 - omega_l, psi_rad: the locked clock phase with 1010 data at the clock 30 MHz above and below
   the centre: a first fit from the averaged equation, refined by Newton's method on the
-  model's own equation over one UI. A third run at +90 MHz, outside the fit, checks it: the
+  model's own equation over one UI (benches/model_params/fit.tcl; tests/model_fit_test.tcl
+  gives back known omega_l and psi from readings made by that map, and fails on swapped
+  readings). A third run at +90 MHz, outside the fit, checks it: the
   model lands within 0.013 rad of the transistors there (five corners, 2026-12-22).
 The phase of these runs is the clock phase in radians at the ideal data edge, 0 at the rising
 zero crossing of CKP - CKN, modulo pi.
