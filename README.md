@@ -239,6 +239,7 @@ yet, with its reason and best figure.
 | `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty |
 | `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl` (the measurement scripts', the model's and its fit's tests), `faults/` (planted faults), `cases/` |
 | `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `pending` |
+| `doc/datasheet.md` | the datasheet (pins, conditions, calibration sequence, results; plots not made yet) |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |
 | `doc/failures.md` | each design failure: what, cause, fix |
 | `doc/model.md` | the phase model: its equation, parameters, tests, and what is not built yet |
