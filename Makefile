@@ -41,6 +41,7 @@ unit:
 	tclsh tests/soa_test.tcl build/tests/soa
 	tclsh tests/model_test.tcl build/tests/model
 	tclsh tests/model_fit_test.tcl
+	tclsh tests/calflow_test.tcl build/tests/calflow
 
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
 soa: netlist layout

@@ -8,6 +8,7 @@ proc fail {msg} {
     puts stderr "calflow: $msg"
     exit 1
 }
+source [file join [file dirname [file normalize [info script]]] calflow_read.tcl]
 
 set root [pwd]
 set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
@@ -44,17 +45,8 @@ foreach f [list $odb $sdc $spef] {
 }
 
 # Violations left after detailed routing: the router's metric, checked against its report.
-set metric {}
-set jf $logs/5_2_route.json
-if {![file readable $jf]} { fail "missing $jf" }
-set fh [open $jf]; set json [read $fh]; close $fh
-if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(\d+)} $json -> metric]} {
-    fail "no detailedroute__route__drc_errors in $jf"
-}
-set drc $reports/5_route_drc.rpt
-if {[file exists $drc]} {
-    set fh [open $drc]; set n [regexp -all -line {^\s*violation type:} [read $fh]]; close $fh
-    if {$n != $metric} { fail "$drc lists $n violations, the metric $metric" }
+if {[catch {read_route_violations $logs/5_2_route.json $reports/5_route_drc.rpt} metric]} {
+    fail $metric
 }
 
 set libdir $flow_home/platforms/ihp-sg13g2/lib
@@ -88,15 +80,9 @@ dict for {corner lib} $libs {
     if {[catch {exec openroad -exit -no_init -no_splash $script >& $log} err]} {
         fail "openroad failed at $corner (log: $log)"
     }
-    set fh [open $log]; set text [read $fh]; close $fh
-    if {[regexp -line {^\[ERROR} $text]} { fail "errors in $log" }
-    foreach kind {setup hold} {
-        if {![regexp -line "^calflow $kind (-?\[0-9\]+\\.\[0-9\]+)\$" $text -> v]} {
-            fail "no $kind slack at $corner in $log"
-        }
-        lappend figures ${kind}_slack_${corner}_ns $v
-    }
-    if {![regexp -line {^calflow cells (\d+)$} $text -> cells]} { fail "no cell count in $log" }
+    if {[catch {read_sta_log $log} sta]} { fail "$corner: $sta" }
+    foreach kind {setup hold} { lappend figures ${kind}_slack_${corner}_ns [dict get $sta $kind] }
+    set cells [dict get $sta cells]
 }
 
 puts stderr "calflow: $cells instances placed, fill and taps included"

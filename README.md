@@ -236,8 +236,8 @@ yet, with its reason and best figure.
 | `flow/cal/` | the stock OpenROAD flow's configuration and constraints for `rtl/cal.sv` |
 | `scripts/patterns.tcl` | writes the PRBS7 and CID patterns into `tests/cases/` |
 | `scripts/ftables.tcl` | writes the phase model's frequency tables (`tests/cases/ftable_*.txt`) |
-| `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty |
-| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl` (the measurement scripts', the model's and its fit's tests), `faults/` (planted faults), `cases/` |
+| `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty; `calflow_read.tcl` reads its reports |
+| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl`, `calflow_test.tcl` (the measurement scripts', the model's and its fit's tests), `faults/` (planted faults), `cases/` |
 | `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `pending` |
 | `doc/datasheet.md` | the datasheet (pins, conditions, calibration sequence, results; plots not made yet) |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |
