@@ -4,6 +4,8 @@
 #   make patterns  test patterns and the phase model's frequency tables (Tcl) -> tests/cases/
 #   make demo      the whole chain locking at tt (bench lock, 40 mVpp and 1 Vpp)
 #   make test      what .ci/run calls: netlists, signoff run, pending list
+#   make -j5 model_params   the phase model's parameters: block runs at each corner
+#                  -> model/params/CORNER.txt (committed; benches model and detune read them)
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -15,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout patterns demo test unit soa clean
+.PHONY: all netlist layout patterns demo test unit soa model_params plots clean
 all: netlist layout
 
 SIGNOFF := signoff
@@ -41,7 +43,30 @@ unit:
 	tclsh tests/soa_test.tcl build/tests/soa
 	tclsh tests/model_test.tcl build/tests/model
 	tclsh tests/model_fit_test.tcl
+	tclsh tests/model_params_test.tcl build/tests/model_params
+	tclsh tests/plots_test.tcl build/tests/plots
 	tclsh tests/calflow_test.tcl build/tests/calflow
+
+# The phase model's parameters: bench model_params (signoff/model_params.toml) at each corner,
+# one run folder each, its params.txt committed as model/params/CORNER.txt with the fingerprint
+# of what made it (scripts/model_params_commit.tcl). About 2 core-minutes a corner.
+MP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model_params: $(addprefix model_params-,$(MP_CORNERS))
+model_params-%: netlist
+	@mkdir -p build/sweep
+	$(SIGNOFF) sim signoff/model_params.toml model_params --corner $* --samples 0 \
+	  --out build/sweep/model_params-$* > build/sweep/model_params-$*.log 2>&1 \
+	  || { tail -20 build/sweep/model_params-$*.log; exit 1; }
+	tclsh scripts/model_params_commit.tcl $* build/sweep/model_params-$*/spec/model_params/$*/params.txt
+
+# The datasheet's plots (doc/plots/*.png) from a sign-off run folder, with the phase model's
+# locked phase against detuning (scripts/model_detune.tcl, model/params) drawn over the
+# transistor runs; PLOTS_LABEL names the run in the captions. Half a minute.
+PLOTS_RUN   ?= build/signoff/tanlock/spec
+PLOTS_LABEL ?= run folder $(PLOTS_RUN)
+plots:
+	tclsh scripts/model_detune.tcl $(PLOTS_RUN) build/plots/model_phase.txt
+	tclsh scripts/plots.tcl $(PLOTS_RUN) doc/plots --label "$(PLOTS_LABEL)" --model build/plots/model_phase.txt
 
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
 soa: netlist layout

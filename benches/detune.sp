@@ -7,7 +7,8 @@ Tanlock locking range: lock with the bit rate offset by detune_mhz at the clock
 * parameters c6v..c0v (include/trim.spice), and the run keeps its mismatch across reset:
 * the mismatch probe v(xdut.vbn) is compared with the trim passes' and the bench prints
 * nothing if it moved (R7).
-* model_err_ui (row model_match) needs the phase model and is not printed yet.
+* Its post script (benches/detunefig.tcl) prints the lock figures and runs the phase model
+* at the same corner, code and detuning: model_err_ui (row model_match).
 * The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice

@@ -1,18 +1,21 @@
 #!/usr/bin/env tclsh
-# Bench model: the phase model at one corner, with its parameters from block runs made in the
-# same run, and the calibration RTL driving it.
-#   1. benches/model_params.tcl: the T-F/F and EX-OR block runs at this corner (ngspice, the
-#      corner's models and netlists from the sign-off): f_fr at codes 0, 32, 64, 96, 127 and
-#      the injection parameters, written to $SIGNOFF_DIR/params.txt; its lines are printed.
+# Bench model: the phase model at one corner, with its parameters from block runs, and the
+# calibration RTL driving it.
+#   1. model/params/CORNER.txt: the block runs of bench model_params at this corner (`make
+#      model_params`, signoff/model_params.toml: T-F/F with ideal tails at five codes, the
+#      EX-OR driving it, the front end from the data pin), committed with the fingerprint of
+#      what made them; a file whose fingerprint is not that of the project's files now
+#      (netlists, block-run scripts, pattern, corners: params_sources) stops the bench. Its
+#      values are printed.
 #   2. benches/calbench/cal_tb.sv with +only_cal +cid: one calibration from reset (rtl/cal.sv
 #      driving the model), then PRBS7 at the code reached and 31 identical digits.
-# Prints, besides the block runs' lines,
+# Prints, besides the parameters,
 #   cal_err_lsb = N      |final code - code whose model frequency lies nearest 4.8995 GHz|
 #   cal_time_us = T      from the rising edge of enable to done
 #   cid_drift_ui = D     |clock phase at the end of the 31 digits - its locked phase|
-# Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_CORNER set). A failed block run, a compile error, a crash, a time-out, no done or no
-# lock exits non-zero.
+# Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_NETLIST set: the
+# sign-off's tff must be the build/netlist/tff.spice that the parameters were made from). A missing or stale
+# parameter file, a compile error, a crash, a time-out, no done or no lock exits non-zero.
 # Not built: templock_margin_mhz (stretch row; it needs block runs over 0-85 C).
 
 proc fail {msg} {
@@ -21,29 +24,48 @@ proc fail {msg} {
 }
 
 set root [pwd]
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_NETLIST} {
     if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set (run it from signoff)" }
 }
 set work $env(SIGNOFF_DIR)
 file mkdir $work
 set srcs [list [file join $root benches calbench cal_tb.sv] \
               [file join $root model tanlock_model.sv] [file join $root rtl cal.sv]]
-foreach f [concat $srcs [list [file join $root benches model_params.tcl]]] {
+foreach f [concat $srcs [list [file join $root benches model_params params.tcl]]] {
     if {![file readable $f]} { fail "missing $f" }
 }
 foreach tool {iverilog vvp timeout} {
     if {[auto_execok $tool] eq ""} { fail "$tool not found" }
 }
+source [file join $root benches model_params params.tcl]
 
-# 1. block runs
-set params [file join $work params.txt]
-file delete $params
-if {[catch {exec tclsh [file join $root benches model_params.tcl] 2>@1} out]} {
-    puts $out
-    fail "block runs failed"
+# 1. parameters
+set params [file join $root model params $env(SIGNOFF_CORNER).txt]
+if {[catch {read_params $params} par]} { fail $par }
+if {[catch {params_fingerprint $root} fp]} { fail $fp }
+if {[dict get $par fingerprint] ne $fp} {
+    fail "$params was made from other sources (fingerprint [dict get $par fingerprint], now $fp): run make model_params"
 }
-puts $out
-if {![file readable $params]} { fail "the block runs wrote no $params" }
+# the sign-off's tff must be the netlist that the parameters were made from (build/netlist,
+# in the fingerprint): the .subckt tff's lines, comments left out, compared in lower case
+proc tff_lines {path} {
+    if {![file readable $path]} { fail "missing $path" }
+    set fh [open $path]; set t [read $fh]; close $fh
+    set in 0; set body {}
+    foreach l [split $t \n] {
+        if {!$in && [regexp -nocase {^\.subckt\s+tff\s} $l]} { set in 1 }
+        if {!$in || [regexp {^\s*(\*|$)} $l]} continue
+        # the sign-off writes its netlist in lower case, spaces single, and names the .ends
+        if {[regexp -nocase {^\.ends} $l]} { lappend body .ends; return $body }
+        lappend body [string tolower [regsub -all {\s+} [string trim $l] " "]]
+    }
+    fail "$path holds no whole .subckt tff"
+}
+if {[tff_lines $env(SIGNOFF_NETLIST)] ne [tff_lines [file join $root build netlist tff.spice]]} {
+    fail "the sign-off's tff netlist is not build/netlist/tff.spice, which the parameters were made from"
+}
+dict for {c f} [dict get $par fr] { puts "fr_code${c}_mhz = $f" }
+foreach k {omega_l psi_rad latency_ps pulse_ps shift_mhz} { puts "$k = [dict get $par $k]" }
 
 # 2. calibration and identical digits in the model
 set vvp [file join $work cal_tb.vvp]

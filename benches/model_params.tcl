@@ -12,8 +12,11 @@
 #   3, 4 lock 1010 data (a pulse every UI) with the clock Delta = 30 MHz above and below the
 #             centre fr(cs) + shift x pulse x bit rate: the locked clock phase at both gives
 #             omega_l and psi_rad
+#   2b front  the macro's front end (input buffer, delay cell, EX-OR driving the tff) from the
+#             whole-chain benches' PRBS7 source at 40 mVpp: latency and pulse width referred
+#             to the data pin (latency_pin_ps, pulse_pin_ps), the ones params.txt carries
 #   5 check   as 3 at 3 Delta, a detuning that the fit does not see
-#   6 model   the phase model with these parameters, the same data and bit rates: its locked
+#   6 model   the phase model with these parameters (the block's latency and pulse width), the same data and bit rates: its locked
 #             phases against the transistors' (at +-Delta a test of units and signs, at
 #             3 Delta of the fit itself)
 #
@@ -37,13 +40,16 @@
 #
 # Prints "name = number" lines (fr at the codes, code_inj, latency_ps, pulse_ps, shift_mhz,
 # omega_l in 1e9 rad/s, psi_rad, the transistor and model phases at +-Delta and 3 Delta and
-# their gaps) and writes $SIGNOFF_DIR/params.txt in the model's format (+params=FILE). A failed
+# their gaps) and writes $SIGNOFF_DIR/params.txt in the model's format (+params=FILE), the
+# macro's model, and params_block.txt, the self-check's. `make model_params` runs this at each
+# corner (signoff/model_params.toml) and commits params.txt as model/params/CORNER.txt. A failed
 # simulation, a missing measure, an unparsed value, a run that is not locked, or no solution
 # for omega_l exits non-zero.
 #
 # Run as a command bench of signoff (cell tff: $SIGNOFF_HEADER holds the corner's models and
-# parameters, $SIGNOFF_NETLIST the tff); the EX-OR and the bias cell come from the library's
-# schematic netlists, build/netlist/{xor,bias}.spice, unless the netlist holds them.
+# parameters, $SIGNOFF_NETLIST the tff); the EX-OR, the bias cell, the input buffer and the
+# delay cell come from the library's schematic netlists, build/netlist/CELL.spice, unless the
+# netlist holds them.
 
 proc fail {msg} {
     puts stderr "model_params: $msg"
@@ -53,6 +59,8 @@ proc fail {msg} {
 set root [pwd]
 # PI, wrap, and the injection fit
 source [file join $root benches model_params fit.tcl]
+# fr_interp, prbs_edges, front_pulses
+source [file join $root benches model_params params.tcl]
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set (run it from signoff)" }
 }
@@ -62,9 +70,11 @@ file mkdir $work
 foreach tool {ngspice iverilog vvp /usr/bin/time} {
     if {[auto_execok $tool] eq ""} { fail "$tool not found" }
 }
+# what the parameters are made from (params_sources), before anything runs
+if {[catch {params_fingerprint $root} fingerprint]} { fail $fingerprint }
 set fh [open $env(SIGNOFF_NETLIST)]; set nltext [read $fh]; close $fh
 set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-foreach c {tff xor bias} {
+foreach c {tff xor bias inbuf delay} {
     if {![regexp -nocase -line "^\\.subckt\\s+$c\\s" $nltext]} {
         if {$c eq "tff"} { fail "the netlist holds no tff (bench entry: cell = \"tff\")" }
         set f [file join $root build netlist $c.spice]
@@ -73,7 +83,8 @@ foreach c {tff xor bias} {
     }
 }
 foreach f [list [file join $root model tanlock_model.sv] \
-               [file join $root benches model_params model_tb.sv]] {
+               [file join $root benches model_params model_tb.sv] \
+               [file join $root tests cases prbs7.spice]] {
     if {![file readable $f]} { fail "missing $f" }
 }
 
@@ -223,18 +234,7 @@ puts "note: bias cell at 100 uA: vbn $vbn V, vbh $vbh V"
 set common "$supplies[fixedbias $vbn $vbh]"
 
 # The code whose interpolated frequency (linear between the listed codes, as the model
-# interpolates; the share a is linear in the code) lies nearest the target.
-proc fr_interp {fr code} {
-    set ks [lsort -integer [dict keys $fr]]
-    for {set i 1} {$i < [llength $ks]} {incr i} {
-        set k0 [lindex $ks [expr {$i - 1}]]; set k1 [lindex $ks $i]
-        if {$code <= $k1} {
-            set f0 [dict get $fr $k0]; set f1 [dict get $fr $k1]
-            return [expr {$f0 + ($f1 - $f0) * ($code - $k0) / double($k1 - $k0)}]
-        }
-    }
-    return [dict get $fr [lindex $ks end]]
-}
+# interpolates: fr_interp; the share a is linear in the code) lies nearest the target.
 set cs -1
 set best 1e99
 for {set c 0} {$c < 128} {incr c} {
@@ -277,6 +277,53 @@ set shift [dict get $r2 x_sh]
 if {$pw < 10 || $pw > 100} { fail "inject: pulse width $pw ps out of any sense" }
 if {$lat < 0 || $lat > 100} { fail "inject: latency $lat ps out of any sense" }
 puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict get $r2 x_pwf]] ps (falling D); E at rest [fmt [dict get $r2 x_ep]] V; fr $frs MHz here against [fmt [fr_interp $fr $cs]] MHz interpolated"
+
+# ---- 2b: the macro's front end: data pin to EX-OR output -----------------------------------------
+# The input buffer, the delay cell and the EX-OR as spice/tanlock.spice wires them (wire
+# capacitors too), the EX-OR driving a tff copy at code cs, from the whole-chain benches' PRBS7
+# source (tests/cases/prbs7.spice: 50 ohm a side, 50 ps edges centred on tdata + K UI) at
+# 40 mVpp and 9.799 Gb/s. latency_pin: each transition's centre to its E pulse's rising zero
+# crossing; pulse_pin: that pulse's width; means over the transitions from 4 UI to 60 UI after
+# data start (front_pulses). These are the macro's latency and pulse width, referred to the
+# data pin as the clock phase of the Tanlock specification is (section Definitions); the
+# block runs' latency_ps and pulse_ps (ideal D and DD at the EX-OR) serve the fit only.
+set ui0 [expr {1.0 / ($target * 2e6)}]
+set body $common
+append body ".include [file join $root tests cases prbs7.spice]\n"
+append body "Xsrc dinp dinn prbs7_src ui=$ui0 tdata=$tdata vin_pp=0.04 vcc={vdd}\n"
+append body "Xin vcc 0 dinp dinn dp dn vbn vbh inbuf\n"
+append body "Xdel vcc 0 dp dn ddp ddn vbn vbh delay\n"
+append body "Xxf vcc vddd 0 ddp ddn dp dn epf enf injen vbn vbh xor\n"
+append body "CwDP dp 0 10f\nCwDN dn 0 10f\nCwDDP ddp 0 8f\nCwDDN ddn 0 8f\nCwEP epf 0 8f\nCwEN enf 0 8f\n"
+append body [tff_copy f $cs epf enf]
+set tfront [expr {$tdata + 64 * $ui0}]
+set efile [file join $work front_e.txt]
+append body ".control\nset num_threads=1\nsave epf enf\ntran 1p $tfront\n"
+append body "let ve = v(epf) - v(enf)\nset wr_singlescale\nwrdata $efile ve\n.endc\n"
+run_deck front $body
+if {![file readable $efile]} { fail "front: no $efile" }
+set rows {}
+set fh [open $efile]
+while {[gets $fh line] >= 0} {
+    set w [regexp -all -inline {\S+} $line]
+    if {![llength $w]} continue
+    if {[llength $w] != 2} { close $fh; fail "front: unread line in $efile: $line" }
+    lappend rows $w
+}
+close $fh
+if {[catch {front_pulses $rows $tdata $ui0 [prbs_edges [file join $root tests cases prbs7.spice]] \
+                [expr {$tdata + 4 * $ui0}] [expr {$tdata + 60 * $ui0}]} fp]} {
+    fail "front: $fp"
+}
+set lat_pin [expr {[dict get $fp lat] * 1e12}]
+set pw_pin [expr {[dict get $fp pw] * 1e12}]
+puts [format "note: front end, %d transitions: latency %.2f ps (%.2f to %.2f), pulse %.2f ps (%.2f to %.2f)" \
+          [dict get $fp n] $lat_pin [expr {[dict get $fp lat_min] * 1e12}] \
+          [expr {[dict get $fp lat_max] * 1e12}] $pw_pin [expr {[dict get $fp pw_min] * 1e12}] \
+          [expr {[dict get $fp pw_max] * 1e12}]]
+if {$pw_pin < 10 || $pw_pin > 100 || $lat_pin < 0 || $lat_pin > 100} {
+    fail "front: latency $lat_pin ps or pulse $pw_pin ps out of any sense"
+}
 
 # ---- 3-5: locked runs at +-delta, and the check at 3 delta ---------------------------------------
 # f_b / 2 = fr + shift x pulse x f_b + delta  ->  f_b = (fr + delta) / (1/2 - shift x pulse)
@@ -366,20 +413,32 @@ proc phase_d {x fc lat pw} {
     return [wrap [expr {$x / 2 - 2 * $PI * $fc * ($lat + $pw / 2) * 1e-12}] $PI]
 }
 
-# ---- parameter file ---------------------------------------------------------------------------
+# ---- parameter files ----------------------------------------------------------------------------
+# params.txt: the macro's model (latency and pulse width of the front end, referred to the
+# data pin); params_block.txt: the same with the block runs' own latency and pulse width, for
+# the self-check against the block lock runs below.
 set frall $fr
 dict set frall $cs $frs
+proc write_params {path corner frall omega_g psi lat pw shift what} {
+    set fh [open $path w]
+    puts $fh "# phase model parameters, corner $corner: block runs of benches/model_params.tcl"
+    puts $fh "# fingerprint: $::fingerprint"
+    puts $fh "# fr: tff with ideal tails, EX-OR output at rest; omega_l, psi: EX-OR driving the tff"
+    puts $fh "# latency_ps, pulse_ps: $what"
+    foreach c [lsort -integer [dict keys $frall]] { puts $fh "fr $c [format %.2f [dict get $frall $c]]" }
+    puts $fh "omega_l [format %.6g $omega_g]"
+    puts $fh "psi_rad [format %.6g $psi]"
+    puts $fh "latency_ps [format %.6g $lat]"
+    puts $fh "pulse_ps [format %.6g $pw]"
+    puts $fh "shift_mhz [format %.6g $shift]"
+    close $fh
+}
 set pfile [file join $work params.txt]
-set fh [open $pfile w]
-puts $fh "# phase model parameters, corner $corner: block runs of bench model_params"
-puts $fh "# fr: tff with ideal tails, EX-OR output at rest (code $cs: with the EX-OR cell at rest)"
-foreach c [lsort -integer [dict keys $frall]] { puts $fh "fr $c [format %.2f [dict get $frall $c]]" }
-puts $fh "omega_l [format %.6g $omega_g]"
-puts $fh "psi_rad [format %.6g $psi]"
-puts $fh "latency_ps [format %.6g $lat]"
-puts $fh "pulse_ps [format %.6g $pw]"
-puts $fh "shift_mhz [format %.6g $shift]"
-close $fh
+set bfile [file join $work params_block.txt]
+write_params $pfile $corner $frall $omega_g $psi $lat_pin $pw_pin $shift \
+    "the macro's front end, from the data pin (deck front)"
+write_params $bfile $corner $frall $omega_g $psi $lat $pw $shift \
+    "the EX-OR from ideal D and DD (deck inject)"
 
 # ---- 5: the model with these parameters ---------------------------------------------------------
 set vvp [file join $work model_tb.vvp]
@@ -391,7 +450,7 @@ set xmod [dict create]
 foreach sgn {plus minus check} {
     set f_b [dict get $fb $sgn]
     set log [file join $work model_$sgn.log]
-    set rc [catch {exec vvp -n $vvp +params=$pfile +code=$cs +ui_ps=[expr {1e12 / $f_b}] \
+    set rc [catch {exec vvp -n $vvp +params=$bfile +code=$cs +ui_ps=[expr {1e12 / $f_b}] \
                        +tdata_ps=[expr {$tdata * 1e12}] +twin_ps=[expr {[dict get $twin $sgn] * 1e12}] \
                        +tstop_ps=[expr {$tstop_lock * 1e12}] > $log 2>@1} err]
     set fh [open $log]; set text [read $fh]; close $fh
@@ -411,6 +470,8 @@ puts "code_inj = $cs"
 puts "fr_inj_mhz = [format %.2f $frs]"
 puts "latency_ps = [format %.3f $lat]"
 puts "pulse_ps = [format %.3f $pw]"
+puts "latency_pin_ps = [format %.3f $lat_pin]"
+puts "pulse_pin_ps = [format %.3f $pw_pin]"
 puts "shift_mhz = [format %.3f $shift]"
 puts "omega_l = [format %.5g $omega_g]"
 puts "psi_rad = [format %.5f $psi]"

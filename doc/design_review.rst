@@ -43,17 +43,21 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - medium
      - injection pair driven as a clock (master read tail on a pulse, slave read tail
        idle); bound replaced by R18's budget
-     - block bench ``centre``; bench ``model`` reads the static shift
-     - static shift -0.07 to -0.41 MHz (bench ``model``'s block runs, five corners, 2026-12-22);
+     - block bench ``centre``; bench ``model_params`` reads the static shift
+     - static shift -0.07 to -0.41 MHz (bench ``model_params``'s block runs, five corners, 2026-12-22);
        ``centre`` (the dynamic shift from PRBS7 lock edges) not built: pending ``R4_centre``
    * - R5 the phase model had no latency and no lock branch
      - model_err compares absolute phase; two lock states 1 UI apart
      - high
      - per-corner latency from block runs; phase modulo 1 UI
-     - bench ``model`` (block runs: EX-OR latency, lock phase modulo pi of the clock, i.e. 1 UI)
+     - bench ``model_params`` (make model_params: EX-OR latency, front end from the pins, lock phase modulo pi of the clock, i.e. 1 UI); bench ``detune`` (model_err_ui)
      - EX-OR latency 7.6-11.8 ps over five corners, model within 0.013 rad of the transistor
-       block's locked phase at +-30 and +90 MHz (2026-12-22); the input buffer's and delay's
-       part for model_match not measured: pending ``R5_latency``
+       block's locked phase at +-30 and +90 MHz (2026-12-22); the front end's latency from
+       the data pins (input buffer, delay cell, EX-OR; ``make model_params``, deck front)
+       30.1-45.5 ps; bench ``detune`` compares the model with transistors modulo 1 UI
+       (benches/detunefig.tcl): 0.013-0.033 UI at five corners and +-40 MHz, on the detune
+       runs of the sign-off run of commit 18a2b73 (tests/model_params_test.tcl: the modulo
+       and its sign on synthetic runs)
    * - R6 levels between blocks did not fit
      - follower output on an upper level forward-biases the lower pair
      - high

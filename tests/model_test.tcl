@@ -3,8 +3,8 @@
 #   - known answers of model/tanlock_model.sv (tests/model_test.sv): free-running frequency,
 #     the divider, injection on without data, and lock to 1010 data at half the bit rate;
 #   - a missing, garbled or incomplete parameter file stops the model ($fatal);
-#   - benches/calbench.tcl and benches/model.tcl exit non-zero, printing no figure, on an RTL
-#     that does not compile or without the sign-off's netlists.
+#   - benches/calbench.tcl exits non-zero, printing no figure, on an RTL that does not
+#     compile, and benches/model.tcl without the sign-off's run folder and corner.
 #   tclsh tests/model_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -71,7 +71,7 @@ check calbench_compile_error [expr {$rc && ![regexp -line {^failures = } $out]}]
 set env(SIGNOFF_DIR) $work/model_nosignoff
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} { catch {unset env($v)} }
 set rc [catch {exec tclsh benches/model.tcl 2>@1} out]
-check model_without_netlists [expr {$rc && ![regexp -line {^cal_err_lsb = } $out]}] \
+check model_without_corner [expr {$rc && ![regexp -line {^cal_err_lsb = } $out]}] \
     [expr {$rc ? "exit non-zero" : "exit 0"}]
 unset env(SIGNOFF_DIR)
 

@@ -1,0 +1,75 @@
+# The phase model locked to the whole-chain benches' PRBS7 at one code and detuning, read as
+# the transistor runs are (sourced by benches/detunefig.tcl and scripts/model_detune.tcl; needs
+# benches/model_params/params.tcl). Fails (Tcl error) on any missing input, compile error,
+# crash or unread output.
+
+# "name = number" lines of a lockfig run as a dict; a value that is not a number fails.
+proc lockfig_figures {text} {
+    set d [dict create]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
+        if {![string is double -strict $v]} { error "lockfig printed $k = $v" }
+        dict set d $k $v
+    }
+    return $d
+}
+
+# The model (model/tanlock_model.sv in benches/model_params/model_tb.sv) with the parameters
+# of file pfile (par: its read_params dict) at code, its own free-running frequency there
+# fr_m (fr_interp), the bit rate 2 (fr_m + detune_mhz), the PRBS7 transitions of
+# tests/cases/prbs7.spice from tdata, run to tend (seconds). Its clock edges are written into
+# folder mdir as a clock waveform (lock_ck.txt, -1 / +1 with each edge 0.02 ps wide so that a
+# linear crossing lands on the edge's time) with lock_par.txt, and benches/lockfig.tcl reads
+# them with the model's UI. Returns a dict: fr_mhz, ui_ps, period_err_pct, phase_drift_ui,
+# mean_phase_ui.
+proc model_lock {root pfile par code detune tdata tend mdir} {
+    set frm [fr_interp [dict get $par fr] $code]
+    set uim [expr {1.0 / (2 * ($frm + $detune) * 1e6)}]
+    file mkdir $mdir
+    set efile [file join $mdir edges.txt]
+    set ks [prbs_edges [file join $root tests cases prbs7.spice]]
+    set fh [open $efile w]; puts $fh [join $ks \n]; close $fh
+    set vvp [file join $mdir model_tb.vvp]
+    if {![file exists $vvp]} {
+        if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $root benches model_params model_tb.sv] \
+                        [file join $root model tanlock_model.sv] 2>@1} out]} {
+            error "model compile failed:\n$out"
+        }
+    }
+    # from 160 clock cycles before the window's end (the window is the last 128)
+    set twin [expr {$tend - 160 * 2 * $uim}]
+    set tstop [expr {$tend + 4 * $uim}]
+    set mlog [file join $mdir model.log]
+    set rc [catch {exec vvp -n $vvp +params=$pfile +code=$code +ui_ps=[expr {$uim * 1e12}] \
+                       +tdata_ps=[expr {$tdata * 1e12}] +twin_ps=[expr {$twin * 1e12}] \
+                       +tstop_ps=[expr {$tstop * 1e12}] +edges=$efile > $mlog 2>@1} err]
+    set fh [open $mlog]; set mtext [read $fh]; close $fh
+    if {$rc || [regexp -line {(?i)fatal|error} $mtext]} { error "vvp failed ($err), see $mlog" }
+    if {![regexp -line {^DONE (\d+)$} $mtext -> nr]} { error "no DONE line in $mlog" }
+    set edges {}
+    foreach {- kind t} [regexp -all -inline -line {^(RISE|FALL) ([0-9.eE+-]+)$} $mtext] {
+        lappend edges [list [expr {$t * 1e-12}] [expr {$kind eq "RISE" ? 1 : -1}]]
+    }
+    set nrise [llength [lsearch -all -index 1 -exact $edges 1]]
+    if {$nrise != $nr || $nrise < 129} { error "$nrise rising edges read, DONE says $nr, 129 at least wanted" }
+    set fh [open [file join $mdir lock_ck.txt] w]
+    puts $fh [format "%.6e %d" $twin [expr {-[lindex $edges 0 1]}]]
+    foreach e $edges {
+        lassign $e t s
+        puts $fh [format "%.9e %d" [expr {$t - 0.01e-12}] [expr {-$s}]]
+        puts $fh [format "%.9e %d" [expr {$t + 0.01e-12}] $s]
+    }
+    puts $fh [format "%.6e %d" $tstop [lindex $edges end 1]]
+    close $fh
+    set fh [open [file join $mdir lock_par.txt] w]
+    puts $fh [format "0 %.10e\n1 %.10e\n2 %.10e" $uim $tdata $tend]
+    close $fh
+    if {[catch {exec tclsh [file join $root benches lockfig.tcl] $mdir 2>@1} out]} {
+        error "lockfig failed on the model's clock: $out"
+    }
+    set md [lockfig_figures $out]
+    foreach k {period_err_pct phase_drift_ui mean_phase_ui} {
+        if {![dict exists $md $k]} { error "lockfig printed no $k for the model" }
+    }
+    return [dict create fr_mhz $frm ui_ps [expr {$uim * 1e12}] period_err_pct [dict get $md period_err_pct] \
+                phase_drift_ui [dict get $md phase_drift_ui] mean_phase_ui [dict get $md mean_phase_ui]]
+}

@@ -1,0 +1,155 @@
+# The phase model's parameter files and the readings that make them (sourced by
+# benches/model_params.tcl, benches/model.tcl, benches/detunefig.tcl,
+# scripts/model_params_commit.tcl and tests/model_params_test.tcl). Every proc fails (Tcl
+# error) on a missing or garbled input; none returns a default.
+
+# Frequency at a code, linear between the codes listed (the model's own rule, model/
+# tanlock_model.sv); fr is a dict code -> MHz holding codes 0 and 127.
+proc fr_interp {fr code} {
+    set ks [lsort -integer [dict keys $fr]]
+    if {[lindex $ks 0] != 0 || [lindex $ks end] != 127} { error "fr table lacks code 0 or 127: $ks" }
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} { error "code $code out of 0..127" }
+    for {set i 1} {$i < [llength $ks]} {incr i} {
+        set k0 [lindex $ks [expr {$i - 1}]]; set k1 [lindex $ks $i]
+        if {$code <= $k1} {
+            set f0 [dict get $fr $k0]; set f1 [dict get $fr $k1]
+            return [expr {$f0 + ($f1 - $f0) * ($code - $k0) / double($k1 - $k0)}]
+        }
+    }
+}
+
+# The bit indices K of the data transitions of the PRBS7 source (tests/cases/prbs7.spice):
+# PWL lines "+ {tdata+K*ui-25p} A {tdata+K*ui+25p} B", the transition centred on tdata + K ui.
+proc prbs_edges {path} {
+    if {![file readable $path]} { error "missing $path" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set ks {}
+    foreach line [split $text \n] {
+        if {![string match "+ \{tdata+*" $line]} continue
+        if {![regexp {^\+ \{tdata\+(\d+)\*ui-(\d+)p\} (-?1) \{tdata\+(\d+)\*ui\+(\d+)p\} (-?1)\s*$} \
+                  $line -> k1 h1 a k2 h2 b] || $k1 != $k2 || $h1 != $h2 || $a != -$b} {
+            error "$path: unread transition line: $line"
+        }
+        if {[llength $ks] && $k1 <= [lindex $ks end]} { error "$path: transitions not increasing at $k1" }
+        lappend ks $k1
+    }
+    if {[llength $ks] < 16} { error "$path: [llength $ks] transitions, 16 at least wanted" }
+    return $ks
+}
+
+# Zero crossings of a waveform given as a list of {t v} rows (time increasing): a dict with
+# lists rise and fall, linear interpolation between points.
+proc crossings {rows} {
+    set rise {}; set fall {}
+    set tp ""; set vp ""
+    foreach r $rows {
+        if {[llength $r] != 2} { error "row not {t v}: $r" }
+        lassign $r t v
+        if {![string is double -strict $t] || ![string is double -strict $v]} { error "not a number: $r" }
+        if {$tp ne ""} {
+            if {$t <= $tp} { error "time not increasing at $t" }
+            if {$vp < 0 && $v >= 0} { lappend rise [expr {$tp - $vp * ($t - $tp) / ($v - $vp)}] }
+            if {$vp > 0 && $v <= 0} { lappend fall [expr {$tp - $vp * ($t - $tp) / ($v - $vp)}] }
+        }
+        set tp $t; set vp $v
+    }
+    return [dict create rise $rise fall $fall]
+}
+
+# The EX-OR's pulses against the data transitions that made them: E = OUTP - OUTN as {t v}
+# rows, transitions at tdata + K ui (K from ks). For each transition inside [tfrom, tto], its
+# pulse is the first rising crossing of E after it and within one UI; latency = that rise less
+# the transition, pulse = the next falling crossing less the rise. Every rising crossing in
+# the window must belong to a transition (no stray pulse) and every transition must have one.
+# Returns a dict: n, lat, pw (means, seconds), lat_min, lat_max, pw_min, pw_max.
+proc front_pulses {rows tdata ui ks tfrom tto} {
+    set c [crossings $rows]
+    set rise [dict get $c rise]; set fall [dict get $c fall]
+    set lats {}; set pws {}; set used {}
+    foreach k $ks {
+        set tk [expr {$tdata + $k * $ui}]
+        if {$tk < $tfrom || $tk > $tto} continue
+        set r ""
+        foreach x $rise { if {$x > $tk} { set r $x; break } }
+        if {$r eq "" || $r >= $tk + $ui} { error "no E pulse within one UI of the transition at $tk s" }
+        set f ""
+        foreach x $fall { if {$x > $r} { set f $x; break } }
+        if {$f eq ""} { error "the E pulse from $r s does not end" }
+        lappend lats [expr {$r - $tk}]; lappend pws [expr {$f - $r}]; lappend used $r
+    }
+    if {[llength $lats] < 8} { error "[llength $lats] transitions in the window, 8 at least wanted" }
+    set w0 [lindex $used 0]; set w1 [lindex $used end]
+    foreach x $rise {
+        if {$x >= $w0 && $x <= $w1 && [lsearch -exact -real $used $x] < 0} {
+            error "a stray E pulse at $x s, after no transition"
+        }
+    }
+    set n [llength $lats]
+    return [dict create n $n lat [expr {[tcl::mathop::+ {*}$lats] / $n}] \
+                pw [expr {[tcl::mathop::+ {*}$pws] / $n}] \
+                lat_min [tcl::mathfunc::min {*}$lats] lat_max [tcl::mathfunc::max {*}$lats] \
+                pw_min [tcl::mathfunc::min {*}$pws] pw_max [tcl::mathfunc::max {*}$pws]]
+}
+
+# What the parameters are made from: the leaf netlists of the block runs (lines that start with
+# "**", xschem's path and comment lines, left out), the DAC's (whose share law the ideal tails
+# copy), the scripts that run and read the block runs, the data pattern, the corners and the
+# simulator settings. The md5 of all that, in this order.
+proc params_sources {root} {
+    set l {}
+    foreach c {bias inbuf delay xor tff dac} { lappend l [file join $root build netlist $c.spice] }
+    foreach f {benches/model_params.tcl benches/model_params/fit.tcl benches/model_params/params.tcl
+               tests/cases/prbs7.spice signoff/model_params.toml signoff/tanlock.limits.toml} {
+        lappend l [file join $root {*}[split $f /]]
+    }
+    return $l
+}
+proc params_fingerprint {root} {
+    set text ""
+    foreach f [params_sources $root] {
+        if {![file readable $f]} { error "missing $f" }
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {[string match *.spice $f] && [string match */build/netlist/* $f]} {
+            set t [join [lsearch -all -inline -not -glob [split $t \n] {\*\**}] \n]
+        }
+        append text "== [file tail $f]\n$t"
+    }
+    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                 fp[pid][clock clicks].txt]
+    set fh [open $tmp w]; puts -nonewline $fh $text; close $fh
+    set rc [catch {exec md5sum $tmp} out]
+    file delete $tmp
+    if {$rc || ![regexp {^([0-9a-f]{32})\s} $out -> h]} { error "md5sum failed: $out" }
+    return $h
+}
+
+# A parameter file: "KEY VALUE" lines (fr CODE MHZ for the table), '#' comments, and the
+# comment "# fingerprint: HEX" that scripts/model_params_commit.tcl writes. Returns a dict with
+# fr (code -> MHz), the other keys, and fingerprint ("" when the file has none).
+proc read_params {path} {
+    if {![file readable $path]} { error "missing $path" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set d [dict create fr {} fingerprint ""]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {[regexp {^# fingerprint: ([0-9a-f]{32})$} $line -> h]} { dict set d fingerprint $h; continue }
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq "fr" && [llength $w] == 3 && [string is integer -strict [lindex $w 1]]
+            && [string is double -strict [lindex $w 2]]} {
+            dict set d fr [lindex $w 1] [lindex $w 2]
+        } elseif {[llength $w] == 2 && [lindex $w 0] in {omega_l psi_rad latency_ps pulse_ps shift_mhz}
+                  && [string is double -strict [lindex $w 1]]} {
+            dict set d [lindex $w 0] [lindex $w 1]
+        } else {
+            error "$path line $n: unread: $line"
+        }
+    }
+    foreach k {omega_l psi_rad latency_ps pulse_ps shift_mhz} {
+        if {![dict exists $d $k]} { error "$path: no $k" }
+    }
+    fr_interp [dict get $d fr] 0
+    return $d
+}

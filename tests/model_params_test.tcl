@@ -1,0 +1,236 @@
+#!/usr/bin/env tclsh
+# Tests of the phase model's parameter files and of bench detune's model error (a few seconds):
+#   - benches/model_params/params.tcl, known answers: fr_interp, prbs_edges on the committed
+#     PRBS7 source, the EX-OR pulses' latency and width (front_pulses) from a synthetic E with
+#     known pulses, unequal ones in both orders; a stray or a missing pulse, garbled rows,
+#     files and parameter lines fail; the fingerprint follows a netlist's devices, not its
+#     "**" comment lines, and fails on a missing source;
+#   - scripts/model_params_commit.tcl copies a file made from the project's files now and
+#     refuses one made from others;
+#   - benches/detunefig.tcl on synthetic transistor runs whose clock sits a known distance
+#     from the model's locked phase: model_err_ui is that distance modulo 1 UI; a stale
+#     parameter file, a run that lost its mismatch sample, no detuning and a garbled
+#     lock_par.txt fail; benches/model.tcl refuses a stale parameter file, a corner with none
+#     and a sign-off tff netlist other than the one the parameters were made from.
+# Needs the leaf netlists (make netlist) and the committed model/params/tt.txt.
+#   tclsh tests/model_params_test.tcl [WORKDIR]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests model_params]}]]
+file delete -force $work
+file mkdir $work
+cd $root
+source [file join $root benches model_params params.tcl]
+set failed 0
+proc check {name ok detail} {
+    global failed
+    if {$ok} { puts "PASS $name ($detail)" } else { puts "FAIL $name ($detail)"; incr failed }
+}
+proc write {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+proc fails {script} { expr {[catch {uplevel 1 $script}]} }
+
+# ---- fr_interp ------------------------------------------------------------------------------
+set fr [dict create 0 4000.0 64 5000.0 127 6260.0]
+check fr_interp_mid [expr {abs([fr_interp $fr 32] - 4500.0) < 1e-9}] "code 32: [fr_interp $fr 32]"
+check fr_interp_upper [expr {abs([fr_interp $fr 127] - 6260.0) < 1e-9 && abs([fr_interp $fr 100] - 5720.0) < 1e-9}] \
+    "code 100: [fr_interp $fr 100]"
+check fr_interp_no_127 [fails {fr_interp [dict create 0 4000.0 64 5000.0] 10}] "table without code 127"
+check fr_interp_range [fails {fr_interp $fr 128}] "code 128"
+
+# ---- prbs_edges -----------------------------------------------------------------------------
+set ks [prbs_edges [file join $root tests cases prbs7.spice]]
+check prbs_edges_first [expr {[lrange $ks 0 5] eq {6 7 12 14 18 19}}] "first six [lrange $ks 0 5]"
+check prbs_edges_count [expr {[llength $ks] > 150 && [lindex $ks end] == 428}] "[llength $ks] transitions, last [lindex $ks end]"
+write $work/prbs_bad.spice "+ {tdata+6*ui-25p} -1 {tdata+7*ui+25p} 1\n"
+check prbs_edges_garbled [fails {prbs_edges $work/prbs_bad.spice}] "mismatched indices"
+check prbs_edges_missing [fails {prbs_edges $work/none.spice}] "missing file"
+
+# ---- front_pulses ---------------------------------------------------------------------------
+# E at -0.2 V at rest, +0.2 V in a pulse, 4 ps ramps centred on the given times; transitions at
+# tdata + K ui, pulse k from lat_k after its transition for pw_k.
+proc e_wave {tdata ui ks lats pws tend} {
+    set rows [list [list 0.0 -0.2]]
+    foreach k $ks lat $lats pw $pws {
+        set r [expr {$tdata + $k * $ui + $lat}]; set f [expr {$r + $pw}]
+        lappend rows [list [expr {$r - 2e-12}] -0.2] [list [expr {$r + 2e-12}] 0.2] \
+            [list [expr {$f - 2e-12}] 0.2] [list [expr {$f + 2e-12}] -0.2]
+    }
+    lappend rows [list $tend -0.2]
+    return $rows
+}
+set ui 100e-12; set td 1e-9
+set kk {0 1 3 6 7 8 10 13 14 17}
+set lats {}; set pws {}
+foreach k $kk { lappend lats 30e-12; lappend pws 50e-12 }
+set p [front_pulses [e_wave $td $ui $kk $lats $pws 4e-9] $td $ui $kk 0.9e-9 3e-9]
+check front_known [expr {[dict get $p n] == 10 && abs([dict get $p lat] - 30e-12) < 1e-15
+                         && abs([dict get $p pw] - 50e-12) < 1e-15}] \
+    "n [dict get $p n], latency [dict get $p lat], pulse [dict get $p pw] (30 ps, 50 ps)"
+# unequal pulses, the long one first and then last: mean, min and max
+foreach {name l2} {long_first {45e-12 15e-12} long_last {15e-12 45e-12}} {
+    set la [concat $l2 [lrepeat 8 30e-12]]
+    if {$name eq "long_last"} { set la [concat [lrepeat 8 30e-12] $l2] }
+    set p [front_pulses [e_wave $td $ui $kk $la $pws 4e-9] $td $ui $kk 0.9e-9 3e-9]
+    check front_$name [expr {abs([dict get $p lat] - 30e-12) < 1e-15 && abs([dict get $p lat_max] - 45e-12) < 1e-15
+                             && abs([dict get $p lat_min] - 15e-12) < 1e-15}] \
+        "mean [dict get $p lat], min [dict get $p lat_min], max [dict get $p lat_max]"
+}
+set stray [e_wave $td $ui {0 1 2 3 6 7 8 10 13 14 17} [lrepeat 11 30e-12] [lrepeat 11 50e-12] 4e-9]
+check front_stray [fails {front_pulses $stray $td $ui $kk 0.9e-9 3e-9}] "a pulse after no listed transition"
+set miss [e_wave $td $ui {0 1 3 6 8 10 13 14 17} [lrepeat 9 30e-12] [lrepeat 9 50e-12] 4e-9]
+check front_missing [fails {front_pulses $miss $td $ui $kk 0.9e-9 3e-9}] "a transition without its pulse"
+check front_garbled [fails {front_pulses [list {0 -0.2} {1e-12 x}] $td $ui $kk 0 1}] "a row that is not a number"
+
+# ---- read_params ----------------------------------------------------------------------------
+set good "# fingerprint: 0123456789abcdef0123456789abcdef\nfr 0 4000\nfr 127 6000\nomega_l 9\npsi_rad -3\nlatency_ps 37\npulse_ps 47\nshift_mhz -0.2\n"
+write $work/p_good.txt $good
+set d [read_params $work/p_good.txt]
+check read_params_good [expr {[dict get $d fingerprint] eq "0123456789abcdef0123456789abcdef"
+                              && [dict get $d latency_ps] == 37 && [dict get $d fr] eq {0 4000 127 6000}}] \
+    "fingerprint, latency [dict get $d latency_ps], fr [dict get $d fr]"
+foreach {name text} [list unknown_key [string map {omega_l omega} $good] \
+                         no_pulse [string map {"pulse_ps 47\n" ""} $good] \
+                         garbled [string map {"-0.2" "x"} $good] no_code_0 [string map {"fr 0 4000\n" ""} $good]] {
+    write $work/p_$name.txt $text
+    check read_params_$name [fails {read_params $work/p_$name.txt}] "must fail"
+}
+
+# ---- fingerprint ----------------------------------------------------------------------------
+# a copy of the sources under a scratch root
+proc copy_sources {dst} {
+    global root
+    foreach f [params_sources $root] {
+        set rel [string range $f [string length $root]+1 end]
+        file mkdir [file dirname [file join $dst $rel]]
+        file copy -force $f [file join $dst $rel]
+    }
+}
+set fr1 $work/fproot
+copy_sources $fr1
+set h0 [params_fingerprint $root]
+set h1 [params_fingerprint $fr1]
+check fingerprint_copy [expr {$h0 eq $h1}] "a copy gives the same: $h1"
+set nl [file join $fr1 build netlist tff.spice]
+set fh [open $nl]; set t [read $fh]; close $fh
+write $nl "** sch_path: /elsewhere/tff.sch\n$t"
+check fingerprint_comment [expr {[params_fingerprint $fr1] eq $h0}] "a '**' line leaves it"
+write $nl [regsub {w=2e-6} $t {w=2.1e-6}]
+check fingerprint_device [expr {[params_fingerprint $fr1] ne $h0}] "a resistor's width changes it"
+file delete $nl
+check fingerprint_missing [fails {params_fingerprint $fr1}] "a missing netlist"
+
+# ---- model_params_commit --------------------------------------------------------------------
+set cur [string map [list 0123456789abcdef0123456789abcdef $h0] $good]
+write $work/run_params.txt $cur
+set rc [catch {exec tclsh scripts/model_params_commit.tcl tt $work/run_params.txt $work/commit 2>@1} out]
+set ok [expr {!$rc && [file readable $work/commit/tt.txt]}]
+if {$ok} {
+    set fh [open $work/commit/tt.txt]; set ct [read $fh]; close $fh
+    set ok [expr {[string match "# Generated by `make model_params`*" $ct] && [string first $cur $ct] > 0}]
+}
+check commit_current $ok "exit $rc"
+set rc [catch {exec tclsh scripts/model_params_commit.tcl ss_hot $work/p_good.txt $work/commit 2>@1} out]
+check commit_stale [expr {$rc && ![file exists $work/commit/ss_hot.txt]}] "made from other sources: exit $rc"
+
+# ---- detunefig ------------------------------------------------------------------------------
+# A synthetic detune run at tt: the trim and detune lines, lock_par.txt (ui, t_data = 5 ns,
+# t_end = 45 ns), and a clock with rising crossings at t_data + (phase + 2 k) ui and falling
+# ones 1 ui later, as -1 / +1 steps with 1 ps ramps.
+proc fake_run {dir ui phase {kept 1} {par ""}} {
+    file delete -force $dir
+    file mkdir $dir
+    write $dir/run.log "trim: final code 50 f_mhz 4893.11 step_mhz 24.08 ok 1\ndetune: f_fr 4893.11 MHz, UI 1.0e-10 s, mismatch kept $kept\n"
+    if {$par eq ""} { set par [format " 1.0e+00  %.12e\n 2.0e+00  5.0e-09\n 3.0e+00  4.5e-08\n" $ui] }
+    write $dir/lock_par.txt $par
+    set fh [open $dir/lock_ck.txt w]
+    puts $fh "0 -1"
+    for {set k 0} {$k < 230} {incr k} {
+        set r [expr {5e-9 + ($phase + 2 * $k) * $ui}]
+        set f [expr {$r + $ui}]
+        puts $fh [format "%.9e -1\n%.9e 1\n%.9e 1\n%.9e -1" [expr {$r - 0.5e-12}] [expr {$r + 0.5e-12}] \
+                      [expr {$f - 0.5e-12}] [expr {$f + 0.5e-12}]]
+    }
+    puts $fh "5.0e-08 -1"
+    close $fh
+}
+proc detune_run {dir {corner tt} {detune 40}} {
+    global env root
+    set env(SIGNOFF_CORNER) $corner
+    if {$detune eq ""} { catch {unset env(SIGNOFF_DETUNE_MHZ)} } else { set env(SIGNOFF_DETUNE_MHZ) $detune }
+    set rc [catch {exec tclsh [file join $root benches detunefig.tcl] $dir 2>@1} out]
+    set d [dict create rc $rc]
+    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] { dict set d $k $v }
+    return $d
+}
+# first the model's own phase, with the transistor clock at 0.3 UI
+fake_run $work/dt0 101.0e-12 0.3
+set d0 [detune_run $work/dt0]
+if {[dict get $d0 rc] || ![dict exists $d0 model_mean_phase_ui] || ![dict exists $d0 model_ui_ps]} {
+    check detune_model_runs 0 "no model phase: $d0"
+} else {
+    set m [dict get $d0 model_mean_phase_ui]
+    set uim [expr {[dict get $d0 model_ui_ps] * 1e-12}]
+    check detune_transistors [expr {abs([dict get $d0 mean_phase_ui] - 0.3) < 1e-3}] \
+        "synthetic clock reads [dict get $d0 mean_phase_ui] (0.3)"
+    # the clock at the model's phase + delta, on the model's UI: the error is delta mod 1 UI
+    foreach {name delta want} {same 0.0 0.0  ahead 0.2 0.2  behind -0.2 0.2  other_state 1.0 0.0
+                               near_other 0.7 0.3  far 1.45 0.45} {
+        set ph [expr {fmod($m + $delta + 4.0, 2.0)}]
+        fake_run $work/dt_$name $uim $ph
+        set d [detune_run $work/dt_$name]
+        set e [expr {[dict exists $d model_err_ui] ? [dict get $d model_err_ui] : "none"}]
+        check detune_err_$name [expr {$e ne "none" && abs($e - $want) < 2e-3}] "model_err_ui $e against $want"
+    }
+}
+fake_run $work/dt_lost 101.0e-12 0.3 0
+check detune_mismatch_lost [expr {[dict get [detune_run $work/dt_lost] rc] != 0}] "mismatch kept 0"
+fake_run $work/dt_nodet 101.0e-12 0.3
+check detune_no_detuning [expr {[dict get [detune_run $work/dt_nodet tt ""] rc] != 0}] "SIGNOFF_DETUNE_MHZ unset"
+fake_run $work/dt_par 101.0e-12 0.3 1 " 1.0e+00  1.0e-10\n 2.0e+00  abc\n 3.0e+00  4.5e-08\n"
+check detune_garbled_par [expr {[dict get [detune_run $work/dt_par] rc] != 0}] "lock_par.txt garbled"
+check detune_no_params [expr {[dict get [detune_run $work/dt0 nokit] rc] != 0}] "no parameter file for corner nokit"
+
+# stale parameters: a scratch root with the scripts, the sources and model/params/tt.txt, one
+# netlist changed
+set sr $work/staleroot
+copy_sources $sr
+foreach f {benches/detunefig.tcl benches/lockfig.tcl benches/model.tcl benches/model_params/model_tb.sv
+           benches/model_params/modelrun.tcl
+           model/tanlock_model.sv model/params/tt.txt benches/calbench/cal_tb.sv rtl/cal.sv} {
+    file mkdir [file dirname [file join $sr $f]]
+    file copy -force [file join $root $f] [file join $sr $f]
+}
+set nl [file join $sr build netlist xor.spice]
+set fh [open $nl]; set t [read $fh]; close $fh
+write $nl "$t\n* a device line changed\nRstale a b 1\n"
+fake_run $work/dt_stale 101.0e-12 0.3
+set env(SIGNOFF_CORNER) tt; set env(SIGNOFF_DETUNE_MHZ) 40
+set rc [catch {exec tclsh [file join $sr benches detunefig.tcl] $work/dt_stale 2>@1} out]
+check detune_stale [expr {$rc && [regexp {make model_params} $out] && ![regexp -line {^model_err_ui} $out]}] "exit $rc"
+set env(SIGNOFF_DIR) $work/model_stale
+set env(SIGNOFF_NETLIST) [file join $root build netlist tff.spice]
+cd $sr
+set rc [catch {exec tclsh [file join $sr benches model.tcl] 2>@1} out]
+cd $root
+check model_bench_stale [expr {$rc && [regexp {make model_params} $out] && ![regexp -line {^cal_err_lsb} $out]}] "exit $rc"
+# the sign-off's tff netlist: the one the parameters were made from (in the sign-off's lower
+# case), then one with a device changed
+set fh [open [file join $root build netlist tff.spice]]; set t [read $fh]; close $fh
+write $work/signoff_tff.spice "* tff\n[string tolower [string map {".ends" ".ends tff"} $t]]"
+write $work/other_tff.spice [regsub {w=2e-6} $t {w=2.1e-6}]
+set env(SIGNOFF_CORNER) tt
+set env(SIGNOFF_NETLIST) $work/signoff_tff.spice
+set env(SIGNOFF_DIR) $work/model_same
+set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
+check model_bench_same_tff [expr {!$rc && [regexp -line {^cal_err_lsb = 0$} $out]}] "exit $rc"
+set env(SIGNOFF_NETLIST) $work/other_tff.spice
+set env(SIGNOFF_DIR) $work/model_other
+set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
+check model_bench_other_tff [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "a tff with a device changed: exit $rc"
+set env(SIGNOFF_CORNER) nokit
+set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
+check model_bench_no_params [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "corner nokit: exit $rc"
+foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_DETUNE_MHZ SIGNOFF_NETLIST} { catch {unset env($v)} }
+
+puts "model_params_test: $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,4 +1,4 @@
-# Tanlock datasheet (first part: text and tables; the plots are not made yet)
+# Tanlock datasheet
 
 Tanlock recovers a 4.8995 GHz half-rate clock from a 9.799 Gb/s NRZ stream by injection
 locking a free-running CML master-slave toggle flip-flop to the bit-rate tone of an EX-OR
@@ -9,9 +9,9 @@ no VCO, charge pump or loop filter.
 Every figure below names the run that made it. Sign-off runs 4 and 5 are clean-clone
 `.ci/run` runs of commits 56393ad and 03a8135 (README, Results); commit a2ea17b's run gave the
 same figures. Transistor figures are on the schematic netlists of the macro's leaves unless
-marked extracted. Not in this part: the plots that the specification lists (f_fr against code,
-lock transient, locked phase against detuning, the crossings' spread), and the model's
-comparison with transistors (signoff/pending: datasheet, model_match).
+marked extracted. The phase model's parameters are those of `make model_params`
+(model/params, block runs of 2026-12-22). Not yet re-read from the sign-off's own runs: the
+clock amplitude at every corner (signoff/pending: datasheet).
 
 ## Pins
 
@@ -81,7 +81,11 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
 | clock phase drift through 31 identical digits | <= 0.15 UI | 0.016-0.068 UI | run 5, model |
 | calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 4, calbench |
 | calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 4, calflow |
-| model against transistors at +-40 MHz | <= 0.05 UI | not built (signoff/pending, model_match) | |
+| model against transistors at +-40 MHz | <= 0.05 UI | 0.013-0.033 UI (tt 0.019 / 0.030 at +40 / -40 MHz) | detunefig on run 18a2b73's detune runs, model/params (1) |
+
+(1) benches/detunefig.tcl, bench detune's post script, run by hand on copies of the detune
+run folders of the clean-clone sign-off run of commit 18a2b73, with model/params of
+2026-12-22; `signoff sim signoff/tanlock.toml detune --corner tt` gave the same at tt.
 
 The drawn T-F/F and EX-OR alone, extracted (signoff/tff.toml, signoff/xor.toml, run 4): the
 T-F/F with ideal tails runs 3003.6-4377.9 MHz at code 0 and 5194.8-8211.3 MHz at code 127;
@@ -91,18 +95,36 @@ Clock amplitude: at the codes reached the clock swings 139-342 mV differential p
 (startup's code-0 runs, sign-off run 3, before the DAC's last change; not re-read since); at
 code 127 at ff_hot only about 51 mV, the T-F/F being RC-limited at 7.9 GHz.
 
-## Phase model parameters (bench model's block runs, run 5)
+## Phase model parameters (make model_params, model/params, 2026-12-22)
 
-| corner | code | latency (ps) | pulse (ps) | omega_L (1e9 rad/s) | psi (rad) | shift (MHz) |
-|---|---|---|---|---|---|---|
-| tt | 49 | 9.53 | 48.29 | 9.014 | -3.021 | -0.26 |
-| ss_cold | 85 | 10.76 | 47.72 | 8.977 | -3.034 | -0.28 |
-| ss_hot | 96 | 11.77 | 47.62 | 5.806 | -3.116 | -0.07 |
-| ff_cold | 12 | 7.60 | 48.91 | 11.316 | -2.906 | -0.41 |
-| ff_hot | 11 | 8.96 | 48.25 | 8.619 | -3.011 | -0.24 |
+| corner | code cs | f_fr at cs (MHz) | latency from the pin (ps) | pulse (ps) | EX-OR alone: latency / pulse (ps) | omega_L (1e9 rad/s) | psi (rad) | shift (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 49 | 4881.6 | 37.16 | 47.51 | 9.53 / 48.29 | 9.014 | -3.021 | -0.26 |
+| ss_cold | 85 | 4906.0 | 42.01 | 55.10 | 10.76 / 47.72 | 8.977 | -3.034 | -0.28 |
+| ss_hot | 96 | 4897.0 | 45.51 | 56.80 | 11.77 / 47.62 | 5.806 | -3.116 | -0.07 |
+| ff_cold | 12 | 4882.2 | 30.12 | 38.95 | 7.60 / 48.91 | 11.316 | -2.906 | -0.41 |
+| ff_hot | 11 | 4891.8 | 33.14 | 41.00 | 8.96 / 48.25 | 8.619 | -3.011 | -0.24 |
 
-Latency is from the EX-OR's data input to its output pulse; the input buffer and the delay
-cell are not in it. The model's equation and definitions: doc/model.md.
+The latency and pulse width that the model uses are the front end's: from each PRBS7
+transition at the data pins (40 mVpp) through the input buffer, the delay cell and the
+EX-OR to the EX-OR's output pulse. The EX-OR alone, driven by ideal edges, gives the fit of
+omega_L and psi. f_fr at codes 0, 32, 64, 96 and 127 is in each file and in the plot below.
+The model's equation and definitions: doc/model.md.
+
+## Plots
+
+Made by `make plots` (scripts/plots.tcl, with scripts/model_detune.tcl for the model's
+curves) from the run folder of the clean-clone sign-off run of commit 18a2b73 and the model's
+parameter files of 2026-12-22 (model/params). The clock phase and the DDJ follow the
+specification's Definitions and benches/lockfig.tcl; the script checks its own mean phase,
+lock-window start and DDJ against each lock run's post.log before it plots.
+
+| plot | shows |
+|---|---|
+| ![](plots/fr_code.png) | free-running frequency against code at the five corners: the trim search's readings (markers; passes that read 0, below the target, as open markers on the axis), the model's table (lines), the 4899.5 MHz target |
+| ![](plots/lock_transient.png) | clock phase of every rising crossing (UI, unwrapped, anchored at the lock window's first crossing) against time from data start, tt, 40 mVpp and 1 Vpp, lock window shaded (window means 1.139 and 1.088 UI) |
+| ![](plots/phase_detune.png) | locked mean clock phase modulo 1 UI against detuning (bit rate / 2 - f_fr), five corners: bench detune at -40 and +40 MHz (filled), the 40 mVpp lock runs at their own detuning, -3.5 to +9.4 MHz (open), and the model at the detune runs' codes from -150 to +150 MHz where it holds lock (lines; it holds -150..+130 MHz at tt and -130..+100 MHz at ss_hot) |
+| ![](plots/ddj.png) | histogram of the lock window's crossings against the fitted 1-UI grid, tt, 40 mVpp: 129 rising and 128 falling crossings, 1.32 ps rms |
 
 ## Layout
 

@@ -2,10 +2,11 @@
 
 The timed SystemVerilog phase model of Tanlock (Tanlock specification, Requirements; Tanlock
 architecture, section Injection and locking) is model/tanlock_model.sv. It runs in Icarus as
-the oscillator and divider of the calibration benches (calbench, model). Its parameters come
-from block runs at each corner (benches/model_params.tcl, inside bench model). Not built: the
-detune bench's comparison with transistors (row model_match), the temperature stretch, and a
-centre shift measured from PRBS7 lock edges (signoff/pending).
+the oscillator and divider of the calibration benches (calbench, model) and beside the
+transistors in bench detune (row model_match). Its parameters come from block runs at each
+corner (benches/model_params.tcl, `make model_params`, committed as model/params/CORNER.txt).
+Not built: the temperature stretch and a centre shift measured from PRBS7 lock edges
+(signoff/pending).
 
 ## The equation and its phase variable
 phi is the clock phase in radians, 2 pi per clock period, that is per 2 UI: the phase in UI
@@ -51,14 +52,34 @@ pulse_ps, shift_mhz. A missing file, an unparsed line, an unknown key or no fr a
 127 stops it; so does a data transition with injection on while an injection key is
 missing.
 
-## Parameters from block runs (bench model, benches/model_params.tcl)
-At each corner, on the corner's models and netlists, in five short ngspice transients:
+## Parameters from block runs (bench model_params, benches/model_params.tcl)
+`make -j5 model_params` runs bench model_params (signoff/model_params.toml, the
+specification's corners) at each corner, on the corner's models and the leaves' schematic
+netlists, in seven short ngspice transients (about 2 core-minutes a corner), and commits its
+params.txt as model/params/CORNER.txt (scripts/model_params_commit.tcl). Each file carries the
+fingerprint (md5) of what made it, taken when its block runs started: the netlists of bias,
+inbuf, delay, xor, tff and dac (comment lines left out), the block-run scripts
+(benches/model_params.tcl, benches/model_params/fit.tcl and params.tcl), the PRBS7 source, the
+corners and the simulator settings. Benches model and detune, and the plots' sweep, refuse a
+file whose fingerprint is not that of the project's files then ("run make model_params"), and
+bench model also refuses a sign-off tff netlist other than build/netlist/tff.spice. The block
+runs:
 - f_fr: the T-F/F with ideal tails set by the DAC's share law, EX-OR output at rest, at codes
   0, 32, 64, 96 and 127 (16 cycles after 2 ns), plus the code cs nearest 4899.5 MHz measured
   with the EX-OR cell at rest; linear between them.
-- latency_ps: ideal data edge (the EX-OR's undelayed input) to the rising zero crossing of
-  the EX-OR output; pulse_ps: its width at the zero crossing (the input buffer's delay is not
-  in it; the delayed copy is an ideal 51 ps).
+- the EX-OR's own latency and pulse width, for the fit below: ideal data edge (the EX-OR's
+  undelayed input) to the rising zero crossing of the EX-OR output, and the pulse's width at
+  the zero crossing, the delayed copy an ideal 51 ps (deck inject).
+- latency_ps and pulse_ps of the parameter file, the macro's: the input buffer, the delay cell
+  and the EX-OR as spice/tanlock.spice wires them, the EX-OR driving the T-F/F at cs, from the
+  whole-chain benches' PRBS7 source at 40 mVpp (50 ohm a side, 50 ps edges): each data
+  transition's centre at the source, tdata + K UI, to its pulse's rising zero crossing, and
+  the pulse's width, averaged over the 27 transitions from 4 to 60 UI after data start (deck
+  front; front_pulses in benches/model_params/params.tcl). This is the reference of the
+  specification's clock phase (t_data at the pins), so the model's clock phase and the
+  transistors' are read alike. 30.1-45.5 ps and 39.0-56.8 ps over five corners (make
+  model_params of 2026-12-22); at tt 37.2 ps, spread 32.7-41.6 ps by the input buffer's
+  intersymbol interference at 40 mVpp, which the model's one mean leaves out.
 - shift_mhz: the T-F/F at cs with the EX-OR held in its pulse state, less at rest. It reads
   -0.07 to -0.41 MHz: the pulse only moves TINJ between two like latches. A centre shift of
   the PRBS7 locking range that comes from the dynamics is not measured (R4, R18; pending).
@@ -69,7 +90,25 @@ At each corner, on the corner's models and netlists, in five short ngspice trans
   readings). A third run at +90 MHz, outside the fit, checks it: the
   model lands within 0.013 rad of the transistors there (five corners, 2026-12-22).
 The phase of these runs is the clock phase in radians at the ideal data edge, 0 at the rising
-zero crossing of CKP - CKN, modulo pi.
+zero crossing of CKP - CKN, modulo pi. The self-check runs the model with the block's own
+latency and pulse width (params_block.txt in the run folder).
+
+## Against transistors: bench detune (row model_match)
+benches/detunefig.tcl, bench detune's post script, prints the transistor run's lock figures
+(benches/lockfig.tcl), then runs the model at the same corner (model/params/CORNER.txt), the
+code that the run's trim search reached, and the same detuning against the model's own f_fr
+at that code: bit rate 2 (f_fr,model + detune), the same PRBS7 transitions
+(tests/cases/prbs7.spice) from the same t_data, to the same t_end. The model's clock edges
+are written as a clock waveform and read by lockfig.tcl with the model's UI, so both mean
+phases come from one measurement. model_err_ui is their difference taken modulo 1 UI. A model
+that is not locked by the window prints no model_err_ui (the row then fails). On the
+transistor runs of the sign-off run of commit 18a2b73 with model/params of 2026-12-22
+(detunefig run by hand on copies of those run folders): 0.013-0.033 UI at the ten corner and
+detuning pairs, the model's phase 0.01-0.03 UI earlier than the transistors' at every one;
+`signoff sim signoff/tanlock.toml detune --corner tt` gave 0.0192 / 0.0296 UI at +40 / -40 MHz.
+scripts/model_detune.tcl sweeps the model over -150..+150 MHz for the datasheet's plot
+(doc/plots/phase_detune.png): it holds lock from -150 to +130 MHz at tt, and narrowest at
+ss_hot, from -130 to +100 MHz.
 
 ## Calibration and identical digits in the model (bench model)
 cal.sv calibrates the model (injection off), then PRBS7 at 9.799 Gb/s for 400 bits, a
@@ -83,10 +122,17 @@ tests/cases/ftable_CORNER.txt, written by scripts/ftables.tcl: a quadratic in co
 f(0), the trim search's code reached at 4899.5 MHz, and f(127), from whole-macro runs on the
 schematic core (sign-off run 4), and two edge tables with the target at code 0 and at 127.
 
-## Its tests (tests/model_test.tcl, in `make unit`)
+## Its tests (tests/model_test.tcl, tests/model_params_test.tcl, in `make unit`)
 Known answers with f_fr = 4919.5 MHz at every code: the clock at 4919.5 MHz and ckdiv at
 153.734 MHz with injection off; 4919.5 MHz with injection on and no data (s = 0); locked at
 4899.5 MHz to 1010 data at 9.799 Gb/s (omega_L 2e9 rad/s, 50 ps pulses); then, the data
 stopped, a drift of -31 x 20 / 4899.5 = -0.1266 UI over 31 bits (read -0.1265). With sin(phi) in
 place of sin(2 phi) the last reads 4917.7 MHz and fails (a copy patched by hand,
 2026-12-22). Five bad parameter files must each stop the model.
+tests/model_params_test.tcl: fr_interp, the PRBS7 transitions read from the source file, the
+EX-OR pulses' latency and width from a synthetic waveform of known pulses (unequal ones first
+and last), a stray or missing pulse; the fingerprint against a copy, a comment line, a
+device change and a missing netlist; the commit script on a current and a stale file; and
+detunefig on synthetic transistor runs whose clock sits 0, +-0.2, 0.7, 1.0 and 1.45 UI from
+the model's locked phase (model_err_ui 0, 0.2, 0.3, 0 and 0.45), and its failures on a stale
+file, a lost mismatch sample, no detuning, a garbled lock_par.txt and no parameter file.
