@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout patterns demo test unit soa model_params plots clean
+.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc clean
 all: netlist layout
 
 SIGNOFF := signoff
@@ -68,7 +68,18 @@ plots:
 	tclsh scripts/model_detune.tcl $(PLOTS_RUN) build/plots/model_phase.txt
 	tclsh scripts/plots.tcl $(PLOTS_RUN) doc/plots --label "$(PLOTS_LABEL)" --model build/plots/model_phase.txt
 
+# The phase model's start-phase sweep (design review R1): every corner, -40 / 0 / +40 MHz,
+# data start over 2 UI in 8 steps, at the codes of the sign-off run in PLOTS_RUN. 15 s.
+model_startphase:
+	tclsh scripts/model_startphase.tcl $(PLOTS_RUN)
+
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
+# Design review R11: freerun with 5 mismatch samples at ss_hot and at ff_hot (whole macro,
+# trim search in each; about 5 core-minutes a run).
+freerun_mc: netlist
+	for c in ss_hot ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) freerun --corner $$c --samples 5 --out build/sweep/freerun_mc-$$c || exit 1; done
+
 soa: netlist layout
 	for c in tt ss_cold ss_hot ff_cold ff_hot; do for k in 0 127; do \
 	  $(SIGNOFF) sim $(CONFIG) soa --corner $$c --at code=$$k --at vin_pp=1.0 --samples 0 \

@@ -6,8 +6,10 @@
 #                 writes it only when its trim search kept its mismatch sample (R7)
 #   power.txt     (bench power only) wrdata of the total power: lines "time value"
 # Prints period_err_pct, phase_drift_ui, ddj_rms_ps (the rows' figures) and, for the
-# record, mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI) and
-# window_start_ns. Exits 1, printing no figure, on any missing file, unread line or a
+# record, mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI),
+# window_start_ns and clock_swing_mv (the clock amplitude, a datasheet figure of the Tanlock
+# architecture: the mean over the window's 128 cycles of each cycle's peak-to-peak of vd, its
+# highest sample less its lowest, in mV differential). Exits 1, printing no figure, on any missing file, unread line or a
 # window with fewer than 129 rising crossings. With power.txt present it also prints
 # total_mw, the time average of the total power over the window (trapezoids).
 #
@@ -83,6 +85,24 @@ proc mean {l} { expr {[tcl::mathop::+ {*}$l]/double([llength $l])} }
 set drift [expr {abs([mean [lrange $ph 64 127]] - [mean [lrange $ph 0 63]])}]
 set mphase [mean $ph]
 
+# Clock amplitude: each cycle's highest sample less its lowest, between its rising crossings.
+set swings {}
+set hi ""; set lo ""; set k 0
+foreach r $rows {
+    lassign $r t v
+    if {$t < $t0} continue
+    while {$k < 128 && $t > [lindex $w [expr {$k + 1}]]} {
+        if {$hi eq ""} { fail "cycle $k of the window holds no sample" }
+        lappend swings [expr {$hi - $lo}]
+        set hi ""; set lo ""; incr k
+    }
+    if {$k >= 128} break
+    if {$hi eq "" || $v > $hi} { set hi $v }
+    if {$lo eq "" || $v < $lo} { set lo $v }
+}
+if {[llength $swings] != 128} { fail "[llength $swings] cycles with an amplitude, 128 wanted" }
+set swing [expr {[tcl::mathop::+ {*}$swings] / 128.0 * 1e3}]
+
 # Data-dependent jitter: every rising and falling crossing in the window against a grid
 # of exactly one UI, fitted in offset only (least squares: the mean deviation).
 set all $w
@@ -128,4 +148,5 @@ puts [format "phase_drift_ui = %.5f" $drift]
 puts [format "ddj_rms_ps = %.4f" $ddj]
 puts [format "mean_phase_ui = %.4f" $mphase]
 puts [format "window_start_ns = %.4f" [expr {($t0 - $tdata)*1e9}]]
+puts [format "clock_swing_mv = %.1f" $swing]
 if {[info exists pmw]} { puts [format "total_mw = %.3f" $pmw] }

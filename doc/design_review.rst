@@ -24,7 +24,7 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - high
      - PRBS7 half-range >= 80 MHz at the clock; injection tail a DAC output (TINJ)
      - bench ``detune`` (+-40 MHz, every corner); block bench ``lockrange``; ``startphase``
-     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). ``lockrange``, ``startphase`` not built: pending ``R1_lockrange``, ``R1_startphase``
+     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). The model's start-phase sweep (make model_startphase, every corner, -40 / 0 / +40 MHz, 8 starts over 2 UI): all lock, one state modulo 1 UI (spread <= 0.0001 UI; 2026-12-22). ``lockrange`` and the transistor ``startphase`` not built: pending ``R1_lockrange``, ``R1_startphase``
    * - R2 tail tuning at fixed loads breaks swing and saturation budgets
      - swing 1.9:1 over code and corner; hold pair's base-collector bias past 0.3 V
      - high
@@ -55,9 +55,9 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
        block's locked phase at +-30 and +90 MHz (2026-12-22); the front end's latency from
        the data pins (input buffer, delay cell, EX-OR; ``make model_params``, deck front)
        30.1-45.5 ps; bench ``detune`` compares the model with transistors modulo 1 UI
-       (benches/detunefig.tcl): 0.013-0.033 UI at five corners and +-40 MHz, on the detune
-       runs of the sign-off run of commit 18a2b73 (tests/model_params_test.tcl: the modulo
-       and its sign on synthetic runs)
+       (benches/detunefig.tcl): 0.0128-0.0327 UI at five corners and +-40 MHz, row
+       model_match met (sign-off run 6; tests/model_params_test.tcl: the modulo and its sign
+       on synthetic runs)
    * - R6 levels between blocks did not fit
      - follower output on an upper level forward-biases the lower pair
      - high
@@ -83,7 +83,7 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - medium
      - count both CKDIV edges; neighbour comparison; step bound 7-26 MHz (R12)
      - ``freerun`` prints step_mhz; row ``freerun_step``; model cal_err_lsb
-     - ``freerun``: step 18.3-24.1 MHz at four corners, 28.3 MHz at ff_cold (over 26: pending), 22.5-25.4 MHz over the ten samples (sign-off run 4); bench ``model``: cal_err_lsb 0 at five corners (sign-off run 5)
+     - ``freerun``: step 18.3-24.1 MHz at four corners, 28.3 MHz at ff_cold (over 26: pending), 22.5-25.4 MHz over the ten samples (sign-off run 4); bench ``model``: cal_err_lsb 0 at five corners (sign-off run 5). Three recorded attempts on the DAC law (doc/failures.md): no straight line fits R12 at ff_cold and R11's span together; a two-segment law met both at five corners but broke R14's tff_fr_code127 at ss_hot; not landed
    * - R10 the DAC output stack did not fit in 0.25 V
      - a plain source moves 7-19 % from 0.25 to 0.8 V
      - medium

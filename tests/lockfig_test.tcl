@@ -95,6 +95,42 @@ check "phase: rising at 0.3 UI reads mean_phase_ui 0.3" [expr {[dict exists $x m
 check "phase: no drift reads 0" [expr {[dict exists $x phase_drift_ui] && [near [dict get $x phase_drift_ui] 0.0 1e-4]}] $x
 check "phase: exact period reads 0 %" [expr {[dict exists $x period_err_pct] && [near [dict get $x period_err_pct] 0.0 1e-4]}] $x
 
+check "swing: a +-0.1 V clock reads clock_swing_mv 200" [expr {[dict exists $x clock_swing_mv] && [near [dict get $x clock_swing_mv] 200.0 0.05]}] $x
+
+# 2b. Clock amplitude: a sampled sine of 2 UI period, rising crossings at 0.3 UI, 0.15 V
+# peak, 1 ps samples: 300 mV peak-to-peak (a half or a doubled reading is off by 150 mV);
+# then 0.10 V peak up to 25 ns and 0.20 V after it: the mean of 128 cycles' swings, those
+# cycles that end before 25 ns at 200 mV and the rest at 400 mV.
+proc writesine {dir amp {tstep ""} {amp2 ""}} {
+    global ui tdata
+    set pi [expr {acos(-1)}]
+    set f [open [file join $dir lock_ck.txt] w]
+    for {set i 0} {$i <= 46000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set a [expr {($tstep ne "" && $t > $tstep) ? $amp2 : $amp}]
+        puts $f [format "%.15e %.9f" $t [expr {$a * sin($pi * ($t - $tdata - 0.3 * $ui) / $ui)}]]
+    }
+    close $f
+}
+set d [case swing_sine]
+writesine $d 0.15; writepar $d $ui $tdata $tend
+set x [run $d]
+check "swing: a 0.15 V peak sine reads 300 mV" [expr {[dict exists $x clock_swing_mv] && [near [dict get $x clock_swing_mv] 300.0 0.1]}] $x
+check "swing: the sine's phase reads 0.3 UI" [expr {[dict exists $x mean_phase_ui] && [near [dict get $x mean_phase_ui] 0.3 0.0005]}] $x
+set d [case swing_step]
+writesine $d 0.10 25e-9 0.20; writepar $d $ui $tdata $tend
+set x [run $d]
+# window: 128 cycles ending at 45 ns; cycles (rising to rising) ending by 25 ns at 200 mV, the
+# one across 25 ns at 400 mV (its peak after the step), the rest at 400 mV
+set t1 [expr {$tdata + 0.3*$ui + 2*$ui*floor(($tend - $tdata - 0.3*$ui)/(2*$ui))}]
+set n200 0
+for {set k 0} {$k < 128} {incr k} {
+    set te [expr {$t1 - 2*$ui*(127 - $k)}]
+    if {$te <= 25e-9 + 0.5*$ui} { incr n200 }
+}
+set want [expr {(200.0*$n200 + 400.0*(128 - $n200))/128.0}]
+check "swing: a step from 0.1 to 0.2 V peak reads the mean of the cycles ([format %.1f $want] mV)" [expr {[dict exists $x clock_swing_mv] && [near [dict get $x clock_swing_mv] $want 2.0]}] $x
+
 # 3. Phase drift: the phase steps by +0.04 UI (then, in the other order, -0.04 UI) at the
 # window's middle (cycle 65 of 128, counted back from 40 ns after data start).
 set d [case drift_up]

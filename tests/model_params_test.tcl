@@ -81,6 +81,20 @@ set miss [e_wave $td $ui {0 1 3 6 8 10 13 14 17} [lrepeat 9 30e-12] [lrepeat 9 5
 check front_missing [fails {front_pulses $miss $td $ui $kk 0.9e-9 3e-9}] "a transition without its pulse"
 check front_garbled [fails {front_pulses [list {0 -0.2} {1e-12 x}] $td $ui $kk 0 1}] "a row that is not a number"
 
+# ---- spread_mod1 (benches/model_params/modelrun.tcl) ------------------------------------------
+source [file join $root benches model_params modelrun.tcl]
+foreach {name phs want} {
+    plain      {0.10 0.12 0.14}       0.02
+    over_wrap  {0.98 0.02 0.00}       0.02
+    two_states {0.30 1.30 0.32 1.32}  0.01
+    far_last   {0.25 0.35 0.30 0.45 0.15}  0.15
+    far_first  {0.15 0.45 0.30 0.35 0.25}  0.15
+} {
+    set w [spread_mod1 $phs]
+    check spread_$name [expr {abs($w - $want) < 1e-6}] "spread $w against $want"
+}
+check spread_empty [fails {spread_mod1 {}}] "no phases"
+
 # ---- read_params ----------------------------------------------------------------------------
 set good "# fingerprint: 0123456789abcdef0123456789abcdef\nfr 0 4000\nfr 127 6000\nomega_l 9\npsi_rad -3\nlatency_ps 37\npulse_ps 47\nshift_mhz -0.2\n"
 write $work/p_good.txt $good

@@ -1,5 +1,6 @@
 # The phase model locked to the whole-chain benches' PRBS7 at one code and detuning, read as
-# the transistor runs are (sourced by benches/detunefig.tcl and scripts/model_detune.tcl; needs
+# the transistor runs are (sourced by benches/detunefig.tcl, scripts/model_detune.tcl and
+# scripts/model_startphase.tcl; needs
 # benches/model_params/params.tcl). Fails (Tcl error) on any missing input, compile error,
 # crash or unread output.
 
@@ -72,4 +73,22 @@ proc model_lock {root pfile par code detune tdata tend mdir} {
     }
     return [dict create fr_mhz $frm ui_ps [expr {$uim * 1e12}] period_err_pct [dict get $md period_err_pct] \
                 phase_drift_ui [dict get $md phase_drift_ui] mean_phase_ui [dict get $md mean_phase_ui]]
+}
+
+# The spread of clock phases (UI) modulo 1 UI: the largest circular distance, modulo 1 UI,
+# of any of them from their circular mean (so 0.98 and 0.02 lie 0.02 apart, and two lock
+# states 1 UI apart count as one). An empty list fails.
+proc spread_mod1 {phs} {
+    if {![llength $phs]} { error "no phases" }
+    set pi [expr {acos(-1)}]
+    set sx 0.0; set sy 0.0
+    foreach p $phs { set sx [expr {$sx + cos(2*$pi*$p)}]; set sy [expr {$sy + sin(2*$pi*$p)}] }
+    set m [expr {atan2($sy, $sx) / (2*$pi)}]
+    set w 0.0
+    foreach p $phs {
+        set d [expr {$p - $m}]
+        set d [expr {abs($d - round($d))}]
+        if {$d > $w} { set w $d }
+    }
+    return $w
 }

@@ -1,0 +1,76 @@
+#!/usr/bin/env tclsh
+# The phase model's start-phase sweep (design review R1: the model sweeps the data's start
+# phase at every corner): at each corner, at the code that bench detune's trim search reached
+# there (RUN_FOLDER/detune/CORNER_detune_mhz_40/run.log), with the committed parameters
+# (model/params/CORNER.txt, fingerprint checked), the model locked to the whole-chain PRBS7
+# at detunings -40, 0 and +40 MHz (model_lock, as bench detune runs it), the data start moved
+# over 2 UI in 8 steps: t_data = 5 ns + k UI / 4, k = 0..7, the window 40 ns after it. Prints
+# one line a run, "CORNER DETUNE K locked|unlocked PHASE_MOD1", then per corner and detuning
+# the number locked and the spread of the locked phase modulo 1 UI (its largest circular
+# distance from the circular mean), and exits 1 if any run is unlocked or the spread at a
+# corner and detuning is 0.05 UI or more (a start phase that lands in another state than the
+# two 1 UI apart).
+#   tclsh scripts/model_startphase.tcl RUN_FOLDER [--corners LIST]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_params params.tcl]
+source [file join $root benches model_params modelrun.tcl]
+proc fail {msg} { puts stderr "model_startphase: $msg"; exit 1 }
+
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set pos {}
+for {set i 0} {$i < $argc} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "--corners"} {
+        incr i
+        if {$i >= $argc} { fail "--corners needs a list" }
+        set corners [lindex $argv $i]
+    } elseif {[string match -* $a]} {
+        fail "unknown option $a"
+    } else {
+        lappend pos $a
+    }
+}
+if {[llength $pos] != 1} { fail "usage: RUN_FOLDER \[--corners LIST\]" }
+set run [lindex $pos 0]
+if {[catch {params_fingerprint $root} fp]} { fail $fp }
+set work [file join $root build model_startphase]
+file delete -force $work
+
+set bad 0
+foreach c $corners {
+    set rdir [file join $run detune ${c}_detune_mhz_40]
+    set log [file join $rdir run.log]
+    if {![file readable $log]} { fail "missing $log" }
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {![regexp -line {^trim: final code (\d+) f_mhz \S+ step_mhz \S+ ok 1$} $text -> code]} {
+        fail "$log: no trim line with a final code"
+    }
+    set pfile [file join $root model params $c.txt]
+    if {[catch {read_params $pfile} p]} { fail $p }
+    if {[dict get $p fingerprint] ne $fp} { fail "$pfile was made from other sources: run make model_params" }
+    foreach d {-40 0 40} {
+        set phs {}; set nlock 0
+        for {set k 0} {$k < 8} {incr k} {
+            # the UI of this detuning, as model_lock sets it
+            set uim [expr {1.0 / (2 * ([fr_interp [dict get $p fr] $code] + $d) * 1e6)}]
+            set tdata [expr {5e-9 + $k * $uim / 4}]
+            if {[catch {model_lock $root $pfile $p $code $d $tdata [expr {$tdata + 40e-9}] \
+                            [file join $work $c]} md]} {
+                fail "$c at $d MHz, start $k: $md"
+            }
+            set ph [expr {fmod([dict get $md mean_phase_ui], 1.0)}]
+            if {[dict get $md period_err_pct] <= 0.1 && [dict get $md phase_drift_ui] < 0.05} {
+                incr nlock; lappend phs $ph; set st locked
+            } else {
+                set st unlocked; incr bad
+            }
+            puts [format "%s %+d %d %s %.4f" $c $d $k $st $ph]
+        }
+        set w [expr {[llength $phs] ? [spread_mod1 $phs] : 1.0}]
+        if {$w >= 0.05} { incr bad }
+        puts [format "%s %+d MHz: %d of 8 start phases locked, locked phase spread %.4f UI (modulo 1 UI)" $c $d $nlock $w]
+    }
+}
+file delete -force $work
+if {$bad} { puts "model_startphase: $bad misses"; exit 1 }
+puts "model_startphase: every start phase locked, every spread under 0.05 UI"

@@ -34,6 +34,7 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 Transistor-level figures, each run with the code that its own trim search reached. **Sign-off
 run 4** is `bash .ci/run` on a clean clone of commit 56393ad (2026-12-22, empty HOME,
 CI=true; **sign-off run 5**, of commit 03a8135, adds the model's block runs and the cid row,
+**sign-off run 6**, of commit 6139ca8, the model against transistors (model_match),
 and gave the same figures in the transistor rows compared (lock, ddj, detune, startup, power,
 stability, fcover, freerun_step)): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
 (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each), then `signoff run
@@ -53,21 +54,26 @@ of every leaf (the extracted core doubles a run's cost: signoff/pending, extract
 | loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.0 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
 | startup, codes 0 / 127 (startup) | <= 10 ns | 0.66 / 1.56 ns | 0.63 / 1.14 | 1.10 / 4.02 | 0.43 / 0.81 | 0.77 / 8.10 (1) | |
 | power, tt only (power) | <= 110 mW | 45.3 mW | | | | | |
-| cal_code, cal_time (model, run 5: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.61 us | 0, 41.61 | 0, 41.60 | 0, 41.59 | 0, 41.59 | |
-| cid (model, run 5: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.038 UI | 0.039 | 0.016 | 0.068 | 0.046 | |
+| cal_code, cal_time (model, runs 5 and 6: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.61 us | 0, 41.61 | 0, 41.60 | 0, 41.59 | 0, 41.59 | |
+| cid (model, run 6: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0379 UI | 0.0384 | 0.0154 | 0.0686 | 0.0462 | |
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
 | model_match, -40 / +40 MHz (detune: the model beside the transistors) (2) | <= 0.05 UI | 0.0296 / 0.0192 | 0.0242 / 0.0128 | 0.0327 / 0.0199 | 0.0191 / 0.0140 | 0.0283 / 0.0207 | |
 | templock_stretch | | not built: no block runs over temperature (signoff/pending) | | | | | |
 
 (1) The clock's final swing at code 127, ff_hot, is only about 51 mV differential
-peak-to-peak (the T-F/F is RC-limited at 7.9 GHz); at the codes reached it is 139-342 mV
-(startup's code 0 runs, sign-off run 3).
+peak-to-peak (the T-F/F is RC-limited at 7.9 GHz; startup, sign-off run 3); locked at the
+codes reached it is 168.2 (ss_hot) to 291.7 mV (ff_cold), 231.9-268.0 mV over the ten samples
+(clock_swing_mv, which benches/lockfig.tcl now prints, read on the lock runs of the sign-off
+run of commit 18a2b73; doc/datasheet.md).
 
-(2) benches/detunefig.tcl (bench detune's post script, added after run 5) run by hand on
-copies of the detune run folders of the clean-clone sign-off run of commit 18a2b73, with the
-model's parameters of `make model_params` (2026-12-22); `signoff sim signoff/tanlock.toml
-detune --corner tt` gave the same at tt.
+(2) Sign-off run 6: `bash .ci/run` on a clean clone of commit 6139ca8 (2026-12-22, empty
+HOME, CI=true; tff and xor SIGNOFF PASS, tanlock SIGNOFF OPEN on freerun_step and
+fcover_code0 alone). Bench detune's post script (benches/detunefig.tcl) runs the model at each
+detune run's corner, code and detuning with the parameters of `make model_params`; the model's
+phase sits 0.013-0.033 UI ahead of the transistors' at every one. Run 6 gave the same figures
+as run 4 in the transistor rows and as run 5 in the model rows (cid 0.0154-0.0686 UI: the
+front end's latency and pulse width now in the model).
 
 At ff_cold every trim pass still solves its operating point only by source stepping (dynamic
 and true gmin stepping fail): signoff/pending, R16_margin.
@@ -142,14 +148,15 @@ the front end from the data pins for latency and pulse width, and two locked run
 data for the injection strength and phase; a third locked run, outside the fit, checks it).
 The comparison with transistors: doc/model.md, section Against transistors.
 
-Results: bench `model` (sign-off run 5; cal.sv driving the model with the corner's block
+Results: bench `model` (sign-off run 6; cal.sv driving the model with the corner's block
 runs, one calibration from reset, then PRBS7 and 31 identical digits) ends on the best code
-at all five corners in 41.59-41.61 us, and drifts 0.016-0.068 UI through the digits (the
+at all five corners in 41.59-41.61 us, and drifts 0.0154-0.0686 UI through the digits (the
 most at ff_cold, where the code reached sits 11.6 MHz above the target in the model's
 table). Its block runs: EX-OR latency 7.6-11.8 ps, pulse 47.6-48.9 ps, omega_l 5.8-11.3e9
 rad/s (the least at ss_hot), static shift -0.07 to -0.41 MHz; the model with these lands
 within 0.013 rad of the transistor block's locked phase at +-30 MHz and at +90 MHz, a
-detuning outside the fit; 112-159 core-seconds of ngspice a corner. Bench `calbench`
+detuning outside the fit; 112-159 core-seconds of ngspice a corner (make model_params, about
+2 core-minutes a corner with the front end). Bench `calbench`
 (sign-off run 4; the self-checking testbench on the five corner tables and the two edge
 tables: a full calibration, en falling mid-search, rst_n mid-search and a restart, CKDIV
 stuck low) fails no check and leaves no output bit X or Z at any clock edge after reset.
@@ -192,7 +199,10 @@ beside them); a lock deck at ss_cold took 554 core-seconds and a detune deck at 
 CI: `bash .ci/run` took 30 min on 8 cores and 202 core-minutes in sign-off run 4 (12028 s
 user, 81 s system), and 30.5 min and 210 core-minutes in sign-off run 5 (12522 s user, 78 s
 system), with the model's block runs (about 13 core-minutes over five corners), against the
-budget of 200 (R15; signoff/pending, ci_budget). Sign-off run 3 had taken 431 core-minutes,
+budget of 200 (R15; signoff/pending, ci_budget). Sign-off run 6 (commit 6139ca8), with the
+block runs moved out to `make model_params`, took 39 min and 220 core-minutes (13091 s user,
+85 s system) while two other jobs of up to five ngspice runs shared the 8 cores, so its time
+is not comparable. Sign-off run 3 had taken 431 core-minutes,
 most of it in ff_cold runs whose operating point failed at every trim pass. The drawn leaves'
 configurations take under 3 min each. Each
 bench's time a run, from its run folder's files at CI's full load (one core each): lock

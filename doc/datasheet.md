@@ -8,10 +8,9 @@ no VCO, charge pump or loop filter.
 
 Every figure below names the run that made it. Sign-off runs 4 and 5 are clean-clone
 `.ci/run` runs of commits 56393ad and 03a8135 (README, Results); commit a2ea17b's run gave the
-same figures. Transistor figures are on the schematic netlists of the macro's leaves unless
+same figures; sign-off run 6, of commit 6139ca8, adds the model against transistors. Transistor figures are on the schematic netlists of the macro's leaves unless
 marked extracted. The phase model's parameters are those of `make model_params`
-(model/params, block runs of 2026-12-22). Not yet re-read from the sign-off's own runs: the
-clock amplitude at every corner (signoff/pending: datasheet).
+(model/params, block runs of 2026-12-22).
 
 ## Pins
 
@@ -78,22 +77,31 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
 | f at code 0 / 127, injection off | <= 4488 / >= 5113 MHz (project rows) | 3079.0-4664.0 / 5443.2-8724.5 MHz; code 0 **misses at ff_cold (4516.3) and ff_hot (4664.0)** on the schematic core (open) | run 4, fcover |
 | calibration: final code against the best code | <= 1 LSB | 0 LSB | run 5, model |
 | calibration time | <= 50 us | 41.59-41.61 us | run 5, model |
-| clock phase drift through 31 identical digits | <= 0.15 UI | 0.016-0.068 UI | run 5, model |
+| clock phase drift through 31 identical digits | <= 0.15 UI | 0.0154-0.0686 UI | run 6, model |
 | calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 4, calbench |
 | calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 4, calflow |
-| model against transistors at +-40 MHz | <= 0.05 UI | 0.013-0.033 UI (tt 0.019 / 0.030 at +40 / -40 MHz) | detunefig on run 18a2b73's detune runs, model/params (1) |
+| model against transistors at +-40 MHz | <= 0.05 UI | 0.0128-0.0327 UI (tt 0.0192 / 0.0296 at +40 / -40 MHz) | run 6, detune (1) |
 
-(1) benches/detunefig.tcl, bench detune's post script, run by hand on copies of the detune
-run folders of the clean-clone sign-off run of commit 18a2b73, with model/params of
-2026-12-22; `signoff sim signoff/tanlock.toml detune --corner tt` gave the same at tt.
+(1) Sign-off run 6 is the clean-clone `.ci/run` of commit 6139ca8: bench detune's post script
+(benches/detunefig.tcl) runs the phase model beside each transistor run with the parameters
+of model/params. Run 6 gave the same transistor figures as run 4 and model figures as run 5
+to the digits shown, but for cid, which takes the front end's latency and pulse width now.
 
 The drawn T-F/F and EX-OR alone, extracted (signoff/tff.toml, signoff/xor.toml, run 4): the
 T-F/F with ideal tails runs 3003.6-4377.9 MHz at code 0 and 5194.8-8211.3 MHz at code 127;
 the EX-OR's pulse asymmetry and width meet their rows at five corners.
 
-Clock amplitude: at the codes reached the clock swings 139-342 mV differential peak-to-peak
-(startup's code-0 runs, sign-off run 3, before the DAC's last change; not re-read since); at
-code 127 at ff_hot only about 51 mV, the T-F/F being RC-limited at 7.9 GHz.
+Clock amplitude, locked to PRBS7 at the code reached (clock_swing_mv: each window cycle's
+peak-to-peak of v(CKP) - v(CKN), averaged over the lock window's 128 cycles; 50 fF a side):
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
+|---|---|---|---|---|---|---|
+| 40 mVpp / 1 Vpp (mV differential) | 244.6 / 244.6 | 231.6 / 231.6 | 168.2 / 168.2 | 291.7 / 291.6 | 236.2 / 236.3 | 231.9-268.0 |
+
+(benches/lockfig.tcl as of this datasheet, run by hand on the lock run folders of the
+clean-clone sign-off run of commit 18a2b73; the lock bench prints it in every run since.) At
+code 127 at ff_hot, far from any code reached, the free-running clock swings only about 51 mV
+(startup, sign-off run 3): the T-F/F is RC-limited at 7.9 GHz.
 
 ## Phase model parameters (make model_params, model/params, 2026-12-22)
 

@@ -315,3 +315,29 @@ run that showed them (block runs in a run folder under build/work/, not committe
   included the last pulse.
 - **Fix:** grid rate less clock rate, and the test starts from the first edge after the last
   pulse: -0.1265 UI.
+
+## DAC law: freerun_step (R12) against fcover_code0 (R11), three recorded attempts
+Runs of 2026-12-22 on the schematic core in a scratch copy (`signoff sim` freerun, fcover,
+stability at five corners, tff_fr on the extracted T-F/F; nothing landed). The frequency's
+slope against the read share at 4899.5 MHz is 19.9 GHz per unit share at ff_cold, 16.9 at tt,
+17.1 at ff_hot, 16.2 at ss_cold and 12.9 at ss_hot (a DC run of every code, then a fit per
+corner), so the step at the code reached is that slope times the LSB wherever the code sits.
+- **Attempt 1** (two segments on CODE6: fixed read 445 and hold 281 fingers, steered fingers
+  1.68u, plus 0.29u fingers on bits 0-5 switched by CODEk AND CODE6): met freerun_step and
+  fcover_code0 at five corners; broke tff_fr_code127 as attempt 3.
+- **Attempt 2, one straight line at the edge** (fixed 447 / 283, steered 1.77u): freerun_step
+  26.23 MHz at ff_cold (code 23) against 26, with 3.5 MHz left on fcover_code0 at ff_hot.
+  **Cause:** R12 at ff_cold needs an LSB of at most 26 / 19.9 GHz = 1.31e-3 of the latch, and
+  R11's span (share <= 0.5114 at code 0 at ff_hot, >= 0.6749 at code 127 at ss_hot) needs about
+  1.32e-3 per code: no single LSB fits (the committed 1.451e-3 is 10 % too coarse).
+- **Attempt 3** (attempt 1 re-centred: fixed 446 / 281, steered 1.67u, added 0.285u): freerun
+  step 24.59 / 23.33 / 18.45 / 24.52 / 20.59 MHz and fcover f(0) 3593.2 / 2958.8 / 3047.6 /
+  4273.1 / 4445.0 MHz (tt, ss_cold, ss_hot, ff_cold, ff_hot), fosc within 10.6 MHz of the
+  target, f(127) >= 5151.4 MHz, loop margin >= 64.1 deg; DNL 0.08-0.11 LSB. **Failed:** the top
+  share falls from 0.7036 to 0.6811, and the extracted T-F/F alone with ideal tails then reads
+  4927.2 MHz at ss_hot against tff_fr_code127's 4929.5 (R14); and tt's step, in the upper
+  segment, keeps 1.4 MHz of margin against a mismatch spread of -1.6 / +1.3 MHz (ten samples,
+  old law).
+- **Fix:** none landed; both rows stay open (signoff/pending). Not run: 0.335u added fingers
+  (top share 0.6835, about 4956 MHz for the extracted T-F/F at ss_hot on the fits), which
+  raises tt's step to about 25.3 MHz, inside the mismatch spread of the 26 MHz bound.

@@ -101,11 +101,10 @@ at that code: bit rate 2 (f_fr,model + detune), the same PRBS7 transitions
 (tests/cases/prbs7.spice) from the same t_data, to the same t_end. The model's clock edges
 are written as a clock waveform and read by lockfig.tcl with the model's UI, so both mean
 phases come from one measurement. model_err_ui is their difference taken modulo 1 UI. A model
-that is not locked by the window prints no model_err_ui (the row then fails). On the
-transistor runs of the sign-off run of commit 18a2b73 with model/params of 2026-12-22
-(detunefig run by hand on copies of those run folders): 0.013-0.033 UI at the ten corner and
-detuning pairs, the model's phase 0.01-0.03 UI earlier than the transistors' at every one;
-`signoff sim signoff/tanlock.toml detune --corner tt` gave 0.0192 / 0.0296 UI at +40 / -40 MHz.
+that is not locked by the window prints no model_err_ui (the row then fails). Sign-off run 6
+(clean-clone `.ci/run` of commit 6139ca8): 0.0128-0.0327 UI at the ten corner and detuning
+pairs, the model's phase 0.01-0.03 UI earlier than the transistors' at every one; the most at
+ss_hot, -40 MHz.
 scripts/model_detune.tcl sweeps the model over -150..+150 MHz for the datasheet's plot
 (doc/plots/phase_detune.png): it holds lock from -150 to +130 MHz at tt, and narrowest at
 ss_hot, from -130 to +100 MHz.
