@@ -10,7 +10,9 @@
 #   - benches/detunefig.tcl on synthetic transistor runs whose clock sits a known distance
 #     from the model's locked phase: model_err_ui is that distance modulo 1 UI; a stale
 #     parameter file, a run that lost its mismatch sample, no detuning and a garbled
-#     lock_par.txt fail; benches/model.tcl refuses a stale parameter file, a corner with none
+#     lock_par.txt fail; scripts/model_detune.tcl gives detunefig's phase at the same point and
+#     model_startphase.tcl locks at tt on a synthetic run folder; benches/model.tcl refuses a
+#     stale parameter file, a corner with none
 #     and a sign-off tff netlist other than the one the parameters were made from.
 # Needs the leaf netlists (make netlist) and the committed model/params/tt.txt.
 #   tclsh tests/model_params_test.tcl [WORKDIR]
@@ -196,6 +198,28 @@ if {[dict get $d0 rc] || ![dict exists $d0 model_mean_phase_ui] || ![dict exists
         check detune_err_$name [expr {$e ne "none" && abs($e - $want) < 2e-3}] "model_err_ui $e against $want"
     }
 }
+# scripts/model_detune.tcl and model_startphase.tcl on the plots' synthetic run folder (code 50
+# at tt, t_data 5 ns, t_end 45 ns, as the runs above): the sweep's +40 MHz point is the phase
+# that detunefig's model gave; a missing run folder and a zero step fail
+set case [file join $root tests cases plots run]
+set rc [catch {exec tclsh scripts/model_detune.tcl $case $work/md/curve.txt --corners tt --span 40 --step 40 2>@1} out]
+set pts {}
+if {!$rc} {
+    set fh [open $work/md/curve.txt]
+    foreach l [split [read $fh] \n] { if {[regexp {^tt (\S+) (\S+)$} $l -> dd ph]} { dict set pts $dd $ph } }
+    close $fh
+}
+check model_detune_points [expr {!$rc && [dict size $pts] == 3}] "exit $rc, points $pts"
+if {[info exists m] && [dict exists $pts 40.0]} {
+    check model_detune_same_phase [expr {abs([dict get $pts 40.0] - $m) < 1e-4}] "+40 MHz: [dict get $pts 40.0] against detunefig's $m"
+} else {
+    check model_detune_same_phase 0 "no +40 MHz point or no detunefig phase"
+}
+check model_detune_no_run [expr {[catch {exec tclsh scripts/model_detune.tcl $work/nosuch $work/md/x.txt 2>@1}]}] "missing run folder"
+check model_detune_zero_step [expr {[catch {exec tclsh scripts/model_detune.tcl $case $work/md/x.txt --step 0 2>@1}]}] "step 0"
+set rc [catch {exec tclsh scripts/model_startphase.tcl $case --corners tt 2>@1} out]
+check model_startphase_tt [expr {!$rc && [llength [regexp -all -inline -line {^tt .*: 8 of 8 start phases locked} $out]] == 3}] "exit $rc"
+
 fake_run $work/dt_lost 101.0e-12 0.3 0
 check detune_mismatch_lost [expr {[dict get [detune_run $work/dt_lost] rc] != 0}] "mismatch kept 0"
 fake_run $work/dt_nodet 101.0e-12 0.3
