@@ -96,7 +96,7 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - fifth corner ``ff_hot``; span and centre for +-3 sigma; sigma cut where cheap
      - rows ``fcover_code0``, ``fcover_code127`` (every corner); ``freerun`` at five
        corners; make target ``freerun-mc-corners``
-     - ``fcover`` rows at five corners: README (sign-off run 4, schematic core: code 0 misses 4488 MHz at ff_cold, 4516 MHz, and ff_hot, 4664 MHz); the extracted T-F/F alone keeps 522 MHz below and 295 MHz above the target at codes 0 and 127 (signoff/tff.toml); sigma 2.8 % / 1.45 % at codes 0 / 127 (10 samples, tt), not cut yet: pending ``sigma_cut``, ``freerun_mc_corners``
+     - ``fcover`` rows at five corners: README (sign-off run 4, schematic core: code 0 misses 4488 MHz at ff_cold, 4516 MHz, and ff_hot, 4664 MHz); the extracted T-F/F alone keeps 522 MHz below and 295 MHz above the target at codes 0 and 127 (signoff/tff.toml); sigma 2.8 % / 1.45 % at codes 0 / 127 (10 samples, tt), not cut yet: pending ``sigma_cut``; ``make freerun_mc`` (5 samples each, 2026-12-22, commit 370783e): ss_hot 4891.6-4908.1 MHz at codes 95-108, ff_hot 4889.5-4910.2 MHz at codes 9-16, all within the freerun row
    * - R12 widening the span breaks the step, and the bound was the wrong one
      - 22.2 MHz step at ff_cold
      - medium

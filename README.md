@@ -209,6 +209,12 @@ bench's time a run, from its run folder's files at CI's full load (one core each
 10 min, detune 11, power 10, freerun 4, startup 2, fcover 2, stability under 1; with other
 work beside them, a lock deck at ss_cold took 554 core-seconds and freerun 209 (2026-12-22).
 
+Design review R11's mismatch at the hot corners (`make freerun_mc`: bench freerun with 5
+samples at ss_hot and at ff_hot, 2026-12-22, commit 370783e, run folders
+build/sweep/freerun_mc-*): ss_hot 4891.6-4908.1 MHz at codes 95-108, step 15.9-19.3 MHz;
+ff_hot 4889.5-4910.2 MHz at codes 9-16, step 22.5-24.3 MHz: every sample within the freerun
+row's 4879.5-4919.5 MHz.
+
 Block benches run by hand (`signoff sim signoff/tanlock.toml BENCH --corner C`); no row of
 the specification reads them:
 
