@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc clean
+.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc startphase clean
 all: netlist layout
 
 SIGNOFF := signoff
@@ -74,6 +74,12 @@ model_startphase:
 	tclsh scripts/model_startphase.tcl $(PLOTS_RUN)
 
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
+# Design review R1: the whole chain locking at tt with the data start moved over 2 UI in 8
+# steps (bench startphase of signoff/blocks.toml; about 10 core-minutes a run).
+startphase: netlist
+	$(SIGNOFF) sim signoff/blocks.toml startphase --corner tt --samples 0 \
+	  --at dstart=0,0.25,0.5,0.75,1,1.25,1.5,1.75 --out build/sweep/startphase
+
 # Design review R11: freerun with 5 mismatch samples at ss_hot and at ff_hot (whole macro,
 # trim search in each; about 5 core-minutes a run).
 freerun_mc: netlist

@@ -10,7 +10,8 @@
 #      kept 1").
 #   3. The corner's parameters, model/params/CORNER.txt (`make model_params`: block runs,
 #      never fitted to this run), whose fingerprint must be that of the project's files now.
-#   4. The model (model/tanlock_model.sv in benches/model_params/model_tb.sv): its own
+#   4. The model (model/tanlock_model.sv in benches/model_params/model_tb.sv, run by model_lock
+#      of benches/model_params/modelrun.tcl): its own
 #      free-running frequency at the code, fr_m (linear between the table's codes), the bit
 #      rate 2 (fr_m + detune), the PRBS7 transitions of the transistor run
 #      (tests/cases/prbs7.spice) from the same t_data, run to the same t_end; its clock edges

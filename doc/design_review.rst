@@ -24,7 +24,7 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - high
      - PRBS7 half-range >= 80 MHz at the clock; injection tail a DAC output (TINJ)
      - bench ``detune`` (+-40 MHz, every corner); block bench ``lockrange``; ``startphase``
-     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). The model's start-phase sweep (make model_startphase, every corner, -40 / 0 / +40 MHz, 8 starts over 2 UI): all lock, one state modulo 1 UI (spread <= 0.0001 UI; 2026-12-22). ``lockrange`` and the transistor ``startphase`` not built: pending ``R1_lockrange``, ``R1_startphase``
+     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). The model's start-phase sweep (make model_startphase, every corner, -40 / 0 / +40 MHz, 8 starts over 2 UI): all lock, one state modulo 1 UI (spread <= 0.0001 UI; 2026-12-22). ``make startphase`` (signoff/blocks.toml, tt, 40 mVpp, data start 0 to 1.75 UI in 8 steps, 2026-12-22): all 8 locked, period error <= 0.0139 %, drift <= 0.0023 UI, DDJ 1.319 ps, locked phase 0.1393-0.1396 UI modulo 1 UI (both lock states met: 1.139 UI from starts 0 and 1.25-1.75, 0.140 from 0.25-1.0). ``lockrange`` not built: pending ``R1_lockrange``
    * - R2 tail tuning at fixed loads breaks swing and saturation budgets
      - swing 1.9:1 over code and corner; hold pair's base-collector bias past 0.3 V
      - high

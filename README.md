@@ -209,6 +209,14 @@ bench's time a run, from its run folder's files at CI's full load (one core each
 10 min, detune 11, power 10, freerun 4, startup 2, fcover 2, stability under 1; with other
 work beside them, a lock deck at ss_cold took 554 core-seconds and freerun 209 (2026-12-22).
 
+Design review R1's start phase (`make startphase`: bench startphase of signoff/blocks.toml,
+the lock bench at tt and 40 mVpp with the data start moved by 0, 0.25, ... 1.75 UI,
+2026-12-22, run folders build/sweep/startphase): all eight lock, period error at most
+0.0139 %, phase drift at most 0.0023 UI, DDJ 1.319 ps at each; the locked phase is 0.1393 to
+0.1396 UI modulo 1 UI, in one state (1.139 UI) from starts 0 and 1.25-1.75 UI and in the other
+(0.140 UI) from 0.25-1.0 UI. The phase model's own sweep (`make model_startphase`, every
+corner, -40 / 0 / +40 MHz) locks from every start, spread at most 0.0001 UI modulo 1 UI.
+
 Design review R11's mismatch at the hot corners (`make freerun_mc`: bench freerun with 5
 samples at ss_hot and at ff_hot, 2026-12-22, commit 370783e, run folders
 build/sweep/freerun_mc-*): ss_hot 4891.6-4908.1 MHz at codes 95-108, step 15.9-19.3 MHz;
