@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc startphase clean
+.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange clean
 all: netlist layout
 
 SIGNOFF := signoff
@@ -45,6 +45,7 @@ unit:
 	tclsh tests/model_fit_test.tcl
 	tclsh tests/model_params_test.tcl build/tests/model_params
 	tclsh tests/plots_test.tcl build/tests/plots
+	tclsh tests/lockrange_test.tcl build/tests/lockrange
 	tclsh tests/calflow_test.tcl build/tests/calflow
 
 # The phase model's parameters: bench model_params (signoff/model_params.toml) at each corner,
@@ -58,6 +59,18 @@ model_params-%: netlist
 	  --out build/sweep/model_params-$* > build/sweep/model_params-$*.log 2>&1 \
 	  || { tail -20 build/sweep/model_params-$*.log; exit 1; }
 	tclsh scripts/model_params_commit.tcl $* build/sweep/model_params-$*/spec/model_params/$*/params.txt
+
+# The phase model's parameters at tt over 0-85 C in steps of 5 C, for the temperature stretch
+# row (bench model's templock_margin_mhz): bench model_params at each temperature, committed
+# as model/params/temp/tt_T.txt. About 2 core-minutes a temperature.
+MP_TEMPS := 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+model_params_temp: netlist
+	@mkdir -p build/sweep
+	$(SIGNOFF) sim signoff/model_params.toml model_params --corner tt --samples 0 \
+	  --at temp=$(shell echo $(MP_TEMPS) | tr ' ' ,) --out build/sweep/model_params_temp \
+	  > build/sweep/model_params_temp.log 2>&1 || { tail -20 build/sweep/model_params_temp.log; exit 1; }
+	for t in $(MP_TEMPS); do tclsh scripts/model_params_commit.tcl tt_$$t \
+	  build/sweep/model_params_temp/spec/model_params/tt_temp_$$t.0/params.txt model/params/temp || exit 1; done
 
 # The datasheet's plots (doc/plots/*.png) from a sign-off run folder, with the phase model's
 # locked phase against detuning (scripts/model_detune.tcl, model/params) drawn over the
@@ -74,6 +87,19 @@ model_startphase:
 	tclsh scripts/model_startphase.tcl $(PLOTS_RUN)
 
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
+# Block bench lockrange (design review R1, R4, R18; signoff/blocks.toml): the PRBS7 locking
+# range of the front end driving the T-F/F with ideal tails, both edges by bisection from
+# f_fr with the EX-OR idle; one run folder per corner. About 20 ngspice runs, 12-15
+# core-minutes a corner, one ngspice at a time (make -j5 lockrange for all corners at once).
+LR_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+lockrange: $(addprefix lockrange-,$(LR_CORNERS))
+lockrange-%: netlist
+	@mkdir -p build/sweep
+	$(SIGNOFF) sim signoff/blocks.toml lockrange --corner $* --samples 0 \
+	  --out build/sweep/lockrange-$* > build/sweep/lockrange-$*.log 2>&1 \
+	  || { tail -20 build/sweep/lockrange-$*.log; exit 1; }
+	@head -1 build/sweep/lockrange-$*.log
+
 # Design review R1: the whole chain locking at tt with the data start moved over 2 UI in 8
 # steps (bench startphase of signoff/blocks.toml; about 10 core-minutes a run).
 startphase: netlist

@@ -24,7 +24,7 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - high
      - PRBS7 half-range >= 80 MHz at the clock; injection tail a DAC output (TINJ)
      - bench ``detune`` (+-40 MHz, every corner); block bench ``lockrange``; ``startphase``
-     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). The model's start-phase sweep (make model_startphase, every corner, -40 / 0 / +40 MHz, 8 starts over 2 UI): all lock, one state modulo 1 UI (spread <= 0.0001 UI; 2026-12-22). ``make startphase`` (signoff/blocks.toml, tt, 40 mVpp, data start 0 to 1.75 UI in 8 steps, 2026-12-22): all 8 locked, period error <= 0.0139 %, drift <= 0.0023 UI, DDJ 1.319 ps, locked phase 0.1393-0.1396 UI modulo 1 UI (both lock states met: 1.139 UI from starts 0 and 1.25-1.75, 0.140 from 0.25-1.0). ``lockrange`` not built: pending ``R1_lockrange``
+     - detune: locked at -40 and +40 MHz at all five corners, worst period 0.0122 % and phase 0.0033 UI (sign-off run 4; README). The model's start-phase sweep (make model_startphase, every corner, -40 / 0 / +40 MHz, 8 starts over 2 UI): all lock, one state modulo 1 UI (spread <= 0.0001 UI; 2026-12-22). ``make startphase`` (signoff/blocks.toml, tt, 40 mVpp, data start 0 to 1.75 UI in 8 steps, 2026-12-22): all 8 locked, period error <= 0.0139 %, drift <= 0.0023 UI, DDJ 1.319 ps, locked phase 0.1393-0.1396 UI modulo 1 UI (both lock states met: 1.139 UI from starts 0 and 1.25-1.75, 0.140 from 0.25-1.0). ``make lockrange`` (2026-12-22): PRBS7 half-range 107.5 MHz (ss_hot) to 158.1 MHz (ff_cold), >= 80 MHz at every corner
    * - R2 tail tuning at fixed loads breaks swing and saturation budgets
      - swing 1.9:1 over code and corner; hold pair's base-collector bias past 0.3 V
      - high
@@ -37,15 +37,17 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - medium
      - TINJ from the DAC, a fixed fraction of the fixed latch total
      - ``dacout`` prints TINJ; ``lockrange`` the threshold
-     - ``dacout`` (five corners, before the share change): TINJ 0.0996-0.1060 mA, 10.0 % of the latch total at every corner; the logic-divider threshold waits for ``lockrange`` (pending)
+     - ``dacout`` (five corners, before the share change): TINJ 0.0996-0.1060 mA, 10.0 % of the latch total at every corner; the logic-divider threshold is not measured (``lockrange`` gives range and centre only): pending ``R3_threshold``
    * - R4 calibration and data states differ in mean injection
      - EX-OR idle puts all of I_inj on one side; the locked centre moves tens of MHz
      - medium
      - injection pair driven as a clock (master read tail on a pulse, slave read tail
        idle); bound replaced by R18's budget
-     - block bench ``centre``; bench ``model_params`` reads the static shift
+     - block bench ``lockrange`` (the centre from the PRBS7 lock edges); bench ``model_params`` reads the static shift
      - static shift -0.07 to -0.41 MHz (bench ``model_params``'s block runs, five corners, 2026-12-22);
-       ``centre`` (the dynamic shift from PRBS7 lock edges) not built: pending ``R4_centre``
+       ``make lockrange`` (schematic, ideal tails, 2026-12-22): the PRBS7 range's centre against
+       f_fr(INJEN = 0) -5.6 / -8.4 / -5.6 / 0.0 / -2.8 MHz (tt / ss_cold / ss_hot / ff_cold /
+       ff_hot), edges to 2.8 MHz; R18's budget holds it
    * - R5 the phase model had no latency and no lock branch
      - model_err compares absolute phase; two lock states 1 UI apart
      - high
@@ -141,8 +143,13 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - medium
      - budget: PRBS7 half-range >= 2 x (40 MHz + shift); the model carries the shift
      - ``centre``, ``lockrange`` (every corner)
-     - ``centre``, ``lockrange`` not built: pending; the model's fit implies a 1010 half-range
-       of about 455 MHz at tt (about 230 MHz for PRBS7), not checked by a run
+     - ``make lockrange`` (front end driving the T-F/F with ideal tails, PRBS7 at 40 mVpp, lock
+       edges by bisection to 2.8 MHz, schematic, 2026-12-22): half-range 141.3 / 138.4 / 107.5 /
+       158.1 / 138.4 MHz, centre -5.6 / -8.4 / -5.6 / 0.0 / -2.8 MHz (tt / ss_cold / ss_hot /
+       ff_cold / ff_hot); budget half-range - 2 (40 + abs(centre)) = 50.0 / 41.6 / 16.3 / 78.1 /
+       52.8 MHz, met, least at ss_hot. The phase model's own sweep (make plots, 10 MHz steps)
+       holds lock from -150 to +130 MHz at tt and -130 to +100 MHz at ss_hot; the threshold:
+       pending ``R3_threshold``
    * - Second review, case 1: calibration waits 104 ns per code
      - a block that settles slower than 100 ns misleads the search
      - low

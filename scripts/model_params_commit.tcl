@@ -12,7 +12,7 @@ proc fail {msg} { puts stderr "model_params_commit: $msg"; exit 1 }
 if {$argc < 2 || $argc > 3} { fail "usage: CORNER RUN_PARAMS_TXT \[OUT_DIR\]" }
 lassign $argv corner src out
 if {$out eq ""} { set out [file join $root model params] }
-if {![regexp {^[a-z_]+$} $corner]} { fail "bad corner name $corner" }
+if {![regexp {^[a-z0-9_]+$} $corner]} { fail "bad corner name $corner" }
 if {[catch {read_params $src} p]} { fail $p }
 if {[catch {params_fingerprint $root} fp]} { fail $fp }
 if {[dict get $p fingerprint] ne $fp} {

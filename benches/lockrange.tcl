@@ -1,0 +1,346 @@
+#!/usr/bin/env tclsh
+# Block bench lockrange: the PRBS7 locking range of the T-F/F at one corner (Tanlock design
+# review, R1, R4 and R18). On transistors (the schematic netlists): the macro's front end
+# (input buffer, delay cell, EX-OR, wired and loaded as the macro wires them) driving the tff
+# with ideal tails (the DAC's share law) at the code cs whose free-running frequency lies
+# nearest 4899.5 MHz, fed by the whole-chain benches' PRBS7 source at 40 mVpp:
+#
+#   table   tff alone at codes 0, 32, 64, 96, 127, EX-OR output at rest, the bias cell at
+#           IREF = 100 uA: the frequency table (16 cycles after 2 ns), vbn and vbh; cs is the
+#           code whose interpolated frequency lies nearest 4899.5 MHz (as bench model_params)
+#   idle    the front end and the tff at cs, INJEN = 0 (the EX-OR held idle, the calibration
+#           state), PRBS7 at the pins: fr_idle, 64 cycles after 2 ns
+#   lock    the same with INJEN = 1, the bit rate 2 x (fr_idle + detuning), data from 5 ns,
+#           45.2 ns: the clock goes to lock_ck.txt and [UI, data start, data start + 40 ns]
+#           to lock_par.txt in a folder of its own, and benches/lockfig.tcl gives period_err_pct
+#           and phase_drift_ui; locked means period error <= 0.1 % and drift < 0.05 UI, both
+#           (Tanlock specification, Definitions)
+#
+# Each edge is found by bisection with a fixed count of steps between a locked inner
+# detuning (+-40 MHz; if that is not locked, 0) and an unlocked outer one (+-400 MHz), both
+# checked by a run first; the edge is the last locked detuning, within (400 - 40) / 2^7 =
+# 2.8 MHz of the true one. Near an edge the settling time grows without bound, so the edge is
+# that of lock within the specification's 40 ns, which is what the rows judge.
+#
+# Prints "name = number": code_cs, fr_idle_mhz, edge_hi_mhz, edge_lo_mhz (detunings of the
+# last locked runs), halfrange_mhz = (edge_hi - edge_lo) / 2, centre_mhz = (edge_hi +
+# edge_lo) / 2 (the centre's shift from fr_idle: R4, R18), budget_mhz = halfrange -
+# 2 x (40 + |centre|) (R18's budget, a figure, no gate), resolution_mhz, core_s. The
+# logic-divider threshold of R3 is not measured here. A failed simulation, a missing or
+# unparsed value, an inner point that does not lock at 0 MHz or an outer point that locks
+# exits non-zero.
+#
+# Run as a command bench of signoff (cell tff: $SIGNOFF_HEADER holds the corner's models and
+# parameters, $SIGNOFF_NETLIST the tff); the EX-OR, the bias cell, the input buffer and the
+# delay cell come from the library's schematic netlists, build/netlist/CELL.spice, unless the
+# netlist holds them. About 20 ngspice runs a corner.
+
+# ---- measurement and search (tests/lockrange_test.tcl) ---------------------------------------
+# Every proc raises a Tcl error on a missing or garbled input; none returns a default.
+
+# "name = number" lines of a log as a dict; a value that is not a finite number fails.
+proc parse_figures {text} {
+    set res [dict create]
+    foreach {- k v} [regexp -all -inline -line {^\s*(\w+) = (\S+)\s*$} $text] {
+        if {![string is double -strict $v] || [string match -nocase *nan* $v]
+            || [string match -nocase *inf* $v]} {
+            error "$k = $v is not a number"
+        }
+        dict set res $k $v
+    }
+    return $res
+}
+
+# The values of keys from a figure dict, in order; a missing one fails.
+proc need {res what keys} {
+    set l {}
+    foreach k $keys {
+        if {![dict exists $res $k]} { error "$what: no value for $k" }
+        lappend l [dict get $res $k]
+    }
+    return $l
+}
+
+# An ngspice log that reports a failure fails.
+proc log_check {text} {
+    foreach line [split $text \n] {
+        foreach pat {{(?i)^\s*error} {(?i)simulation\(s\) aborted} {(?i)timestep too small}
+                     {(?i)no convergence} {(?i)measure.*failed} {(?i): no such vector}} {
+            if {[regexp $pat $line]} { error "\"[string trim $line]\" in the log" }
+        }
+    }
+}
+
+# Lock verdict from lockfig's output: 1 when period error <= 0.1 % and drift < 0.05 UI.
+proc lock_verdict {text} {
+    lassign [need [parse_figures $text] lockfig {period_err_pct phase_drift_ui}] perr drift
+    if {$perr < 0 || $drift < 0} { error "lockfig: negative figure ($perr, $drift)" }
+    return [expr {$perr <= 0.1 && $drift < 0.05}]
+}
+
+# The lock figures of a run folder (lock_ck.txt, lock_par.txt) by benches/lockfig.tcl: the
+# dict of its figures with locked (0/1). A missing or garbled file fails (lockfig exits 1).
+proc lock_figures {root dir} {
+    if {[catch {exec tclsh [file join $root benches lockfig.tcl] $dir 2>@1} out]} {
+        error "lockfig on $dir: $out"
+    }
+    set d [parse_figures $out]
+    dict set d locked [lock_verdict $out]
+    return $d
+}
+
+# Bisection with a fixed count of steps between a locked detuning `in` and an unlocked one
+# `out` (either sign, either order of magnitude): pred is a command prefix called with a
+# detuning, returning 1 (locked) or 0. Returns {last_locked first_unlocked}.
+proc bisect {pred in out steps} {
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {($in + $out) / 2.0}]
+        set v [{*}$pred $mid]
+        if {$v ne "0" && $v ne "1"} { error "predicate gave \"$v\" at $mid" }
+        if {$v} { set in $mid } else { set out $mid }
+    }
+    return [list $in $out]
+}
+
+# One edge: checks that `out` is unlocked and `in` locked (if `in` is not, 0 must be, and the
+# search runs between 0 and `in`), then bisects. Returns {last_locked first_unlocked}.
+proc edge_search {pred in out steps} {
+    if {[{*}$pred $out]} { error "locked at $out MHz: the range reaches past the search" }
+    if {![{*}$pred $in]} {
+        if {![{*}$pred 0.0]} { error "not locked at 0 MHz detuning" }
+        set out $in
+        set in 0.0
+    }
+    return [bisect $pred $in $out $steps]
+}
+
+# Figures of the two edges (MHz, detunings from fr_idle): half-range, centre shift and the
+# budget of design review R18, halfrange - 2 (40 + |centre|).
+proc range_figures {hi lo} {
+    if {!($hi > $lo)} { error "upper edge $hi MHz not above lower edge $lo MHz" }
+    set half [expr {($hi - $lo) / 2.0}]
+    set centre [expr {($hi + $lo) / 2.0}]
+    return [dict create halfrange $half centre $centre \
+                budget [expr {$half - 2.0 * (40.0 + abs($centre))}]]
+}
+
+# The code whose frequency, linear between the table's codes (fr_interp), lies nearest target.
+proc nearest_code {fr target} {
+    set cs -1
+    set best 1e99
+    for {set c 0} {$c < 128} {incr c} {
+        set e [expr {abs([fr_interp $fr $c] - $target)}]
+        if {$e < $best} { set best $e; set cs $c }
+    }
+    return [list $cs $best]
+}
+
+# ---- deck builders (as bench model_params) -----------------------------------------------------
+
+# Ideal DAC tails of one tff copy at a code: per latch 1 mA split read/hold by the share
+# a = (457 x 100 uA/88 + code x 100 uA/88 x 1.915/1.5) / 1 mA (cells/dac.sch), TINJ 0.1 mA.
+proc tails {tag code} {
+    set a [expr {(457 * 100e-6 / 88 + $code * 100e-6 / 88 * 1.915 / 1.5) / 1e-3}]
+    set r [expr {$a * 1e-3}]
+    set h [expr {(1 - $a) * 1e-3}]
+    return "ITM$tag tm$tag 0 $r\nIHM$tag hm$tag 0 $h\nITS$tag ts$tag 0 $r\nIHS$tag hs$tag 0 $h\nITI$tag ti$tag 0 0.1m\n"
+}
+
+# One tff copy: injection inputs INP INN, its tails, clock and divider loads, start kick.
+proc tff_copy {tag code inp inn} {
+    set s "Xt$tag vcc 0 $inp $inn tm$tag hm$tag ts$tag hs$tag ti$tag ckp$tag ckn$tag cdp$tag cdn$tag vbn vbh tff\n"
+    append s [tails $tag $code]
+    # loads: clock 50 fF a side, divider input about 20 fF a side (as bench tff_fr)
+    append s "CLP$tag ckp$tag 0 50f\nCLN$tag ckn$tag 0 50f\nCDP$tag cdp$tag 0 20f\nCDN$tag cdn$tag 0 20f\n"
+    # defined start: 0.5 mA from the master node MP for 50 ps (as the whole-chain benches)
+    append s "IK$tag xt$tag.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)\n"
+    return $s
+}
+
+# Bias as the decks of bench model_params with the EX-OR: vbn and vbh (read from the bias cell
+# in deck table) as ideal sources, the L1 reference of bench xor_pulse, rshunt = 1e8 (with
+# 1e9 the EX-OR's operating point fails at ff_hot on the schematic).
+proc fixedbias {vbn vbh} {
+    return ".option rshunt=1e8\nVBN vbn 0 $vbn\nVBH vbh 0 $vbh\nVccr vccr 0 {vdd}\nXQR vccr vccr l1 0 npn13G2 Nx=1\nIr l1 0 0.5m\n"
+}
+
+# The front end as the macro wires it (its wire capacitors too), from the PRBS7 source at
+# 40 mVpp, the EX-OR driving tff copy f at code cs; INJEN from the source VINJ.
+proc front_deck {prbs ui tdata cs} {
+    set s ".include $prbs\n"
+    append s "Xsrc dinp dinn prbs7_src ui=$ui tdata=$tdata vin_pp=0.04 vcc={vdd}\n"
+    append s "Xin vcc 0 dinp dinn dp dn vbn vbh inbuf\n"
+    append s "Xdel vcc 0 dp dn ddp ddn vbn vbh delay\n"
+    append s "Xxf vcc vddd 0 ddp ddn dp dn epf enf injen vbn vbh xor\n"
+    append s "CwDP dp 0 10f\nCwDN dn 0 10f\nCwDDP ddp 0 8f\nCwDDN ddn 0 8f\nCwEP epf 0 8f\nCwEN enf 0 8f\n"
+    append s [tff_copy f $cs epf enf]
+    return $s
+}
+
+# N clock cycles of copy TAG from td: frequency in MHz as variable f$tag.
+proc freq_meas {tag td n} {
+    return "let dk$tag = v(ckp$tag) - v(ckn$tag)\nmeas tran a$tag when dk$tag=0 rise=1 td=$td\nmeas tran b$tag when dk$tag=0 rise=[expr {$n + 1}] td=$td\nlet f$tag = $n/(b$tag - a$tag)/1e6\n"
+}
+
+proc fmt {x} { return [format %.6g $x] }
+
+# ---- the bench ---------------------------------------------------------------------------------
+if {[info script] ne $::argv0} return
+
+proc fail {msg} {
+    puts stderr "lockrange: $msg"
+    exit 1
+}
+
+set root [pwd]
+# fr_interp
+source [file join $root benches model_params params.tcl]
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set (run it from signoff)" }
+}
+set work $env(SIGNOFF_DIR)
+file mkdir $work
+foreach tool {ngspice /usr/bin/time} {
+    if {[auto_execok $tool] eq ""} { fail "$tool not found" }
+}
+set prbs [file join $root tests cases prbs7.spice]
+if {![file readable $prbs]} { fail "missing $prbs" }
+if {![file readable [file join $root benches lockfig.tcl]]} { fail "missing benches/lockfig.tcl" }
+if {![file readable $env(SIGNOFF_NETLIST)]} { fail "missing $env(SIGNOFF_NETLIST)" }
+set fh [open $env(SIGNOFF_NETLIST)]; set nltext [read $fh]; close $fh
+set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+foreach c {tff xor bias inbuf delay} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$c\\s" $nltext]} {
+        if {$c eq "tff"} { fail "the netlist holds no tff (bench entry: cell = \"tff\")" }
+        set f [file join $root build netlist $c.spice]
+        if {![file readable $f]} { fail "missing $f (make netlist)" }
+        lappend includes $f
+    }
+}
+
+# ---- settings --------------------------------------------------------------------------------
+set codes {0 32 64 96 127}
+set target 4899.5       ;# MHz, the clock at 9.799 Gb/s
+set tdata 5e-9          ;# data start (specification, Definitions)
+set tend [expr {$tdata + 40e-9}]   ;# the window's end
+set tstop 45.2e-9
+set tsave 13e-9         ;# the clock is kept from here (the window starts after 16 ns)
+set inner 40.0          ;# MHz, detunings known or checked locked, and unlocked
+set outer 400.0
+set steps 7             ;# (outer - inner) / 2^steps = 2.8 MHz
+set core_s 0.0
+
+# Writes NAME.sp in DIR, runs it in batch (one thread), returns its "name = number" lines as a
+# dict. An ngspice error or a non-numeric value fails the bench.
+proc run_deck {name dir body} {
+    global includes core_s
+    file mkdir $dir
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set fh [open $deck w]
+    puts $fh "lockrange $name"
+    foreach f $includes { puts $fh ".include $f" }
+    puts -nonewline $fh $body
+    puts $fh ".end"
+    close $fh
+    set tfile [file join $dir $name.time]
+    set rc [catch {exec /usr/bin/time -f "%U %S" -o $tfile ngspice -b $deck > $log 2>@1} err]
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {[file readable $tfile]} {
+        set fh [open $tfile]; set tt [read $fh]; close $fh
+        if {[regexp {([0-9.]+) ([0-9.]+)\s*$} $tt -> u s]} {
+            set core_s [expr {$core_s + $u + $s}]
+            puts "note: deck $name took [format %.1f [expr {$u + $s}]] core-seconds"
+        }
+    }
+    if {$rc} { fail "$name: ngspice failed ($err), see $log" }
+    if {[catch {log_check $text} msg]} { fail "$name: $msg, see $log" }
+    if {[catch {parse_figures $text} res]} { fail "$name: $res, see $log" }
+    return $res
+}
+
+set supplies "VCC vcc 0 {vdd}\nVDDD vddd 0 {vddd}\n"
+
+# ---- table: frequency at five codes, bias voltages ---------------------------------------------
+set body $supplies
+append body "VINJ injen 0 {vddd}\n"
+append body "IIREF 0 iref 100u\nXbias vcc 0 iref vbnb vbhb bias\nEVBN vbn 0 vbnb 0 1\nEVBH vbh 0 vbhb 0 1\n"
+# EX-OR output at rest, ideal levels as bench tff_fr: INN high, TINJ into the slave's read tail
+append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
+set save ""
+set ctl ""
+foreach c $codes {
+    append body [tff_copy $c $c inp inn]
+    append save " ckp$c ckn$c"
+    append ctl [freq_meas $c 2n 16]
+    append ctl "echo \"fr_code${c}_mhz = \$&f$c\"\n"
+}
+append body ".control\nset num_threads=1\nsave$save vbn vbh\ntran 1p 8n\n$ctl"
+append body "meas tran vbn_v find v(vbn) at=1n\nmeas tran vbh_v find v(vbh) at=1n\n"
+append body "echo \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"
+set r [run_deck table $work $body]
+if {[catch {need $r table [concat [lmap c $codes {set _ fr_code${c}_mhz}] {vbn_v vbh_v}]} vals]} { fail $vals }
+set fr [dict create]
+foreach c $codes v [lrange $vals 0 end-2] { dict set fr $c $v }
+lassign [lrange $vals end-1 end] vbn vbh
+if {[catch {nearest_code $fr $target} nc]} { fail "table: $nc" }
+lassign $nc cs off
+if {$off > 60.0} { fail "no code within 60 MHz of $target MHz (nearest: code $cs, $off MHz off)" }
+puts "note: table [join [lmap c $codes {format "%d: %.1f" $c [dict get $fr $c]}] {, }] MHz; vbn $vbn V, vbh $vbh V; code $cs"
+set common "$supplies[fixedbias $vbn $vbh]"
+
+# ---- idle: fr with the EX-OR held idle (INJEN = 0) ---------------------------------------------
+set ui0 [expr {1.0 / ($target * 2e6)}]
+set body "$common\nVINJ injen 0 0\n"
+append body [front_deck $prbs $ui0 $tdata $cs]
+append body ".control\nset num_threads=1\nsave ckpf cknf\ntran 1p 16n 0 2p\n[freq_meas f 2n 64]"
+append body "echo \"fr_idle_mhz = \$&ff\"\n.endc\n"
+set r [run_deck idle $work $body]
+if {[catch {need $r idle fr_idle_mhz} v]} { fail $v }
+set fr_idle [lindex $v 0]
+if {abs($fr_idle - [fr_interp $fr $cs]) > 100.0} {
+    fail "idle: fr $fr_idle MHz against [fmt [fr_interp $fr $cs]] MHz from the table at code $cs"
+}
+
+# ---- lock runs ---------------------------------------------------------------------------------
+# One lock run at detuning d (MHz) in its own folder: 1 when locked, 0 when not.
+set nrun 0
+proc locked_at {d} {
+    global work common prbs fr_idle tdata tend tstop tsave cs root nrun
+    incr nrun
+    # a folder name without + or - (ngspice reads them in a wrdata path)
+    set name [format "lock_%02d_%s%.2f" $nrun [expr {$d < 0 ? "m" : "p"}] [expr {abs($d)}]]
+    set dir [file join $work $name]
+    set ui [expr {1.0 / (2e6 * ($fr_idle + $d))}]
+    set body "$common\nVINJ injen 0 {vddd}\n"
+    append body [front_deck $prbs $ui $tdata $cs]
+    append body ".control\nset num_threads=1\nsave ckpf cknf\ntran 1p $tstop $tsave 2p\n"
+    append body "let vd = v(ckpf) - v(cknf)\nwrdata [file join $dir lock_ck.txt] vd\n"
+    append body "setplot new\ncompose par values [format %.9e $ui] $tdata [format %.9e $tend]\n"
+    append body "wrdata [file join $dir lock_par.txt] par\n.endc\n"
+    run_deck lock $dir $body
+    if {[catch {lock_figures $root $dir} f]} { fail "$name: $f" }
+    set ok [dict get $f locked]
+    puts [format "note: %s: detuning %+.2f MHz, bit rate %.3f Mb/s: period error %.4f %%, drift %.4f UI: %s" \
+              $name $d [expr {2 * ($fr_idle + $d)}] [dict get $f period_err_pct] \
+              [dict get $f phase_drift_ui] [expr {$ok ? "locked" : "not locked"}]]
+    return $ok
+}
+
+if {[catch {edge_search locked_at $inner $outer $steps} hi]} { fail "upper edge: $hi" }
+if {[catch {edge_search locked_at [expr {-$inner}] [expr {-$outer}] $steps} lo]} { fail "lower edge: $lo" }
+set edge_hi [lindex $hi 0]
+set edge_lo [lindex $lo 0]
+set res [expr {max(abs([lindex $hi 1] - $edge_hi), abs([lindex $lo 1] - $edge_lo))}]
+if {[catch {range_figures $edge_hi $edge_lo} g]} { fail $g }
+
+puts "note: not measured here: the logic-divider threshold of design review R3"
+puts "code_cs = $cs"
+puts "fr_idle_mhz = [format %.2f $fr_idle]"
+puts "edge_hi_mhz = [format %.2f $edge_hi]"
+puts "edge_lo_mhz = [format %.2f $edge_lo]"
+puts "halfrange_mhz = [format %.2f [dict get $g halfrange]]"
+puts "centre_mhz = [format %.2f [dict get $g centre]]"
+puts "budget_mhz = [format %.2f [dict get $g budget]]"
+puts "resolution_mhz = [format %.2f $res]"
+puts "core_s = [format %.1f $core_s]"
