@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange clean
+.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges clean
 all: netlist layout
 
 SIGNOFF := signoff
@@ -86,6 +86,11 @@ plots:
 model_startphase:
 	tclsh scripts/model_startphase.tcl $(PLOTS_RUN)
 
+# The phase model's PRBS7 lock edges at each corner (beside bench lockrange's), at the codes of
+# the sign-off run in PLOTS_RUN. Half a minute.
+model_lockedges:
+	tclsh scripts/model_lockedges.tcl $(PLOTS_RUN)
+
 # Longer sweeps outside CI (results recorded in README, failures too); one run folder each.
 # Block bench lockrange (design review R1, R4, R18; signoff/blocks.toml): the PRBS7 locking
 # range of the front end driving the T-F/F with ideal tails, both edges by bisection from
@@ -99,6 +104,34 @@ lockrange-%: netlist
 	  --out build/sweep/lockrange-$* > build/sweep/lockrange-$*.log 2>&1 \
 	  || { tail -20 build/sweep/lockrange-$*.log; exit 1; }
 	@head -1 build/sweep/lockrange-$*.log
+
+# Crossing corners, once outside CI (Tanlock specification, section Conditions, row
+# "crossings (once, outside CI)"; Tanlock architecture, section on corners): each block's
+# shortest bench at the corners that cross the passives and HBT against the MOS (x_ss_bcs_*,
+# x_ff_wcs_*) and at skewed MOS for the DAC (x_sf, x_fs): the macro's fcover, soa (codes 0 and
+# 127, 1 Vpp), dacout, dacop and stability (signoff/crossings.toml), the drawn T-F/F's tff_fr
+# and EX-OR's xor_pulse (signoff/crossings_tff.toml, signoff/crossings_xor.toml). One run
+# folder per bench and corner, build/sweep/crossings-BENCH-CORNER, its log and core time
+# (bash `times`) beside it; a missed row or a void run fails the target. About 19
+# core-minutes: make -j2 crossings (two runs at once, one core each).
+XC_MOSRC  := x_ss_bcs_cold x_ss_bcs_hot x_ff_wcs_cold x_ff_wcs_hot
+XC_SKEW   := x_sf x_fs
+XC_RUNS   := $(foreach c,$(XC_MOSRC),fcover-$c soa-$c dacout-$c dacop-$c stability-$c tff_fr-$c xor_pulse-$c) \
+             $(foreach c,$(XC_SKEW),dacout-$c dacop-$c stability-$c)
+XC_CONFIG_tff_fr    := signoff/crossings_tff.toml
+XC_CONFIG_xor_pulse := signoff/crossings_xor.toml
+XC_AT_soa           := --at code=0,127 --at vin_pp=1.0
+crossings: $(addprefix crossings-,$(XC_RUNS))
+	@for r in $(XC_RUNS); do echo "== crossings-$$r"; \
+	  grep -v '^Not a sign-off' build/sweep/crossings-$$r.log; done
+crossings-%: netlist layout
+	@mkdir -p build/sweep
+	@b=$(firstword $(subst -, ,$*)); c=$(word 2,$(subst -, ,$*)); \
+	$(SIGNOFF) sim $(or $(XC_CONFIG_$(firstword $(subst -, ,$*))),signoff/crossings.toml) $$b \
+	  --corner $$c --samples 0 -j 1 $(XC_AT_$(firstword $(subst -, ,$*))) \
+	  --out build/sweep/crossings-$* > build/sweep/crossings-$*.log 2>&1; s=$$?; \
+	times > build/sweep/crossings-$*.time; \
+	if [ $$s -ne 0 ]; then tail -20 build/sweep/crossings-$*.log; exit 1; fi
 
 # Design review R1: the whole chain locking at tt with the data start moved over 2 UI in 8
 # steps (bench startphase of signoff/blocks.toml; about 10 core-minutes a run).

@@ -89,40 +89,9 @@ proc lock_figures {root dir} {
     return $d
 }
 
-# Bisection with a fixed count of steps between a locked detuning `in` and an unlocked one
-# `out` (either sign, either order of magnitude): pred is a command prefix called with a
-# detuning, returning 1 (locked) or 0. Returns {last_locked first_unlocked}.
-proc bisect {pred in out steps} {
-    for {set i 0} {$i < $steps} {incr i} {
-        set mid [expr {($in + $out) / 2.0}]
-        set v [{*}$pred $mid]
-        if {$v ne "0" && $v ne "1"} { error "predicate gave \"$v\" at $mid" }
-        if {$v} { set in $mid } else { set out $mid }
-    }
-    return [list $in $out]
-}
-
-# One edge: checks that `out` is unlocked and `in` locked (if `in` is not, 0 must be, and the
-# search runs between 0 and `in`), then bisects. Returns {last_locked first_unlocked}.
-proc edge_search {pred in out steps} {
-    if {[{*}$pred $out]} { error "locked at $out MHz: the range reaches past the search" }
-    if {![{*}$pred $in]} {
-        if {![{*}$pred 0.0]} { error "not locked at 0 MHz detuning" }
-        set out $in
-        set in 0.0
-    }
-    return [bisect $pred $in $out $steps]
-}
-
-# Figures of the two edges (MHz, detunings from fr_idle): half-range, centre shift and the
-# budget of design review R18, halfrange - 2 (40 + |centre|).
-proc range_figures {hi lo} {
-    if {!($hi > $lo)} { error "upper edge $hi MHz not above lower edge $lo MHz" }
-    set half [expr {($hi - $lo) / 2.0}]
-    set centre [expr {($hi + $lo) / 2.0}]
-    return [dict create halfrange $half centre $centre \
-                budget [expr {$half - 2.0 * (40.0 + abs($centre))}]]
-}
+# bisect, edge_search, range_figures: benches/model_params/modelrun.tcl (shared with bench
+# model's temperature stretch)
+source [file join [file dirname [file normalize [info script]]] model_params modelrun.tcl]
 
 # The code whose frequency, linear between the table's codes (fr_interp), lies nearest target.
 proc nearest_code {fr target} {

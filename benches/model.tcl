@@ -13,10 +13,20 @@
 #   cal_err_lsb = N      |final code - code whose model frequency lies nearest 4.8995 GHz|
 #   cal_time_us = T      from the rising edge of enable to done
 #   cid_drift_ui = D     |clock phase at the end of the 31 digits - its locked phase|
+#   templock_margin_mhz is the stretch row's figure, printed at tt alone (the row's corner).
 # Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_NETLIST set: the
 # sign-off's tff must be the build/netlist/tff.spice that the parameters were made from). A missing or stale
 # parameter file, a compile error, a crash, a time-out, no done or no lock exits non-zero.
-# Not built: templock_margin_mhz (stretch row; it needs block runs over 0-85 C).
+#   3. at tt only, the temperature stretch: with the code that this calibration reached at
+#      27 C, at each of 0, 5, ... 85 C the model with that temperature's block-run parameters
+#      (model/params/temp/tt_T.txt, `make model_params_temp`, fingerprints checked): its
+#      PRBS7 lock edges in detuning from its own f_fr there (model_range: edge_search from
+#      +-40 MHz towards +-400 MHz, 7 steps, 2.8 MHz; the detune bench's window), the half-range,
+#      and the free-running offset f_fr(T) - 4899.5 MHz;
+#   templock_margin_mhz = M the least over the temperatures of (half-range - |offset|)
+#      (Tanlock specification, Definitions: stretch, temperature); a line a temperature; and,
+#      for the record, templock_edge_margin_mhz, the least distance of the fixed bit rate's
+#      detuning (4899.5 MHz - f_fr) from the nearer lock edge, which counts the centre shift.
 
 proc fail {msg} {
     puts stderr "model: $msg"
@@ -84,3 +94,32 @@ if {![regexp -line {^SUMMARY cid_drift_ui=([0-9.]+)$} $text -> d]} { fail "no ci
 puts "cal_err_lsb = $e"
 puts "cal_time_us = $t"
 puts "cid_drift_ui = $d"
+
+# 3. the temperature stretch (tt only)
+if {$env(SIGNOFF_CORNER) eq "tt"} {
+    source [file join $root benches model_params modelrun.tcl]
+    if {![regexp -line {^RESULT code (\d+) best (\d+) } $text -> code27]} { fail "cal.log: no final code" }
+    set worst ""
+    foreach temp {0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85} {
+        set tf [file join $root model params temp tt_$temp.txt]
+        if {[catch {read_params $tf} tp]} { fail $tp }
+        if {[dict get $tp fingerprint] ne $fp} {
+            fail "$tf was made from other sources (fingerprint [dict get $tp fingerprint], now $fp): run make model_params_temp"
+        }
+        set frt [fr_interp [dict get $tp fr] $code27]
+        if {[catch {model_range $root $tf $tp $code27 5e-9 45e-9 [file join $work temp] 7} r]} {
+            fail "temperature $temp C: $r"
+        }
+        set m [expr {[dict get $r halfrange] - abs($frt - 4899.5)}]
+        # for the record: the fixed bit rate's detuning from f_fr against the nearer edge
+        set d [expr {4899.5 - $frt}]
+        set me [expr {min([dict get $r hi] - $d, $d - [dict get $r lo])}]
+        puts [format "templock %2d C: code %d f_fr %.1f MHz (offset %+.1f), edges %+.1f / %+.1f MHz, half-range %.1f, centre %+.1f, margin %.1f MHz (to the nearer edge %.1f)" \
+                  $temp $code27 $frt [expr {$frt - 4899.5}] [dict get $r lo] [dict get $r hi] \
+                  [dict get $r halfrange] [dict get $r centre] $m $me]
+        if {$worst eq "" || $m < $worst} { set worst $m }
+        if {![info exists worste] || $me < $worste} { set worste $me }
+    }
+    puts [format "templock_margin_mhz = %.1f" $worst]
+    puts [format "templock_edge_margin_mhz = %.1f" $worste]
+}

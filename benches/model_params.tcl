@@ -296,6 +296,9 @@ append body "Xdel vcc 0 dp dn ddp ddn vbn vbh delay\n"
 append body "Xxf vcc vddd 0 ddp ddn dp dn epf enf injen vbn vbh xor\n"
 append body "CwDP dp 0 10f\nCwDN dn 0 10f\nCwDDP ddp 0 8f\nCwDDN ddn 0 8f\nCwEP epf 0 8f\nCwEN enf 0 8f\n"
 append body [tff_copy f $cs epf enf]
+# gmin 1e-11 against the sign-off's 1e-10: with 1e-10 this deck's operating point gave NaN
+# at tt and 75 C alone of 0-85 C (doc/failures.md); 1e-11 perturbs the junctions less.
+append body ".option gmin=1e-11\n"
 set tfront [expr {$tdata + 64 * $ui0}]
 set efile [file join $work front_e.txt]
 append body ".control\nset num_threads=1\nsave epf enf\ntran 1p $tfront\n"

@@ -147,9 +147,26 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
        edges by bisection to 2.8 MHz, schematic, 2026-12-22): half-range 141.3 / 138.4 / 107.5 /
        158.1 / 138.4 MHz, centre -5.6 / -8.4 / -5.6 / 0.0 / -2.8 MHz (tt / ss_cold / ss_hot /
        ff_cold / ff_hot); budget half-range - 2 (40 + abs(centre)) = 50.0 / 41.6 / 16.3 / 78.1 /
-       52.8 MHz, met, least at ss_hot. The phase model's own sweep (make plots, 10 MHz steps)
-       holds lock from -150 to +130 MHz at tt and -130 to +100 MHz at ss_hot; the threshold:
-       pending ``R3_threshold``
+       52.8 MHz, met, least at ss_hot. The phase model's own edges (make model_lockedges):
+       upper edges within 0-6 MHz of these, lower ones 20-37 MHz further out, centre -14 to
+       -30 MHz: pending ``model_lockedge``; the threshold: pending ``R3_threshold``
+   * - Crossing corners (specification, Conditions): not run before
+     - fast MOS with wcs res and cap: base-collector forward bias 0.335 V (EX-OR QA3,
+       x_ff_wcs_cold) against 0.3 V, T-F/F static swing 287.6-317.6 mV against 220-280 mV;
+       soa at x_ff_wcs_hot code 0 void (timestep too small at 1.607 ns in its static-swing
+       transient)
+     - medium
+     - not fixed: no bias current tracks rppd (the latch total is 1.0622 mA at x_ff_wcs_cold
+       and at ff_cold), so every CML swing scales with the resistor corner; the fix is R13's
+       latch total that tracks the load resistor (pending ``dac_gain``); the void run wants a
+       1 ps maximum step in soa's static-swing transient
+     - ``make crossings`` (signoff/crossings.toml, crossings_tff.toml, crossings_xor.toml):
+       fcover, soa, dacout, dacop, stability, tff_fr, xor_pulse at x_ss_bcs_cold/hot,
+       x_ff_wcs_cold/hot; dacout, dacop, stability at x_sf, x_fs
+     - 2026-12-22, 34 runs, 19 core-minutes: fcover met (f(0) <= 4426.9, f(127) >= 6112.0
+       MHz), tff_fr, xor_pulse met, dacout R10 0.45-1.52 %, stability >= 64.4 deg, dacop
+       solves at every code; soa misses as in the failing case, plus the known soa_vce
+       (1.829-1.844 V) and soa_lv (1.3375 V): pending ``crossings``
    * - Second review, case 1: calibration waits 104 ns per code
      - a block that settles slower than 100 ns misleads the search
      - low

@@ -217,8 +217,23 @@ if {[info exists m] && [dict exists $pts 40.0]} {
 }
 check model_detune_no_run [expr {[catch {exec tclsh scripts/model_detune.tcl $work/nosuch $work/md/x.txt 2>@1}]}] "missing run folder"
 check model_detune_zero_step [expr {[catch {exec tclsh scripts/model_detune.tcl $case $work/md/x.txt --step 0 2>@1}]}] "step 0"
+set rc [catch {exec tclsh scripts/model_lockedges.tcl $case --corners tt 2>@1} out]
+check model_lockedges_tt [expr {!$rc && [regexp -line {^tt code 50: edges -175.0 / \+135.6 MHz} $out]}] "exit $rc: $out"
+check model_lockedges_no_run [expr {[catch {exec tclsh scripts/model_lockedges.tcl $work/nosuch 2>@1}]}] "missing run folder"
 set rc [catch {exec tclsh scripts/model_startphase.tcl $case --corners tt 2>@1} out]
 check model_startphase_tt [expr {!$rc && [llength [regexp -all -inline -line {^tt .*: 8 of 8 start phases locked} $out]] == 3}] "exit $rc"
+
+# model_range at tt, code 50 (the committed parameters): scripts/model_detune.tcl in 5 MHz
+# steps holds lock from -175 to +135 MHz and not at -180 or +140, so the edges, found to
+# 2.8 MHz from inside, lie in [132, 140) and (-180, -172]
+if {[catch {model_range $root [file join $root model params tt.txt] [read_params [file join $root model params tt.txt]] \
+                50 5e-9 45e-9 $work/mr 7} r]} {
+    check model_range_tt 0 $r
+} else {
+    check model_range_tt [expr {[dict get $r hi] >= 132 && [dict get $r hi] < 140 && [dict get $r lo] > -180
+                                && [dict get $r lo] <= -172 && abs([dict get $r halfrange] - ([dict get $r hi] - [dict get $r lo]) / 2) < 1e-9}] \
+        "edges [dict get $r lo] / [dict get $r hi] MHz, half-range [dict get $r halfrange]"
+}
 
 fake_run $work/dt_lost 101.0e-12 0.3 0
 check detune_mismatch_lost [expr {[dict get [detune_run $work/dt_lost] rc] != 0}] "mismatch kept 0"

@@ -1,6 +1,7 @@
 # The phase model locked to the whole-chain benches' PRBS7 at one code and detuning, read as
-# the transistor runs are (sourced by benches/detunefig.tcl, scripts/model_detune.tcl and
-# scripts/model_startphase.tcl; needs
+# the transistor runs are, and the search for lock edges in detuning (sourced by
+# benches/detunefig.tcl, benches/model.tcl, benches/lockrange.tcl, scripts/model_detune.tcl and
+# scripts/model_startphase.tcl; model_lock needs
 # benches/model_params/params.tcl). Fails (Tcl error) on any missing input, compile error,
 # crash or unread output.
 
@@ -91,4 +92,57 @@ proc spread_mod1 {phs} {
         if {$d > $w} { set w $d }
     }
     return $w
+}
+
+# Bisection with a fixed count of steps between a locked detuning `in` and an unlocked one
+# `out` (either sign, either order of magnitude): pred is a command prefix called with a
+# detuning, returning 1 (locked) or 0. Returns {last_locked first_unlocked}.
+proc bisect {pred in out steps} {
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {($in + $out) / 2.0}]
+        set v [{*}$pred $mid]
+        if {$v ne "0" && $v ne "1"} { error "predicate gave \"$v\" at $mid" }
+        if {$v} { set in $mid } else { set out $mid }
+    }
+    return [list $in $out]
+}
+
+# One edge: checks that `out` is unlocked and `in` locked (if `in` is not, 0 must be, and the
+# search runs between 0 and `in`), then bisects. Returns {last_locked first_unlocked}.
+proc edge_search {pred in out steps} {
+    if {[{*}$pred $out]} { error "locked at $out MHz: the range reaches past the search" }
+    if {![{*}$pred $in]} {
+        if {![{*}$pred 0.0]} { error "not locked at 0 MHz detuning" }
+        set out $in
+        set in 0.0
+    }
+    return [bisect $pred $in $out $steps]
+}
+
+# Figures of the two edges (MHz, detunings from fr_idle): half-range, centre shift and the
+# budget of design review R18, halfrange - 2 (40 + |centre|).
+proc range_figures {hi lo} {
+    if {!($hi > $lo)} { error "upper edge $hi MHz not above lower edge $lo MHz" }
+    set half [expr {($hi - $lo) / 2.0}]
+    set centre [expr {($hi + $lo) / 2.0}]
+    return [dict create halfrange $half centre $centre \
+                budget [expr {$half - 2.0 * (40.0 + abs($centre))}]]
+}
+
+# The model's PRBS7 lock edges at a code (detunings from its own f_fr there, MHz): each by
+# edge_search from +-40 MHz (locked) towards +-400 MHz (unlocked) in `steps` bisection steps,
+# locked meaning the specification's criteria over the window (period error <= 0.1 %, drift
+# < 0.05 UI). Returns range_figures of the last locked detunings, with hi and lo added.
+proc model_locked {root pfile par code tdata tend mdir d} {
+    set md [model_lock $root $pfile $par $code $d $tdata $tend $mdir]
+    expr {[dict get $md period_err_pct] <= 0.1 && [dict get $md phase_drift_ui] < 0.05}
+}
+proc model_range {root pfile par code tdata tend mdir steps} {
+    set pred [list model_locked $root $pfile $par $code $tdata $tend $mdir]
+    set hi [lindex [edge_search $pred 40.0 400.0 $steps] 0]
+    set lo [lindex [edge_search $pred -40.0 -400.0 $steps] 0]
+    set r [range_figures $hi $lo]
+    dict set r hi $hi
+    dict set r lo $lo
+    return $r
 }

@@ -59,7 +59,7 @@ of every leaf (the extracted core doubles a run's cost: signoff/pending, extract
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
 | model_match, -40 / +40 MHz (detune: the model beside the transistors) (2) | <= 0.05 UI | 0.0296 / 0.0192 | 0.0242 / 0.0128 | 0.0327 / 0.0199 | 0.0191 / 0.0140 | 0.0283 / 0.0207 | |
-| templock_stretch | | not built: no block runs over temperature (signoff/pending) | | | | | |
+| templock_stretch (model, tt; stretch row, no gate) (3) | >= 0 MHz | 68.4 MHz | | | | | |
 
 (1) The clock's final swing at code 127, ff_hot, is only about 51 mV differential
 peak-to-peak (the T-F/F is RC-limited at 7.9 GHz; startup, sign-off run 3); locked at the
@@ -74,6 +74,12 @@ detune run's corner, code and detuning with the parameters of `make model_params
 phase sits 0.013-0.033 UI ahead of the transistors' at every one. Run 6 gave the same figures
 as run 4 in the transistor rows and as run 5 in the model rows (cid 0.0154-0.0686 UI: the
 front end's latency and pulse width now in the model).
+
+(3) Bench model at tt (`signoff sim signoff/tanlock.toml model --corner tt`, 2026-12-22) with
+the block runs over 0-85 C of `make model_params_temp`: calibrated at 27 C (code 50), the
+least margin is at 85 C, f_fr 68.7 MHz below the target against a model half-range of
+137.0 MHz; 52.9 MHz to the nearer edge counting the centre shift. The model's range is 10-16
+MHz wider than the transistors' (doc/model.md, section Lock edges).
 
 At ff_cold every trim pass still solves its operating point only by source stepping (dynamic
 and true gmin stepping fail): signoff/pending, R16_margin.
@@ -209,6 +215,26 @@ bench's time a run, from its run folder's files at CI's full load (one core each
 10 min, detune 11, power 10, freerun 4, startup 2, fcover 2, stability under 1; with other
 work beside them, a lock deck at ss_cold took 554 core-seconds and freerun 209 (2026-12-22).
 
+Crossing corners (Tanlock specification, section Conditions; `make -j2 crossings`,
+2026-12-22, commit 6139ca8's circuits, 34 runs, about 19 core-minutes, run folders
+build/sweep/crossings-BENCH-CORNER; signoff/crossings.toml, crossings_tff.toml,
+crossings_xor.toml): slow MOS with `bcs` res and cap and `wcs` HBT at 2.375 V, -20 and 85 C
+(`x_ss_bcs_cold`, `x_ss_bcs_hot`); fast MOS with `wcs` res and cap and `bcs` HBT at 2.625 V
+-20 C and 2.375 V 85 C (`x_ff_wcs_cold`, `x_ff_wcs_hot`); `sf` and `fs` MOS at 2.5 V, 27 C with
+typical passives (slow and cold, and fast and hot at low supply, are ss_cold and ff_hot). The
+code range holds at every crossing (fcover: f(0) at most 4426.9 MHz at `x_ss_bcs_hot`, f(127)
+at least 6112.0 MHz at `x_ff_wcs_hot`), inside the five corners' envelope; so do the drawn
+T-F/F (3048.4-4205.9 MHz at code 0, 5817.9-7171.6 MHz at code 127) and EX-OR (asymmetry
+0.72-0.92 ps, widths 46.6-49.0 ps). The DAC holds R10 at 0.45-1.52 % with latch totals of
+0.999-1.062 mA, every loop keeps at least 64.4 deg, and the macro's operating point solves at
+codes 0-127 at all six. Bench soa misses at fast MOS with `wcs` passives: base-collector
+forward bias 0.335 V (EX-OR QA3, `x_ff_wcs_cold`) and 0.306 V (`x_ff_wcs_hot`) against 0.3 V,
+and the T-F/F's static swing 287.6-317.6 mV against 220-280 mV: the latch total does not
+follow the resistor corner (1.0622 mA at both `x_ff_wcs_cold` and ff_cold), so every swing
+scales with rppd (dac_gain, R13). At `x_ff_wcs_hot`, code 0, soa's static-swing transient
+stopped (timestep too small at 1.607 ns); a 1 ps maximum step solved it in a diagnostic copy.
+Both stay in signoff/pending under `crossings`.
+
 Design review R1's start phase (`make startphase`: bench startphase of signoff/blocks.toml,
 the lock bench at tt and 40 mVpp with the data start moved by 0, 0.25, ... 1.75 UI,
 2026-12-22, run folders build/sweep/startphase): all eight lock, period error at most
@@ -275,7 +301,7 @@ yet, with its reason and best figure.
 | `scripts/plots.tcl`, `plots_lib.tcl`, `model_detune.tcl` | the datasheet's plots, doc/plots/*.png (`make plots`), and the model's locked phase against detuning for them |
 | `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty; `calflow_read.tcl` reads its reports |
 | `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl`, `model_params_test.tcl`, `plots_test.tcl`, `calflow_test.tcl` (the measurement scripts', the model's, its fit's and parameters', and the plots' tests), `faults/` (planted faults), `cases/` |
-| `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `model_params.toml` (the phase model's block runs, make model_params), `blocks.toml` (block and sweep benches outside CI: lockrange, startphase), `pending` |
+| `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `model_params.toml` (the phase model's block runs, make model_params), `blocks.toml` (block and sweep benches outside CI: lockrange, startphase), `crossings.toml`, `crossings_tff.toml`, `crossings_xor.toml` (the crossing corners, make crossings), `pending` |
 | `doc/datasheet.md` | the datasheet (pins, conditions, calibration sequence, results; plots not made yet) |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |
 | `doc/failures.md` | each design failure: what, cause, fix |

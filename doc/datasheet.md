@@ -80,6 +80,7 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
 | clock phase drift through 31 identical digits | <= 0.15 UI | 0.0154-0.0686 UI | run 6, model |
 | calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 4, calbench |
 | calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 4, calflow |
+| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 68.4 MHz (at 85 C; 52.9 MHz to the nearer edge) | bench model at tt, 2026-12-22 (model/params/temp) |
 | model against transistors at +-40 MHz | <= 0.05 UI | 0.0128-0.0327 UI (tt 0.0192 / 0.0296 at +40 / -40 MHz) | run 6, detune (1) |
 
 (1) Sign-off run 6 is the clean-clone `.ci/run` of commit 6139ca8: bench detune's post script
@@ -131,7 +132,7 @@ lock-window start and DDJ against each lock run's post.log before it plots.
 |---|---|
 | ![](plots/fr_code.png) | free-running frequency against code at the five corners: the trim search's readings (markers; passes that read 0, below the target, as open markers on the axis), the model's table (lines), the 4899.5 MHz target |
 | ![](plots/lock_transient.png) | clock phase of every rising crossing (UI, unwrapped, anchored at the lock window's first crossing) against time from data start, tt, 40 mVpp and 1 Vpp, lock window shaded (window means 1.139 and 1.088 UI) |
-| ![](plots/phase_detune.png) | locked mean clock phase modulo 1 UI against detuning (bit rate / 2 - f_fr), five corners: bench detune at -40 and +40 MHz (filled), the 40 mVpp lock runs at their own detuning, -3.5 to +9.4 MHz (open), and the model at the detune runs' codes from -150 to +150 MHz where it holds lock (lines; it holds -150..+130 MHz at tt and -130..+100 MHz at ss_hot) |
+| ![](plots/phase_detune.png) | locked mean clock phase modulo 1 UI against detuning (bit rate / 2 - f_fr), five corners: bench detune at -40 and +40 MHz (filled), the 40 mVpp lock runs at their own detuning, -3.5 to +9.4 MHz (open), and the model at the detune runs' codes from -150 to +150 MHz where it holds lock (lines; its edges: doc/model.md, section Lock edges) |
 | ![](plots/ddj.png) | histogram of the lock window's crossings against the fitted 1-UI grid, tt, 40 mVpp: 129 rising and 128 falling crossings, 1.32 ps rms |
 
 ## Layout

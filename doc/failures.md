@@ -341,3 +341,23 @@ corner), so the step at the code reached is that slope times the LSB wherever th
 - **Fix:** none landed; both rows stay open (signoff/pending). Not run: 0.335u added fingers
   (top share 0.6835, about 4956 MHz for the extracted T-F/F at ss_hot on the fits), which
   raises tt's step to about 25.3 MHz, inside the mismatch spread of the 26 MHz bound.
+
+## model_params: the front-end deck at 75 C
+- **What:** `make model_params_temp` (bench model_params at tt over 0-85 C): the deck front
+  (input buffer, delay cell, EX-OR and T-F/F from the PRBS7 source) gave NaN at its operating
+  point at 75 C alone ("trouble with xqr", the L1 reference's npn13G2); 70 and 80 C solved.
+- **Cause:** a marginal operating point; not isolated further.
+- **Fix:** that deck sets gmin = 1e-11 (against the sign-off's 1e-10): solved at 75 C; so did
+  rshunt = 1e7 instead, which loads every node more and was not taken. The five corners' and
+  the temperatures' parameters were made again with it (make model_params, make
+  model_params_temp, 2026-12-22).
+
+## soa: the static-swing transient at fast MOS with slow passives
+- **What:** `make crossings`, bench soa at x_ff_wcs_hot (ff MOS, wcs res and cap, 2.375 V,
+  85 C), code 0: ngspice stopped with "timestep too small" at 1.607 ns of the deck's
+  static-swing transient, at the delay cell's xq12, as the master latch's pull ramps in after
+  the slave's ends at 1.55 ns; the 13 ns PRBS7 transient before it had completed.
+- **Cause:** the hand-over from the slave's pull to the master's at a 2 ps maximum step; not
+  isolated further.
+- **Fix:** not applied to the bench yet (signoff/pending, crossings); a copy with a 1 ps
+  maximum step in that transient solved it (Vbc 0.306 V, swing 278.1-303.2 mV).

@@ -5,8 +5,8 @@ architecture, section Injection and locking) is model/tanlock_model.sv. It runs 
 the oscillator and divider of the calibration benches (calbench, model) and beside the
 transistors in bench detune (row model_match). Its parameters come from block runs at each
 corner (benches/model_params.tcl, `make model_params`, committed as model/params/CORNER.txt).
-Not built: the temperature stretch and a centre shift measured from PRBS7 lock edges
-(signoff/pending).
+Its lock edges lie wider than the transistors' on the low side (section Lock edges;
+signoff/pending, model_lockedge).
 
 ## The equation and its phase variable
 phi is the clock phase in radians, 2 pi per clock period, that is per 2 UI: the phase in UI
@@ -106,8 +106,39 @@ that is not locked by the window prints no model_err_ui (the row then fails). Si
 pairs, the model's phase 0.01-0.03 UI earlier than the transistors' at every one; the most at
 ss_hot, -40 MHz.
 scripts/model_detune.tcl sweeps the model over -150..+150 MHz for the datasheet's plot
-(doc/plots/phase_detune.png): it holds lock from -150 to +130 MHz at tt, and narrowest at
-ss_hot, from -130 to +100 MHz.
+(doc/plots/phase_detune.png).
+
+## Lock edges (make model_lockedges, against bench lockrange)
+scripts/model_lockedges.tcl finds the model's PRBS7 lock edges (model_range: edge_search
+from +-40 MHz towards +-400 MHz in 7 steps, 2.8 MHz, the detune bench's window) at the codes
+of sign-off run 6's detune runs; bench lockrange (make lockrange) finds the transistors' with
+the front end driving the T-F/F with ideal tails at the code nearest the target (2026-12-22):
+
+| corner | model: edges (MHz), half-range, centre | transistors: edges, half-range, centre |
+|---|---|---|
+| tt | -175.0 / +135.6, 155.3, -19.7 (code 50) | -146.9 / +135.6, 141.3, -5.6 (code 49) |
+| ss_cold | -183.4 / +124.4, 153.9, -29.5 (85) | -146.9 / +130.0, 138.4, -8.4 (85) |
+| ss_hot | -132.8 / +101.9, 117.3, -15.5 (97) | -113.1 / +101.9, 107.5, -5.6 (96) |
+| ff_cold | -189.1 / +152.5, 170.8, -18.3 (14) | -158.1 / +158.1, 158.1, 0.0 (12) |
+| ff_hot | -160.9 / +132.8, 146.9, -14.1 (10) | -141.3 / +135.6, 138.4, -2.8 (11) |
+
+The upper edges agree within 0-6 MHz; the model's lower edge lies 20-37 MHz further out, so
+it reads the centre 10-21 MHz low and the half-range 10-16 MHz wide. The cause is not
+isolated (one mean latency and pulse width for every data pattern; the pulse's shape
+averaged into omega_L and psi). model_match at +-40 MHz is met regardless; the temperature
+stretch, which reads the model's range, is that much optimistic (signoff/pending,
+model_lockedge).
+
+## Temperature stretch (bench model at tt, row templock_stretch)
+`make model_params_temp` runs the block runs at tt from 0 to 85 C in steps of 5 C
+(model/params/temp/tt_T.txt). Bench model, at tt, takes the code that its calibration reached
+at 27 C (code 50) and at each temperature reads the model's lock edges there (model_range)
+and f_fr at that code: templock_margin_mhz is the least of (half-range - |f_fr - 4899.5 MHz|),
+the specification's definition. At 85 C f_fr is 4830.8 MHz (68.7 MHz low), the half-range
+137.0 MHz: 68.4 MHz, the least (bench model, tt, 2026-12-22). Counting the centre shift, the
+fixed bit rate's detuning (+68.7 MHz) sits 52.9 MHz inside the upper edge (+121.6 MHz); the
+bench prints that too (templock_edge_margin_mhz). With the model's edges 10-16 MHz wide
+(above), the transistors' margin would be about 40-50 MHz: the row holds either way.
 
 ## Calibration and identical digits in the model (bench model)
 cal.sv calibrates the model (injection off), then PRBS7 at 9.799 Gb/s for 400 bits, a
