@@ -112,7 +112,8 @@ lockrange-%: netlist
 # 127, 1 Vpp), dacout, dacop and stability (signoff/crossings.toml), the drawn T-F/F's tff_fr
 # and EX-OR's xor_pulse (signoff/crossings_tff.toml, signoff/crossings_xor.toml). One run
 # folder per bench and corner, build/sweep/crossings-BENCH-CORNER, its log and core time
-# (bash `times`) beside it; a missed row or a void run fails the target. About 19
+# (bash `times`) beside it; the target prints every run's figures and fails on a void run
+# (no figures), not on a missed bound: read the figures. About 19
 # core-minutes: make -j2 crossings (two runs at once, one core each).
 XC_MOSRC  := x_ss_bcs_cold x_ss_bcs_hot x_ff_wcs_cold x_ff_wcs_hot
 XC_SKEW   := x_sf x_fs

@@ -58,7 +58,9 @@ write soa.raw
 alterparam tfs = 0.2n
 alterparam tfm = 1.6n
 reset
-tran 1p 3n 0 2p
+* a 1 ps maximum step: at 2 ps the hand-over from the slave's pull to the master's stopped
+* the run at fast MOS with wcs passives, 85 C, code 0 (make crossings, doc/failures.md)
+tran 0.5p 3n 0 1p
 let dm = v(xdut.xtff.mp) - v(xdut.xtff.mn)
 let ds = v(xdut.xtff.sp) - v(xdut.xtff.sn)
 meas tran dm1 avg dm from=1.3n to=1.5n

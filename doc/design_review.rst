@@ -158,8 +158,8 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - medium
      - not fixed: no bias current tracks rppd (the latch total is 1.0622 mA at x_ff_wcs_cold
        and at ff_cold), so every CML swing scales with the resistor corner; the fix is R13's
-       latch total that tracks the load resistor (pending ``dac_gain``); the void run wants a
-       1 ps maximum step in soa's static-swing transient
+       latch total that tracks the load resistor (pending ``dac_gain``); soa's static-swing
+       transient at a 1 ps maximum step now (the void run solves)
      - ``make crossings`` (signoff/crossings.toml, crossings_tff.toml, crossings_xor.toml):
        fcover, soa, dacout, dacop, stability, tff_fr, xor_pulse at x_ss_bcs_cold/hot,
        x_ff_wcs_cold/hot; dacout, dacop, stability at x_sf, x_fs

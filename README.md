@@ -232,7 +232,8 @@ forward bias 0.335 V (EX-OR QA3, `x_ff_wcs_cold`) and 0.306 V (`x_ff_wcs_hot`) a
 and the T-F/F's static swing 287.6-317.6 mV against 220-280 mV: the latch total does not
 follow the resistor corner (1.0622 mA at both `x_ff_wcs_cold` and ff_cold), so every swing
 scales with rppd (dac_gain, R13). At `x_ff_wcs_hot`, code 0, soa's static-swing transient
-stopped (timestep too small at 1.607 ns); a 1 ps maximum step solved it in a diagnostic copy.
+stopped (timestep too small at 1.607 ns); it now runs at a 1 ps maximum step and solves
+(swing 278.1-303.2 mV, base-collector bias 0.306 V).
 Both stay in signoff/pending under `crossings`.
 
 Design review R1's start phase (`make startphase`: bench startphase of signoff/blocks.toml,

@@ -359,5 +359,7 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   the slave's ends at 1.55 ns; the 13 ns PRBS7 transient before it had completed.
 - **Cause:** the hand-over from the slave's pull to the master's at a 2 ps maximum step; not
   isolated further.
-- **Fix:** not applied to the bench yet (signoff/pending, crossings); a copy with a 1 ps
-  maximum step in that transient solved it (Vbc 0.306 V, swing 278.1-303.2 mV).
+- **Fix:** that transient runs at a 1 ps maximum step (benches/soa.sp): x_ff_wcs_hot solves
+  at codes 0 and 127 (Vbc 0.306 V, swing 278.1-303.2 mV, still over their bounds: pending
+  crossings), and ff_cold reads as before (242.9-268.3 mV) (make crossings-soa-x_ff_wcs_hot,
+  crossings-soa-ff_cold, 2026-12-22).
