@@ -106,32 +106,8 @@ proc nearest_code {fr target} {
 
 # ---- deck builders (as bench model_params) -----------------------------------------------------
 
-# Ideal DAC tails of one tff copy at a code: per latch 1 mA split read/hold by the share
-# a = (457 x 100 uA/88 + code x 100 uA/88 x 1.915/1.5) / 1 mA (cells/dac.sch), TINJ 0.1 mA.
-proc tails {tag code} {
-    set a [expr {(457 * 100e-6 / 88 + $code * 100e-6 / 88 * 1.915 / 1.5) / 1e-3}]
-    set r [expr {$a * 1e-3}]
-    set h [expr {(1 - $a) * 1e-3}]
-    return "ITM$tag tm$tag 0 $r\nIHM$tag hm$tag 0 $h\nITS$tag ts$tag 0 $r\nIHS$tag hs$tag 0 $h\nITI$tag ti$tag 0 0.1m\n"
-}
-
-# One tff copy: injection inputs INP INN, its tails, clock and divider loads, start kick.
-proc tff_copy {tag code inp inn} {
-    set s "Xt$tag vcc 0 $inp $inn tm$tag hm$tag ts$tag hs$tag ti$tag ckp$tag ckn$tag cdp$tag cdn$tag vbn vbh tff\n"
-    append s [tails $tag $code]
-    # loads: clock 50 fF a side, divider input about 20 fF a side (as bench tff_fr)
-    append s "CLP$tag ckp$tag 0 50f\nCLN$tag ckn$tag 0 50f\nCDP$tag cdp$tag 0 20f\nCDN$tag cdn$tag 0 20f\n"
-    # defined start: 0.5 mA from the master node MP for 50 ps (as the whole-chain benches)
-    append s "IK$tag xt$tag.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)\n"
-    return $s
-}
-
-# Bias as the decks of bench model_params with the EX-OR: vbn and vbh (read from the bias cell
-# in deck table) as ideal sources, the L1 reference of bench xor_pulse, rshunt = 1e8 (with
-# 1e9 the EX-OR's operating point fails at ff_hot on the schematic).
-proc fixedbias {vbn vbh} {
-    return ".option rshunt=1e8\nVBN vbn 0 $vbn\nVBH vbh 0 $vbh\nVccr vccr 0 {vdd}\nXQR vccr vccr l1 0 npn13G2 Nx=1\nIr l1 0 0.5m\n"
-}
+# tails, tff_copy, fixedbias: benches/model_params/params.tcl (shared with bench model_params)
+source [file join [file dirname [file normalize [info script]]] model_params params.tcl]
 
 # The front end as the macro wires it (its wire capacitors too), from the PRBS7 source at
 # 40 mVpp, the EX-OR driving tff copy f at code cs; INJEN from the source VINJ.

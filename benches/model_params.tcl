@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Bench model_params: the phase model's parameters from block runs at one corner (phase model
 # rules; Tanlock architecture, section Injection and locking). The T-F/F with ideal tails as
-# the DAC's share law sets them, and the EX-OR driving its injection pair, in five short
+# the DAC's share law sets them, and the EX-OR driving its injection pair, in six short
 # ngspice transients, then the phase model in Icarus as a self-check:
 #
 #   1 table   tff alone at codes 0, 32, 64, 96, 127, EX-OR output at rest (ideal levels):
@@ -145,26 +145,7 @@ proc need {res name keys} {
     }
 }
 
-# Ideal DAC tails of one tff copy at a code: per latch 1 mA split read/hold by the share
-# a = (457 x 100 uA/88 + code x 100 uA/88 x 1.915/1.5) / 1 mA (cells/dac.sch), TINJ 0.1 mA.
-proc tails {tag code} {
-    set a [expr {(457 * 100e-6 / 88 + $code * 100e-6 / 88 * 1.915 / 1.5) / 1e-3}]
-    set r [expr {$a * 1e-3}]
-    set h [expr {(1 - $a) * 1e-3}]
-    return "ITM$tag tm$tag 0 $r\nIHM$tag hm$tag 0 $h\nITS$tag ts$tag 0 $r\nIHS$tag hs$tag 0 $h\nITI$tag ti$tag 0 0.1m\n"
-}
-
-# One tff copy: injection inputs INP INN, its tails, clock and divider loads, start kick.
-proc tff_copy {tag code inp inn} {
-    set s "Xt$tag vcc 0 $inp $inn tm$tag hm$tag ts$tag hs$tag ti$tag ckp$tag ckn$tag cdp$tag cdn$tag vbn vbh tff\n"
-    append s [tails $tag $code]
-    # loads: clock 50 fF a side, divider input about 20 fF a side (as bench tff_fr)
-    append s "CLP$tag ckp$tag 0 50f\nCLN$tag ckn$tag 0 50f\nCDP$tag cdp$tag 0 20f\nCDN$tag cdn$tag 0 20f\n"
-    # defined start: 0.5 mA from the master node MP for 50 ps (as the whole-chain benches)
-    append s "IK$tag xt$tag.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)\n"
-    return $s
-}
-
+# tails, tff_copy and fixedbias: benches/model_params/params.tcl (shared with bench lockrange)
 # The EX-OR driving a tff copy's injection pair: data D (B input, L1) and DD (A input, L0),
 # +-0.125 V a side about their levels as bench xor_pulse, from ideal sources vd$tag, vdd$tag
 # (-1 .. +1), and the wire from the EX-OR to the tff, 8 fF a side (spice/tanlock.spice).
@@ -195,9 +176,6 @@ set biascell {IIREF 0 iref 100u
 Xbias vcc 0 iref vbnb vbhb bias
 EVBN vbn 0 vbnb 0 1
 EVBH vbh 0 vbhb 0 1
-}
-proc fixedbias {vbn vbh} {
-    return ".option rshunt=1e8\nVBN vbn 0 $vbn\nVBH vbh 0 $vbh\nVccr vccr 0 {vdd}\nXQR vccr vccr l1 0 npn13G2 Nx=1\nIr l1 0 0.5m\n"
 }
 
 # 16 clock cycles from td: frequency in MHz as variable f$tag.

@@ -23,15 +23,10 @@ if {[catch {params_fingerprint $root} fp]} { fail $fp }
 set work [file join $root build model_lockedges]
 file delete -force $work
 foreach c $corners {
-    set log [file join $run detune ${c}_detune_mhz_40 run.log]
-    if {![file readable $log]} { fail "missing $log" }
-    set fh [open $log]; set text [read $fh]; close $fh
-    if {![regexp -line {^trim: final code (\d+) f_mhz \S+ step_mhz \S+ ok 1$} $text -> code]} {
-        fail "$log: no trim line with a final code"
-    }
+    if {[catch {detune_run_code $run $c} rc]} { fail $rc }
+    set code [dict get $rc code]
     set pfile [file join $root model params $c.txt]
-    if {[catch {read_params $pfile} p]} { fail $p }
-    if {[dict get $p fingerprint] ne $fp} { fail "$pfile was made from other sources: run make model_params" }
+    if {[catch {checked_params $root $c $fp} p]} { fail $p }
     if {[catch {model_range $root $pfile $p $code 5e-9 45e-9 [file join $work $c] 7} r]} { fail "$c: $r" }
     puts [format "%s code %d: edges %+.1f / %+.1f MHz, half-range %.1f, centre %+.1f" $c $code \
               [dict get $r lo] [dict get $r hi] [dict get $r halfrange] [dict get $r centre]]

@@ -38,16 +38,10 @@ file delete -force $work
 
 set bad 0
 foreach c $corners {
-    set rdir [file join $run detune ${c}_detune_mhz_40]
-    set log [file join $rdir run.log]
-    if {![file readable $log]} { fail "missing $log" }
-    set fh [open $log]; set text [read $fh]; close $fh
-    if {![regexp -line {^trim: final code (\d+) f_mhz \S+ step_mhz \S+ ok 1$} $text -> code]} {
-        fail "$log: no trim line with a final code"
-    }
+    if {[catch {detune_run_code $run $c} rc]} { fail $rc }
+    set code [dict get $rc code]
     set pfile [file join $root model params $c.txt]
-    if {[catch {read_params $pfile} p]} { fail $p }
-    if {[dict get $p fingerprint] ne $fp} { fail "$pfile was made from other sources: run make model_params" }
+    if {[catch {checked_params $root $c $fp} p]} { fail $p }
     foreach d {-40 0 40} {
         set phs {}; set nlock 0
         for {set k 0} {$k < 8} {incr k} {

@@ -3,8 +3,8 @@
 #   - benches/model_params/params.tcl, known answers: fr_interp, prbs_edges on the committed
 #     PRBS7 source, the EX-OR pulses' latency and width (front_pulses) from a synthetic E with
 #     known pulses, unequal ones in both orders; a stray or a missing pulse, garbled rows,
-#     files and parameter lines fail; the fingerprint follows a netlist's devices, not its
-#     "**" comment lines, and fails on a missing source;
+#     files and parameter lines fail; the fingerprint follows a netlist's devices and a
+#     script's code, not their comment lines, and fails on a missing source;
 #   - scripts/model_params_commit.tcl copies a file made from the project's files now and
 #     refuses one made from others;
 #   - benches/detunefig.tcl on synthetic transistor runs whose clock sits a known distance
@@ -130,6 +130,13 @@ set nl [file join $fr1 build netlist tff.spice]
 set fh [open $nl]; set t [read $fh]; close $fh
 write $nl "** sch_path: /elsewhere/tff.sch\n$t"
 check fingerprint_comment [expr {[params_fingerprint $fr1] eq $h0}] "a '**' line leaves it"
+set sc [file join $fr1 benches model_params.tcl]
+set fh [open $sc]; set st [read $fh]; close $fh
+write $sc "# another comment line\n   # and an indented one\n\n$st"
+check fingerprint_tcl_comment [expr {[params_fingerprint $fr1] eq $h0}] "Tcl comment and blank lines leave it"
+write $sc [string map {"set delta 30.0" "set delta 31.0"} $st]
+check fingerprint_tcl_code [expr {[params_fingerprint $fr1] ne $h0}] "a changed setting in the script changes it"
+write $sc $st
 write $nl [regsub {w=2e-6} $t {w=2.1e-6}]
 check fingerprint_device [expr {[params_fingerprint $fr1] ne $h0}] "a resistor's width changes it"
 file delete $nl

@@ -146,3 +146,34 @@ proc model_range {root pfile par code tdata tend mdir steps} {
     dict set r lo $lo
     return $r
 }
+
+# The code that bench detune's trim search reached at a corner in a sign-off run folder
+# (RUN/detune/CORNER_detune_mhz_40/run.log, "trim: final code C ... ok 1"), and that run's
+# t_data and t_end (lock_par.txt): a dict code, tdata, tend. Missing or garbled files fail.
+proc detune_run_code {run corner} {
+    set rdir [file join $run detune ${corner}_detune_mhz_40]
+    set log [file join $rdir run.log]
+    if {![file readable $log]} { error "missing $log" }
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {![regexp -line {^trim: final code (\d+) f_mhz \S+ step_mhz \S+ ok 1$} $text -> code]} {
+        error "$log: no trim line with a final code"
+    }
+    set par [file join $rdir lock_par.txt]
+    if {![file readable $par]} { error "missing $par" }
+    set fh [open $par]; set pv [regexp -all -inline {\S+} [read $fh]]; close $fh
+    if {[llength $pv] != 6 || ![string is double -strict [lindex $pv 3]] || ![string is double -strict [lindex $pv 5]]} {
+        error "$par: 3 lines of index and value wanted"
+    }
+    return [dict create code $code tdata [lindex $pv 3] tend [lindex $pv 5]]
+}
+
+# A committed parameter file (model/params/NAME.txt) read, and refused unless its fingerprint
+# is fp, that of the project's files now (params_fingerprint).
+proc checked_params {root name fp} {
+    set pfile [file join $root model params $name.txt]
+    set p [read_params $pfile]
+    if {[dict get $p fingerprint] ne $fp} {
+        error "$pfile was made from other sources (fingerprint [dict get $p fingerprint], now $fp): run make model_params"
+    }
+    return $p
+}

@@ -1,7 +1,7 @@
-# The phase model's parameter files and the readings that make them (sourced by
-# benches/model_params.tcl, benches/model.tcl, benches/detunefig.tcl,
-# scripts/model_params_commit.tcl and tests/model_params_test.tcl). Every proc fails (Tcl
-# error) on a missing or garbled input; none returns a default.
+# The phase model's parameter files, the readings that make them, and the pieces of the block
+# runs' decks (sourced by benches/model_params.tcl, benches/lockrange.tcl, benches/model.tcl,
+# benches/detunefig.tcl, scripts/model_params_commit.tcl and tests/model_params_test.tcl).
+# Every reading proc fails (Tcl error) on a missing or garbled input; none returns a default.
 
 # Frequency at a code, linear between the codes listed (the model's own rule, model/
 # tanlock_model.sv); fr is a dict code -> MHz holding codes 0 and 127.
@@ -91,10 +91,12 @@ proc front_pulses {rows tdata ui ks tfrom tto} {
                 pw_min [tcl::mathfunc::min {*}$pws] pw_max [tcl::mathfunc::max {*}$pws]]
 }
 
-# What the parameters are made from: the leaf netlists of the block runs (lines that start with
-# "**", xschem's path and comment lines, left out), the DAC's (whose share law the ideal tails
-# copy), the scripts that run and read the block runs, the data pattern, the corners and the
-# simulator settings. The md5 of all that, in this order.
+# What the parameters are made from: the leaf netlists of the block runs, the DAC's (whose
+# share law the ideal tails copy), the scripts that run and read the block runs, the data
+# pattern, the corners and the simulator settings. The md5 of all that, in this order, with
+# comment lines left out (a line whose first character other than a blank is "*" in a SPICE
+# file, such as xschem's path line, or "#" in a Tcl or TOML file) and blank lines: a comment
+# does not move a parameter.
 proc params_sources {root} {
     set l {}
     foreach c {bias inbuf delay xor tff dac} { lappend l [file join $root build netlist $c.spice] }
@@ -109,9 +111,14 @@ proc params_fingerprint {root} {
     foreach f [params_sources $root] {
         if {![file readable $f]} { error "missing $f" }
         set fh [open $f]; set t [read $fh]; close $fh
-        if {[string match *.spice $f] && [string match */build/netlist/* $f]} {
-            set t [join [lsearch -all -inline -not -glob [split $t \n] {\*\**}] \n]
+        set c [expr {[string match *.spice $f] ? "*" : "#"}]
+        set keep {}
+        foreach l [split $t \n] {
+            set x [string trimleft $l]
+            if {$x eq "" || [string index $x 0] eq $c} continue
+            lappend keep $l
         }
+        set t [join $keep \n]
         append text "== [file tail $f]\n$t"
     }
     set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
@@ -152,4 +159,33 @@ proc read_params {path} {
     }
     fr_interp [dict get $d fr] 0
     return $d
+}
+
+# ---- pieces of the block runs' decks ----------------------------------------------------------
+# Ideal DAC tails of one tff copy at a code: per latch 1 mA split read/hold by the share
+# a = (457 x 100 uA/88 + code x 100 uA/88 x 1.915/1.5) / 1 mA (cells/dac.sch), TINJ 0.1 mA.
+proc tails {tag code} {
+    set a [expr {(457 * 100e-6 / 88 + $code * 100e-6 / 88 * 1.915 / 1.5) / 1e-3}]
+    set r [expr {$a * 1e-3}]
+    set h [expr {(1 - $a) * 1e-3}]
+    return "ITM$tag tm$tag 0 $r\nIHM$tag hm$tag 0 $h\nITS$tag ts$tag 0 $r\nIHS$tag hs$tag 0 $h\nITI$tag ti$tag 0 0.1m\n"
+}
+
+# One tff copy: injection inputs INP INN, its tails, clock and divider loads, start kick.
+proc tff_copy {tag code inp inn} {
+    set s "Xt$tag vcc 0 $inp $inn tm$tag hm$tag ts$tag hs$tag ti$tag ckp$tag ckn$tag cdp$tag cdn$tag vbn vbh tff\n"
+    append s [tails $tag $code]
+    # loads: clock 50 fF a side, divider input about 20 fF a side (as bench tff_fr)
+    append s "CLP$tag ckp$tag 0 50f\nCLN$tag ckn$tag 0 50f\nCDP$tag cdp$tag 0 20f\nCDN$tag cdn$tag 0 20f\n"
+    # defined start: 0.5 mA from the master node MP for 50 ps (as the whole-chain benches)
+    append s "IK$tag xt$tag.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)\n"
+    return $s
+}
+
+# Bias of the decks with the EX-OR: vbn and vbh (read from the bias cell in a deck of its own)
+# as ideal sources, the L1 reference of bench xor_pulse (one Vbe of an npn13G2 at 0.5 mA below
+# VCC, own supply), rshunt = 1e8 (with 1e9 the EX-OR's operating point fails at ff_hot on the
+# schematic; benches/model_params.tcl says more).
+proc fixedbias {vbn vbh} {
+    return ".option rshunt=1e8\nVBN vbn 0 $vbn\nVBH vbh 0 $vbh\nVccr vccr 0 {vdd}\nXQR vccr vccr l1 0 npn13G2 Nx=1\nIr l1 0 0.5m\n"
 }

@@ -208,7 +208,12 @@ system), with the model's block runs (about 13 core-minutes over five corners), 
 budget of 200 (R15; signoff/pending, ci_budget). Sign-off run 6 (commit 6139ca8), with the
 block runs moved out to `make model_params`, took 39 min and 220 core-minutes (13091 s user,
 85 s system) while two other jobs of up to five ngspice runs shared the 8 cores, so its time
-is not comparable. Sign-off run 3 had taken 431 core-minutes,
+is not comparable; sign-off run 7 (commit af648a5, the machine otherwise idle, with the
+temperature stretch at tt and the new tests) took 30.0 min and 202.6 core-minutes (12068 s
+user, 87 s system), the same verdicts. From its run folders' times (one core each): lock 20
+runs, 91 min in all; detune 10 runs, 45; freerun 15 runs, 31; startup 11; fcover, power 4
+each; stability 2; the rest (the drawn leaves' sign-off runs, calflow, faults, tests) about
+15. Sign-off run 3 had taken 431 core-minutes,
 most of it in ff_cold runs whose operating point failed at every trim pass. The drawn leaves'
 configurations take under 3 min each. Each
 bench's time a run, from its run folder's files at CI's full load (one core each): lock
@@ -266,7 +271,8 @@ the specification reads them:
 Two commands, from a fresh clone on a machine of this project's kind (the kit IHP SG13G2
 under `$PDK_ROOT`; ngspice, xschem, Magic, KLayout, Netgen, OpenROAD with Yosys and the
 OpenROAD flow scripts under /opt/orfs/flow (or `$FLOW_HOME`), and `signoff` installed;
-`.ci/run` installs make, Tcl and Icarus Verilog from Debian packages where missing):
+`.ci/run` installs make, Tcl, Icarus Verilog, ImageMagick and the DejaVu fonts from Debian
+packages where missing):
 
     make demo      # the main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp
                    # (two runs in parallel, about 10 min; prints the lock figures)
@@ -275,8 +281,11 @@ OpenROAD flow scripts under /opt/orfs/flow (or `$FLOW_HOME`), and `signoff` inst
 `make test` netlists the xschem leaves, draws the layouts (Magic), runs the measurement
 scripts' own tests (`make unit`), then `signoff run` on `signoff/tff.toml`,
 `signoff/xor.toml` and `signoff/tanlock.toml` (every bench at every corner and mismatch
-sample, and the planted faults), and prints `signoff/pending`. Longer sweeps outside CI:
-`make soa`.
+sample, and the planted faults), and prints `signoff/pending`. Longer sweeps outside CI, each
+with its results recorded above: `make soa`, `make -j5 model_params` and `make
+model_params_temp` (the phase model's block runs, committed under model/params), `make -j5
+lockrange`, `make startphase`, `make freerun_mc`, `make -j2 crossings`, `make plots`, `make
+model_startphase`, `make model_lockedges`.
 
 The project's sign-off is the machine's `signoff` command, a tool that the project needs
 and does not contain. Its last line is its verdict, and only **SIGNOFF PASS** is signed off;

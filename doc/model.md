@@ -55,12 +55,13 @@ missing.
 ## Parameters from block runs (bench model_params, benches/model_params.tcl)
 `make -j5 model_params` runs bench model_params (signoff/model_params.toml, the
 specification's corners) at each corner, on the corner's models and the leaves' schematic
-netlists, in seven short ngspice transients (about 2 core-minutes a corner), and commits its
+netlists, in six short ngspice transients (about 2 core-minutes a corner), and commits its
 params.txt as model/params/CORNER.txt (scripts/model_params_commit.tcl). Each file carries the
 fingerprint (md5) of what made it, taken when its block runs started: the netlists of bias,
-inbuf, delay, xor, tff and dac (comment lines left out), the block-run scripts
+inbuf, delay, xor, tff and dac, the block-run scripts
 (benches/model_params.tcl, benches/model_params/fit.tcl and params.tcl), the PRBS7 source, the
-corners and the simulator settings. Benches model and detune, and the plots' sweep, refuse a
+corners and the simulator settings, each with its comment and blank lines left out (a
+comment does not move a parameter). Benches model and detune, and the plots' sweep, refuse a
 file whose fingerprint is not that of the project's files then ("run make model_params"), and
 bench model also refuses a sign-off tff netlist other than build/netlist/tff.spice. The block
 runs:
