@@ -64,8 +64,8 @@ of every leaf (the extracted core doubles a run's cost: signoff/pending, extract
 (1) The clock's final swing at code 127, ff_hot, is only about 51 mV differential
 peak-to-peak (the T-F/F is RC-limited at 7.9 GHz; startup, sign-off run 3); locked at the
 codes reached it is 168.2 (ss_hot) to 291.7 mV (ff_cold), 231.9-268.0 mV over the ten samples
-(clock_swing_mv, which benches/lockfig.tcl now prints, read on the lock runs of the sign-off
-run of commit 18a2b73; doc/datasheet.md).
+(clock_swing_mv, which bench lock's post script benches/lockfig.tcl now prints: sign-off run
+8; doc/datasheet.md).
 
 (2) Sign-off run 6: `bash .ci/run` on a clean clone of commit 6139ca8 (2026-12-22, empty
 HOME, CI=true; tff and xor SIGNOFF PASS, tanlock SIGNOFF OPEN on freerun_step and
@@ -75,7 +75,8 @@ phase sits 0.013-0.033 UI ahead of the transistors' at every one. Run 6 gave the
 as run 4 in the transistor rows and as run 5 in the model rows (cid 0.0154-0.0686 UI: the
 front end's latency and pulse width now in the model).
 
-(3) Bench model at tt (`signoff sim signoff/tanlock.toml model --corner tt`, 2026-12-22) with
+(3) Bench model at tt (sign-off run 8: the clean-clone `.ci/run` of commit d0676c2, 30.5 min,
+200.8 core-minutes, the same verdicts and figures as run 7; first `signoff sim`) with
 the block runs over 0-85 C of `make model_params_temp`: calibrated at 27 C (code 50), the
 least margin is at 85 C, f_fr 68.7 MHz below the target against a model half-range of
 137.0 MHz; 52.9 MHz to the nearer edge counting the centre shift. The model's range is 10-16

@@ -80,7 +80,7 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
 | clock phase drift through 31 identical digits | <= 0.15 UI | 0.0154-0.0686 UI | run 6, model |
 | calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 4, calbench |
 | calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 4, calflow |
-| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 68.4 MHz (at 85 C; 52.9 MHz to the nearer edge) | bench model at tt, 2026-12-22 (model/params/temp) |
+| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 68.4 MHz (at 85 C; 52.9 MHz to the nearer edge) | run 8, model at tt (model/params/temp) |
 | model against transistors at +-40 MHz | <= 0.05 UI | 0.0128-0.0327 UI (tt 0.0192 / 0.0296 at +40 / -40 MHz) | run 6, detune (1) |
 
 (1) Sign-off run 6 is the clean-clone `.ci/run` of commit 6139ca8: bench detune's post script
@@ -99,8 +99,8 @@ peak-to-peak of v(CKP) - v(CKN), averaged over the lock window's 128 cycles; 50 
 |---|---|---|---|---|---|---|
 | 40 mVpp / 1 Vpp (mV differential) | 244.6 / 244.6 | 231.6 / 231.6 | 168.2 / 168.2 | 291.7 / 291.6 | 236.2 / 236.3 | 231.9-268.0 |
 
-(benches/lockfig.tcl as of this datasheet, run by hand on the lock run folders of the
-clean-clone sign-off run of commit 18a2b73; the lock bench prints it in every run since.) At
+(bench lock's post script, benches/lockfig.tcl: sign-off run 8, the clean-clone `.ci/run` of
+commit d0676c2; first read by hand on the lock runs of commit 18a2b73, the same figures.) At
 code 127 at ff_hot, far from any code reached, the free-running clock swings only about 51 mV
 (startup, sign-off run 3): the T-F/F is RC-limited at 7.9 GHz.
 
