@@ -1,11 +1,14 @@
 # Tanlock: clock recovery macro, 9.799 Gb/s NRZ -> 4.8995 GHz, IHP SG13G2.
 #   make netlist   leaf cells (xschem) -> build/netlist/CELL.spice
 #   make layout    drawn leaves (Magic Tcl) -> build/layout/CELL.gds
+#   make pex       drawn leaves' extraction, MOS fingers merged -> build/pex/CELL.spice
 #   make patterns  test patterns and the phase model's frequency tables (Tcl) -> tests/cases/
 #   make demo      the whole chain locking at tt (bench lock, 40 mVpp and 1 Vpp)
 #   make test      what .ci/run calls: netlists, signoff run, pending list
 #   make -j5 model_params   the phase model's parameters: block runs at each corner
 #                  -> model/params/CORNER.txt (committed; benches model and detune read them)
+#   make -j2 trimcheck      the secant trim search against the binary one (five corners, 10
+#                  samples at tt) -> build/trimcheck/summary.txt
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -14,11 +17,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
+# layout/extract.tcl is the extraction script, not a drawn leaf.
+DRAWN    := $(filter-out extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges clean
-all: netlist layout
+.PHONY: all netlist layout pex patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck clean
+all: netlist layout pex
 
 SIGNOFF := signoff
 CONFIG  := signoff/tanlock.toml
@@ -34,11 +38,11 @@ build/cases: scripts/patterns.tcl scripts/ftables.tcl
 
 # The main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp, with the code
 # that the trim search reaches (mismatch samples left out).
-demo: netlist
+demo: netlist pex
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --samples 0
 
 # The project's own tests of its measurement scripts (known answers, garbled inputs).
-unit:
+unit: netlist pex
 	tclsh tests/lockfig_test.tcl build/tests/lockfig
 	tclsh tests/soa_test.tcl build/tests/soa
 	tclsh tests/model_test.tcl build/tests/model
@@ -47,13 +51,15 @@ unit:
 	tclsh tests/plots_test.tcl build/tests/plots
 	tclsh tests/lockrange_test.tcl build/tests/lockrange
 	tclsh tests/calflow_test.tcl build/tests/calflow
+	tclsh tests/extract_test.tcl build/tests/extract
+	tclsh tests/trim_test.tcl build/tests/trim
 
 # The phase model's parameters: bench model_params (signoff/model_params.toml) at each corner,
 # one run folder each, its params.txt committed as model/params/CORNER.txt with the fingerprint
 # of what made it (scripts/model_params_commit.tcl). About 2 core-minutes a corner.
 MP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model_params: $(addprefix model_params-,$(MP_CORNERS))
-model_params-%: netlist
+model_params-%: netlist pex
 	@mkdir -p build/sweep
 	$(SIGNOFF) sim signoff/model_params.toml model_params --corner $* --samples 0 \
 	  --out build/sweep/model_params-$* > build/sweep/model_params-$*.log 2>&1 \
@@ -64,7 +70,7 @@ model_params-%: netlist
 # row (bench model's templock_margin_mhz): bench model_params at each temperature, committed
 # as model/params/temp/tt_T.txt. About 2 core-minutes a temperature.
 MP_TEMPS := 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
-model_params_temp: netlist
+model_params_temp: netlist pex
 	@mkdir -p build/sweep
 	$(SIGNOFF) sim signoff/model_params.toml model_params --corner tt --samples 0 \
 	  --at temp=$(shell echo $(MP_TEMPS) | tr ' ' ,) --out build/sweep/model_params_temp \
@@ -134,6 +140,31 @@ crossings-%: netlist layout
 	times > build/sweep/crossings-$*.time; \
 	if [ $$s -ne 0 ]; then tail -20 build/sweep/crossings-$*.log; exit 1; fi
 
+# Trim search check (design review R15): bench trimcheck runs the binary search (the reference,
+# benches/include/trim_binary.spice) and then the secant search that every whole-macro bench
+# uses (benches/include/trim.spice) in one run, at the five corners and over 10 mismatch
+# samples at tt (seeds 1-10, the samples of the rows with samples = 10); one run folder each,
+# build/work/trimcheck-CORNER and build/work/trimcheck-tt_mc, one ngspice at a time in each.
+# Then build/trimcheck/summary.txt (scripts/trimcheck_summary.tcl): a line a corner or
+# sample with both codes, their difference and both simulation counts; it fails on a run
+# without its figures, not on a difference: read the summary. About 4 core-minutes a run;
+# make -j2 trimcheck (the samples' run is the longest: TC_JOBS of its samples at a time).
+TC_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TC_SAMPLES := 1 2 3 4 5 6 7 8 9 10
+TC_JOBS    ?= 1
+TC_LOGS    := $(foreach c,$(TC_CORNERS),$c=build/work/trimcheck-$c/spec/trimcheck/$c/run.log) \
+              $(foreach n,$(TC_SAMPLES),tt_sample_$n=build/work/trimcheck-tt_mc/spec/trimcheck/tt_sample_$n/run.log)
+trimcheck: trimcheck-tt_mc $(addprefix trimcheck-,$(TC_CORNERS))
+	tclsh scripts/trimcheck_summary.tcl build/trimcheck/summary.txt $(TC_LOGS)
+trimcheck-tt_mc: netlist pex
+	@mkdir -p build/work
+	$(SIGNOFF) sim $(CONFIG) trimcheck --corner tt --samples 10 --out build/work/trimcheck-tt_mc -j $(TC_JOBS) \
+	  > build/work/trimcheck-tt_mc.log 2>&1 || { tail -20 build/work/trimcheck-tt_mc.log; exit 1; }
+trimcheck-%: netlist pex
+	@mkdir -p build/work
+	$(SIGNOFF) sim $(CONFIG) trimcheck --corner $* --out build/work/trimcheck-$* -j 1 \
+	  > build/work/trimcheck-$*.log 2>&1 || { tail -20 build/work/trimcheck-$*.log; exit 1; }
+
 # Design review R1: the whole chain locking at tt with the data start moved over 2 UI in 8
 # steps (bench startphase of signoff/blocks.toml; about 10 core-minutes a run).
 startphase: netlist
@@ -142,11 +173,11 @@ startphase: netlist
 
 # Design review R11: freerun with 5 mismatch samples at ss_hot and at ff_hot (whole macro,
 # trim search in each; about 5 core-minutes a run).
-freerun_mc: netlist
+freerun_mc: netlist pex
 	for c in ss_hot ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) freerun --corner $$c --samples 5 --out build/sweep/freerun_mc-$$c || exit 1; done
 
-soa: netlist layout
+soa: netlist layout pex
 	for c in tt ss_cold ss_hot ff_cold ff_hot; do for k in 0 127; do \
 	  $(SIGNOFF) sim $(CONFIG) soa --corner $$c --at code=$$k --at vin_pp=1.0 --samples 0 \
 	    --out build/sweep/soa-$$c-$$k || exit 1; done; done
@@ -155,7 +186,7 @@ soa: netlist layout
 # leaf alone (signoff/CELL.toml), then the macro (every corner and sample); the pending list.
 # The pending list is printed whatever the verdicts; the target fails when a signoff run
 # does (SIGNOFF FAIL or ERROR), not on SIGNOFF OPEN.
-test: netlist layout build/cases unit
+test: netlist layout pex build/cases unit
 	@status=0; \
 	for c in $(addprefix signoff/,$(addsuffix .toml,$(DRAWN))) $(CONFIG); do \
 	  $(SIGNOFF) run $$c || status=1; \
@@ -181,6 +212,19 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D); rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$< wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+# The drawn leaves' extraction that their sign-off simulates (signoff/CELL.toml, key
+# extracted): the sign-off's own (Magic's, capacitance only) with each MOS device's gate
+# fingers merged into one instance by layout/extract.tcl.
+pex: $(addprefix build/pex/,$(addsuffix .spice,$(DRAWN)))
+.SECONDARY: $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
+
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	$(SIGNOFF) extract -D pex= signoff/$*.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/pex/%.spice: build/extracted/%.spice layout/extract.tcl
+	tclsh layout/extract.tcl $< $@
 
 # Layout pictures (committed, small): KLayout offscreen.
 doc/%_layout.png: build/layout/%.gds layout/%_png.py

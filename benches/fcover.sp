@@ -1,4 +1,4 @@
-Tanlock DAC coverage: free-running frequency at codes 0 and 127, injection off
+Tanlock DAC coverage: free-running frequency at codes 0, 64 and 127, injection off
 * Rows fcover_code0 and fcover_code127 (the project's own, signoff/tanlock.toml): the
 * code range must cover 4.8995 GHz with margin for mismatch and extraction (R11, R14).
 * Each reading as the trim search's: 16 cycles from the first rising crossing after 2 ns,
@@ -10,15 +10,20 @@ Tanlock DAC coverage: free-running frequency at codes 0 and 127, injection off
 .include include/chain.spice
 .control
 save ckp ckn
-foreach c 0 127
+foreach c 0 64 127
+  * code 64 (MSB alone) is printed for the datasheet's tuning curve, with no row
+  set v6 = "$&vdddc"
+  set v = 0
+  set name = f_code64_mhz
   if $c = 0
-    set v = 0
+    set v6 = 0
     set name = f_code0_mhz
-  else
+  end
+  if $c = 127
     set v = "$&vdddc"
     set name = f_code127_mhz
   end
-  alterparam c6v = $v
+  alterparam c6v = $v6
   alterparam c5v = $v
   alterparam c4v = $v
   alterparam c3v = $v

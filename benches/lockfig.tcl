@@ -5,13 +5,17 @@
 #   lock_par.txt  wrdata of par = [ui, t_data, t_end]: lines "index value"; a bench
 #                 writes it only when its trim search kept its mismatch sample (R7)
 #   power.txt     (bench power only) wrdata of the total power: lines "time value"
+#   lock_div.txt  (bench lock only) wrdata of v(ckdiv) - VDDD/2: lines "time value"
 # Prints period_err_pct, phase_drift_ui, ddj_rms_ps (the rows' figures) and, for the
 # record, mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI),
 # window_start_ns and clock_swing_mv (the clock amplitude, a datasheet figure of the Tanlock
 # architecture: the mean over the window's 128 cycles of each cycle's peak-to-peak of vd, its
 # highest sample less its lowest, in mV differential). Exits 1, printing no figure, on any missing file, unread line or a
 # window with fewer than 129 rising crossings. With power.txt present it also prints
-# total_mw, the time average of the total power over the window (trapezoids).
+# total_mw, the time average of the total power over the window (trapezoids). With
+# lock_div.txt present it also prints ckdiv_mhz, the divided clock's mean frequency from its
+# first to its last rising threshold crossing inside the window; a CKDIV that crosses fewer
+# than twice there gets no figure (a line on stderr), so its row fails for want of one.
 #
 # Usage: tclsh benches/lockfig.tcl [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 
@@ -143,6 +147,23 @@ if {[file exists [file join $dir power.txt]]} {
     }
     set pmw [expr {$e/($t1 - $t0)*1e3}]
 }
+if {[file exists [file join $dir lock_div.txt]]} {
+    set drise {}
+    set tp ""; set vp ""
+    foreach r [numbers [file join $dir lock_div.txt] 2] {
+        lassign $r t v
+        if {$tp ne "" && $vp < 0 && $v >= 0} {
+            set tc [expr {$tp - $vp*($t - $tp)/($v - $vp)}]
+            if {$tc >= $t0 && $tc <= $t1} { lappend drise $tc }
+        }
+        set tp $t; set vp $v
+    }
+    if {[llength $drise] >= 2} {
+        set fdiv [expr {([llength $drise] - 1)/([lindex $drise end] - [lindex $drise 0])/1e6}]
+    } else {
+        puts stderr "lockfig: CKDIV crosses its threshold rising [llength $drise] times in the window: no ckdiv_mhz"
+    }
+}
 puts [format "period_err_pct = %.5f" $perr]
 puts [format "phase_drift_ui = %.5f" $drift]
 puts [format "ddj_rms_ps = %.4f" $ddj]
@@ -150,3 +171,4 @@ puts [format "mean_phase_ui = %.4f" $mphase]
 puts [format "window_start_ns = %.4f" [expr {($t0 - $tdata)*1e9}]]
 puts [format "clock_swing_mv = %.1f" $swing]
 if {[info exists pmw]} { puts [format "total_mw = %.3f" $pmw] }
+if {[info exists fdiv]} { puts [format "ckdiv_mhz = %.4f" $fdiv] }

@@ -15,7 +15,7 @@
 #   cid_drift_ui = D     |clock phase at the end of the 31 digits - its locked phase|
 #   templock_margin_mhz is the stretch row's figure, printed at tt alone (the row's corner).
 # Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_NETLIST set: the
-# sign-off's tff must be the build/netlist/tff.spice that the parameters were made from). A missing or stale
+# sign-off's tff and xor must be the build/pex netlists that the parameters were made from). A missing or stale
 # parameter file, a compile error, a crash, a time-out, no done or no lock exits non-zero.
 #   3. at tt only, the temperature stretch: with the code that this calibration reached at
 #      27 C, at each of 0, 5, ... 85 C the model with that temperature's block-run parameters
@@ -56,23 +56,26 @@ if {[catch {params_fingerprint $root} fp]} { fail $fp }
 if {[dict get $par fingerprint] ne $fp} {
     fail "$params was made from other sources (fingerprint [dict get $par fingerprint], now $fp): run make model_params"
 }
-# the sign-off's tff must be the netlist that the parameters were made from (build/netlist,
-# in the fingerprint): the .subckt tff's lines, comments left out, compared in lower case
-proc tff_lines {path} {
+# the sign-off's tff and xor must be the netlists that the parameters were made from
+# (build/pex, in the fingerprint): each .subckt's lines, comments left out, compared in
+# lower case
+proc cell_lines {path cell} {
     if {![file readable $path]} { fail "missing $path" }
     set fh [open $path]; set t [read $fh]; close $fh
     set in 0; set body {}
     foreach l [split $t \n] {
-        if {!$in && [regexp -nocase {^\.subckt\s+tff\s} $l]} { set in 1 }
+        if {!$in && [regexp -nocase "^\\.subckt\\s+$cell\\s" $l]} { set in 1 }
         if {!$in || [regexp {^\s*(\*|$)} $l]} continue
         # the sign-off writes its netlist in lower case, spaces single, and names the .ends
         if {[regexp -nocase {^\.ends} $l]} { lappend body .ends; return $body }
         lappend body [string tolower [regsub -all {\s+} [string trim $l] " "]]
     }
-    fail "$path holds no whole .subckt tff"
+    fail "$path holds no whole .subckt $cell"
 }
-if {[tff_lines $env(SIGNOFF_NETLIST)] ne [tff_lines [file join $root build netlist tff.spice]]} {
-    fail "the sign-off's tff netlist is not build/netlist/tff.spice, which the parameters were made from"
+foreach c {tff xor} {
+    if {[cell_lines $env(SIGNOFF_NETLIST) $c] ne [cell_lines [file join $root build pex $c.spice] $c]} {
+        fail "the sign-off's $c netlist is not build/pex/$c.spice, which the parameters were made from"
+    }
 }
 dict for {c f} [dict get $par fr] { puts "fr_code${c}_mhz = $f" }
 foreach k {omega_l psi_rad latency_ps pulse_ps shift_mhz} { puts "$k = [dict get $par $k]" }

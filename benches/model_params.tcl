@@ -46,10 +46,9 @@
 # simulation, a missing measure, an unparsed value, a run that is not locked, or no solution
 # for omega_l exits non-zero.
 #
-# Run as a command bench of signoff (cell tff: $SIGNOFF_HEADER holds the corner's models and
-# parameters, $SIGNOFF_NETLIST the tff); the EX-OR, the bias cell, the input buffer and the
-# delay cell come from the library's schematic netlists, build/netlist/CELL.spice, unless the
-# netlist holds them.
+# Run as a command bench of signoff: $SIGNOFF_HEADER holds the corner's models and
+# parameters, $SIGNOFF_NETLIST every leaf that the bench entry's cell lists (tff, xor, bias,
+# inbuf, delay), the drawn tff and xor extracted.
 
 proc fail {msg} {
     puts stderr "model_params: $msg"
@@ -76,10 +75,7 @@ set fh [open $env(SIGNOFF_NETLIST)]; set nltext [read $fh]; close $fh
 set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 foreach c {tff xor bias inbuf delay} {
     if {![regexp -nocase -line "^\\.subckt\\s+$c\\s" $nltext]} {
-        if {$c eq "tff"} { fail "the netlist holds no tff (bench entry: cell = \"tff\")" }
-        set f [file join $root build netlist $c.spice]
-        if {![file readable $f]} { fail "missing $f (make netlist)" }
-        lappend includes $f
+        fail "the netlist holds no $c (the bench entry's cell lists every leaf it simulates)"
     }
 }
 foreach f [list [file join $root model tanlock_model.sv] \

@@ -2,7 +2,8 @@ Tanlock design review: findings and what covers them
 ====================================================
 
 One row per finding of the Tanlock design review (review of the plan, R1-R10; review of
-the first landed chain, R11-R18; second review, cases 1-2). Severity: *high* breaks a
+the first landed chain, R11-R18; second review, cases 1-2; review of the drawn core, R19 and
+R23, with R20-R22 on ``signoff/pending``). Severity: *high* breaks a
 binding row, *medium* breaks a budget or a review bound with a binding row at risk, *low*
 costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
 clean-clone ``.ci/run`` runs of the commits that README, Results, names. A finding whose bench is not built is on
@@ -150,6 +151,36 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
        52.8 MHz, met, least at ss_hot. The phase model's own edges (make model_lockedges):
        upper edges within 0-6 MHz of these, lower ones 20-37 MHz further out, centre -14 to
        -30 MHz: pending ``model_lockedge``; the threshold: pending ``R3_threshold``
+   * - R19 the binding rows never saw the drawn core
+     - every macro row simulated the schematic T-F/F and EX-OR; Magic's extraction (each gate
+       finger a device) cost a lock run 5.7 against 3.6 core-minutes
+     - high
+     - layout/extract.tcl: the sign-off's own extraction with each MOS device's parallel
+       fingers merged into one instance (areas summed on each finger's own nodes), every
+       npn13G2 kept; the cells' ``extracted`` netlist in signoff/tanlock.toml, so every macro
+       run simulates the drawn tff and xor; the freerun rows read the 40 mVpp lock run
+     - every macro row in ``.ci/run``; tests/extract_test.tcl (``make unit``); lock at tt and
+       ss_hot beside Magic's own extraction (README)
+     - tff 30 MOS fingers to 5 instances, xor 124 to 13 (19 tests passed); lock at 40 mVpp
+       (``signoff sim``, 2026-12-23), merged / Magic's: tt code 60 both, f_fr 4892.1 / 4892.5
+       MHz, DDJ 1.345 / 1.341 ps, 199 / 376 core-seconds; ss_hot code 112 both, 4902.8 / 4902.6
+       MHz, DDJ 1.368 / 1.382 ps, 254 / 348 core-seconds; CI figures: README, Results
+   * - R23 the changed plan's extraction route and ledger did not close
+     - Magic's ``ext2spice merge`` leaves the npn13G2 emitters open and merges npn13G2
+       units; the ledger counted 195-205 core-minutes against 200 without a cut
+     - high
+     - merge MOS fingers only, from ``signoff extract`` (layout/extract.tcl, R19); every
+       leaf a command bench simulates listed in its ``cell`` (model_params: tff, xor, bias,
+       inbuf, delay; benches/model_params.tcl refuses a leaf that the sign-off did not
+       give); the trim search cut to secant steps inside a bracket, then the pair
+       (benches/include/trim.spice); bench lock checks CKDIV (project rows ``ckdiv``,
+       ``ckdiv_mc``)
+     - ``make trimcheck`` (the secant search beside the binary one, five corners, 10
+       samples at tt); tests/trim_test.tcl and tests/model_params_test.tcl (``make unit``);
+       ``.ci/run``'s core-minutes (README)
+     - make trimcheck (2026-12-23, drawn core): the same code at all 15 runs, 66 simulated
+       passes against 105 (4-5 a run against 7); a lock run at tt 199 core-seconds against
+       235 with the binary search; 39 tests passed; ``.ci/run``: README, Results
    * - Crossing corners (specification, Conditions): not run before
      - fast MOS with wcs res and cap: base-collector forward bias 0.335 V (EX-OR QA3,
        x_ff_wcs_cold) against 0.3 V, T-F/F static swing 287.6-317.6 mV against 220-280 mV;

@@ -212,5 +212,42 @@ writepar $d $ui $tdata $tend
 set x [run $d]
 check "a clock that never crosses fails" [expr {[dict get $x status] == 1 && ![dict exists $x period_err_pct]}] $x
 
+# Divided clock: CKDIV as v(ckdiv) - VDDD/2, a square wave of period P (+-0.6 V, 10 ps
+# edges) over 0-46 ns. At 2 UI x 32 the figure is 153.1094 MHz (a half reads 76.55, a double
+# 306.2); at 2 UI x 34 it is 144.1029 (one stage too many is no near miss).
+proc writediv {dir P {stop ""}} {
+    set f [open [file join $dir lock_div.txt] w]
+    set t 0.0; set v -0.6
+    puts $f [format "%.15e %.3f" 0.0 -0.6]
+    for {set t [expr {$P/3}]} {$t < 46e-9} {set t [expr {$t + $P/2}]} {
+        if {$stop ne "" && $t > $stop} break
+        puts $f [format "%.15e %.3f" $t $v]
+        set v [expr {-$v}]
+        puts $f [format "%.15e %.3f" [expr {$t + 10e-12}] $v]
+    }
+    puts $f [format "%.15e %.3f" 46e-9 $v]
+    close $f
+}
+set d [case ckdiv]
+lassign [crossings [expr {2*$ui}] 0.3 0.0] r f
+writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+writediv $d [expr {64*$ui}]
+set x [run $d]
+check "ckdiv: 2 UI x 32 reads 153.1094 MHz" [expr {[dict exists $x ckdiv_mhz] && [near [dict get $x ckdiv_mhz] 153.1094 0.002]}] $x
+writediv $d [expr {68*$ui}]
+set x [run $d]
+check "ckdiv: 2 UI x 34 reads 144.1029 MHz" [expr {[dict exists $x ckdiv_mhz] && [near [dict get $x ckdiv_mhz] 144.1029 0.002]}] $x
+# a divider that stops toggling before the window gives no figure, the others stay
+writediv $d [expr {64*$ui}] 10e-9
+set x [run $d]
+check "ckdiv: stopped before the window gives no ckdiv_mhz" [expr {![dict exists $x ckdiv_mhz] && [dict exists $x period_err_pct]}] $x
+set fh [open [file join $d lock_div.txt] w]; puts $fh "0 -0.6"; puts $fh "1e-9 0.6 0.6"; close $fh
+set x [run $d]
+check "ckdiv: a garbled lock_div.txt fails" [expr {[dict get $x status] == 1 && ![dict exists $x ckdiv_mhz]}] $x
+set d [case ckdiv_none]
+writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+set x [run $d]
+check "ckdiv: no lock_div.txt, no ckdiv_mhz" [expr {![dict exists $x ckdiv_mhz] && [dict exists $x period_err_pct]}] $x
+
 puts "lockfig: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -126,7 +126,7 @@ copy_sources $fr1
 set h0 [params_fingerprint $root]
 set h1 [params_fingerprint $fr1]
 check fingerprint_copy [expr {$h0 eq $h1}] "a copy gives the same: $h1"
-set nl [file join $fr1 build netlist tff.spice]
+set nl [file join $fr1 build pex tff.spice]
 set fh [open $nl]; set t [read $fh]; close $fh
 write $nl "** sch_path: /elsewhere/tff.sch\n$t"
 check fingerprint_comment [expr {[params_fingerprint $fr1] eq $h0}] "a '**' line leaves it"
@@ -137,7 +137,7 @@ check fingerprint_tcl_comment [expr {[params_fingerprint $fr1] eq $h0}] "Tcl com
 write $sc [string map {"set delta 30.0" "set delta 31.0"} $st]
 check fingerprint_tcl_code [expr {[params_fingerprint $fr1] ne $h0}] "a changed setting in the script changes it"
 write $sc $st
-write $nl [regsub {w=2e-6} $t {w=2.1e-6}]
+write $nl [regsub {w=2u} $t {w=2.1u}]
 check fingerprint_device [expr {[params_fingerprint $fr1] ne $h0}] "a resistor's width changes it"
 file delete $nl
 check fingerprint_missing [fails {params_fingerprint $fr1}] "a missing netlist"
@@ -225,20 +225,21 @@ if {[info exists m] && [dict exists $pts 40.0]} {
 check model_detune_no_run [expr {[catch {exec tclsh scripts/model_detune.tcl $work/nosuch $work/md/x.txt 2>@1}]}] "missing run folder"
 check model_detune_zero_step [expr {[catch {exec tclsh scripts/model_detune.tcl $case $work/md/x.txt --step 0 2>@1}]}] "step 0"
 set rc [catch {exec tclsh scripts/model_lockedges.tcl $case --corners tt 2>@1} out]
-check model_lockedges_tt [expr {!$rc && [regexp -line {^tt code 50: edges -175.0 / \+135.6 MHz} $out]}] "exit $rc: $out"
+check model_lockedges_tt [expr {!$rc && [regexp -line {^tt code 50: edges -163.8 / \+130.0 MHz} $out]}] "exit $rc: $out"
 check model_lockedges_no_run [expr {[catch {exec tclsh scripts/model_lockedges.tcl $work/nosuch 2>@1}]}] "missing run folder"
 set rc [catch {exec tclsh scripts/model_startphase.tcl $case --corners tt 2>@1} out]
 check model_startphase_tt [expr {!$rc && [llength [regexp -all -inline -line {^tt .*: 8 of 8 start phases locked} $out]] == 3}] "exit $rc"
 
 # model_range at tt, code 50 (the committed parameters): scripts/model_detune.tcl in 5 MHz
-# steps holds lock from -175 to +135 MHz and not at -180 or +140, so the edges, found to
-# 2.8 MHz from inside, lie in [132, 140) and (-180, -172]
+# steps holds lock from -165 to +130 MHz and not at -170 or +135 (2026-12-23, parameters of
+# the drawn core), so the edges, found to 2.8 MHz from inside, lie in [127, 135) and
+# (-170, -162]
 if {[catch {model_range $root [file join $root model params tt.txt] [read_params [file join $root model params tt.txt]] \
                 50 5e-9 45e-9 $work/mr 7} r]} {
     check model_range_tt 0 $r
 } else {
-    check model_range_tt [expr {[dict get $r hi] >= 132 && [dict get $r hi] < 140 && [dict get $r lo] > -180
-                                && [dict get $r lo] <= -172 && abs([dict get $r halfrange] - ([dict get $r hi] - [dict get $r lo]) / 2) < 1e-9}] \
+    check model_range_tt [expr {[dict get $r hi] >= 127 && [dict get $r hi] < 135 && [dict get $r lo] > -170
+                                && [dict get $r lo] <= -162 && abs([dict get $r halfrange] - ([dict get $r hi] - [dict get $r lo]) / 2) < 1e-9}] \
         "edges [dict get $r lo] / [dict get $r hi] MHz, half-range [dict get $r halfrange]"
 }
 
@@ -260,7 +261,7 @@ foreach f {benches/detunefig.tcl benches/lockfig.tcl benches/model.tcl benches/m
     file mkdir [file dirname [file join $sr $f]]
     file copy -force [file join $root $f] [file join $sr $f]
 }
-set nl [file join $sr build netlist xor.spice]
+set nl [file join $sr build pex xor.spice]
 set fh [open $nl]; set t [read $fh]; close $fh
 write $nl "$t\n* a device line changed\nRstale a b 1\n"
 fake_run $work/dt_stale 101.0e-12 0.3
@@ -268,25 +269,33 @@ set env(SIGNOFF_CORNER) tt; set env(SIGNOFF_DETUNE_MHZ) 40
 set rc [catch {exec tclsh [file join $sr benches detunefig.tcl] $work/dt_stale 2>@1} out]
 check detune_stale [expr {$rc && [regexp {make model_params} $out] && ![regexp -line {^model_err_ui} $out]}] "exit $rc"
 set env(SIGNOFF_DIR) $work/model_stale
-set env(SIGNOFF_NETLIST) [file join $root build netlist tff.spice]
+set env(SIGNOFF_NETLIST) [file join $root build pex tff.spice]
 cd $sr
 set rc [catch {exec tclsh [file join $sr benches model.tcl] 2>@1} out]
 cd $root
 check model_bench_stale [expr {$rc && [regexp {make model_params} $out] && ![regexp -line {^cal_err_lsb} $out]}] "exit $rc"
-# the sign-off's tff netlist: the one the parameters were made from (in the sign-off's lower
-# case), then one with a device changed
-set fh [open [file join $root build netlist tff.spice]]; set t [read $fh]; close $fh
-write $work/signoff_tff.spice "* tff\n[string tolower [string map {".ends" ".ends tff"} $t]]"
-write $work/other_tff.spice [regsub {w=2e-6} $t {w=2.1e-6}]
+# the sign-off's netlist: the tff and xor that the parameters were made from (in the
+# sign-off's lower case), then one with a device of the tff changed, one with a device of the
+# xor changed, and one with no xor
+proc signoff_form {t cell} { string tolower [string map [list ".ends" ".ends $cell"] $t] }
+set fh [open [file join $root build pex tff.spice]]; set t [read $fh]; close $fh
+set fh [open [file join $root build pex xor.spice]]; set x [read $fh]; close $fh
+write $work/signoff_same.spice "* leaves\n[signoff_form $t tff]\n[signoff_form $x xor]"
+write $work/other_tff.spice "[regsub {w=2u} $t {w=2.1u}]\n$x"
+write $work/other_xor.spice "$t\n[regsub {(w=[0-9.]+)u} $x {\11u}]"
+write $work/no_xor.spice $t
 set env(SIGNOFF_CORNER) tt
-set env(SIGNOFF_NETLIST) $work/signoff_tff.spice
+set env(SIGNOFF_NETLIST) $work/signoff_same.spice
 set env(SIGNOFF_DIR) $work/model_same
 set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
-check model_bench_same_tff [expr {!$rc && [regexp -line {^cal_err_lsb = 0$} $out]}] "exit $rc"
-set env(SIGNOFF_NETLIST) $work/other_tff.spice
-set env(SIGNOFF_DIR) $work/model_other
-set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
-check model_bench_other_tff [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "a tff with a device changed: exit $rc"
+check model_bench_same_leaves [expr {!$rc && [regexp -line {^cal_err_lsb = 0$} $out]}] "exit $rc"
+foreach {name why} {other_tff "a tff with a device changed" other_xor "an xor with a device changed"
+                    no_xor "no xor"} {
+    set env(SIGNOFF_NETLIST) $work/$name.spice
+    set env(SIGNOFF_DIR) $work/model_$name
+    set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
+    check model_bench_$name [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "$why: exit $rc"
+}
 set env(SIGNOFF_CORNER) nokit
 set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
 check model_bench_no_params [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "corner nokit: exit $rc"

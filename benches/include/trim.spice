@@ -1,159 +1,305 @@
-* Trim search: injection off, binary search from the MSB on the simulated free-running
-* frequency, then the search result and its neighbour, the nearer kept (the calibration's
-* decisions; Tanlock specification, Definitions). Needs chain.spice's VC6..VC0 (parameters
-* c6v..c0v), injv and vdddc. Leaves code_final, ffr_mhz, fstep_mhz and trim_ok.
-* Each reading is the freerun definition's: 16 cycles from the first rising crossing after
-* 2 ns, by the trapezoidal method at 2 ps, whose phase error (w h)^2/12 equals the gear
-* method's at 1 ps, (w h)^2/3: the two read within 0.32 MHz of each other at codes 0, 64
-* and 127 at ss_cold and ff_cold (README), at half the cost. The deck's own runs go back to
-* gear. A pass runs to 5.5 ns; fewer than 17 crossings by then means f < 17/3.5 ns =
-* 4857 MHz, below the target, which is all a search decision needs (passes 8 and 9 then
-* run to 8.2 ns: 17 cycles down to 2.7 GHz). A code measured once is not simulated again:
-* the same code, mismatch and reset give the same reading. A pass whose operating point or
+* Trim search: injection off, the code whose simulated free-running frequency is nearest
+* 4899.5 MHz, by secant steps inside a bracket, then the bracket's two codes, the nearer kept
+* (the calibration's decisions; Tanlock specification, Definitions). Needs chain.spice's
+* VC6..VC0 (parameters c6v..c0v), injv and vdddc. Leaves code_final, ffr_mhz, fstep_mhz,
+* trim_ok and vbn_first (the mismatch probe at the first pass), the chosen code applied
+* (alterparam + reset) and the method back at gear.
+* The bracket: lo, the largest code read at or below the target, hi, the smallest read above
+* it (-1 and 128 while unknown). Passes 1 and 2 read codes 32 and 96; each later pass reads
+* the secant of the two latest readings to the target, rounded and clamped into lo+1..hi-1,
+* or the bracket's midpoint when those two readings do not rise with code. The search stops
+* when hi = lo + 1, or lo = 127 (pair 126/127), or hi = 0 (pair 0/1); then both codes of the
+* pair hold 16-cycle readings and the nearer to the target is kept (a tie keeps the bracket's
+* lower end, or 127 when lo = 127). On a rising f(code) that is the binary search's code:
+* the same decision (f at or below the target goes low) and the same pair.
+* A reading is the freerun definition's, 16 cycles from the first rising crossing after
+* 2 ns, by the trapezoidal method at 2 ps (whose phase error equals the gear method's at
+* 1 ps); a pass runs to 5.5 ns. With fewer than 17 crossings by then (f < 4857 MHz), the
+* first 8 cycles give the reading, enough for a search decision and a secant step; with
+* fewer than 9, and for a pair code with fewer than 17, the pass runs again to 8.2 ns
+* (17 crossings down to 2.7 GHz). The 8-cycle window reads a few MHz high (the frequency
+* still drifts after the start), so only 16-cycle readings choose the code and give the
+* step. A code is simulated once, the same code, mismatch and reset giving the same reading.
+* The search stops after 12 simulations with trim_ok = 0. A pass whose operating point or
 * transient fails raises an ngspice error, which voids the whole run under the sign-off.
 * Codes are set by alterparam and reset (an alter made the next operating point fail at
-* ff_cold: doc/failures.md); the sign-off keeps the mismatch sample across reset, and
-* trim_ok drops to 0 if the mismatch probe v(xdut.vbn) moves by 1 uV between passes (R7).
+* ff_cold); the sign-off keeps the mismatch sample across reset, and trim_ok drops to 0 if
+* the mismatch probe v(xdut.vbn) moves by 1 uV between simulations (R7).
+* Hazards of the control language: vectors made by `let` after a tran live in that tran's
+* plot and vanish at the next, so the search's state lives in the const plot, made before
+* its first tran; a failed meas keeps the vector's old value, so tb is set to 0 before each.
 .control
 * ten digits in $& strings, so values carried in variables keep their precision
 set numdgt = 10
 set target_mhz = 4899.5
-set code = 0
 set trim_ok = 1
 set vbn_first = 0
 alterparam injv = 0
-* readings by code (-1: not measured); pass 8 and 9 reuse a reading of passes 1-7
-let fread = vector(128)*0 - 1
-* passes 1-7: binary search; 8: the search result; 9: its neighbour; 10: applies the
-* nearer of the two, with no simulation
-foreach step 1 2 3 4 5 6 7 8 9 10
-  if $step <= 7
-    let trial = $code + 2^(7 - $step)
-  end
-  if $step = 8
-    let trial = $code
-  end
-  if $step = 9
-    if $code < 127
-      let trial = $code + 1
-    else
-      let trial = $code - 1
-    end
-    set neighbour = "$&trial"
-  end
-  if $step = 10
-    let d8 = abs($f8 - $target_mhz)
-    let d9 = abs($f9 - $target_mhz)
-    if d9 < d8
-      let trial = $neighbour
-      set ffr_mhz = $f9
-    else
-      let trial = $code
-      set ffr_mhz = $f8
-    end
-    if $neighbour > $code
-      let fs = $f9 - $f8
-    else
-      let fs = $f8 - $f9
-    end
-    set fstep_mhz = "$&fs"
-  end
-  set trial = "$&trial"
-  if $step < 10
-    let known = fread[$trial]
-    if known > 0
-      let f = known
-      echo "trim: pass $step code $trial f_mhz $&f (reading of an earlier pass)"
-    else
-      let b6 = floor(trial/64) - 2*floor(trial/128)
-      let b5 = floor(trial/32) - 2*floor(trial/64)
-      let b4 = floor(trial/16) - 2*floor(trial/32)
-      let b3 = floor(trial/8) - 2*floor(trial/16)
-      let b2 = floor(trial/4) - 2*floor(trial/8)
-      let b1 = floor(trial/2) - 2*floor(trial/4)
-      let b0 = trial - 2*floor(trial/2)
-      let v6 = b6*vdddc
-      let v5 = b5*vdddc
-      let v4 = b4*vdddc
-      let v3 = b3*vdddc
-      let v2 = b2*vdddc
-      let v1 = b1*vdddc
-      let v0 = b0*vdddc
-      alterparam c6v = $&v6
-      alterparam c5v = $&v5
-      alterparam c4v = $&v4
-      alterparam c3v = $&v3
-      alterparam c2v = $&v2
-      alterparam c1v = $&v1
-      alterparam c0v = $&v0
-      reset
-      option method=trap
-      tran 2p 5.5n
-      meas tran vbnp find v(xdut.vbn) at=0
-      meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
-      let tb = 0
-      meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
-      if tb > 0
-        let f = 16/(tb - ta)/1e6
-      else
-        * fewer than 17 rising crossings by 5.5 ns: f < 17/3.5 ns = 4857 MHz, below the
-        * target; a search pass needs no more, passes 8 and 9 run again to 8.2 ns
-        * (17 cycles down to 2.7 GHz)
-        let f = 0
-        if $step >= 8
-          tran 2p 8.2n
-          meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
-          meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
-          let f = 16/(tb - ta)/1e6
+setplot const
+* readings by code, MHz (-1: none), their cycles (16, 8; 0: none) and whether the code ran
+* to 8.2 ns
+let tr_f = vector(128)*0 - 1
+let tr_n = vector(128)*0
+let tr_long = vector(128)*0
+* the bracket; the two latest readings (1 the older, 2 the latest)
+let tr_lo = -1
+let tr_hi = 128
+let tr_c1 = -1
+let tr_f1 = 0
+let tr_c2 = -1
+let tr_f2 = 0
+* state: 0 searching, 1 reading the pair, 2 pair read, 3 stopped at the limit
+let tr_state = 0
+let tr_reads = 0
+let tr_sims = 0
+let tr_limit = 12
+let tr_vbn0 = 0
+let tr_moved = 0
+* the pair: lower and upper code; the search's result and its neighbour
+let tr_pl = 0
+let tr_pu = 0
+let tr_res = 0
+let tr_nb = 0
+* the pass: code, cycles needed, stop time (ns), its reading, cycles got, run again
+let tr_code = 0
+let tr_need = 8
+let tr_len = 5.5
+let tr_fr = 0
+let tr_got = 0
+let tr_again = 0
+let tr_k = 0
+let tr_s = 0
+* one pass a slot at most; the limit of 12 simulations ends the search first
+foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  if tr_state < 2
+    * the next code to read (-1: none)
+    let tr_code = -1
+    if tr_state = 0
+      let tr_need = 8
+      if tr_reads = 0
+        let tr_code = 32
+      end
+      if tr_reads = 1
+        let tr_code = 96
+      end
+      if tr_reads >= 2
+        let tr_s = (tr_f2 - tr_f1)/(tr_c2 - tr_c1)
+        if tr_s > 0
+          let tr_code = floor(tr_c2 + ($target_mhz - tr_f2)/tr_s + 0.5)
+        else
+          let tr_code = floor((tr_lo + tr_hi)/2)
+        end
+        if tr_code < tr_lo + 1
+          let tr_code = tr_lo + 1
+        end
+        if tr_code > tr_hi - 1
+          let tr_code = tr_hi - 1
         end
       end
-      if $step = 1
-        set vbn_first = "$&vbnp"
+    end
+    if tr_state = 1
+      * a pair code still without a 16-cycle reading that has not yet run to 8.2 ns
+      let tr_need = 16
+      set tr_c = "$&tr_pu"
+      if tr_n[$tr_c] < 16 & tr_long[$tr_c] = 0
+        let tr_code = tr_pu
       end
-      let moved = abs(vbnp - $vbn_first)
-      if moved > 1e-6
-        set trim_ok = 0
+      set tr_c = "$&tr_pl"
+      if tr_n[$tr_c] < 16 & tr_long[$tr_c] = 0
+        let tr_code = tr_pl
       end
-      let fread[$trial] = f
-      echo "trim: pass $step code $trial f_mhz $&f vbn_v $&vbnp"
-    end
-    if $step <= 7
-      if f <= $target_mhz
-        set code = $trial
+      if tr_code < 0
+        let tr_state = 2
       end
     end
-    if $step = 8
-      set f8 = "$&f"
+    if tr_code >= 0 & tr_sims >= tr_limit
+      let tr_state = 3
+      let tr_code = -1
     end
-    if $step = 9
-      set f9 = "$&f"
+    if tr_code >= 0
+      * the pass: the code's bits onto VC6..VC0, then 5.5 ns, or 8.2 ns at once for a
+      * 16-cycle reading where 5.5 ns gave 8 cycles
+      set tr_c = "$&tr_code"
+      let tr_k = tr_n[$tr_c]
+      let tr_len = 5.5
+      if tr_need = 16 & tr_k = 8
+        let tr_len = 8.2
+      end
+      let tr_b6 = floor(tr_code/64) - 2*floor(tr_code/128)
+      let tr_b5 = floor(tr_code/32) - 2*floor(tr_code/64)
+      let tr_b4 = floor(tr_code/16) - 2*floor(tr_code/32)
+      let tr_b3 = floor(tr_code/8) - 2*floor(tr_code/16)
+      let tr_b2 = floor(tr_code/4) - 2*floor(tr_code/8)
+      let tr_b1 = floor(tr_code/2) - 2*floor(tr_code/4)
+      let tr_b0 = tr_code - 2*floor(tr_code/2)
+      let tr_v6 = tr_b6*vdddc
+      let tr_v5 = tr_b5*vdddc
+      let tr_v4 = tr_b4*vdddc
+      let tr_v3 = tr_b3*vdddc
+      let tr_v2 = tr_b2*vdddc
+      let tr_v1 = tr_b1*vdddc
+      let tr_v0 = tr_b0*vdddc
+      alterparam c6v = $&tr_v6
+      alterparam c5v = $&tr_v5
+      alterparam c4v = $&tr_v4
+      alterparam c3v = $&tr_v3
+      alterparam c2v = $&tr_v2
+      alterparam c1v = $&tr_v1
+      alterparam c0v = $&tr_v0
+      reset
+      option method=trap
+      let tr_again = 1
+      foreach tr_try 1 2
+        if tr_again = 1
+          let tr_again = 0
+          if tr_len > 8
+            tran 2p 8.2n
+          else
+            tran 2p 5.5n
+          end
+          let tr_sims = tr_sims + 1
+          meas tran vbnp find v(xdut.vbn) at=0
+          meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
+          let tb = 0
+          meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
+          if tb > 0
+            let tr_fr = 16/(tb - ta)/1e6
+            let tr_got = 16
+          else
+            * fewer than 17 rising crossings: the first 8 cycles
+            let tb = 0
+            meas tran tb when v(ckp)=v(ckn) rise=9 td=2n
+            if tb > 0
+              let tr_fr = 8/(tb - ta)/1e6
+              let tr_got = 8
+            else
+              let tr_fr = 0
+              let tr_got = 0
+            end
+          end
+          if tr_sims = 1
+            let tr_vbn0 = vbnp
+            set vbn_first = "$&vbnp"
+          end
+          let tr_moved = abs(vbnp - tr_vbn0)
+          if tr_moved > 1e-6
+            set trim_ok = 0
+          end
+          * too few cycles at 5.5 ns: once more to 8.2 ns, inside the limit
+          if tr_got < tr_need & tr_len < 8
+            if tr_sims < tr_limit
+              let tr_len = 8.2
+              let tr_again = 1
+            else
+              let tr_state = 3
+            end
+          end
+        end
+      end
+      let tr_f[$tr_c] = tr_fr
+      let tr_n[$tr_c] = tr_got
+      if tr_len > 8
+        let tr_long[$tr_c] = 1
+      end
+      let tr_reads = tr_reads + 1
+      set tr_p = "$&tr_reads"
+      echo "trim: pass $tr_p code $tr_c f_mhz $&tr_fr vbn_v $&vbnp"
+      if tr_state = 0
+        * the bracket (a reading outside it, from pass 2, only feeds the secant)
+        if tr_code > tr_lo & tr_code < tr_hi
+          if tr_fr <= $target_mhz
+            let tr_lo = tr_code
+          else
+            let tr_hi = tr_code
+          end
+        end
+        let tr_c1 = tr_c2
+        let tr_f1 = tr_f2
+        let tr_c2 = tr_code
+        let tr_f2 = tr_fr
+        * the bracket closed: its pair
+        if tr_lo = 127
+          let tr_state = 1
+          let tr_pl = 126
+          let tr_pu = 127
+          let tr_res = 127
+          let tr_nb = 126
+        end
+        if tr_hi = 0
+          let tr_state = 1
+          let tr_pl = 0
+          let tr_pu = 1
+          let tr_res = 0
+          let tr_nb = 1
+        end
+        if tr_hi = tr_lo + 1 & tr_lo >= 0 & tr_hi <= 127
+          let tr_state = 1
+          let tr_pl = tr_lo
+          let tr_pu = tr_hi
+          let tr_res = tr_lo
+          let tr_nb = tr_hi
+        end
+      end
     end
-  else
-    let b6 = floor(trial/64) - 2*floor(trial/128)
-    let b5 = floor(trial/32) - 2*floor(trial/64)
-    let b4 = floor(trial/16) - 2*floor(trial/32)
-    let b3 = floor(trial/8) - 2*floor(trial/16)
-    let b2 = floor(trial/4) - 2*floor(trial/8)
-    let b1 = floor(trial/2) - 2*floor(trial/4)
-    let b0 = trial - 2*floor(trial/2)
-    let v6 = b6*vdddc
-    let v5 = b5*vdddc
-    let v4 = b4*vdddc
-    let v3 = b3*vdddc
-    let v2 = b2*vdddc
-    let v1 = b1*vdddc
-    let v0 = b0*vdddc
-    alterparam c6v = $&v6
-    alterparam c5v = $&v5
-    alterparam c4v = $&v4
-    alterparam c3v = $&v3
-    alterparam c2v = $&v2
-    alterparam c1v = $&v1
-    alterparam c0v = $&v0
-    reset
-    option method=gear
-    set code_final = $trial
   end
 end
+* the code kept: the nearer of the pair to the target, both at 16 cycles; at the limit,
+* the latest reading's code, with trim_ok = 0
+if tr_state = 2
+  set tr_c = "$&tr_res"
+  let tr_dres = abs(tr_f[$tr_c] - $target_mhz)
+  set tr_c = "$&tr_nb"
+  let tr_dnb = abs(tr_f[$tr_c] - $target_mhz)
+  let tr_code = tr_res
+  if tr_dnb < tr_dres
+    let tr_code = tr_nb
+  end
+  set tr_c = "$&tr_pu"
+  let tr_fu = tr_f[$tr_c]
+  let tr_nu = tr_n[$tr_c]
+  set tr_c = "$&tr_pl"
+  let tr_fl = tr_f[$tr_c]
+  let tr_nl = tr_n[$tr_c]
+  let tr_s = tr_fu - tr_fl
+  if tr_nu < 16 | tr_nl < 16
+    set trim_ok = 0
+    echo "trim: stopped: no 16-cycle reading of code $&tr_pl or $&tr_pu by 8.2 ns"
+  end
+else
+  set trim_ok = 0
+  let tr_code = tr_c2
+  let tr_s = 0
+  echo "trim: stopped: the limit of $&tr_limit simulations, bracket $&tr_lo to $&tr_hi"
+end
+set tr_c = "$&tr_code"
+let tr_fr = tr_f[$tr_c]
+let tr_b6 = floor(tr_code/64) - 2*floor(tr_code/128)
+let tr_b5 = floor(tr_code/32) - 2*floor(tr_code/64)
+let tr_b4 = floor(tr_code/16) - 2*floor(tr_code/32)
+let tr_b3 = floor(tr_code/8) - 2*floor(tr_code/16)
+let tr_b2 = floor(tr_code/4) - 2*floor(tr_code/8)
+let tr_b1 = floor(tr_code/2) - 2*floor(tr_code/4)
+let tr_b0 = tr_code - 2*floor(tr_code/2)
+let tr_v6 = tr_b6*vdddc
+let tr_v5 = tr_b5*vdddc
+let tr_v4 = tr_b4*vdddc
+let tr_v3 = tr_b3*vdddc
+let tr_v2 = tr_b2*vdddc
+let tr_v1 = tr_b1*vdddc
+let tr_v0 = tr_b0*vdddc
+alterparam c6v = $&tr_v6
+alterparam c5v = $&tr_v5
+alterparam c4v = $&tr_v4
+alterparam c3v = $&tr_v3
+alterparam c2v = $&tr_v2
+alterparam c1v = $&tr_v1
+alterparam c0v = $&tr_v0
+reset
+option method=gear
+set code_final = "$&tr_code"
+set ffr_mhz = "$&tr_fr"
+set fstep_mhz = "$&tr_s"
+set trim_sims = "$&tr_sims"
+echo "trim: $trim_sims simulations, $&tr_reads passes"
 echo "trim: final code $code_final f_mhz $ffr_mhz step_mhz $fstep_mhz ok $trim_ok"
 .endc

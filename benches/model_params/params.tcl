@@ -99,7 +99,9 @@ proc front_pulses {rows tdata ui ks tfrom tto} {
 # does not move a parameter.
 proc params_sources {root} {
     set l {}
-    foreach c {bias inbuf delay xor tff dac} { lappend l [file join $root build netlist $c.spice] }
+    # the drawn leaves extracted (make pex), as the sign-off simulates them; the others' schematics
+    foreach c {bias inbuf delay dac} { lappend l [file join $root build netlist $c.spice] }
+    foreach c {xor tff} { lappend l [file join $root build pex $c.spice] }
     foreach f {benches/model_params.tcl benches/model_params/fit.tcl benches/model_params/params.tcl
                tests/cases/prbs7.spice signoff/model_params.toml signoff/tanlock.limits.toml} {
         lappend l [file join $root {*}[split $f /]]

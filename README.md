@@ -177,14 +177,14 @@ with 5 % derates early and late; REFCLK 6.531 ns, CKDIV 3.5 ns, asynchronous to 
 about 4 core-minutes on 2 cores (a run on 2026-12-22 beside other work: 218 s user, 20 s
 system, 160 s wall).
 
-## Trim search: cost and accuracy (design review R15)
+## Trim search: cost and accuracy (design review R15, R23)
 
-Every whole-macro deck repeats the trim search (benches/include/trim.spice). Its passes
-now use the trapezoidal method at 2 ps, stop at 5.5 ns (fewer than 17 crossings by then
-already says the frequency is below the target), and never simulate a code twice. Each
-reading keeps the freerun definition's window: 16 cycles from the first rising crossing
-after 2 ns. Against the gear method at 1 ps over the same window (whole macro, injection
-off, scratch deck under `signoff sim`, 2026-12-22, schematic core, DAC as of that morning):
+Every whole-macro deck repeats the trim search (benches/include/trim.spice) before it
+measures. Its passes use the trapezoidal method at 2 ps, stop at 5.5 ns, and never simulate
+a code twice; a reading keeps the freerun definition's window, 16 cycles from the first
+rising crossing after 2 ns. Against the gear method at 1 ps over the same window (whole
+macro, injection off, scratch deck under `signoff sim`, 2026-12-22, schematic core, DAC as
+of that morning):
 
 | corner, code | gear 1 ps (MHz) | trapezoidal 2 ps (MHz) | difference |
 |---|---|---|---|
@@ -197,11 +197,36 @@ off, scratch deck under `signoff sim`, 2026-12-22, schematic core, DAC as of tha
 
 The review's proposal (1 ns of settling, 8 cycles, a coarser step) reads up to +6.5 MHz
 (1 ps) or -16 MHz (gear, 2 ps) off, because the macro's frequency still drifts for
-nanoseconds after the start (doc/failures.md). Per deck, the trim fell from 9 passes of
-7 ns at gear 1 ps to 7 simulated passes of 5.5 ns at trapezoidal 2 ps: freerun at ss_cold
-went from 537 to 209 core-seconds on this machine (runs of 2026-12-22 with other work
-beside them); a lock deck at ss_cold took 554 core-seconds and a detune deck at ss_cold 835
-(the latter still with the old trim).
+nanoseconds after the start (doc/failures.md).
+
+The search itself no longer bisects. It reads codes 32 and 96, then steps by the secant of
+its two latest readings to 4899.5 MHz, rounded and kept inside the bracket of codes read at
+or below and above the target (the bracket's midpoint where the two readings do not rise
+with code), until the bracket closes on two neighbouring codes; both then hold 16-cycle
+readings and the nearer to the target is kept, which on a rising f(code) is the binary
+search's decision and pair. A search pass may decide on the first 8 cycles (below about
+4857 MHz 16 cycles do not fit in 5.5 ns); only 16-cycle readings choose the code and give
+the step. The binary search stays as the reference (benches/include/trim_binary.spice):
+bench trimcheck runs both on the same corner and mismatch sample (`make -j2 trimcheck`,
+2026-12-23, drawn core, run folders build/work/trimcheck-*, summary
+build/trimcheck/summary.txt; 45 core-minutes for 15 runs):
+
+| run | code (binary = secant) | simulated passes, binary / secant | f_fr at the code (MHz) |
+|---|---|---|---|
+| tt | 60 | 7 / 5 | 4892.09 |
+| ss_cold | 95 | 7 / 4 | 4902.65 |
+| ss_hot | 112 | 7 / 4 | 4902.84 |
+| ff_cold | 21 | 7 / 4 | 4888.89 |
+| ff_hot | 22 | 7 / 5 | 4899.64 |
+| tt, samples 1-10 (the seeds of the rows with 10 samples) | 63, 62, 59, 65, 64, 65, 65, 58, 61, 62 | 70 / 44 | 4888.90-4909.90 |
+
+Every run reached the binary search's code, with 66 simulated passes against 105 (37 %
+fewer). A lock run at tt (`signoff sim signoff/tanlock.toml lock --corner tt`, 2026-12-23,
+two runs in parallel) took 199 core-seconds a run against 235 with the binary search, with
+the same code and figures. tests/trim_test.tcl (`make unit`) runs both searches in ngspice on
+a stand-in clock whose frequency follows a known law of the code, against references computed
+from the law: rising, curved and MSB-step laws, the range's two ends, slow codes, a moving
+mismatch probe and the 12-simulation limit.
 
 CI: `bash .ci/run` took 30 min on 8 cores and 202 core-minutes in sign-off run 4 (12028 s
 user, 81 s system), and 30.5 min and 210 core-minutes in sign-off run 5 (12522 s user, 78 s

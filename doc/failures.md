@@ -363,3 +363,23 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   at codes 0 and 127 (Vbc 0.306 V, swing 278.1-303.2 mV, still over their bounds: pending
   crossings), and ff_cold reads as before (242.9-268.3 mV) (make crossings-soa-x_ff_wcs_hot,
   crossings-soa-ff_cold, 2026-12-22).
+
+## xor_pulse: the EX-OR's operating point at ff_hot, and its self-heating
+- **What:** with the drawn EX-OR's MOS fingers merged (layout/extract.tcl), bench xor_pulse at
+  ff_hot found no operating point (NaN in the HBT temperature limiting, then gmin and source
+  stepping failed), as the schematic already did; Magic's unmerged extraction solved, only
+  by true gmin stepping (`signoff sim signoff/xor.toml xor_pulse --corner ff_hot`, with and
+  without `-D pex=` and `--schematic`, 2026-12-23).
+- **Cause:** a marginal operating point (HBT self-heating near zero current), which the
+  way the fingers are written tips either way.
+- **Fix, first try:** no operating point: supplies, biases and the L1 reference's current
+  ramp up from zero over 0.5 ns (uic), the data edges 1.9 ns later, as the T-F/F's bench
+  does. **Failed:** at ff_hot the pulses read 45.5 ps against 47.3 ps from a solved
+  operating point, and ICC 1.94 against 2.20 mA: the npn13G2's thermal time constant is
+  about 5 ns (rth 11.3 K/mW, cth 0.43 pJ/K at Nx = 1), so 2 ns after the ramp the devices
+  are still cooler than in operation.
+- **Fix:** the same ramp, the data edges 25 ns (5 time constants) after it: at ff_hot
+  47.09 / 47.70 ps, 2.205 mA (a direct ngspice run of the bench, 2026-12-23), within
+  0.2 ps and 0.1 % of the solved operating point. The bench costs about 33 s a corner.
+  Not changed: bench tff_fr (signoff/tff.toml) also reads 2 ns after its ramp
+  (signoff/pending, tff_fr_thermal).
