@@ -26,7 +26,10 @@ set ui_s = "$&uinew"
 alterparam ui = $ui_s
 alterparam injv = $&vdddc
 reset
-tran 1p 45.2n 0 2p
+* the trapezoidal method at a 3 ps maximum step: nearer the gear method at 1 ps than gear at
+* 2 ps (at tt, 40 mVpp: DDJ 1.306 against 1.278 and 1.345 ps) at about 80 % of gear 2 ps's cost
+option method=trap
+tran 1p 45.2n 0 3p
 meas tran vbnr find v(xdut.vbn) at=0
 let moved = abs(vbnr - $vbn_first)
 if moved > 1e-6

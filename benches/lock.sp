@@ -12,7 +12,10 @@ save ckp ckn ckdiv xdut.vbn
 * injection on: 5 ns of logic 0 at the code reached, PRBS7 from data start (tdata = 5 ns)
 * to 40 ns after it, plus 0.2 ns of margin
 alter vinj dc = $&vdddc
-tran 1p 45.2n 0 2p
+* the trapezoidal method at a 3 ps maximum step: nearer the gear method at 1 ps than gear at
+* 2 ps (at tt, 40 mVpp: DDJ 1.306 against 1.278 and 1.345 ps) at about 80 % of gear 2 ps's cost
+option method=trap
+tran 1p 45.2n 0 3p
 set ui_s = "$&uic"
 * the code reached, the trim search's free-running reading there (injection off) and the
 * step to the next code

@@ -17,7 +17,10 @@ save ckp ckn xdut.vbn vcc#branch vddd#branch
 .include include/trim.spice
 .control
 alter vinj dc = $&vdddc
-tran 1p 45.2n 0 2p
+* the trapezoidal method at a 3 ps maximum step: nearer the gear method at 1 ps than gear at
+* 2 ps (at tt, 40 mVpp: DDJ 1.306 against 1.278 and 1.345 ps) at about 80 % of gear 2 ps's cost
+option method=trap
+tran 1p 45.2n 0 3p
 set ui_s = "$&uic"
 * supply currents flow out of the sources' + nodes: i(vcc) < 0 while it supplies
 let ptot = -vddc*i(vcc) - vdddc*i(vddd) + vddc*100u

@@ -20,7 +20,10 @@ save ckp ckn xdut.vbn
 .include include/trim.spice
 .control
 alter vinj dc = $&vdddc
-tran 1p 45.6n 0 2p
+* the trapezoidal method at a 3 ps maximum step: nearer the gear method at 1 ps than gear at
+* 2 ps (at tt, 40 mVpp: DDJ 1.306 against 1.278 and 1.345 ps) at about 80 % of gear 2 ps's cost
+option method=trap
+tran 1p 45.6n 0 3p
 set ui_s = "$&uic"
 if $trim_ok = 1
   echo "code = $code_final"

@@ -4,7 +4,12 @@ Tanlock start-up: the T-F/F from its balanced operating point after a 1 uA, 10 p
 * 10 ps (1 ps edges, 9 ps flat) into the master latch node MP at t = 0; t_osc_ns is the
 * time from the pulse's start until |v(ckp) - v(ckn)| first reaches 90 % of half its final
 * peak-to-peak swing (the swing's envelope at 90 %), the final swing taken over the last
-* 2 ns of a 20 ns run. No oscillation (a final swing under 50 mV) prints no figure.
+* 2 ns of a 20 ns run. No oscillation prints no figure: a final swing under 5 mV. The kick
+* alone moves a latch node by about 0.1 mV (10 fC into some 100 fF), and a T-F/F that settles
+* to a static state leaves max - min near zero, so 5 mV is far above both and below any
+* sustained oscillation (the smallest seen, code 127 at ff_hot on the drawn core, saturates
+* at 47.5 mV). The swing itself is printed (swing_final_mv); the clock's swing at the codes
+* that calibration reaches is bench lock's clock_swing_mv.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -46,7 +51,7 @@ meas tran vmax max vd from=18n to=20n
 meas tran vmin min vd from=18n to=20n
 let pp = vmax - vmin
 echo "startup: code $&codec final swing $&pp V"
-if pp > 0.05
+if pp > 0.005
   let thr = 0.45*pp
   let avd = abs(vd)
   meas tran tosc when avd=thr cross=1

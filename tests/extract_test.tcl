@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Short tests of layout/extract.tcl, the merge of Magic's MOS gate fingers: hand-written
-# netlists in tests/cases/extract_*.spice with known answers, written into a scratch folder
+# netlists in tests/cases/extract/*.spice with known answers, written into a scratch folder
 # (argument, default build/tests/extract).
 # Prints one line a case and ends with "N passed, M failed"; exits 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
 set extract [expr {[info exists ::env(EXTRACT)] ? $::env(EXTRACT) : [file join $here .. layout extract.tcl]}]
-set cases [file join $here cases]
+set cases [file join $here cases extract]
 set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. build tests extract]}]
 file mkdir $out
 set npass 0
@@ -48,7 +48,7 @@ proc near {a b} { expr {abs($a - $b) <= 1e-6 * abs($b)} }
 proc inlines {file} { set fh [open $file]; set l [split [read $fh] \n]; close $fh; return $l }
 
 # 1. Fingers, pairs that must not merge, npn13G2 units, dummies, pass-through.
-set in [file join $cases extract_fingers.spice]
+set in [file join $cases fingers.spice]
 set o [file join $out fingers.spice]
 lassign [run $in $o] st msg
 check "fingers: runs" [expr {$st == 0 && [file exists $o]}] $msg
@@ -107,16 +107,16 @@ check "fingers: 5 MOS instances out of 10 fingers" [expr {$nmos == 5}] $nmos
 
 # 2. Inputs that must fail: non-zero exit, a message, and no output written.
 foreach {name in} [list \
-        "missing input" [file join $cases extract_nonesuch.spice] \
-        "garbled width (w=1Ou)" [file join $cases extract_garbled.spice] \
-        "no .ends" [file join $cases extract_noends.spice] \
-        "ad and as without pd and ps" [file join $cases extract_someareas.spice] \
-        "unknown device model" [file join $cases extract_unknown.spice]] {
+        "missing input" [file join $cases nonesuch.spice] \
+        "garbled width (w=1Ou)" [file join $cases garbled.spice] \
+        "no .ends" [file join $cases noends.spice] \
+        "ad and as without pd and ps" [file join $cases someareas.spice] \
+        "unknown device model" [file join $cases unknown.spice]] {
     set o [file join $out fail.spice]
     lassign [run $in $o] st msg
     check "fails: $name" [expr {$st != 0 && [string match "extract: *" $msg] && ![file exists $o]}] "status $st, '$msg'"
 }
-set code [catch {exec tclsh $extract [file join $cases extract_fingers.spice] 2>@1} msg]
+set code [catch {exec tclsh $extract [file join $cases fingers.spice] 2>@1} msg]
 check "fails: one argument only" [expr {$code != 0 && [string match "extract: usage*" $msg]}] $msg
 
 puts "$npass passed, $nfail failed"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Short tests of the trim searches (benches/include/trim.spice, the secant search, and
 # benches/include/trim_binary.spice, the binary one kept as its reference), in ngspice on a
-# stand-in clock whose frequency follows a known law of the code (tests/cases/trim_osc.spice),
+# stand-in clock whose frequency follows a known law of the code (tests/cases/trim/osc.spice),
 # with a start drift so that 8 cycles read higher than 16 (a few seconds):
 #   - each law's code, reading, step and simulation count against references computed here
 #     from the law itself (crossing times solved exactly): the binary search as the deck
@@ -165,7 +165,7 @@ proc rundeck {name law which {probe 1} {vbnk 0}} {
     global root work
     set dir [file join $work $name]
     file mkdir $dir
-    set osc [file join $root tests cases trim_osc.spice]
+    set osc [file join $root tests cases trim osc.spice]
     set d "trim test $name\n"
     dict with law {
         append d ".param f0 = $f0 k = $k q = $q g = $g a = $a tau = $tau vbn0 = 0.3 vbnk = $vbnk\n"

@@ -383,3 +383,34 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   0.2 ps and 0.1 % of the solved operating point. The bench costs about 33 s a corner.
   Not changed: bench tff_fr (signoff/tff.toml) also reads 2 ns after its ramp
   (signoff/pending, tff_fr_thermal).
+
+## startup: no figure at code 127, ff_hot, on the drawn core
+- **What:** the clean-clone `.ci/run` of commit e5266ae (2026-12-23, the first with the drawn
+  T-F/F and EX-OR in every macro run) printed no t_osc_ns for row startup at ff_hot, code
+  127: final swing 47.5 mV, under the bench's 50 mV floor for "oscillation" (8.10 ns at
+  51 mV on the schematic core, sign-off run 4).
+- **Cause:** the floor, not the oscillator: a rerun of that deck with the swing read every
+  2 ns shows the swing growing from 1.6 mV (2-4 ns) to 48.9 mV (10-12 ns) and holding at
+  47.5 mV; at 7.44 GHz the T-F/F's clock swings that little. The 50 mV floor had been chosen
+  as a sure sign of oscillation, and it rejects a sustained one.
+- **Fix:** "no oscillation" is a final swing under 5 mV (the kick alone moves a latch node by
+  about 0.1 mV, a T-F/F that settles leaves max - min near zero); the swing is printed. At
+  ff_hot, code 127: t_osc 9.21 ns against 10 (`signoff sim signoff/tanlock.toml startup
+  --corner ff_hot --at code=127`, 2026-12-23). The small clock swing at the top code stays
+  on signoff/pending (clock_swing_top).
+
+## CI's cost with the drawn core: 144 core-minutes
+- **What:** the same `.ci/run` of commit e5266ae took 22 min 14 s and 144.0 core-minutes
+  (8559.5 s user, 79.6 s system) against 130: lock 70, detune 36, startup 10, fcover 6,
+  power 3 core-minutes of run-folder time, the rest (leaves, calibration flow, faults,
+  tests) about 19.
+- **Cause:** the lock transient (45.2 ns at the gear method, 2 ps maximum step) is about two
+  thirds of every lock, detune and power run; the secant trim search had already cut the
+  passes from 7 to 4-5.
+- **Fix:** the lock transient by the trapezoidal method at a 3 ps maximum step. Against the
+  gear method at 1 ps (lock at 40 mVpp on the drawn core, direct ngspice runs of the CI run's
+  decks, 2026-12-23): at tt DDJ 1.306 against 1.278 ps (gear 2 ps: 1.345; trapezoidal 2 ps:
+  1.278), period error 0.00635 against 0.00670 % (gear 2 ps: 0.00588); at ff_cold DDJ
+  0.999 against 0.989 ps (gear 2 ps: 1.017). A run took 183 s against 228 s at gear 2 ps.
+  The trapezoidal method at 4 ps locked tt in the other lock state with DDJ 1.347 ps: not
+  taken.
