@@ -5,21 +5,27 @@
 * trim_ok and vbn_first (the mismatch probe at the first pass), the chosen code applied
 * (alterparam + reset) and the method back at gear.
 * The bracket: lo, the largest code read at or below the target, hi, the smallest read above
-* it (-1 and 128 while unknown). Passes 1 and 2 read codes 32 and 96; each later pass reads
-* the secant of the two latest readings to the target, rounded and clamped into lo+1..hi-1,
-* or the bracket's midpoint when those two readings do not rise with code. The search stops
+* it (-1 and 128 while unknown). Passes 1 and 2 read codes 32 and 96 coarsely; each later
+* pass reads the secant of the two latest readings to the target, rounded and clamped into
+* lo+1..hi-1, or the bracket's midpoint when those two readings do not rise with code.
+* A coarse reading (trapezoidal at 4 ps, to 3.6 ns, 8 cycles from the first rising crossing
+* after 1 ns: about half a pass's cost) reads some MHz high, so it only aims the secant: it
+* neither moves the bracket nor counts as the code's reading, and a code read coarsely is
+* read again if the search comes back to it. With fewer than 9 crossings by 3.6 ns
+* (f < 3.1 GHz) the pass runs again as a normal one. The search stops
 * when hi = lo + 1, or lo = 127 (pair 126/127), or hi = 0 (pair 0/1); then both codes of the
 * pair hold 16-cycle readings and the nearer to the target is kept (a tie keeps the bracket's
 * lower end, or 127 when lo = 127). On a rising f(code) that is the binary search's code:
 * the same decision (f at or below the target goes low) and the same pair.
-* A reading is the freerun definition's, 16 cycles from the first rising crossing after
+* A normal reading is the freerun definition's, 16 cycles from the first rising crossing after
 * 2 ns, by the trapezoidal method at 2 ps (whose phase error equals the gear method's at
 * 1 ps); a pass runs to 5.5 ns. With fewer than 17 crossings by then (f < 4857 MHz), the
 * first 8 cycles give the reading, enough for a search decision and a secant step; with
 * fewer than 9, and for a pair code with fewer than 17, the pass runs again to 8.2 ns
 * (17 crossings down to 2.7 GHz). The 8-cycle window reads a few MHz high (the frequency
 * still drifts after the start), so only 16-cycle readings choose the code and give the
-* step. A code is simulated once, the same code, mismatch and reset giving the same reading.
+* step. A code is simulated normally once, the same code, mismatch and reset giving the same
+* reading.
 * The search stops after 12 simulations with trim_ok = 0. A pass whose operating point or
 * transient fails raises an ngspice error, which voids the whole run under the sign-off.
 * Codes are set by alterparam and reset (an alter made the next operating point fail at
@@ -67,6 +73,7 @@ let tr_len = 5.5
 let tr_fr = 0
 let tr_got = 0
 let tr_again = 0
+let tr_coarse = 0
 let tr_k = 0
 let tr_s = 0
 * one pass a slot at most; the limit of 12 simulations ends the search first
@@ -81,6 +88,9 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       end
       if tr_reads = 1
         let tr_code = 96
+      end
+      if tr_reads < 2
+        let tr_coarse = 1
       end
       if tr_reads >= 2
         let tr_s = (tr_f2 - tr_f1)/(tr_c2 - tr_c1)
@@ -149,32 +159,50 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       reset
       option method=trap
       let tr_again = 1
-      foreach tr_try 1 2
+      foreach tr_try 1 2 3
         if tr_again = 1
           let tr_again = 0
-          if tr_len > 8
-            tran 2p 8.2n
+          if tr_coarse = 1
+            tran 4p 3.6n
           else
-            tran 2p 5.5n
+            if tr_len > 8
+              tran 2p 8.2n
+            else
+              tran 2p 5.5n
+            end
           end
           let tr_sims = tr_sims + 1
           meas tran vbnp find v(xdut.vbn) at=0
-          meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
-          let tb = 0
-          meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
-          if tb > 0
-            let tr_fr = 16/(tb - ta)/1e6
-            let tr_got = 16
-          else
-            * fewer than 17 rising crossings: the first 8 cycles
+          if tr_coarse = 1
+            * the coarse reading: 8 cycles after 1 ns, or a normal pass next
+            meas tran ta when v(ckp)=v(ckn) rise=1 td=1n
             let tb = 0
-            meas tran tb when v(ckp)=v(ckn) rise=9 td=2n
+            meas tran tb when v(ckp)=v(ckn) rise=9 td=1n
             if tb > 0
               let tr_fr = 8/(tb - ta)/1e6
               let tr_got = 8
             else
               let tr_fr = 0
               let tr_got = 0
+            end
+          else
+            meas tran ta when v(ckp)=v(ckn) rise=1 td=2n
+            let tb = 0
+            meas tran tb when v(ckp)=v(ckn) rise=17 td=2n
+            if tb > 0
+              let tr_fr = 16/(tb - ta)/1e6
+              let tr_got = 16
+            else
+              * fewer than 17 rising crossings: the first 8 cycles
+              let tb = 0
+              meas tran tb when v(ckp)=v(ckn) rise=9 td=2n
+              if tb > 0
+                let tr_fr = 8/(tb - ta)/1e6
+                let tr_got = 8
+              else
+                let tr_fr = 0
+                let tr_got = 0
+              end
             end
           end
           if tr_sims = 1
@@ -185,28 +213,44 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
           if tr_moved > 1e-6
             set trim_ok = 0
           end
-          * too few cycles at 5.5 ns: once more to 8.2 ns, inside the limit
-          if tr_got < tr_need & tr_len < 8
-            if tr_sims < tr_limit
-              let tr_len = 8.2
-              let tr_again = 1
-            else
-              let tr_state = 3
+          if tr_coarse = 1
+            * too few crossings by 3.6 ns: a normal pass, inside the limit
+            if tr_got = 0
+              let tr_coarse = 0
+              if tr_sims < tr_limit
+                let tr_again = 1
+              else
+                let tr_state = 3
+              end
+            end
+          else
+            * too few cycles at 5.5 ns: once more to 8.2 ns, inside the limit
+            if tr_got < tr_need & tr_len < 8
+              if tr_sims < tr_limit
+                let tr_len = 8.2
+                let tr_again = 1
+              else
+                let tr_state = 3
+              end
             end
           end
         end
       end
-      let tr_f[$tr_c] = tr_fr
-      let tr_n[$tr_c] = tr_got
-      if tr_len > 8
-        let tr_long[$tr_c] = 1
-      end
       let tr_reads = tr_reads + 1
       set tr_p = "$&tr_reads"
-      echo "trim: pass $tr_p code $tr_c f_mhz $&tr_fr vbn_v $&vbnp"
+      if tr_coarse = 1
+        echo "trim: pass $tr_p code $tr_c f_mhz $&tr_fr vbn_v $&vbnp coarse"
+      else
+        let tr_f[$tr_c] = tr_fr
+        let tr_n[$tr_c] = tr_got
+        if tr_len > 8
+          let tr_long[$tr_c] = 1
+        end
+        echo "trim: pass $tr_p code $tr_c f_mhz $&tr_fr vbn_v $&vbnp"
+      end
       if tr_state = 0
-        * the bracket (a reading outside it, from pass 2, only feeds the secant)
-        if tr_code > tr_lo & tr_code < tr_hi
+        * the bracket, from normal readings only (one outside it only feeds the secant)
+        if tr_code > tr_lo & tr_code < tr_hi & tr_coarse = 0
           if tr_fr <= $target_mhz
             let tr_lo = tr_code
           else
@@ -240,6 +284,7 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
           let tr_nb = tr_hi
         end
       end
+      let tr_coarse = 0
     end
   end
 end
