@@ -6,7 +6,9 @@ the first landed chain, R11-R18; second review, cases 1-2; review of the drawn c
 R23, with R20-R22 on ``signoff/pending``). Severity: *high* breaks a
 binding row, *medium* breaks a budget or a review bound with a binding row at risk, *low*
 costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
-clean-clone ``.ci/run`` runs of the commits that README, Results, names. A finding whose bench is not built is on
+clean-clone ``.ci/run`` runs of commits 56393ad and 03a8135 (schematic core), runs 9 and 10 of
+commits 38e5d65 and 07704c4 (drawn T-F/F and EX-OR in every macro run; README, Results). Rows
+of earlier findings keep the runs that gave their results. A finding whose bench is not built is on
 ``signoff/pending`` under its own key.
 
 .. list-table::
@@ -117,15 +119,16 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - high
      - extracted T-F/F measured alone first; wiring taken out of the timing capacitors
      - signoff/tff.toml rows (f at codes 0, 64, 127, extracted); ``fcover`` on the drawn core
-     - first extraction 4.3-5.3 % slow (tt, ss_hot); MIMs now 10.4 um; signoff/tff.toml SIGNOFF PASS at five corners (sign-off run 4); the macro rows still simulate the schematic core: pending ``extracted_chain``
+     - first extraction 4.3-5.3 % slow (tt, ss_hot); MIMs now 10.4 um; signoff/tff.toml SIGNOFF PASS at five corners (sign-off runs 4 and 10); on the drawn core in the macro (sign-off run 10) f at code 127 is 5154.3 MHz at ss_hot (row >= 5113) and f at code 0 at most 4415.7 MHz (ff_hot; row <= 4488): both fcover rows met at five corners
    * - R15 CI will outgrow its time
      - 301 core-minutes at four corners
      - medium
      - trim passes: trapezoidal 2 ps (reads as gear 1 ps), stop at 5.5 ns, no code
        simulated twice (benches/include/trim.spice; doc/failures.md for the proposal that
-       failed)
+       failed); then (R23) the secant search with two coarse first readings, the freerun
+       rows read from bench lock, and the lock transient by the trapezoidal method at 3 ps
      - README (each bench's core time, ``.ci/run``'s core-minutes)
-     - trim readings within 0.32 MHz of gear 1 ps (README); ``.ci/run`` took 202 core-minutes, 30 min on 8 cores (sign-off run 4), and 210 core-minutes with the model's block runs (sign-off run 5), over 200: pending ``ci_budget``
+     - trim readings within 0.32 MHz of gear 1 ps (README); ``.ci/run`` took 202 core-minutes (sign-off run 4) and 210 (run 5) on the schematic core; on the drawn core 144.0 (gear 2 ps), 137.4 (sign-off run 9, trapezoidal 3 ps) and 142.8 (run 10, coarse first readings): within 200, over R23's 130 (pending ``ci_budget``)
    * - R16 no unique operating point at ff_cold
      - gmin and source stepping fail at some codes; every ff_cold item void
      - high
@@ -164,7 +167,10 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - tff 30 MOS fingers to 5 instances, xor 124 to 13 (19 tests passed); lock at 40 mVpp
        (``signoff sim``, 2026-12-23), merged / Magic's: tt code 60 both, f_fr 4892.1 / 4892.5
        MHz, DDJ 1.345 / 1.341 ps, 199 / 376 core-seconds; ss_hot code 112 both, 4902.8 / 4902.6
-       MHz, DDJ 1.368 / 1.382 ps, 254 / 348 core-seconds; CI figures: README, Results
+       MHz, DDJ 1.368 / 1.382 ps, 254 / 348 core-seconds; sign-off run 10 on the drawn core:
+       every binding transistor row met at five corners and in mismatch (DDJ 0.999-1.323 ps,
+       1.185-4.833 ps in mismatch; startup 9.21 ns at ff_hot, code 127), SIGNOFF OPEN on
+       the project row freerun_step alone (27.37 MHz at ff_cold)
    * - R23 the changed plan's extraction route and ledger did not close
      - Magic's ``ext2spice merge`` leaves the npn13G2 emitters open and merges npn13G2
        units; the ledger counted 195-205 core-minutes against 200 without a cut
@@ -178,9 +184,9 @@ clean-clone ``.ci/run`` runs of the commits that README, Results, names. A findi
      - ``make trimcheck`` (the secant search beside the binary one, five corners, 10
        samples at tt); tests/trim_test.tcl and tests/model_params_test.tcl (``make unit``);
        ``.ci/run``'s core-minutes (README)
-     - make trimcheck (2026-12-23, drawn core): the same code at all 15 runs, 66 simulated
-       passes against 105 (4-5 a run against 7); a lock run at tt 199 core-seconds against
-       235 with the binary search; 39 tests passed; ``.ci/run``: README, Results
+     - make trimcheck (2026-12-23, drawn core): the binary search's code at all 15 runs, 65
+       simulated passes (30 coarse) against 105; trim_test 49 passed, 2 listed misses at a
+       tie; ``.ci/run`` 142.8 core-minutes (sign-off run 10), over 130: pending ``ci_budget``
    * - Crossing corners (specification, Conditions): not run before
      - fast MOS with wcs res and cap: base-collector forward bias 0.335 V (EX-OR QA3,
        x_ff_wcs_cold) against 0.3 V, T-F/F static swing 287.6-317.6 mV against 220-280 mV;

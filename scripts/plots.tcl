@@ -2,7 +2,8 @@
 # The datasheet's plots (specification, plots for the datasheet), from a sign-off run folder
 # of the macro (signoff/tanlock.toml): PNGs of 800 x 500 pixels, rendered by ImageMagick.
 #   fr_code.png         free-running frequency against code: the trim search's readings
-#                       (bench freerun) and the phase model's table (model/params/CORNER.txt)
+#                       (bench lock at 40 mVpp, coarse readings left out) and the phase model's
+#                       table (model/params/CORNER.txt)
 #                       at the five corners, the 4899.5 MHz target
 #   lock_transient.png  clock phase of every rising crossing against time from data start,
 #                       tt, 40 mVpp and 1 Vpp (bench lock), the lock window marked
@@ -16,7 +17,7 @@
 #
 # Usage: tclsh scripts/plots.tcl [RUN_FOLDER [OUT_FOLDER]] [--model FILE] [--label TEXT]
 #                                [--params DIR]
-#   RUN_FOLDER  default build/signoff/tanlock/spec (bench folders lock, detune, freerun)
+#   RUN_FOLDER  default build/signoff/tanlock/spec (bench folders lock, detune)
 #   OUT_FOLDER  default doc/plots
 #   --model     lines "corner detune_mhz phase_ui": the model's curves in phase_detune.png
 #   --label     the run's name in the captions (default: "run folder RUN_FOLDER")
@@ -71,13 +72,14 @@ proc main {} {
     set reads [dict create]; set tables [dict create]; set zeros [dict create]
     set all {}
     foreach c $corners {
-        set tr [plots::readtrim [file join $run freerun $c run.log]]
+        set tlog [file join $run lock ${c}_vin_pp_0.04 run.log]
+        set tr [plots::readtrim $tlog]
         set fr [plots::readfr [file join $pdir $c.txt]]
         set ok {}; set z {}
         foreach p [dict get $tr passes] {
             if {[lindex $p 1] > 0} { lappend ok $p } else { lappend z [lindex $p 0] }
         }
-        if {[llength $ok] == 0} { error "[file join $run freerun $c run.log]: no trim pass read a frequency" }
+        if {[llength $ok] == 0} { error "$tlog: no trim pass read a frequency" }
         dict set reads $c $ok; dict set zeros $c $z; dict set tables $c $fr
         foreach p [concat $ok $fr] { lappend all [lindex $p 1] }
     }
@@ -107,8 +109,8 @@ proc main {} {
     lappend leg [list "target 4899.5 MHz" #777777 line "7 4"]
     plots::fig::legend 96 50 $leg
     plots::fig::caption [list \
-        "Markers: the trim search's readings (bench freerun, pass by pass); lines: the phase model's table (block runs," \
-        "model/params). Open markers on the axis: $nz passes that read 0 (too few crossings by 5.5 ns: below target)." \
+        "Markers: the trim search's normal readings (bench lock at 40 mVpp, pass by pass; coarse ones left out); lines:" \
+        "the phase model's table (block runs, model/params). Open markers on the axis: $nz passes that read 0." \
         "$label."]
     plots::fig::write [file join $out fr_code.png]
 

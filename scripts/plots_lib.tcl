@@ -74,8 +74,9 @@ proc plots::readpost {path {want {mean_phase_ui window_start_ns ddj_rms_ps}}} {
 }
 
 # run.log's trim search -> dict: passes {{code f_mhz} ...} (the passes that measured;
-# "(reading of an earlier pass)" lines repeat a reading and are left out), final {code f_mhz
-# step_mhz}. A trim line that does not parse is an error, and so is a log without a final line.
+# "(reading of an earlier pass)" lines repeat a reading and are left out, and so are coarse
+# readings, which only aim the search), final {code f_mhz step_mhz}. A trim line that does
+# not parse is an error, and so is a log without a final line.
 proc plots::readtrim {path} {
     if {![file isfile $path] || ![file readable $path]} { error "missing $path" }
     set f [open $path r]; set text [read $f]; close $f
@@ -86,6 +87,7 @@ proc plots::readtrim {path} {
         incr n
         if {![string match "trim: *" $line]} continue
         if {[string match "*reading of an earlier pass*" $line]} continue
+        if {[regexp {^trim: pass \d+ code \S+ f_mhz \S+ vbn_v \S+ coarse$} $line]} continue
         if {[regexp {^trim: pass (\d+) code (\S+) f_mhz (\S+)} $line -> k c fm]} {
             if {![string is integer -strict $c] || ![string is double -strict $fm]} {
                 error "$path line $n: garbled trim line: $line"

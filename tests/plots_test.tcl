@@ -185,6 +185,9 @@ check "run.log with a garbled pass fails" [fails {plots::readtrim $g/t2.log} "*g
 wfile $g/t3.log "trim: pass 1 code 64 f_mhz 0 vbn_v 0.3\ntrim: pass 2 code 50 f_mhz 4893.11 vbn_v 0.3\ntrim: pass 3 code 50 f_mhz 4893.11 (reading of an earlier pass)\ntrim: final code 50 f_mhz 4893.11 step_mhz 24.08 ok 1\n"
 set tr [plots::readtrim $g/t3.log]
 check "run.log: 2 passes (repeat left out), final code 50" [expr {[dict get $tr passes] eq {{64 0} {50 4893.11}} && [lindex [dict get $tr final] 0] == 50}] $tr
+wfile $g/t4.log "trim: pass 1 code 32 f_mhz 4300.5 vbn_v 0.3 coarse\ntrim: pass 2 code 96 f_mhz 5600.5 vbn_v 0.3 coarse\ntrim: pass 3 code 50 f_mhz 4893.11 vbn_v 0.3\ntrim: final code 50 f_mhz 4893.11 step_mhz 24.08 ok 1\n"
+set tr [plots::readtrim $g/t4.log]
+check "run.log: coarse readings left out, 1 pass" [expr {[dict get $tr passes] eq {{50 4893.11}}}] $tr
 wfile $g/p.txt "fr 0 3777.82\nfr 32 abc\n"
 check "params.txt with a garbled fr line fails" [fails {plots::readfr $g/p.txt} "*fr CODE MHZ*"]
 wfile $g/m.txt "tt -40 0.1\nxx 40 0.2\n"
@@ -236,9 +239,9 @@ check "missing parameter file: exit 1" [expr {$code != 0 && [string match "plots
 set d [broken post_off { wfile [file join $d lock tt_vin_pp_1.0 post.log] "mean_phase_ui = 0.5\nwindow_start_ns = 4.8062\nddj_rms_ps = 0.6271\n" }]
 lassign [runplots $d [file join $out bpng]] code res
 check "post.log disagreeing with the clock: exit 1" [expr {$code != 0 && [string match "plots: *mean_phase_ui computed*" $res]}] $res
-set d [broken no_final { wfile [file join $d freerun tt run.log] "trim: pass 1 code 50 f_mhz 4893.11 vbn_v 0.3\n" }]
+set d [broken no_final { wfile [file join $d lock tt_vin_pp_0.04 run.log] "trim: pass 1 code 50 f_mhz 4893.11 vbn_v 0.3\n" }]
 lassign [runplots $d [file join $out bpng]] code res
-check "freerun run.log without a final line: exit 1" [expr {$code != 0 && [string match "plots: *trim: final*" $res]}] $res
+check "lock run.log without a trim final line: exit 1" [expr {$code != 0 && [string match "plots: *trim: final*" $res]}] $res
 lassign [runplots [file join $out nosuchrun] [file join $out bpng]] code res
 check "missing run folder: exit 1" [expr {$code != 0 && [string match "plots: missing run folder*" $res]}] $res
 lassign [runplots $case [file join $out bpng] --model [file join $out nosuch.txt]] code res

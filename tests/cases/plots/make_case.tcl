@@ -42,11 +42,14 @@ proc trimlog {dir code ffr} {
     wfile [file join $dir run.log] $s
 }
 
-# freerun and model: a line of 12 MHz a code through (code, f_fr), read at a few codes
+# the 40 mVpp lock runs' trim searches and the model: a line of 24 MHz a code through (code,
+# f_fr), read at a few codes after one coarse reading (which the plot leaves out)
+set flog [dict create]
 foreach c $corners {
     lassign [dict get $trim $c] code ffr
-    set s ""
-    set k 1
+    set s "synthetic run.log (tests/cases/plots/make_case.tcl)\n"
+    append s "trim: pass 1 code 32 f_mhz 4400.00 vbn_v 0.3 coarse\n"
+    set k 2
     foreach dc {14 -16 -8 -4 -2 -1 0} {
         set cc [expr {$code + $dc}]
         if {$cc < 0 || $cc > 127} continue
@@ -55,7 +58,7 @@ foreach c $corners {
         incr k
     }
     append s "trim: final code $code f_mhz $ffr step_mhz 24.0 ok 1\n"
-    wfile [file join $run freerun $c run.log] $s
+    dict set flog $c $s
     set p "# synthetic phase model parameters, corner $c\n"
     foreach cc {0 32 64 96 127} { append p "fr $cc [format %.2f [expr {$ffr + 23.0*($cc - $code)}]]\n" }
     append p "omega_l 9.0\npsi_rad -3.0\nlatency_ps 9.5\npulse_ps 48.0\nshift_mhz -0.26\n"
@@ -75,7 +78,7 @@ foreach c $corners {
     if {$c eq "tt"} continue
     set dir [file join $run lock ${c}_vin_pp_0.04]
     parfile $dir $ui 5e-9 45e-9
-    trimlog $dir $code $ffr
+    wfile [file join $dir run.log] [dict get $flog $c]
     wfile [file join $dir post.log] [format "period_err_pct = 0.01\nphase_drift_ui = 0.001\nddj_rms_ps = 1.3\nmean_phase_ui = %.4f\nwindow_start_ns = 13.7\n" $pl]
 }
 
@@ -85,7 +88,7 @@ foreach c $corners {
 foreach v {0.04 1.0} pf {1.14 1.09} tau {1.5e-9 0.8e-9} {
     set dir [file join $run lock tt_vin_pp_$v]
     parfile $dir $ui $tdata $tend
-    trimlog $dir 50 4893.11
+    if {$v == 0.04} { wfile [file join $dir run.log] [dict get $flog tt] } else { trimlog $dir 50 4893.11 }
     set cr {}
     set k 0
     for {set tk [expr {$tdata + 0.5*$ui - 4*2*$ui}]} {$tk < $tend + 3*$ui} {set tk [expr {$tk + 2*$ui}]} {

@@ -31,74 +31,95 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 
 ## Results
 
-Transistor-level figures, each run with the code that its own trim search reached. **Sign-off
-run 4** is `bash .ci/run` on a clean clone of commit 56393ad (2026-12-22, empty HOME,
-CI=true; **sign-off run 5**, of commit 03a8135, adds the model's block runs and the cid row,
-**sign-off run 6**, of commit 6139ca8, the model against transistors (model_match),
-and gave the same figures in the transistor rows compared (lock, ddj, detune, startup, power,
-stability, fcover, freerun_step)): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
+Transistor-level figures, each run with the code that its own trim search reached.
+**Sign-off run 10** is `bash .ci/run` on a clean clone of commit 07704c4 (2026-12-23, empty
+HOME, CI=true): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
 (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each), then `signoff run
-signoff/tanlock.toml` (SIGNOFF OPEN), whose whole-macro rows simulate the schematic netlists
-of every leaf (the extracted core doubles a run's cost: signoff/pending, extracted_chain).
+signoff/tanlock.toml` (SIGNOFF OPEN on freerun_step alone), whose whole-macro rows simulate
+**the drawn T-F/F and EX-OR extracted** (Magic's extraction with each MOS device's gate fingers
+merged, `make pex`, layout/extract.tcl; capacitance only) and the schematics of the leaves not
+drawn yet (bias, inbuf, delay, dac, div2, cml2cmos).
 
 | row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| code reached (trim search) | | 50 | 85 | 97 | 14 | 10 | 49-56 |
-| freerun: fosc_mhz (freerun) | 4879.5-4919.5 MHz | 4893.1 | 4890.1 | 4896.4 | 4903.0 | 4897.9 | 4889.2-4907.3 |
-| step to the next code (freerun; project row, R12) | 7-26 MHz | 24.1 | 23.7 | 18.3 | **28.3** (open) | 23.7 | 22.5-25.4 |
-| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0139 / 0.0133 | 0.0029 / 0.0126 | 0.0008 / 0.0108 | 0.0101 / 0.0088 | 0.0117 / 0.0109 | <= 0.0198 |
-| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0008 / 0.0011 | 0.0008 / 0.0028 | 0.0022 / 0.0007 | 0.0015 / 0.0013 | 0.0007 / 0.0001 | <= 0.0058 |
-| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.32 | 1.53 | 1.47 | 0.87 | 1.06 | 1.44-3.32 |
-| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0018 / 0.0105 | 0.0037 / 0.0091 | 0.0017 / 0.0122 | 0.0058 / 0.0002 | 0.0015 / 0.0107 | |
-| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0021 / 0.0019 | 0.0005 / 0.0033 | 0.0026 / 0.0001 | 0.0010 / 0.0020 | 0.0015 / 0.0004 | |
+| code reached (trim search, in bench lock) | | 60 | 95 | 112 | 21 | 22 | 58-65 |
+| freerun: fosc_mhz (lock at 40 mVpp, its trim search) | 4879.5-4919.5 MHz | 4892.1 | 4902.7 | 4902.8 | 4888.9 | 4899.6 | 4888.9-4909.9 |
+| step to the next code (lock; project row, R12) | 7-26 MHz | 22.8 | 22.3 | 17.2 | **27.4** (open) | 22.3 | 20.4-23.7 |
+| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0064 / 0.0130 | 0.0047 / 0.0050 | 0.0017 / 0.0018 | 0.0104 / 0.0098 | 0.0115 / 0.0109 | <= 0.0185 |
+| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0020 / 0.0012 | 0.0005 / 0.0004 | 0.0018 / 0.0016 | 0.0012 / 0.0016 | 0.0007 / 0.0003 | <= 0.0049 |
+| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.31 | 1.28 | 1.32 | 1.00 | 1.02 | 1.18-4.83 (1) |
+| CKDIV over the window, 40 mVpp / 1 Vpp (lock; project rows ckdiv, ckdiv_mc) | 153.0097-153.2090 MHz | 153.111 / 153.120 | 153.124 / 153.128 | 153.117 / 153.120 | 153.110 / 153.113 | 153.093 / 153.096 | 153.075-153.127 |
+| clock swing at CKP/CKN, 40 mVpp (lock; printed, no row) | | 226.9 mV | 215.4 | 142.5 | 274.4 | 216.7 | 220.6-248.6 |
+| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0011 / 0.0103 | 0.0038 / 0.0060 | 0.0020 / 0.0006 | 0.0026 / 0.0091 | 0.0012 / 0.0027 | |
+| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0019 / 0.0018 | 0.0001 / 0.0009 | 0.0021 / 0.0015 | 0.0010 / 0.0021 | 0.0024 / 0.0005 | |
 | loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.0 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
-| startup, codes 0 / 127 (startup) | <= 10 ns | 0.66 / 1.56 ns | 0.63 / 1.14 | 1.10 / 4.02 | 0.43 / 0.81 | 0.77 / 8.10 (1) | |
+| startup, codes 0 / 127 (startup) | <= 10 ns | 0.70 / 1.66 ns | 0.66 / 1.21 | 1.16 / 4.35 | 0.46 / 0.87 | 0.92 / 9.21 (2) | |
 | power, tt only (power) | <= 110 mW | 45.3 mW | | | | | |
-| cal_code, cal_time (model, runs 5 and 6: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.61 us | 0, 41.61 | 0, 41.60 | 0, 41.59 | 0, 41.59 | |
-| cid (model, run 6: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0379 UI | 0.0384 | 0.0154 | 0.0686 | 0.0462 | |
+| fcover: f at code 0 / 127, injection off (project rows, R11) | <= 4488 / >= 5113 MHz | 3609.1 / 6482.8 | 2975.0 / 5620.7 | 3040.9 / 5154.3 | 4335.2 / 8230.9 | 4415.7 / 7440.4 | |
+| cal_code, cal_time (model: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.62 us | 0, 41.62 | 0, 41.61 | 0, 41.59 | 0, 41.61 | |
+| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0190 UI | 0.0474 | 0.0322 | 0.0588 | 0.0395 | |
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
-| model_match, -40 / +40 MHz (detune: the model beside the transistors) (2) | <= 0.05 UI | 0.0296 / 0.0192 | 0.0242 / 0.0128 | 0.0327 / 0.0199 | 0.0191 / 0.0140 | 0.0283 / 0.0207 | |
-| templock_stretch (model, tt; stretch row, no gate) (3) | >= 0 MHz | 68.4 MHz | | | | | |
+| model_match, -40 / +40 MHz (detune: the model beside the transistors) (3) | <= 0.05 UI | 0.0310 / 0.0208 | 0.0267 / 0.0157 | 0.0318 / 0.0200 | 0.0202 / 0.0144 | 0.0327 / 0.0250 | |
+| templock_stretch (model, tt; stretch row, no gate) (4) | >= 0 MHz | 10.9 MHz | | | | | |
 
-(1) The clock's final swing at code 127, ff_hot, is only about 51 mV differential
-peak-to-peak (the T-F/F is RC-limited at 7.9 GHz; startup, sign-off run 3); locked at the
-codes reached it is 168.2 (ss_hot) to 291.7 mV (ff_cold), 231.9-268.0 mV over the ten samples
-(clock_swing_mv, which bench lock's post script benches/lockfig.tcl now prints: sign-off run
-8; doc/datasheet.md).
+(1) On the schematic core the ten samples gave 1.44-3.32 ps (sign-off run 4); on the drawn
+core samples 7 and 8 read 4.75 and 4.83 ps, 0.17 ps inside the limit: the clock's duty error
+under mismatch (design review R22, signoff/pending R22_duty_mc).
 
-(2) Sign-off run 6: `bash .ci/run` on a clean clone of commit 6139ca8 (2026-12-22, empty
-HOME, CI=true; tff and xor SIGNOFF PASS, tanlock SIGNOFF OPEN on freerun_step and
-fcover_code0 alone). Bench detune's post script (benches/detunefig.tcl) runs the model at each
-detune run's corner, code and detuning with the parameters of `make model_params`; the model's
-phase sits 0.013-0.033 UI ahead of the transistors' at every one. Run 6 gave the same figures
-as run 4 in the transistor rows and as run 5 in the model rows (cid 0.0154-0.0686 UI: the
-front end's latency and pulse width now in the model).
+(2) At code 127, ff_hot, the T-F/F runs at 7.44 GHz and its clock swings only 47.5 mV
+differential peak-to-peak (it grows from 1.6 mV at 2-4 ns to 48.9 mV at 10-12 ns and holds),
+so t_osc is 9.21 ns against 10; bench startup counts a final swing under 5 mV as no
+oscillation (doc/failures.md; signoff/pending, clock_swing_top). Locked at the codes reached
+the clock swings 142.5 (ss_hot) to 274.4 mV (ff_cold).
 
-(3) Bench model at tt (sign-off run 8: the clean-clone `.ci/run` of commit d0676c2, 30.5 min,
-200.8 core-minutes, the same verdicts and figures as run 7; first `signoff sim`) with
-the block runs over 0-85 C of `make model_params_temp`: calibrated at 27 C (code 50), the
-least margin is at 85 C, f_fr 68.7 MHz below the target against a model half-range of
-137.0 MHz; 52.9 MHz to the nearer edge counting the centre shift. The model's range is 10-16
-MHz wider than the transistors' (doc/model.md, section Lock edges).
+(3) Bench detune's post script (benches/detunefig.tcl) runs the model at each detune run's
+corner, code and detuning with the parameters of `make model_params`, which are now made from
+the drawn T-F/F and EX-OR (2026-12-23); the model's phase sits 0.014-0.033 UI ahead of the
+transistors' at every one.
+
+(4) Bench model at tt with the block runs over 0-85 C of `make model_params_temp` (drawn
+T-F/F and EX-OR, 2026-12-23): calibrated at 27 C (code 60), the least margin is at 85 C. On
+the drawn core the frequency at the code reached falls about 120 MHz from 25 to 85 C (f(60)
+4899.8 MHz at 25 C, about 4778 MHz at 85 C by the block runs' table) against about 78 MHz on
+the schematic, so the margin fell from 68.4 MHz (sign-off run 8, schematic) to 10.9 MHz, less
+than the 10-16 MHz by which the model's locking range is wider than the transistors'
+(signoff/pending, model_lockedge).
 
 At ff_cold every trim pass still solves its operating point only by source stepping (dynamic
 and true gmin stepping fail): signoff/pending, R16_margin.
 
-The code range against the corners (R11), free-running frequency at codes 0 and 127,
-injection off (bench `fcover`, project rows `fcover_code0` <= 4488 MHz and `fcover_code127`
->= 5113 MHz, 3 sigma of mismatch each side of the target), sign-off run 4, schematic core:
+The drawn core in the macro (design review R19, R23). Magic writes each gate finger as a
+device (the EX-OR's 124 MOS fingers, the T-F/F's 30); `layout/extract.tcl` merges each MOS
+device's parallel fingers into one instance (13 and 5), each finger's drain and source areas
+summed on its own node, keeps every npn13G2 as its own instance (the kit draws HBT mismatch
+once an instance) and leaves out the shorted dummies; the sign-off matches it against the
+schematic and checks that it keeps Magic's capacitance. Free-running frequency, injection
+off (bench fcover; the rows read codes 0 and 127):
 
-| corner | f at code 0 | f at code 127 | rows (<= 4488 / >= 5113 MHz) |
-|---|---|---|---|
-| tt | 3765.6 MHz | 6861.9 MHz | met / met |
-| ss_cold | 3079.0 MHz | 5904.6 MHz | met / met |
-| ss_hot | 3175.8 MHz | 5443.2 MHz | met / met |
-| ff_cold | 4516.3 MHz | 8724.5 MHz | missed by 28 MHz / met |
-| ff_hot | 4664.0 MHz | 7960.7 MHz | missed by 176 MHz / met |
+| corner | code 0 | code 64 | code 127 | source |
+|---|---|---|---|---|
+| tt | 3609.1 MHz | 4983.9 | 6482.8 | sign-off run 10, merged |
+| ss_cold | 2975.0 | 4226.6 | 5620.7 | sign-off run 10, merged |
+| ss_hot | 3040.9 | 4082.7 | 5154.3 | sign-off run 10, merged |
+| ff_cold | 4335.2 | 6142.8 | 8230.9 | sign-off run 10, merged |
+| ff_hot | 4415.7 | 5882.7 | 7440.4 | sign-off run 10, merged |
+| tt | 3609.8 | 4984.4 | 6482.1 | Magic's own extraction (`-D pex=`) |
+| ss_hot | 3041.3 | 4082.9 | 5154.0 | Magic's own extraction (`-D pex=`) |
 
-The schematic T-F/F runs about 4 % above its drawn layout (its MIMs are sized for the drawn
-wiring); the drawn T-F/F alone meets both bounds at every corner (below).
+Both fcover rows are met at every corner on the drawn core (on the schematic core code 0 read
+4516.3 and 4664.0 MHz at ff_cold and ff_hot, over 4488: the schematic T-F/F runs about 4 %
+above its layout, whose wiring its MIMs are sized for). One lock run at 40 mVpp on each
+extraction (`signoff sim signoff/tanlock.toml lock --corner C --at vin_pp=0.04`, with and
+without `-D pex=`, 2026-12-23, before the lock transient's change of method below, so at the
+gear method, 2 ps):
+
+| corner, extraction | code | f_fr (MHz) | step (MHz) | period error (%) | drift (UI) | DDJ (ps) | swing (mV) | CKDIV (MHz) | core-seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, merged | 60 | 4892.1 | 22.84 | 0.00588 | 0.00195 | 1.345 | 226.8 | 153.11 | 199 |
+| tt, Magic's | 60 | 4892.5 | 22.84 | 0.00618 | 0.00193 | 1.341 | 229.5 | 153.11 | 376 |
+| ss_hot, merged | 112 | 4902.8 | 17.18 | 0.00205 | 0.00173 | 1.368 | 142.3 | 153.12 | 254 |
+| ss_hot, Magic's | 112 | 4902.6 | 17.18 | 0.00206 | 0.00174 | 1.382 | 144.2 | 153.06 | 348 |
 
 Sigma of the untrimmed frequency (R11), 10 mismatch samples at tt (`signoff sim
 signoff/tanlock.toml fcover --corner tt --samples 10`, 2026-12-22, schematic core, first
@@ -106,10 +127,14 @@ share law): 111 MHz (2.8 %) at code 0 and 91 MHz (1.45 %) at code 127. The T-F/F
 with ideal tails (bench `tff_fr`, 10 samples, three T-F/Fs a sample) gives 1.0-1.15 %; the
 rest comes from outside the T-F/F and is not isolated yet (pending, sigma_cut).
 
-The drawn T-F/F and EX-OR (signoff/tff.toml, signoff/xor.toml; sign-off run 4): DRC clean
-(KLayout, one thread), LVS matched, extracted with capacitance only, and their own rows met
-at five corners: the T-F/F's free-running frequency with ideal tails at codes 0, 64, 127
-(extracted, sign-off run 4: code 0 at 3003.6-4377.9 MHz, the fastest at ff_hot; code 127 at 5194.8-8211.3 MHz, the slowest at ss_hot: 4.8995 GHz inside with 522 and 295 MHz to spare), the EX-OR's pulse asymmetry 0.57-0.92 ps against 2 ps and widths 46.6-49.0 ps.
+The drawn T-F/F and EX-OR alone (signoff/tff.toml, signoff/xor.toml; sign-off run 10): DRC
+clean (KLayout, one thread), LVS matched, extracted with capacitance only (the merged netlist
+of `make pex`), and their own rows met at five corners: the T-F/F's free-running frequency
+with ideal tails at code 0 3003.1-4377.4 MHz (the fastest at ff_hot) and at code 127
+5195.0-8212.9 MHz (the slowest at ss_hot): 4.8995 GHz inside with 522 and 296 MHz to spare;
+the EX-OR's pulse asymmetry 0.61-0.80 ps against 2 ps and widths 46.3-48.7 ps, read 25 ns
+after its supplies ramp up (the npn13G2's thermal time constant is about 5 ns:
+doc/failures.md).
 The first extraction of the T-F/F ran 4.3-5.3 % slow at tt and ss_hot (11.4-11.6 fF of
 wiring per timing node); its timing MIMs went from 10.75 to 10.4 um a side to take that back
 (R14). Layouts: doc/tff_layout.png, doc/xor_layout.png.
@@ -127,7 +152,7 @@ The misses are on signoff/pending.
 DAC (bench `dacout`, five corners, 2026-12-22, before the share change): output current at
 0.25 V within 0.52-1.50 % of that at 0.8 V (R10: 2 %); latch total 0.996-1.061 mA after the
 copy's cascode (was 0.905-1.202 mA); TINJ 0.0996-0.1060 mA. Loop stability on the final DAC:
-sign-off run 4 above.
+sign-off run 10 above.
 
 ## Calibration logic and phase model
 
@@ -155,21 +180,20 @@ the front end from the data pins for latency and pulse width, and two locked run
 data for the injection strength and phase; a third locked run, outside the fit, checks it).
 The comparison with transistors: doc/model.md, section Against transistors.
 
-Results: bench `model` (sign-off run 6; cal.sv driving the model with the corner's block
+Results: bench `model` (sign-off run 10; cal.sv driving the model with the corner's block
 runs, one calibration from reset, then PRBS7 and 31 identical digits) ends on the best code
-at all five corners in 41.59-41.61 us, and drifts 0.0154-0.0686 UI through the digits (the
-most at ff_cold, where the code reached sits 11.6 MHz above the target in the model's
-table). Its block runs: EX-OR latency 7.6-11.8 ps, pulse 47.6-48.9 ps, omega_l 5.8-11.3e9
-rad/s (the least at ss_hot), static shift -0.07 to -0.41 MHz; the model with these lands
-within 0.013 rad of the transistor block's locked phase at +-30 MHz and at +90 MHz, a
-detuning outside the fit; 112-159 core-seconds of ngspice a corner (make model_params, about
-2 core-minutes a corner with the front end). Bench `calbench`
-(sign-off run 4; the self-checking testbench on the five corner tables and the two edge
+at all five corners in 41.59-41.62 us, and drifts 0.0190-0.0588 UI through the digits (the
+most at ff_cold). Its block runs, made on 2026-12-23 from the drawn T-F/F and EX-OR
+(`make -j3 model_params`): front-end latency 33.1-49.2 ps and pulse 38.8-56.7 ps from the data
+pins, omega_l 5.19-11.23e9 rad/s (the least at ss_hot), static shift +0.02 to +0.23 MHz; the
+check of the fit against a third locked run (0.013 rad at +-30 and +90 MHz on the schematic
+core's parameters) was not read again for these; about 2 core-minutes a corner with the front
+end. Bench `calbench` (sign-off run 10, the same as run 4; the self-checking testbench on the five corner tables and the two edge
 tables: a full calibration, en falling mid-search, rst_n mid-search and a restart, CKDIV
 stuck low) fails no check and leaves no output bit X or Z at any clock edge after reset.
 The planted logic fault (tests/faults/cal_keep_rule_slip.patch: the keep rule's comparison
 reversed) fails 21 checks over the seven tables and is caught by the cal_bench row (sign-off
-run 4). Bench `calflow` (sign-off run 4; the
+run 4; caught again in run 10). Bench `calflow` (sign-off runs 4 and 10, the same figures; the
 stock OpenROAD flow on sg13g2_stdcell, CORNERS slow fast, then OpenSTA at each Liberty alone
 with 5 % derates early and late; REFCLK 6.531 ns, CKDIV 3.5 ns, asynchronous to each other):
 0 violations after detailed routing; setup / hold slack 0.776 / 0.259 ns at slow and
@@ -199,52 +223,74 @@ The review's proposal (1 ns of settling, 8 cycles, a coarser step) reads up to +
 (1 ps) or -16 MHz (gear, 2 ps) off, because the macro's frequency still drifts for
 nanoseconds after the start (doc/failures.md).
 
-The search itself no longer bisects. It reads codes 32 and 96, then steps by the secant of
-its two latest readings to 4899.5 MHz, rounded and kept inside the bracket of codes read at
-or below and above the target (the bracket's midpoint where the two readings do not rise
-with code), until the bracket closes on two neighbouring codes; both then hold 16-cycle
-readings and the nearer to the target is kept, which on a rising f(code) is the binary
-search's decision and pair. A search pass may decide on the first 8 cycles (below about
-4857 MHz 16 cycles do not fit in 5.5 ns); only 16-cycle readings choose the code and give
-the step. The binary search stays as the reference (benches/include/trim_binary.spice):
-bench trimcheck runs both on the same corner and mismatch sample (`make -j2 trimcheck`,
-2026-12-23, drawn core, run folders build/work/trimcheck-*, summary
-build/trimcheck/summary.txt; 45 core-minutes for 15 runs):
+The search itself no longer bisects. It reads codes 32 and 96 coarsely (the trapezoidal
+method at 4 ps, to 3.6 ns, 8 cycles after 1 ns: about half a pass's cost), then steps by the
+secant of its two latest readings to 4899.5 MHz, rounded and kept inside the bracket of codes
+read normally at or below and above the target (the bracket's midpoint where the two readings
+do not rise with code), until the bracket closes on two neighbouring codes; both then hold
+16-cycle readings and the nearer to the target is kept, which on a rising f(code) is the
+binary search's decision and pair. A coarse reading only aims the secant: it neither moves the
+bracket nor counts as the code's reading. A normal search pass may decide on the first 8
+cycles (below about 4857 MHz 16 cycles do not fit in 5.5 ns); only 16-cycle readings choose
+the code and give the step. The binary search stays as the reference
+(benches/include/trim_binary.spice): bench trimcheck runs both on the same corner and mismatch
+sample (`make -j2 trimcheck`, 2026-12-23, drawn core, run folders build/work/trimcheck-*,
+summary build/trimcheck/summary.txt; 44.7 core-minutes for 15 runs):
 
-| run | code (binary = secant) | simulated passes, binary / secant | f_fr at the code (MHz) |
+| run | code (binary = secant) | simulated passes, binary / secant (coarse + normal) | f_fr at the code (MHz) |
 |---|---|---|---|
-| tt | 60 | 7 / 5 | 4892.09 |
-| ss_cold | 95 | 7 / 4 | 4902.65 |
-| ss_hot | 112 | 7 / 4 | 4902.84 |
-| ff_cold | 21 | 7 / 4 | 4888.89 |
-| ff_hot | 22 | 7 / 5 | 4899.64 |
-| tt, samples 1-10 (the seeds of the rows with 10 samples) | 63, 62, 59, 65, 64, 65, 65, 58, 61, 62 | 70 / 44 | 4888.90-4909.90 |
+| tt | 60 | 7 / 2 + 3 | 4892.09 |
+| ss_cold | 95 | 7 / 2 + 2 | 4902.65 |
+| ss_hot | 112 | 7 / 2 + 2 | 4902.84 |
+| ff_cold | 21 | 7 / 2 + 2 | 4888.89 |
+| ff_hot | 22 | 7 / 2 + 3 | 4899.64 |
+| tt, samples 1-10 (the seeds of the rows with 10 samples) | 63, 62, 59, 65, 64, 65, 65, 58, 61, 62 | 70 / 20 + 23 | 4888.90-4909.90 |
 
-Every run reached the binary search's code, with 66 simulated passes against 105 (37 %
-fewer). A lock run at tt (`signoff sim signoff/tanlock.toml lock --corner tt`, 2026-12-23,
-two runs in parallel) took 199 core-seconds a run against 235 with the binary search, with
-the same code and figures. tests/trim_test.tcl (`make unit`) runs both searches in ngspice on
-a stand-in clock whose frequency follows a known law of the code, against references computed
-from the law: rising, curved and MSB-step laws, the range's two ends, slow codes, a moving
-mismatch probe and the 12-simulation limit.
+Every run reached the binary search's code and reading, with 65 simulated passes against 105,
+30 of them coarse. The same check with codes 32 and 96 read normally (2026-12-23, 45 core-
+minutes) had also reached every code in 66 passes; a lock run at tt then took 199
+core-seconds against 235 with the binary search.
 
-CI: `bash .ci/run` took 30 min on 8 cores and 202 core-minutes in sign-off run 4 (12028 s
-user, 81 s system), and 30.5 min and 210 core-minutes in sign-off run 5 (12522 s user, 78 s
-system), with the model's block runs (about 13 core-minutes over five corners), against the
-budget of 200 (R15; signoff/pending, ci_budget). Sign-off run 6 (commit 6139ca8), with the
-block runs moved out to `make model_params`, took 39 min and 220 core-minutes (13091 s user,
-85 s system) while two other jobs of up to five ngspice runs shared the 8 cores, so its time
-is not comparable; sign-off run 7 (commit af648a5, the machine otherwise idle, with the
-temperature stretch at tt and the new tests) took 30.0 min and 202.6 core-minutes (12068 s
-user, 87 s system), the same verdicts. From its run folders' times (one core each): lock 20
-runs, 91 min in all; detune 10 runs, 45; freerun 15 runs, 31; startup 11; fcover, power 4
-each; stability 2; the rest (the drawn leaves' sign-off runs, calflow, faults, tests) about
-15. Sign-off run 3 had taken 431 core-minutes,
-most of it in ff_cold runs whose operating point failed at every trim pass. The drawn leaves'
-configurations take under 3 min each. Each
-bench's time a run, from its run folder's files at CI's full load (one core each): lock
-10 min, detune 11, power 10, freerun 4, startup 2, fcover 2, stability under 1; with other
-work beside them, a lock deck at ss_cold took 554 core-seconds and freerun 209 (2026-12-22).
+tests/trim_test.tcl (`make unit`) runs both searches in ngspice on a stand-in clock whose
+frequency follows a known law of the code, against references computed from the law: rising,
+curved and MSB-step laws, the range's two ends, slow codes (a coarse reading with too few
+crossings), the target at a coarsely read code, a moving mismatch probe and the
+12-simulation limit. One law puts two codes at a tie to 0.01 MHz, where the deck's binary
+search and the reference keep different codes: a listed miss (tie96), printed, not failed.
+
+The lock transient (45.2 ns, about two thirds of every lock, detune and power run) now runs
+by the trapezoidal method at a 3 ps maximum step instead of the gear method at 2 ps. Against
+the gear method at 1 ps, lock at 40 mVpp on the drawn core (direct ngspice runs of the decks
+of the clean-clone run of commit e5266ae, 2026-12-23):
+
+| corner, method and maximum step | period error (%) | drift (UI) | DDJ (ps) | core-seconds (whole run, with the trim) |
+|---|---|---|---|---|
+| tt, gear 1 ps (reference) | 0.00670 | 0.00199 | 1.2776 | 331 |
+| tt, gear 2 ps (before) | 0.00588 | 0.00195 | 1.3445 | 228 |
+| tt, trapezoidal 2 ps | 0.00670 | 0.00199 | 1.2780 | 209 |
+| tt, trapezoidal 3 ps (now) | 0.00635 | 0.00197 | 1.3058 | 183 |
+| tt, trapezoidal 4 ps | 0.01359 | 0.00092 | 1.3470 (the other lock state) | 173 |
+| ff_cold, gear 1 ps (reference) | 0.01029 | 0.00124 | 0.9885 | 353 |
+| ff_cold, gear 2 ps (before; the clean-clone run's own) | 0.01051 | 0.00118 | 1.0169 | |
+| ff_cold, trapezoidal 3 ps (now) | 0.01039 | 0.00117 | 0.9986 | 212 |
+
+The core-seconds are single runs with two to four others beside them, so they compare only
+roughly.
+
+CI: `bash .ci/run` on a clean clone (sign-off run 10, commit 07704c4, empty HOME, the machine
+otherwise idle) took 22 min 7 s on 8 cores and **142.8 core-minutes** (8492.5 s user, 73.8 s
+system): within the budget of 200, over the 130 that would leave room for the model's block
+runs in CI (signoff/pending, ci_budget). From its run folders (one core each, at CI's full
+load): lock 20 runs of 171-216 s, 63 min in all; detune 10 runs of 181-239 s, 33; startup 10
+runs of 61-95 s, 14; fcover 5 runs of 95-120 s, 9; power 211 s; stability 10 runs, 2; the
+drawn leaves' sign-off runs, the calibration flow and bench, the faults, the model and the
+tests about 19. Sign-off run 9 (commit 38e5d65, the same but for the coarse first readings)
+took 20 min 48 s and 137.4 core-minutes, and the clean-clone run of commit e5266ae (lock
+transient at gear 2 ps) 22 min 14 s and 144.0: from run to run at CI's full load the same
+work varies by about 4 %, as much as the coarse readings save. On the schematic core, with the
+binary search and the freerun bench, sign-off runs 4, 7 and 8 had taken 202, 202.6 and 200.8
+core-minutes. `make demo` from a clean clone (the build, then two lock runs in parallel) took
+2 min 43 s and 5.1 core-minutes (2026-12-23, commit 07704c4's content).
 
 Crossing corners (Tanlock specification, section Conditions; `make -j2 crossings`,
 2026-12-22, commit 6139ca8's circuits, 34 runs, about 19 core-minutes, run folders
@@ -277,9 +323,9 @@ corner, -40 / 0 / +40 MHz) locks from every start, spread at most 0.0001 UI modu
 
 Design review R11's mismatch at the hot corners (`make freerun_mc`: bench freerun with 5
 samples at ss_hot and at ff_hot, 2026-12-22, commit 370783e, run folders
-build/sweep/freerun_mc-*): ss_hot 4891.6-4908.1 MHz at codes 95-108, step 15.9-19.3 MHz;
-ff_hot 4889.5-4910.2 MHz at codes 9-16, step 22.5-24.3 MHz: every sample within the freerun
-row's 4879.5-4919.5 MHz.
+build/sweep/freerun_mc-*; schematic core, binary search; not rerun on the drawn core): ss_hot
+4891.6-4908.1 MHz at codes 95-108, step 15.9-19.3 MHz; ff_hot 4889.5-4910.2 MHz at codes
+9-16, step 22.5-24.3 MHz: every sample within the freerun row's 4879.5-4919.5 MHz.
 
 Block benches run by hand (`signoff sim signoff/tanlock.toml BENCH --corner C`); no row of
 the specification reads them:
@@ -290,7 +336,7 @@ the specification reads them:
 | settle (second review, case 1) | bias, DAC and T-F/F, injection off; code 64 to 96 and 64 to 32 | within 2 MHz of the final frequency after 23.0 / 23.6 ns (tt) and 28.7 / 31.6 ns (ss_hot); within 0.006 MHz 100 ns after the step (2026-12-21, first-cut DAC; not rerun) |
 | inbuf | input buffer, 40 mVpp and 1 Vpp | gain 31.2-40.9 dB, -3 dB 9.35-13.7 GHz, no phase reversal at 1 Vpp; base-collector bias 0.2895 V at 1 Vpp (ss_cold), five corners, 2026-12-22 |
 | div32 | divider and CML-to-CMOS at 3.5, 4.9, 7 GHz | divides by 32 at every corner; duty 46.7-49.4 %; 1.94-2.45 mA from VCC; five corners, 2026-12-22 |
-| dacop | whole macro, operating point at codes 0, 16, 32, 64, 127 | see (1) above |
+| dacop | whole macro, operating point at codes 0, 16, 32, 64, 127 | run 2026-12-22 on the schematic core, not rerun; at ff_cold the operating point solves only by source stepping (signoff/pending, R16_margin) |
 
 ## Set-up and use
 
@@ -300,18 +346,24 @@ OpenROAD flow scripts under /opt/orfs/flow (or `$FLOW_HOME`), and `signoff` inst
 `.ci/run` installs make, Tcl, Icarus Verilog, ImageMagick and the DejaVu fonts from Debian
 packages where missing):
 
-    make demo      # the main job: the whole chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp
-                   # (two runs in parallel, about 10 min; prints the lock figures)
+    make demo      # the main job: draws and extracts the T-F/F and EX-OR, then the whole
+                   # chain locking to PRBS7 at tt, 40 mVpp and 1 Vpp, on the drawn core
+                   # (two runs in parallel; 2 min 43 s from a clean clone, 5.1 core-
+                   # minutes, 2026-12-23; prints the lock figures)
     bash .ci/run   # the tests: installs what they use, then `make test`
 
-`make test` netlists the xschem leaves, draws the layouts (Magic), runs the measurement
+`make test` netlists the xschem leaves, draws the layouts (Magic) and extracts them (`make
+pex`: the sign-off's extraction, MOS fingers merged by layout/extract.tcl), runs the measurement
 scripts' own tests (`make unit`), then `signoff run` on `signoff/tff.toml`,
 `signoff/xor.toml` and `signoff/tanlock.toml` (every bench at every corner and mismatch
 sample, and the planted faults), and prints `signoff/pending`. Longer sweeps outside CI, each
 with its results recorded above: `make soa`, `make -j5 model_params` and `make
-model_params_temp` (the phase model's block runs, committed under model/params), `make -j5
-lockrange`, `make startphase`, `make freerun_mc`, `make -j2 crossings`, `make plots`, `make
-model_startphase`, `make model_lockedges`.
+model_params_temp` (the phase model's block runs, committed under model/params), `make -j2
+trimcheck` (the secant trim search against the binary one), `make -j5 lockrange`, `make
+startphase`, `make freerun_mc`, `make -j2 crossings`, `make plots`, `make model_startphase`,
+`make model_lockedges`. Of these, model_params, model_params_temp, trimcheck, soa and
+freerun_mc simulate the drawn T-F/F and EX-OR; lockrange, startphase (signoff/blocks.toml) and
+crossings still simulate the schematics, and their recorded results predate the drawn core.
 
 The project's sign-off is the machine's `signoff` command, a tool that the project needs
 and does not contain. Its last line is its verdict, and only **SIGNOFF PASS** is signed off;
@@ -325,9 +377,9 @@ yet, with its reason and best figure.
 |---|---|
 | `cells/*.sch` | leaf cells (xschem): bias, inbuf, delay, xor, tff, dac, div2, cml2cmos |
 | `spice/` | the levels above: `div32.spice`, `tanlock.spice` (the macro) |
-| `layout/` | the drawn leaves, one Magic Tcl script each (`tff.tcl`, `xor.tcl`), and the scripts of their pictures |
+| `layout/` | the drawn leaves, one Magic Tcl script each (`tff.tcl`, `xor.tcl`), `extract.tcl` (their extraction with MOS fingers merged, `make pex`), and the scripts of their pictures |
 | `model/params/` | the phase model's parameters at each corner, generated by `make model_params` (block runs; do not edit) |
-| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim search; `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench), `model_params.tcl` (the model's block runs, bench `model_params` of signoff/model_params.toml, `make model_params`; `model_params/fit.tcl` the injection fit, `model_params/params.tcl` the parameter files and front-end readings, `model_params/modelrun.tcl` the model run beside a transistor run, `model_params/model_tb.sv` its testbench), `detunefig.tcl` (bench detune's figures and model_err_ui), `lockrange.tcl` and `startphase.sp` (block and sweep benches of signoff/blocks.toml: the PRBS7 locking range and centre shift, the data's start phase) |
+| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim searches (`trim.spice`, the secant search every whole-macro deck runs; `trim_binary.spice`, the binary one, bench `trimcheck`'s reference); `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench), `model_params.tcl` (the model's block runs, bench `model_params` of signoff/model_params.toml, `make model_params`; `model_params/fit.tcl` the injection fit, `model_params/params.tcl` the parameter files and front-end readings, `model_params/modelrun.tcl` the model run beside a transistor run, `model_params/model_tb.sv` its testbench), `detunefig.tcl` (bench detune's figures and model_err_ui), `lockrange.tcl` and `startphase.sp` (block and sweep benches of signoff/blocks.toml: the PRBS7 locking range and centre shift, the data's start phase) |
 | `rtl/cal.sv` | the start-up calibration (SystemVerilog) |
 | `model/tanlock_model.sv` | the timed phase model (doc/model.md) |
 | `flow/cal/` | the stock OpenROAD flow's configuration and constraints for `rtl/cal.sv` |
@@ -335,8 +387,9 @@ yet, with its reason and best figure.
 | `scripts/ftables.tcl` | writes the phase model's frequency tables (`tests/cases/ftable_*.txt`) |
 | `scripts/model_params_commit.tcl` | commits one corner's block-run parameters to model/params (`make model_params`) |
 | `scripts/plots.tcl`, `plots_lib.tcl`, `model_detune.tcl` | the datasheet's plots, doc/plots/*.png (`make plots`), and the model's locked phase against detuning for them |
+| `scripts/trimcheck_summary.tcl` | the summary of `make trimcheck` |
 | `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty; `calflow_read.tcl` reads its reports |
-| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl`, `model_params_test.tcl`, `plots_test.tcl`, `calflow_test.tcl` (the measurement scripts', the model's, its fit's and parameters', and the plots' tests), `faults/` (planted faults), `cases/` |
+| `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl`, `model_params_test.tcl`, `plots_test.tcl`, `lockrange_test.tcl`, `calflow_test.tcl`, `extract_test.tcl`, `trim_test.tcl` (the measurement scripts', the model's, its fit's and parameters', the plots', the extraction's and the trim searches' tests), `faults/` (planted faults), `cases/` (generated patterns and tables; hand-written inputs under `cases/extract/`, `cases/trim/`) |
 | `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `model_params.toml` (the phase model's block runs, make model_params), `blocks.toml` (block and sweep benches outside CI: lockrange, startphase), `crossings.toml`, `crossings_tff.toml`, `crossings_xor.toml` (the crossing corners, make crossings), `pending` |
 | `doc/datasheet.md` | the datasheet (pins, conditions, calibration sequence, results; plots not made yet) |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |

@@ -6,11 +6,12 @@ edge detector (IHP SG13G2, npn13G2 current-mode logic, 2.5 V). A 7-bit tail DAC,
 start-up by the calibration logic `cal`, puts its free-running frequency on target. There is
 no VCO, charge pump or loop filter.
 
-Every figure below names the run that made it. Sign-off runs 4 and 5 are clean-clone
-`.ci/run` runs of commits 56393ad and 03a8135 (README, Results); commit a2ea17b's run gave the
-same figures; sign-off run 6, of commit 6139ca8, adds the model against transistors. Transistor figures are on the schematic netlists of the macro's leaves unless
-marked extracted. The phase model's parameters are those of `make model_params`
-(model/params, block runs of 2026-12-22).
+Every figure below names the run that made it. Sign-off run 10 is the clean-clone `.ci/run`
+of commit 07704c4 (README, Results); earlier runs are named where a figure comes from one.
+Transistor figures of the whole macro simulate the drawn T-F/F and EX-OR extracted
+(capacitance only, MOS fingers merged) and the schematics of the other leaves. The phase
+model's parameters are those of `make model_params` (model/params, block runs of 2026-12-23
+on the drawn T-F/F and EX-OR).
 
 ## Pins
 
@@ -57,85 +58,86 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
    both CKDIV edges over 768 REFCLK cycles and keeps the bit if the count is at most 1536
    (the oscillator is then at or below 4.8995 GHz). After the LSB it measures the neighbouring
    code and keeps the nearer one.
-3. done and injen rise 41.6 us after en (bench model, five corners, sign-off run 5); the macro
+3. done and injen rise 41.6 us after en (bench model, five corners, sign-off run 10); the macro
    then locks to the data. A CKDIV that never toggles ends the search at code 127 with done.
 
 ## Results
 
 | figure | limit | result (five corners; mismatch 10 samples at tt) | run |
 |---|---|---|---|
-| free-running frequency at the code reached | 4879.5-4919.5 MHz | 4890.1-4903.0 MHz; 4889.2-4907.3 MHz in mismatch | run 4, freerun |
-| code reached | | tt 50, ss_cold 85, ss_hot 97, ff_cold 14, ff_hot 10; 49-56 in mismatch | run 4, freerun |
-| step to the next code | 7-26 MHz (project row) | 18.3-24.1 MHz; **28.3 MHz at ff_cold** (open) | run 4, freerun |
-| lock: mean period off 2 UI, 40 mVpp and 1 Vpp | <= 0.1 % | <= 0.0139 %; <= 0.0198 % in mismatch | run 4, lock |
-| lock: phase drift over the window | < 0.05 UI | <= 0.0028 UI; <= 0.0058 UI in mismatch | run 4, lock |
-| data-dependent jitter, 40 mVpp | <= 5 ps rms | 0.87-1.53 ps; 1.44-3.32 ps in mismatch | run 4, lock |
-| lock held at +-40 MHz detuning | <= 0.1 %, < 0.05 UI | <= 0.0122 %, <= 0.0033 UI | run 4, detune |
-| loop phase margin, codes 0 and 127 | >= 45 deg | 64.0-75.1 deg | run 4, stability |
-| oscillation start, codes 0 and 127 | <= 10 ns | 0.43-8.10 ns (8.10 ns at ff_hot, code 127) | run 4, startup |
-| total power, tt, locked to PRBS7 at 40 mVpp | <= 110 mW | 45.3 mW | run 4, power |
-| f at code 0 / 127, injection off | <= 4488 / >= 5113 MHz (project rows) | 3079.0-4664.0 / 5443.2-8724.5 MHz; code 0 **misses at ff_cold (4516.3) and ff_hot (4664.0)** on the schematic core (open) | run 4, fcover |
-| calibration: final code against the best code | <= 1 LSB | 0 LSB | run 5, model |
-| calibration time | <= 50 us | 41.59-41.61 us | run 5, model |
-| clock phase drift through 31 identical digits | <= 0.15 UI | 0.0154-0.0686 UI | run 6, model |
-| calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 4, calbench |
-| calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 4, calflow |
-| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 68.4 MHz (at 85 C; 52.9 MHz to the nearer edge) | run 8, model at tt (model/params/temp) |
-| model against transistors at +-40 MHz | <= 0.05 UI | 0.0128-0.0327 UI (tt 0.0192 / 0.0296 at +40 / -40 MHz) | run 6, detune (1) |
+| free-running frequency at the code reached | 4879.5-4919.5 MHz | 4888.9-4902.8 MHz; 4888.9-4909.9 MHz in mismatch | run 10, lock |
+| code reached | | tt 60, ss_cold 95, ss_hot 112, ff_cold 21, ff_hot 22; 58-65 in mismatch | run 10, lock |
+| step to the next code | 7-26 MHz (project row) | 17.2-22.8 MHz; **27.4 MHz at ff_cold** (open); 20.4-23.7 MHz in mismatch | run 10, lock |
+| lock: mean period off 2 UI, 40 mVpp and 1 Vpp | <= 0.1 % | <= 0.0130 %; <= 0.0185 % in mismatch | run 10, lock |
+| lock: phase drift over the window | < 0.05 UI | <= 0.0020 UI; <= 0.0049 UI in mismatch | run 10, lock |
+| data-dependent jitter, 40 mVpp | <= 5 ps rms | 1.00-1.32 ps; 1.18-4.83 ps in mismatch | run 10, lock |
+| CKDIV over the lock window (project rows) | 153.0097-153.2090 MHz | 153.093-153.128 MHz; 153.075-153.127 MHz in mismatch | run 10, lock |
+| lock held at +-40 MHz detuning | <= 0.1 %, < 0.05 UI | <= 0.0103 %, <= 0.0024 UI | run 10, detune |
+| loop phase margin, codes 0 and 127 | >= 45 deg | 64.0-75.1 deg | run 10, stability |
+| oscillation start, codes 0 and 127 | <= 10 ns | 0.46-9.21 ns (9.21 ns at ff_hot, code 127) | run 10, startup |
+| total power, tt, locked to PRBS7 at 40 mVpp | <= 110 mW | 45.3 mW | run 10, power |
+| f at code 0 / 127, injection off | <= 4488 / >= 5113 MHz (project rows) | 2975.0-4415.7 / 5154.3-8230.9 MHz | run 10, fcover |
+| calibration: final code against the best code | <= 1 LSB | 0 LSB | run 10, model |
+| calibration time | <= 50 us | 41.59-41.62 us | run 10, model |
+| clock phase drift through 31 identical digits | <= 0.15 UI | 0.0190-0.0588 UI | run 10, model |
+| calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 10, calbench |
+| calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 10, calflow |
+| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 10.9 MHz (at 85 C) | run 10, model at tt (model/params/temp) |
+| model against transistors at +-40 MHz | <= 0.05 UI | 0.0144-0.0327 UI (tt 0.0208 / 0.0310 at +40 / -40 MHz) | run 10, detune (1) |
 
-(1) Sign-off run 6 is the clean-clone `.ci/run` of commit 6139ca8: bench detune's post script
-(benches/detunefig.tcl) runs the phase model beside each transistor run with the parameters
-of model/params. Run 6 gave the same transistor figures as run 4 and model figures as run 5
-to the digits shown, but for cid, which takes the front end's latency and pulse width now.
+(1) Bench detune's post script (benches/detunefig.tcl) runs the phase model beside each
+transistor run with the parameters of model/params.
 
-The drawn T-F/F and EX-OR alone, extracted (signoff/tff.toml, signoff/xor.toml, run 4): the
-T-F/F with ideal tails runs 3003.6-4377.9 MHz at code 0 and 5194.8-8211.3 MHz at code 127;
-the EX-OR's pulse asymmetry and width meet their rows at five corners.
+The drawn T-F/F and EX-OR alone, extracted (signoff/tff.toml, signoff/xor.toml, run 10): the
+T-F/F with ideal tails runs 3003.1-4377.4 MHz at code 0 and 5195.0-8212.9 MHz at code 127;
+the EX-OR's pulse asymmetry (0.61-0.80 ps) and widths (46.3-48.7 ps) meet their rows at five
+corners.
 
 Clock amplitude, locked to PRBS7 at the code reached (clock_swing_mv: each window cycle's
 peak-to-peak of v(CKP) - v(CKN), averaged over the lock window's 128 cycles; 50 fF a side):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|
-| 40 mVpp / 1 Vpp (mV differential) | 244.6 / 244.6 | 231.6 / 231.6 | 168.2 / 168.2 | 291.7 / 291.6 | 236.2 / 236.3 | 231.9-268.0 |
+| 40 mVpp / 1 Vpp (mV differential) | 226.9 / 226.8 | 215.4 / 215.3 | 142.5 / 142.5 | 274.4 / 274.3 | 216.7 / 216.7 | 220.6-248.6 |
 
-(bench lock's post script, benches/lockfig.tcl: sign-off run 8, the clean-clone `.ci/run` of
-commit d0676c2; first read by hand on the lock runs of commit 18a2b73, the same figures.) At
-code 127 at ff_hot, far from any code reached, the free-running clock swings only about 51 mV
-(startup, sign-off run 3): the T-F/F is RC-limited at 7.9 GHz.
+(bench lock's post script, benches/lockfig.tcl: sign-off run 10.) At ss_hot the clock swings
+142.5 mV, under the 150 mVpp that div32 was tested at; CKDIV still divides by 32 there
+(the ckdiv rows). At code 127 at ff_hot, far from any code reached, the free-running clock
+swings only 47.5 mV (startup, run 10): the T-F/F runs at 7.44 GHz there.
 
-## Phase model parameters (make model_params, model/params, 2026-12-22)
+## Phase model parameters (make model_params, model/params, 2026-12-23, drawn T-F/F and EX-OR)
 
-| corner | code cs | f_fr at cs (MHz) | latency from the pin (ps) | pulse (ps) | EX-OR alone: latency / pulse (ps) | omega_L (1e9 rad/s) | psi (rad) | shift (MHz) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 49 | 4881.6 | 37.16 | 47.51 | 9.53 / 48.29 | 9.014 | -3.021 | -0.26 |
-| ss_cold | 85 | 4906.0 | 42.01 | 55.10 | 10.76 / 47.72 | 8.977 | -3.034 | -0.28 |
-| ss_hot | 96 | 4897.0 | 45.51 | 56.80 | 11.77 / 47.62 | 5.806 | -3.116 | -0.07 |
-| ff_cold | 12 | 4882.2 | 30.12 | 38.95 | 7.60 / 48.91 | 11.316 | -2.906 | -0.41 |
-| ff_hot | 11 | 4891.8 | 33.14 | 41.00 | 8.96 / 48.25 | 8.619 | -3.011 | -0.24 |
+| corner | f_fr at codes 0 / 64 / 127 (MHz) | latency from the pin (ps) | pulse (ps) | omega_L (1e9 rad/s) | psi (rad) | shift (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 3616.3 / 4987.4 / 6467.4 | 40.47 | 47.39 | 8.575 | -3.110 | +0.13 |
+| ss_cold | 3004.0 / 4244.9 / 5621.9 | 45.47 | 55.01 | 8.416 | -3.119 | +0.02 |
+| ss_hot | 3033.9 / 4091.9 / 5175.9 | 49.15 | 56.74 | 5.194 | 3.073 | +0.20 |
+| ff_cold | 4359.1 / 6146.4 / 8181.9 | 33.10 | 38.79 | 11.227 | -2.975 | +0.18 |
+| ff_hot | 4375.7 / 5871.3 / 7377.2 | 36.33 | 40.86 | 8.205 | -3.109 | +0.23 |
 
 The latency and pulse width that the model uses are the front end's: from each PRBS7
 transition at the data pins (40 mVpp) through the input buffer, the delay cell and the
-EX-OR to the EX-OR's output pulse. The EX-OR alone, driven by ideal edges, gives the fit of
-omega_L and psi. f_fr at codes 0, 32, 64, 96 and 127 is in each file and in the plot below.
+EX-OR to the EX-OR's output pulse. The EX-OR driving the T-F/F gives the fit of omega_L and psi
+(the EX-OR alone's latency and pulse are not tabulated for these parameters). f_fr at codes 0, 32, 64, 96 and 127 is in each file and in the plot below.
 The model's equation and definitions: doc/model.md.
 
 ## Plots
 
 Made by `make plots` (scripts/plots.tcl, with scripts/model_detune.tcl for the model's
-curves) from the run folder of the clean-clone sign-off run of commit 18a2b73 and the model's
-parameter files of 2026-12-22 (model/params). The clock phase and the DDJ follow the
+curves) from the run folder of sign-off run 10 (commit 07704c4, drawn T-F/F and EX-OR) and the
+model's parameter files of 2026-12-23 (model/params). The clock phase and the DDJ follow the
 specification's Definitions and benches/lockfig.tcl; the script checks its own mean phase,
 lock-window start and DDJ against each lock run's post.log before it plots.
 
 | plot | shows |
 |---|---|
-| ![](plots/fr_code.png) | free-running frequency against code at the five corners: the trim search's readings (markers; passes that read 0, below the target, as open markers on the axis), the model's table (lines), the 4899.5 MHz target |
-| ![](plots/lock_transient.png) | clock phase of every rising crossing (UI, unwrapped, anchored at the lock window's first crossing) against time from data start, tt, 40 mVpp and 1 Vpp, lock window shaded (window means 1.139 and 1.088 UI) |
-| ![](plots/phase_detune.png) | locked mean clock phase modulo 1 UI against detuning (bit rate / 2 - f_fr), five corners: bench detune at -40 and +40 MHz (filled), the 40 mVpp lock runs at their own detuning, -3.5 to +9.4 MHz (open), and the model at the detune runs' codes from -150 to +150 MHz where it holds lock (lines; its edges: doc/model.md, section Lock edges) |
-| ![](plots/ddj.png) | histogram of the lock window's crossings against the fitted 1-UI grid, tt, 40 mVpp: 129 rising and 128 falling crossings, 1.32 ps rms |
+| ![](plots/fr_code.png) | free-running frequency against code at the five corners: the trim search's normal readings in bench lock at 40 mVpp (markers; its two coarse readings left out; passes that read 0 as open markers on the axis, none here), the model's table (lines), the 4899.5 MHz target |
+| ![](plots/lock_transient.png) | clock phase of every rising crossing (UI, unwrapped, anchored at the lock window's first crossing) against time from data start, tt, 40 mVpp and 1 Vpp, lock window shaded (window means 0.186 and 1.134 UI) |
+| ![](plots/phase_detune.png) | locked mean clock phase modulo 1 UI against detuning (bit rate / 2 - f_fr), five corners: bench detune at -40 and +40 MHz (filled), the 40 mVpp lock runs at their own detuning, -3.3 to +10.6 MHz (open), and the model at the detune runs' codes from -150 to +150 MHz where it holds lock (lines; its edges: doc/model.md, section Lock edges) |
+| ![](plots/ddj.png) | histogram of the lock window's crossings against the fitted 1-UI grid, tt, 40 mVpp: 129 rising and 128 falling crossings, 1.31 ps rms |
 
 ## Layout
 
 The drawn T-F/F (doc/tff_layout.png) and EX-OR (doc/xor_layout.png), DRC clean and LVS
-matched (run 4). The rest of the macro is not drawn yet.
+matched (run 10), and simulated extracted in every macro run. The rest of the macro is not
+drawn yet.

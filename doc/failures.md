@@ -414,3 +414,14 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   0.999 against 0.989 ps (gear 2 ps: 1.017). A run took 183 s against 228 s at gear 2 ps.
   The trapezoidal method at 4 ps locked tt in the other lock state with DDJ 1.347 ps: not
   taken.
+- **Result, and two more tries:** sign-off run 9 (commit 38e5d65) took 137.4 core-minutes.
+  The trim search's first two readings (codes 32 and 96) then went coarse (trapezoidal at
+  4 ps, to 3.6 ns, 8 cycles after 1 ns, about half a normal pass; make trimcheck: the binary
+  search's code at all 15 runs, 30 of 65 passes coarse): sign-off run 10 (commit 07704c4)
+  took 142.8 core-minutes, the same work varying by about 4 % from run to run at CI's full
+  load. Also tried and not taken: the lock transient at a relative tolerance of 1e-3 (the
+  same figures and steps: the 3 ps step bounds it), bench startup by the trapezoidal method
+  (t_osc 9.057 ns at ff_hot, code 127, as gear at 1 ps gives 9.058, at gear 2 ps's cost).
+  **Not met:** 130 core-minutes (the room left for the model's block runs); the budget of
+  200 holds. Three recorded attempts on the drawn core (secant search, trapezoidal lock
+  transient, coarse first readings): signoff/pending, ci_budget.
