@@ -94,7 +94,7 @@ device (the EX-OR's 124 MOS fingers, the T-F/F's 30); `layout/extract.tcl` merge
 device's parallel fingers into one instance (13 and 5), each finger's drain and source areas
 summed on its own node, keeps every npn13G2 as its own instance (the kit draws HBT mismatch
 once an instance) and leaves out the shorted dummies; the sign-off matches it against the
-schematic and checks that it keeps Magic's capacitance. Free-running frequency, injection
+schematic and checks that it keeps at least half of Magic's capacitance. Free-running frequency, injection
 off (bench fcover; the rows read codes 0 and 127):
 
 | corner | code 0 | code 64 | code 127 | source |
@@ -280,14 +280,19 @@ roughly.
 CI: `bash .ci/run` on a clean clone (sign-off run 10, commit 07704c4, empty HOME, the machine
 otherwise idle) took 22 min 7 s on 8 cores and **142.8 core-minutes** (8492.5 s user, 73.8 s
 system): within the budget of 200, over the 130 that would leave room for the model's block
-runs in CI (signoff/pending, ci_budget). From its run folders (one core each, at CI's full
+runs in CI. From its run folders (one core each, at CI's full
 load): lock 20 runs of 171-216 s, 63 min in all; detune 10 runs of 181-239 s, 33; startup 10
 runs of 61-95 s, 14; fcover 5 runs of 95-120 s, 9; power 211 s; stability 10 runs, 2; the
 drawn leaves' sign-off runs, the calibration flow and bench, the faults, the model and the
-tests about 19. Sign-off run 9 (commit 38e5d65, the same but for the coarse first readings)
-took 20 min 48 s and 137.4 core-minutes, and the clean-clone run of commit e5266ae (lock
-transient at gear 2 ps) 22 min 14 s and 144.0: from run to run at CI's full load the same
-work varies by about 4 %, as much as the coarse readings save. On the schematic core, with the
+tests about 19. **Sign-off run 11**, the clean-clone run of commit 464a951 (this README's
+figures and the plots' scripts changed, no bench or circuit), gave the same figures to the
+last digit in 17 min 10 s and **107.3 core-minutes** (6378.6 s user, 57.1 s system): lock 20
+runs of 129-194 s, detune 10 of 133-169 s, startup 10 of 47-65 s. Every run took about a
+quarter less time than in run 10, so the machine's speed moved, not the work. Sign-off run 9
+(commit 38e5d65, the same but for the coarse first readings) took 20 min 48 s and 137.4
+core-minutes, and the clean-clone run of commit e5266ae (lock transient at gear 2 ps) 22 min
+14 s and 144.0. So the same CI costs 107-143 core-minutes on this machine, under 130 in one
+of the three runs of the present decks (signoff/pending, ci_budget). On the schematic core, with the
 binary search and the freerun bench, sign-off runs 4, 7 and 8 had taken 202, 202.6 and 200.8
 core-minutes. `make demo` from a clean clone (the build, then two lock runs in parallel) took
 2 min 43 s and 5.1 core-minutes (2026-12-23, commit 07704c4's content).
