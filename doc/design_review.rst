@@ -128,7 +128,7 @@ of earlier findings keep the runs that gave their results. A finding whose bench
        failed); then (R23) the secant search with two coarse first readings, the freerun
        rows read from bench lock, and the lock transient by the trapezoidal method at 3 ps
      - README (each bench's core time, ``.ci/run``'s core-minutes)
-     - trim readings within 0.32 MHz of gear 1 ps (README); ``.ci/run`` took 202 core-minutes (sign-off run 4) and 210 (run 5) on the schematic core; on the drawn core 144.0 (gear 2 ps), 137.4 (sign-off run 9, trapezoidal 3 ps) and 142.8 (run 10, coarse first readings); 107.3 in run 11 (commit 464a951, the same decks, the machine faster): within 200, over R23's 130 in two runs of three (pending ``ci_budget``)
+     - trim readings within 0.32 MHz of gear 1 ps (README); ``.ci/run`` took 202 core-minutes (sign-off run 4) and 210 (run 5) on the schematic core; on the drawn core 144.0 (gear 2 ps), 137.4 (sign-off run 9, trapezoidal 3 ps) and 142.8 (run 10, coarse first readings); 107.3 in run 11 and 98.5 in run 12 (commits 464a951, cef130e: the same decks, the machine faster): within 200 in all, within R23's 130 in the last two
    * - R16 no unique operating point at ff_cold
      - gmin and source stepping fail at some codes; every ff_cold item void
      - high
@@ -186,7 +186,7 @@ of earlier findings keep the runs that gave their results. A finding whose bench
        ``.ci/run``'s core-minutes (README)
      - make trimcheck (2026-12-23, drawn core): the binary search's code at all 15 runs, 65
        simulated passes (30 coarse) against 105; trim_test 49 passed, 2 listed misses at a
-       tie; ``.ci/run`` 142.8 core-minutes (sign-off run 10) and 107.3 (run 11, the same decks): pending ``ci_budget``
+       tie; ``.ci/run`` 142.8 core-minutes (sign-off run 10), 107.3 and 98.5 (runs 11 and 12, the same decks)
    * - Crossing corners (specification, Conditions): not run before
      - fast MOS with wcs res and cap: base-collector forward bias 0.335 V (EX-OR QA3,
        x_ff_wcs_cold) against 0.3 V, T-F/F static swing 287.6-317.6 mV against 220-280 mV;

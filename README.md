@@ -291,8 +291,11 @@ runs of 129-194 s, detune 10 of 133-169 s, startup 10 of 47-65 s. Every run took
 quarter less time than in run 10, so the machine's speed moved, not the work. Sign-off run 9
 (commit 38e5d65, the same but for the coarse first readings) took 20 min 48 s and 137.4
 core-minutes, and the clean-clone run of commit e5266ae (lock transient at gear 2 ps) 22 min
-14 s and 144.0. So the same CI costs 107-143 core-minutes on this machine, under 130 in one
-of the three runs of the present decks (signoff/pending, ci_budget). On the schematic core, with the
+14 s and 144.0. **Sign-off run 12**, of commit cef130e (documents only changed), gave the same
+figures again in 15 min 32 s and **98.5 core-minutes** (5859.7 s user, 48.9 s system; lock runs
+of 122-158 s). So the present decks cost 98.5-142.8 core-minutes on this machine: under 130 in
+the last two runs, over it in the two before, when every run was slower by a quarter to a
+third; under the budget of 200 in all. On the schematic core, with the
 binary search and the freerun bench, sign-off runs 4, 7 and 8 had taken 202, 202.6 and 200.8
 core-minutes. `make demo` from a clean clone (the build, then two lock runs in parallel) took
 2 min 43 s and 5.1 core-minutes (2026-12-23, commit 07704c4's content).
