@@ -1,11 +1,4 @@
 Tanlock trim check: the secant trim search against the binary one, in one run
-* Block bench (no row of the specification): the whole chain with injection off, as bench
-* freerun, runs the binary trim search (include/trim_binary.spice, the reference) and then
-* the secant search that every whole-macro bench uses (include/trim.spice), on the same
-* corner and mismatch sample. Prints each one's code and free-running reading at it, the
-* difference of the codes (secant - binary; 0 for a rising f(code)), each one's simulations
-* (5.5 and 8.2 ns transients alike) and mismatch verdict (1: the probe never moved, R7).
-* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice

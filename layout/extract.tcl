@@ -1,21 +1,4 @@
 #!/usr/bin/env tclsh
-# The project's extraction of a drawn leaf: reads the sign-off's extraction (Magic's,
-# capacitance only, npn13G2 emitters connected, schematic ports and net names) and writes it
-# with each MOS device's gate fingers as one instance, which Magic writes one a finger.
-#   tclsh layout/extract.tcl IN OUT      (make pex: build/extracted/CELL.spice -> build/pex/CELL.spice)
-# Fingers merge when they have the same model, gate, bulk, l, width per finger and other
-# parameters, and the same drain/source pair in either orientation.
-# A merged instance of N fingers is written as w = N x w_finger with ng = N (m stays 1):
-#  - the kit's MOS draws delvto and factuo with a spread over sqrt(m*l*w), which is then
-#    that of the N fingers together, as with m = N;
-#  - the kit passes as, ad, ps and pd to PSP as the totals of the ng fingers ("no adjustment
-#    for ng"), whereas m multiplies them: with ng each node gets the plain sum of its
-#    fingers' areas and perimeters, and PSP sees the finger width w/ng as drawn;
-#  - it is the schematic's own form (w = total, ng = fingers).
-# Left alone: every npn13G2 stays its own instance (the kit draws HBT mismatch once an
-# instance, whatever Nx or m); MIMs, resistors and wiring capacitors pass through unchanged.
-# Left out: shorted dummies, MOS and npn13G2 with every terminal on one node, which carry
-# no current and no charge.
 
 proc fail {msg} { puts stderr "extract: $msg"; exit 1 }
 
@@ -90,6 +73,13 @@ proc mos_finger {where toks p model} {
 }
 
 # The merged instance of a group of fingers (the first finger's name and orientation).
+# A merged instance of N fingers is written as w = N x w_finger with ng = N (m stays 1):
+#  - the kit's MOS draws delvto and factuo with a spread over sqrt(m*l*w), which is then
+#    that of the N fingers together, as with m = N;
+#  - the kit passes as, ad, ps and pd to PSP as the totals of the ng fingers ("no adjustment
+#    for ng"), whereas m multiplies them: with ng each node gets the plain sum of its
+#    fingers' areas and perimeters, and PSP sees the finger width w/ng as drawn;
+#  - it is the schematic's own form (w = total, ng = fingers).
 proc merged_card {fingers} {
     set f0 [lindex $fingers 0]
     set D [dict get $f0 d]; set S [dict get $f0 s]
@@ -118,6 +108,12 @@ proc merged_card {fingers} {
 
 # Walk the cards: MOS fingers are grouped within each subcircuit and written at the place
 # of each group's first finger.
+# Fingers merge when they have the same model, gate, bulk, l, width per finger and other
+# parameters, and the same drain/source pair in either orientation.
+# Left alone: every npn13G2 stays its own instance (the kit draws HBT mismatch once an
+# instance, whatever Nx or m); MIMs, resistors and wiring capacitors pass through unchanged.
+# Left out: shorted dummies, MOS and npn13G2 with every terminal on one node, which carry
+# no current and no charge.
 set SLOT "\0slot"
 set outcards {}
 set groups [dict create]

@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# Summary of bench trimcheck's runs (`make trimcheck`): one line a corner or sample, from the
-# figures that each run printed in its run.log: both codes, their difference, both simulation
-# counts, both readings and mismatch verdicts; then the totals of the simulations. A run
-# without every figure, or with a garbled one, fails the summary (exit 1, nothing written).
-#   tclsh scripts/trimcheck_summary.tcl OUT LABEL=RUN_LOG ...
 proc fail {msg} { puts stderr "trimcheck_summary: $msg"; exit 1 }
 if {$argc < 2} { fail "usage: OUT LABEL=RUN_LOG ..." }
 set out [lindex $argv 0]

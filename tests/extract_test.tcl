@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Short tests of layout/extract.tcl, the merge of Magic's MOS gate fingers: hand-written
-# netlists in tests/cases/extract/*.spice with known answers, written into a scratch folder
-# (argument, default build/tests/extract).
-# Prints one line a case and ends with "N passed, M failed"; exits 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
 set extract [expr {[info exists ::env(EXTRACT)] ? $::env(EXTRACT) : [file join $here .. layout extract.tcl]}]

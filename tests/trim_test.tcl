@@ -1,25 +1,4 @@
 #!/usr/bin/env tclsh
-# Short tests of the trim searches (benches/include/trim.spice, the secant search, and
-# benches/include/trim_binary.spice, the binary one kept as its reference), in ngspice on a
-# stand-in clock whose frequency follows a known law of the code (tests/cases/trim/osc.spice),
-# with a start drift so that 8 cycles read higher than 16 (a few seconds):
-#   - each law's code, reading, step and simulation count against references computed here
-#     from the law itself (crossing times solved exactly): the binary search as the deck
-#     runs it, and the secant search pass by pass (every code read, in order);
-#   - rising laws: both searches keep the same code; the top (lo = 127) and the bottom
-#     (hi = 0) of the range; slow codes that need 8.2 ns, and a coarse first reading with
-#     too few crossings (a normal pass instead); a curved law; a falling step at the MSB (not
-#     monotonic), where the two may part; the target at a coarsely read code (32, 96), which
-#     the pair must read again normally;
-#   - the mismatch probe moving with the code: ok 0 from both; a law that needs more than
-#     12 simulations: ok 0 and the reason printed;
-#   - the secant search alone in a deck (as the whole-macro benches include it);
-#   - a deck without the mismatch probe: a failed measure, which voids a sign-off run;
-#   - the summary of `make trimcheck` (scripts/trimcheck_summary.tcl) on known logs; a
-#     missing or garbled figure, an inconsistent difference and a missing log fail.
-# Prints one line a case and ends with "N passed, M failed, K listed misses"; exits 1 on any
-# failure (a listed miss is printed as MISS and does not fail).
-#   tclsh tests/trim_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests trim]}]]

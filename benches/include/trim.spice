@@ -1,9 +1,6 @@
-* Trim search: injection off, the code whose simulated free-running frequency is nearest
-* 4899.5 MHz, by secant steps inside a bracket, then the bracket's two codes, the nearer kept
-* (the calibration's decisions; Tanlock specification, Definitions). Needs chain.spice's
-* VC6..VC0 (parameters c6v..c0v), injv and vdddc. Leaves code_final, ffr_mhz, fstep_mhz,
-* trim_ok and vbn_first (the mismatch probe at the first pass), the chosen code applied
-* (alterparam + reset) and the method back at gear.
+* Needs chain.spice's VC6..VC0 (parameters c6v..c0v), injv and vdddc. Leaves code_final,
+* ffr_mhz, fstep_mhz, trim_ok and vbn_first (the mismatch probe at the first pass), the
+* chosen code applied (alterparam + reset) and the method back at gear.
 * The bracket: lo, the largest code read at or below the target, hi, the smallest read above
 * it (-1 and 128 while unknown). Passes 1 and 2 read codes 32 and 96 coarsely; each later
 * pass reads the secant of the two latest readings to the target, rounded and clamped into

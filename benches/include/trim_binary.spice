@@ -1,11 +1,6 @@
-* Binary trim search, kept as the reference of bench trimcheck (the search that include/trim.spice
-* replaced): injection off, binary search from the MSB on the simulated free-running
-* frequency, then the search result and its neighbour, the nearer kept (the calibration's
-* decisions; Tanlock specification, Definitions). Needs chain.spice's VC6..VC0 (parameters
-* c6v..c0v), injv and vdddc. Leaves bin_code_final, bin_ffr_mhz, bin_fstep_mhz, bin_trim_ok
-* and bin_sims (simulations run), every name its own, so that include/trim.spice can run in
-* the same deck; it applies its final code (alterparam + reset, method gear) only when the
-* deck sets bin_apply before including it. Echo lines start "trim_binary:".
+* Names of its own (bin_*, echo lines "trim_binary:"), so that include/trim.spice can run
+* in the same deck; it applies its final code (alterparam + reset, method gear) only when
+* the deck sets bin_apply before including it.
 * Each reading is the freerun definition's: 16 cycles from the first rising crossing after
 * 2 ns, by the trapezoidal method at 2 ps, whose phase error (w h)^2/12 equals the gear
 * method's at 1 ps, (w h)^2/3: the two read within 0.32 MHz of each other at codes 0, 64

@@ -1,10 +1,5 @@
-* Stand-in for the whole chain in the trim searches' tests: the parameters and names that
-* the searches use (c6v..c0v, injv, vdddc; nodes ckp, ckn; probe xdut.vbn), with a clock
-* whose frequency follows a known law of the code. The deck that includes this gives the law:
-*   f(code) = f0 + k code + q code^2 + g msb  (MHz; msb: bit 6 of the code)
-* and the start drift: the clock runs at f (1 + a exp(-t/tau)), so that a window read early
-* reads high, as the macro's does after its start kick. The mismatch probe reads
-* vbn0 + vbnk code (a search must see vbnk != 0 as a moved sample).
+* Stand-in clock for tests/trim_test.tcl: f = f0 + k code + q code^2 + g msb (MHz), running
+* fast by a exp(-t/tau) after the start; the probe xdut.vbn reads vbn0 + vbnk code.
 .param vddd = 1.2
 .csparam vdddc = {vddd}
 .param c6v = 0 c5v = 0 c4v = 0 c3v = 0 c2v = 0 c1v = 0 c0v = 0 injv = 0

@@ -142,7 +142,7 @@ wiring per timing node); its timing MIMs went from 10.75 to 10.4 um a side to ta
 ![T-F/F layout](doc/tff_layout.png)
 
 Safe operation (bench `soa`, `make soa`, whole macro, PRBS7 at 1 Vpp, codes 0 and 127, five
-corners, 2026-12-22, on the DAC before its share change; no row of the specification reads
+corners, 2026-12-22, schematic core, on the DAC before its share change; not rerun on the drawn core; no row of the specification reads
 it): base-collector forward bias at most 0.283 V; LV MOS at most 1.337 V (ff_cold, the
 divider's output inverter, against 1.32 V); least two-level tail 0.513 V at ss_cold (R6:
 0.30 V); npn Vce up to 1.848 V in the delay cell (against 1.6 V); T-F/F static swing

@@ -428,3 +428,12 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   machine's speed varies more than these cuts. 130 core-minutes (the room left for the
   model's block runs) is met in the last two runs and missed in runs 9 and 10; the budget of
   200 holds in all.
+
+## rebuilt: hand-written test cases under the generated patterns' name
+- **What:** the clean-clone `.ci/run` of commit e5266ae failed the sign-off's rebuilt check:
+  tests/cases/*.spice held 8 files against the 2 that scripts/patterns.tcl writes.
+- **Cause:** the extraction's and the trim searches' hand-written test netlists were put
+  beside the generated PRBS7 and CID patterns, whose committed copies that check compares
+  with a fresh build.
+- **Fix:** they moved to tests/cases/extract/ and tests/cases/trim/ (commit 38e5d65); the check
+  is unchanged. Sign-off runs 9-12: rebuilt 9 of 9 passed.
