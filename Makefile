@@ -9,6 +9,8 @@
 #                  -> model/params/CORNER.txt (committed; benches model and detune read them)
 #   make -j2 trimcheck      the secant trim search against the binary one (five corners, 10
 #                  samples at tt) -> build/trimcheck/summary.txt
+#   make lock_mc   bench lock at tt and ss_hot, 10 mismatch samples each of a seed CI does not
+#                  use: each sample's code, DDJ and duty error
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -21,7 +23,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(filter-out extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout pex patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck clean
+.PHONY: all netlist layout pex patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck lock_mc clean
 all: netlist layout pex
 
 SIGNOFF := signoff
@@ -176,6 +178,24 @@ startphase: netlist
 freerun_mc: netlist pex
 	for c in ss_hot ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) freerun --corner $$c --samples 5 --out build/sweep/freerun_mc-$$c || exit 1; done
+
+# Design review R22: bench lock at tt and at ss_hot, 40 mVpp, 10 mismatch samples each of seed
+# 1001 (a draw that CI's rows, seeds 1-10, do not make), on the drawn core; one run folder a
+# corner, LM_JOBS runs at a time. Prints each sample's code, DDJ and duty error from its run
+# folder and fails on a run without them. About 25 core-minutes a corner.
+LM_CORNERS := tt ss_hot
+LM_JOBS    ?= 4
+lock_mc: $(addprefix lock_mc-,$(LM_CORNERS))
+lock_mc-%: netlist pex
+	@mkdir -p build/sweep
+	$(SIGNOFF) sim $(CONFIG) lock --corner $* --samples 10 --seed 1001 --at vin_pp=0.04 \
+	  -j $(LM_JOBS) --out build/sweep/lock_mc-$* > build/sweep/lock_mc-$*.log 2>&1; \
+	  status=$$?; for d in build/sweep/lock_mc-$*/spec/lock/$*_vin_pp_0.04*; do \
+	  c=$$(sed -n 's/^code = //p' $$d/run.log); \
+	  j=$$(sed -n 's/^ddj_rms_ps = //p' $$d/post.log 2>/dev/null); \
+	  e=$$(sed -n 's/^duty_err_ps = //p' $$d/post.log 2>/dev/null); \
+	  if [ -z "$$c" ] || [ -z "$$j" ] || [ -z "$$e" ]; then echo "$$d: no figures"; status=1; fi; \
+	  echo "$$(basename $$d) code $$c ddj_rms_ps $$j duty_err_ps $$e"; done; exit $$status
 
 soa: netlist layout pex
 	for c in tt ss_cold ss_hot ff_cold ff_hot; do for k in 0 127; do \

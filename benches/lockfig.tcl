@@ -7,7 +7,8 @@
 #   power.txt     (bench power only) wrdata of the total power: lines "time value"
 #   lock_div.txt  (bench lock only) wrdata of v(ckdiv) - VDDD/2: lines "time value"
 # Prints period_err_pct, phase_drift_ui, ddj_rms_ps (the rows' figures) and, for the
-# record, mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI),
+# record, duty_err_ps (the clock's duty error: half the difference between the mean offsets of
+# the rising and of the falling crossings from the fitted grid, signed), mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI),
 # window_start_ns and clock_swing_mv (the clock amplitude, a datasheet figure of the Tanlock
 # architecture: the mean over the window's 128 cycles of each cycle's peak-to-peak of vd, its
 # highest sample less its lowest, in mV differential). Exits 1, printing no figure, on any missing file, unread line or a
@@ -130,6 +131,11 @@ set m [mean $dev]
 set ss 0.0
 foreach x $dev { set ss [expr {$ss + ($x - $m)**2}] }
 set ddj [expr {sqrt($ss/[llength $dev])*$ui*1e12}]
+# Duty error: half of (mean rising deviation - mean falling deviation), over each cycle's
+# rising crossing (the first 128 of the 129 at the head of dev) and its falling one.
+# Positive: the rising crossings sit late on the grid and the falling ones early.
+set nr [llength $w]
+set duty [expr {([mean [lrange $dev 0 $nr-2]] - [mean [lrange $dev $nr end]])/2.0*$ui*1e12}]
 
 if {[file exists [file join $dir power.txt]]} {
     set prow [numbers [file join $dir power.txt] 2]
@@ -167,6 +173,7 @@ if {[file exists [file join $dir lock_div.txt]]} {
 puts [format "period_err_pct = %.5f" $perr]
 puts [format "phase_drift_ui = %.5f" $drift]
 puts [format "ddj_rms_ps = %.4f" $ddj]
+puts [format "duty_err_ps = %.4f" $duty]
 puts [format "mean_phase_ui = %.4f" $mphase]
 puts [format "window_start_ns = %.4f" [expr {($t0 - $tdata)*1e9}]]
 puts [format "clock_swing_mv = %.1f" $swing]

@@ -30,10 +30,10 @@
 # unparsed value, an inner point that does not lock at 0 MHz or an outer point that locks
 # exits non-zero.
 #
-# Run as a command bench of signoff (cell tff: $SIGNOFF_HEADER holds the corner's models and
-# parameters, $SIGNOFF_NETLIST the tff); the EX-OR, the bias cell, the input buffer and the
-# delay cell come from the library's schematic netlists, build/netlist/CELL.spice, unless the
-# netlist holds them. About 20 ngspice runs a corner.
+# Run as a command bench of signoff ($SIGNOFF_HEADER holds the corner's models and parameters,
+# $SIGNOFF_NETLIST the leaves that the bench entry's cell lists, the drawn ones extracted); a
+# leaf of tff, xor, bias, inbuf and delay that it does not hold comes from the schematic
+# netlists, build/netlist/CELL.spice. About 20 ngspice runs a corner.
 
 # ---- measurement and search (tests/lockrange_test.tcl) ---------------------------------------
 # Every proc raises a Tcl error on a missing or garbled input; none returns a default.

@@ -182,28 +182,30 @@ proc freq_meas {tag td} {
 proc fmt {x} { return [format %.6g $x] }
 
 # ---- 1: frequency table ----------------------------------------------------------------------
-set body "$supplies$biascell"
-# EX-OR output at rest, ideal levels as bench tff_fr: INN high, so TINJ flows into the slave's
-# read tail; 0.2 V apart so that the off injection device keeps about 50 nA
-append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
-set save ""
-set ctl ""
-foreach c $codes {
-    append body [tff_copy $c $c inp inn]
-    append save " ckp$c ckn$c"
-    append ctl [freq_meas $c 2n]
-    append ctl "echo \"fr_code${c}_mhz = \$&f$c\"\n"
-}
-# 2 ns to settle, then 16 cycles: 8 ns covers down to 2.7 GHz
-append body ".control\nset num_threads=1\nsave$save vbn vbh\ntran 1p 8n\n$ctl"
-append body "meas tran vbn_v find v(vbn) at=1n\nmeas tran vbh_v find v(vbh) at=1n\n"
-append body "echo \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"
-set r1 [run_deck table $body]
-need $r1 table [concat [lmap c $codes {set _ fr_code${c}_mhz}] {vbn_v vbh_v}]
+# One deck a code, each with one T-F/F copy: with the five copies in one deck the operating
+# point failed at some temperatures (tt at 15 C, and at 45-55 C with more Newton iterations),
+# while each copy alone solved (doc/failures.md).
 set fr [dict create]
-foreach c $codes { dict set fr $c [dict get $r1 fr_code${c}_mhz] }
-set vbn [dict get $r1 vbn_v]
-set vbh [dict get $r1 vbh_v]
+foreach c $codes {
+    set body "$supplies$biascell"
+    # EX-OR output at rest, ideal levels as bench tff_fr: INN high, so TINJ flows into the
+    # slave's read tail; 0.2 V apart so that the off injection device keeps about 50 nA
+    append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
+    append body [tff_copy $c $c inp inn]
+    # 2 ns to settle, then 16 cycles: 8 ns covers down to 2.7 GHz
+    append body ".control\nset num_threads=1\nsave ckp$c ckn$c vbn vbh\ntran 1p 8n\n[freq_meas $c 2n]"
+    append body "echo \"fr_code${c}_mhz = \$&f$c\"\n"
+    append body "meas tran vbn_v find v(vbn) at=1n\nmeas tran vbh_v find v(vbh) at=1n\n"
+    append body "echo \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"
+    set r1 [run_deck table_c$c $body]
+    need $r1 table_c$c [list fr_code${c}_mhz vbn_v vbh_v]
+    dict set fr $c [dict get $r1 fr_code${c}_mhz]
+    # the bias cell's readings, the same in every deck: the first deck's
+    if {![info exists vbn]} {
+        set vbn [dict get $r1 vbn_v]
+        set vbh [dict get $r1 vbh_v]
+    }
+}
 puts "note: bias cell at 100 uA: vbn $vbn V, vbh $vbh V"
 set common "$supplies[fixedbias $vbn $vbh]"
 

@@ -29,38 +29,58 @@ C {sg13g2_pr/rppd.sym} -80 -280 0 0 {name=RM2 w=2e-6 l=1.66e-6 model=rppd body=V
 C {lab_pin.sym} -80 -310 0 0 {name=l3 lab=VCC}
 C {lab_pin.sym} -80 -250 0 0 {name=l4 lab=MN}
 T {load, as RM1} -40 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -280 0 0 {name=CM1 model=cap_cmim w=10.4e-6 l=10.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -280 0 0 {name=CM1 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 -310 0 0 {name=l5 lab=MP}
 C {lab_pin.sym} 340 -250 0 0 {name=l6 lab=VSS}
-T {timing capacitor, 162 fF (10.4 um a side): with the 11.5 fF of its drawn wiring (extracted, R14) the 175 fF of the first cut; with the devices about 220 fF per node, about 4.9 GHz at a = 0.61} 380 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 760 -280 0 0 {name=CM2 model=cap_cmim w=10.4e-6 l=10.4e-6 m=1 spiceprefix=X}
+T {timing capacitor, about 147 fF (9.9 um a side): smaller than the 162 fF before the pairs and followers became two units each, whose added junction capacitance took about 6 % off the frequency at code 64 (tff_fr, schematic, tt); sized with the drawn wiring so that the code reached stays near mid-range (R14)} 380 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 760 -280 0 0 {name=CM2 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -310 0 0 {name=l7 lab=MN}
 C {lab_pin.sym} 760 -250 0 0 {name=l8 lab=VSS}
 T {timing capacitor, as CM1} 800 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1180 -280 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1200 -310 0 0 {name=l9 lab=MN}
-C {lab_pin.sym} 1160 -280 0 0 {name=l10 lab=SN}
-C {lab_pin.sym} 1200 -250 0 0 {name=l11 lab=ERM}
-C {lab_pin.sym} 1200 -280 0 0 {name=l12 lab=VSS}
-T {read pair, Nx=1: at most 0.7 mA, below peak fT, least capacitance} 1220 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=QM2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -310 0 0 {name=l13 lab=MP}
-C {lab_pin.sym} 1580 -280 0 0 {name=l14 lab=SP}
-C {lab_pin.sym} 1620 -250 0 0 {name=l15 lab=ERM}
-C {lab_pin.sym} 1620 -280 0 0 {name=l16 lab=VSS}
-T {read pair} 1640 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -500 -80 0 0 {name=QM3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -480 -110 0 0 {name=l17 lab=MN}
-C {lab_pin.sym} -520 -80 0 0 {name=l18 lab=MP}
-C {lab_pin.sym} -480 -50 0 0 {name=l19 lab=EHM}
-C {lab_pin.sym} -480 -80 0 0 {name=l20 lab=VSS}
-T {hold pair, cross-coupled, Nx=1} -460 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -80 -80 0 0 {name=QM4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -60 -110 0 0 {name=l21 lab=MP}
-C {lab_pin.sym} -100 -80 0 0 {name=l22 lab=MN}
-C {lab_pin.sym} -60 -50 0 0 {name=l23 lab=EHM}
-C {lab_pin.sym} -60 -80 0 0 {name=l24 lab=VSS}
-T {hold pair} -40 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1180 -280 0 0 {name=QM1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1200 -310 0 0 {name=l9a lab=MN}
+C {lab_pin.sym} 1160 -280 0 0 {name=l10a lab=SN}
+C {lab_pin.sym} 1200 -250 0 0 {name=l11a lab=ERM}
+C {lab_pin.sym} 1200 -280 0 0 {name=l12a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1340 -280 0 0 {name=QM1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 -310 0 0 {name=l9b lab=MN}
+C {lab_pin.sym} 1320 -280 0 0 {name=l10b lab=SN}
+C {lab_pin.sym} 1360 -250 0 0 {name=l11b lab=ERM}
+C {lab_pin.sym} 1360 -280 0 0 {name=l12b lab=VSS}
+T {read pair, Nx=1: at most 0.7 mA, below peak fT, least capacitance; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 1220 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=QM2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -310 0 0 {name=l13a lab=MP}
+C {lab_pin.sym} 1580 -280 0 0 {name=l14a lab=SP}
+C {lab_pin.sym} 1620 -250 0 0 {name=l15a lab=ERM}
+C {lab_pin.sym} 1620 -280 0 0 {name=l16a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 -280 0 0 {name=QM2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1780 -310 0 0 {name=l13b lab=MP}
+C {lab_pin.sym} 1740 -280 0 0 {name=l14b lab=SP}
+C {lab_pin.sym} 1780 -250 0 0 {name=l15b lab=ERM}
+C {lab_pin.sym} 1780 -280 0 0 {name=l16b lab=VSS}
+T {read pair; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 1640 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -500 -80 0 0 {name=QM3A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 -110 0 0 {name=l17a lab=MN}
+C {lab_pin.sym} -520 -80 0 0 {name=l18a lab=MP}
+C {lab_pin.sym} -480 -50 0 0 {name=l19a lab=EHM}
+C {lab_pin.sym} -480 -80 0 0 {name=l20a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -340 -80 0 0 {name=QM3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -320 -110 0 0 {name=l17b lab=MN}
+C {lab_pin.sym} -360 -80 0 0 {name=l18b lab=MP}
+C {lab_pin.sym} -320 -50 0 0 {name=l19b lab=EHM}
+C {lab_pin.sym} -320 -80 0 0 {name=l20b lab=VSS}
+T {hold pair, cross-coupled, Nx=1; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -460 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -80 -80 0 0 {name=QM4A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -60 -110 0 0 {name=l21a lab=MP}
+C {lab_pin.sym} -100 -80 0 0 {name=l22a lab=MN}
+C {lab_pin.sym} -60 -50 0 0 {name=l23a lab=EHM}
+C {lab_pin.sym} -60 -80 0 0 {name=l24a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 80 -80 0 0 {name=QM4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 100 -110 0 0 {name=l21b lab=MP}
+C {lab_pin.sym} 60 -80 0 0 {name=l22b lab=MN}
+C {lab_pin.sym} 100 -50 0 0 {name=l23b lab=EHM}
+C {lab_pin.sym} 100 -80 0 0 {name=l24b lab=VSS}
+T {hold pair; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -40 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 340 -80 0 0 {name=QCM1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 360 -110 0 0 {name=l25 lab=ERM}
 C {lab_pin.sym} 320 -80 0 0 {name=l26 lab=VB1}
@@ -82,38 +102,58 @@ C {sg13g2_pr/rppd.sym} -80 320 0 0 {name=RS2 w=2e-6 l=1.66e-6 model=rppd body=VS
 C {lab_pin.sym} -80 290 0 0 {name=l35 lab=VCC}
 C {lab_pin.sym} -80 350 0 0 {name=l36 lab=SN}
 T {load, as RS1} -40 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 340 320 0 0 {name=CS1 model=cap_cmim w=10.4e-6 l=10.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 320 0 0 {name=CS1 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 290 0 0 {name=l37 lab=SP}
 C {lab_pin.sym} 340 350 0 0 {name=l38 lab=VSS}
-T {timing capacitor, 162 fF (10.4 um a side): with the 11.5 fF of its drawn wiring (extracted, R14) the 175 fF of the first cut; with the devices about 220 fF per node, about 4.9 GHz at a = 0.61} 380 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 760 320 0 0 {name=CS2 model=cap_cmim w=10.4e-6 l=10.4e-6 m=1 spiceprefix=X}
+T {timing capacitor, about 147 fF (9.9 um a side): smaller than the 162 fF before the pairs and followers became two units each, whose added junction capacitance took about 6 % off the frequency at code 64 (tff_fr, schematic, tt); sized with the drawn wiring so that the code reached stays near mid-range (R14)} 380 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 760 320 0 0 {name=CS2 model=cap_cmim w=9.9e-6 l=9.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 290 0 0 {name=l39 lab=SN}
 C {lab_pin.sym} 760 350 0 0 {name=l40 lab=VSS}
 T {timing capacitor, as CS1} 800 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1180 320 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1200 290 0 0 {name=l41 lab=SN}
-C {lab_pin.sym} 1160 320 0 0 {name=l42 lab=MP}
-C {lab_pin.sym} 1200 350 0 0 {name=l43 lab=ERS}
-C {lab_pin.sym} 1200 320 0 0 {name=l44 lab=VSS}
-T {read pair, Nx=1: at most 0.7 mA, below peak fT, least capacitance} 1220 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 320 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 290 0 0 {name=l45 lab=SP}
-C {lab_pin.sym} 1580 320 0 0 {name=l46 lab=MN}
-C {lab_pin.sym} 1620 350 0 0 {name=l47 lab=ERS}
-C {lab_pin.sym} 1620 320 0 0 {name=l48 lab=VSS}
-T {read pair} 1640 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -500 520 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -480 490 0 0 {name=l49 lab=SN}
-C {lab_pin.sym} -520 520 0 0 {name=l50 lab=SP}
-C {lab_pin.sym} -480 550 0 0 {name=l51 lab=EHS}
-C {lab_pin.sym} -480 520 0 0 {name=l52 lab=VSS}
-T {hold pair, cross-coupled, Nx=1} -460 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -80 520 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -60 490 0 0 {name=l53 lab=SP}
-C {lab_pin.sym} -100 520 0 0 {name=l54 lab=SN}
-C {lab_pin.sym} -60 550 0 0 {name=l55 lab=EHS}
-C {lab_pin.sym} -60 520 0 0 {name=l56 lab=VSS}
-T {hold pair} -40 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1180 320 0 0 {name=QS1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1200 290 0 0 {name=l41a lab=SN}
+C {lab_pin.sym} 1160 320 0 0 {name=l42a lab=MP}
+C {lab_pin.sym} 1200 350 0 0 {name=l43a lab=ERS}
+C {lab_pin.sym} 1200 320 0 0 {name=l44a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1340 320 0 0 {name=QS1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 290 0 0 {name=l41b lab=SN}
+C {lab_pin.sym} 1320 320 0 0 {name=l42b lab=MP}
+C {lab_pin.sym} 1360 350 0 0 {name=l43b lab=ERS}
+C {lab_pin.sym} 1360 320 0 0 {name=l44b lab=VSS}
+T {read pair, Nx=1: at most 0.7 mA, below peak fT, least capacitance; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 1220 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1600 320 0 0 {name=QS2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 290 0 0 {name=l45a lab=SP}
+C {lab_pin.sym} 1580 320 0 0 {name=l46a lab=MN}
+C {lab_pin.sym} 1620 350 0 0 {name=l47a lab=ERS}
+C {lab_pin.sym} 1620 320 0 0 {name=l48a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 320 0 0 {name=QS2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1780 290 0 0 {name=l45b lab=SP}
+C {lab_pin.sym} 1740 320 0 0 {name=l46b lab=MN}
+C {lab_pin.sym} 1780 350 0 0 {name=l47b lab=ERS}
+C {lab_pin.sym} 1780 320 0 0 {name=l48b lab=VSS}
+T {read pair; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 1640 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -500 520 0 0 {name=QS3A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 490 0 0 {name=l49a lab=SN}
+C {lab_pin.sym} -520 520 0 0 {name=l50a lab=SP}
+C {lab_pin.sym} -480 550 0 0 {name=l51a lab=EHS}
+C {lab_pin.sym} -480 520 0 0 {name=l52a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -340 520 0 0 {name=QS3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -320 490 0 0 {name=l49b lab=SN}
+C {lab_pin.sym} -360 520 0 0 {name=l50b lab=SP}
+C {lab_pin.sym} -320 550 0 0 {name=l51b lab=EHS}
+C {lab_pin.sym} -320 520 0 0 {name=l52b lab=VSS}
+T {hold pair, cross-coupled, Nx=1; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -460 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -80 520 0 0 {name=QS4A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -60 490 0 0 {name=l53a lab=SP}
+C {lab_pin.sym} -100 520 0 0 {name=l54a lab=SN}
+C {lab_pin.sym} -60 550 0 0 {name=l55a lab=EHS}
+C {lab_pin.sym} -60 520 0 0 {name=l56a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 80 520 0 0 {name=QS4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 100 490 0 0 {name=l53b lab=SP}
+C {lab_pin.sym} 60 520 0 0 {name=l54b lab=SN}
+C {lab_pin.sym} 100 550 0 0 {name=l55b lab=EHS}
+C {lab_pin.sym} 100 520 0 0 {name=l56b lab=VSS}
+T {hold pair; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -40 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 340 520 0 0 {name=QCS1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 360 490 0 0 {name=l57 lab=ERS}
 C {lab_pin.sym} 320 520 0 0 {name=l58 lab=VB1}
@@ -144,43 +184,73 @@ C {lab_pin.sym} 340 890 0 0 {name=l73 lab=VB1}
 C {lab_pin.sym} 340 950 0 0 {name=l74 lab=VSS}
 T {300 fF: holds VB1 against the cascodes base current steps} 380 960 0 0 0.15 0.15 {}
 T {Injection pair (R4): INP high (EX-OR pulse) steers TINJ into the master read tail, INN high (idle) into the slave read tail} -600 1200 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} -500 1320 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -480 1290 0 0 {name=l75 lab=ERM}
-C {lab_pin.sym} -520 1320 0 0 {name=l76 lab=INP}
-C {lab_pin.sym} -480 1350 0 0 {name=l77 lab=TINJ}
-C {lab_pin.sym} -480 1320 0 0 {name=l78 lab=VSS}
-T {injection, Nx=1: 0.1 mA} -460 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -80 1320 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -60 1290 0 0 {name=l79 lab=ERS}
-C {lab_pin.sym} -100 1320 0 0 {name=l80 lab=INN}
-C {lab_pin.sym} -60 1350 0 0 {name=l81 lab=TINJ}
-C {lab_pin.sym} -60 1320 0 0 {name=l82 lab=VSS}
-T {injection, mirror image of QI1} -40 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -500 1320 0 0 {name=QI1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 1290 0 0 {name=l75a lab=ERM}
+C {lab_pin.sym} -520 1320 0 0 {name=l76a lab=INP}
+C {lab_pin.sym} -480 1350 0 0 {name=l77a lab=TINJ}
+C {lab_pin.sym} -480 1320 0 0 {name=l78a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -340 1320 0 0 {name=QI1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -320 1290 0 0 {name=l75b lab=ERM}
+C {lab_pin.sym} -360 1320 0 0 {name=l76b lab=INP}
+C {lab_pin.sym} -320 1350 0 0 {name=l77b lab=TINJ}
+C {lab_pin.sym} -320 1320 0 0 {name=l78b lab=VSS}
+T {injection, Nx=1: 0.1 mA; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -460 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -80 1320 0 0 {name=QI2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -60 1290 0 0 {name=l79a lab=ERS}
+C {lab_pin.sym} -100 1320 0 0 {name=l80a lab=INN}
+C {lab_pin.sym} -60 1350 0 0 {name=l81a lab=TINJ}
+C {lab_pin.sym} -60 1320 0 0 {name=l82a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 80 1320 0 0 {name=QI2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 100 1290 0 0 {name=l79b lab=ERS}
+C {lab_pin.sym} 60 1320 0 0 {name=l80b lab=INN}
+C {lab_pin.sym} 100 1350 0 0 {name=l81b lab=TINJ}
+C {lab_pin.sym} 100 1320 0 0 {name=l82b lab=VSS}
+T {injection, mirror image of QI1; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -40 1380 0 0 0.15 0.15 {}
 T {Output followers: L0 to L1. CKP/CKN from the slave into 50 fF each; CDP/CDN from the master into the divider} -600 1600 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} -500 1720 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -480 1690 0 0 {name=l83 lab=VCC}
-C {lab_pin.sym} -520 1720 0 0 {name=l84 lab=SP}
-C {lab_pin.sym} -480 1750 0 0 {name=l85 lab=CKP}
-C {lab_pin.sym} -480 1720 0 0 {name=l86 lab=VSS}
-T {follower, Nx=1} -460 1760 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -80 1720 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -60 1690 0 0 {name=l87 lab=VCC}
-C {lab_pin.sym} -100 1720 0 0 {name=l88 lab=SN}
-C {lab_pin.sym} -60 1750 0 0 {name=l89 lab=CKN}
-C {lab_pin.sym} -60 1720 0 0 {name=l90 lab=VSS}
-T {follower} -40 1760 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 340 1720 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 360 1690 0 0 {name=l91 lab=VCC}
-C {lab_pin.sym} 320 1720 0 0 {name=l92 lab=MP}
-C {lab_pin.sym} 360 1750 0 0 {name=l93 lab=CDP}
-C {lab_pin.sym} 360 1720 0 0 {name=l94 lab=VSS}
-T {follower} 380 1760 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 760 1720 0 0 {name=QF4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 780 1690 0 0 {name=l95 lab=VCC}
-C {lab_pin.sym} 740 1720 0 0 {name=l96 lab=MN}
-C {lab_pin.sym} 780 1750 0 0 {name=l97 lab=CDN}
-C {lab_pin.sym} 780 1720 0 0 {name=l98 lab=VSS}
-T {follower} 800 1760 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -500 1720 0 0 {name=QF1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 1690 0 0 {name=l83a lab=VCC}
+C {lab_pin.sym} -520 1720 0 0 {name=l84a lab=SP}
+C {lab_pin.sym} -480 1750 0 0 {name=l85a lab=CKP}
+C {lab_pin.sym} -480 1720 0 0 {name=l86a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -340 1720 0 0 {name=QF1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -320 1690 0 0 {name=l83b lab=VCC}
+C {lab_pin.sym} -360 1720 0 0 {name=l84b lab=SP}
+C {lab_pin.sym} -320 1750 0 0 {name=l85b lab=CKP}
+C {lab_pin.sym} -320 1720 0 0 {name=l86b lab=VSS}
+T {follower, Nx=1; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -460 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -80 1720 0 0 {name=QF2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -60 1690 0 0 {name=l87a lab=VCC}
+C {lab_pin.sym} -100 1720 0 0 {name=l88a lab=SN}
+C {lab_pin.sym} -60 1750 0 0 {name=l89a lab=CKN}
+C {lab_pin.sym} -60 1720 0 0 {name=l90a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 80 1720 0 0 {name=QF2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 100 1690 0 0 {name=l87b lab=VCC}
+C {lab_pin.sym} 60 1720 0 0 {name=l88b lab=SN}
+C {lab_pin.sym} 100 1750 0 0 {name=l89b lab=CKN}
+C {lab_pin.sym} 100 1720 0 0 {name=l90b lab=VSS}
+T {follower; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -40 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 340 1720 0 0 {name=QF3A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 360 1690 0 0 {name=l91a lab=VCC}
+C {lab_pin.sym} 320 1720 0 0 {name=l92a lab=MP}
+C {lab_pin.sym} 360 1750 0 0 {name=l93a lab=CDP}
+C {lab_pin.sym} 360 1720 0 0 {name=l94a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 1720 0 0 {name=QF3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 1690 0 0 {name=l91b lab=VCC}
+C {lab_pin.sym} 480 1720 0 0 {name=l92b lab=MP}
+C {lab_pin.sym} 520 1750 0 0 {name=l93b lab=CDP}
+C {lab_pin.sym} 520 1720 0 0 {name=l94b lab=VSS}
+T {follower; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 380 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 760 1720 0 0 {name=QF4A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 780 1690 0 0 {name=l95a lab=VCC}
+C {lab_pin.sym} 740 1720 0 0 {name=l96a lab=MN}
+C {lab_pin.sym} 780 1750 0 0 {name=l97a lab=CDN}
+C {lab_pin.sym} 780 1720 0 0 {name=l98a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 920 1720 0 0 {name=QF4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 940 1690 0 0 {name=l95b lab=VCC}
+C {lab_pin.sym} 900 1720 0 0 {name=l96b lab=MN}
+C {lab_pin.sym} 940 1750 0 0 {name=l97b lab=CDN}
+C {lab_pin.sym} 940 1720 0 0 {name=l98b lab=VSS}
+T {follower; two units A and B (R20, R22): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 800 1780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 1720 0 0 {name=MF1 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 1690 0 0 {name=l99 lab=CKP}
 C {lab_pin.sym} 1160 1720 0 0 {name=l100 lab=VBH}

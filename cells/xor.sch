@@ -26,42 +26,72 @@ C {sg13g2_pr/rppd.sym} -80 -280 0 0 {name=R2 w=2e-6 l=1.66e-6 model=rppd body=VS
 C {lab_pin.sym} -80 -310 0 0 {name=l3 lab=VCC}
 C {lab_pin.sym} -80 -250 0 0 {name=l4 lab=XN}
 T {load 250 ohm} -40 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 340 -280 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 360 -310 0 0 {name=l5 lab=XP}
-C {lab_pin.sym} 320 -280 0 0 {name=l6 lab=AP}
-C {lab_pin.sym} 360 -250 0 0 {name=l7 lab=E1}
-C {lab_pin.sym} 360 -280 0 0 {name=l8 lab=VSS}
-T {upper quad, Nx=1: 1 mA at most. A = B pulls XP low (OUTP low: idle)} 380 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 760 -280 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 780 -310 0 0 {name=l9 lab=XN}
-C {lab_pin.sym} 740 -280 0 0 {name=l10 lab=AN}
-C {lab_pin.sym} 780 -250 0 0 {name=l11 lab=E1}
-C {lab_pin.sym} 780 -280 0 0 {name=l12 lab=VSS}
-T {upper quad} 800 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1180 -280 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1200 -310 0 0 {name=l13 lab=XN}
-C {lab_pin.sym} 1160 -280 0 0 {name=l14 lab=AP}
-C {lab_pin.sym} 1200 -250 0 0 {name=l15 lab=E2}
-C {lab_pin.sym} 1200 -280 0 0 {name=l16 lab=VSS}
-T {upper quad} 1220 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -310 0 0 {name=l17 lab=XP}
-C {lab_pin.sym} 1580 -280 0 0 {name=l18 lab=AN}
-C {lab_pin.sym} 1620 -250 0 0 {name=l19 lab=E2}
-C {lab_pin.sym} 1620 -280 0 0 {name=l20 lab=VSS}
-T {upper quad} 1640 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -500 -80 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -480 -110 0 0 {name=l21 lab=E1}
-C {lab_pin.sym} -520 -80 0 0 {name=l22 lab=BP}
-C {lab_pin.sym} -480 -50 0 0 {name=l23 lab=EX}
-C {lab_pin.sym} -480 -80 0 0 {name=l24 lab=VSS}
-T {lower pair, Nx=1, bases at L1} -460 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -80 -80 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -60 -110 0 0 {name=l25 lab=E2}
-C {lab_pin.sym} -100 -80 0 0 {name=l26 lab=BN}
-C {lab_pin.sym} -60 -50 0 0 {name=l27 lab=EX}
-C {lab_pin.sym} -60 -80 0 0 {name=l28 lab=VSS}
-T {lower pair} -40 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 340 -280 0 0 {name=QA1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 360 -310 0 0 {name=l5a lab=XP}
+C {lab_pin.sym} 320 -280 0 0 {name=l6a lab=AP}
+C {lab_pin.sym} 360 -250 0 0 {name=l7a lab=E1}
+C {lab_pin.sym} 360 -280 0 0 {name=l8a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 -280 0 0 {name=QA1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 -310 0 0 {name=l5b lab=XP}
+C {lab_pin.sym} 480 -280 0 0 {name=l6b lab=AP}
+C {lab_pin.sym} 520 -250 0 0 {name=l7b lab=E1}
+C {lab_pin.sym} 520 -280 0 0 {name=l8b lab=VSS}
+T {upper quad, Nx=1: 1 mA at most. A = B pulls XP low (OUTP low: idle); two units A and B (R20): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 380 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 760 -280 0 0 {name=QA2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 780 -310 0 0 {name=l9a lab=XN}
+C {lab_pin.sym} 740 -280 0 0 {name=l10a lab=AN}
+C {lab_pin.sym} 780 -250 0 0 {name=l11a lab=E1}
+C {lab_pin.sym} 780 -280 0 0 {name=l12a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 920 -280 0 0 {name=QA2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 940 -310 0 0 {name=l9b lab=XN}
+C {lab_pin.sym} 900 -280 0 0 {name=l10b lab=AN}
+C {lab_pin.sym} 940 -250 0 0 {name=l11b lab=E1}
+C {lab_pin.sym} 940 -280 0 0 {name=l12b lab=VSS}
+T {upper quad; two units A and B (R20): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 800 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1180 -280 0 0 {name=QA3A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1200 -310 0 0 {name=l13a lab=XN}
+C {lab_pin.sym} 1160 -280 0 0 {name=l14a lab=AP}
+C {lab_pin.sym} 1200 -250 0 0 {name=l15a lab=E2}
+C {lab_pin.sym} 1200 -280 0 0 {name=l16a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1340 -280 0 0 {name=QA3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 -310 0 0 {name=l13b lab=XN}
+C {lab_pin.sym} 1320 -280 0 0 {name=l14b lab=AP}
+C {lab_pin.sym} 1360 -250 0 0 {name=l15b lab=E2}
+C {lab_pin.sym} 1360 -280 0 0 {name=l16b lab=VSS}
+T {upper quad; two units A and B (R20): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 1220 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=QA4A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -310 0 0 {name=l17a lab=XP}
+C {lab_pin.sym} 1580 -280 0 0 {name=l18a lab=AN}
+C {lab_pin.sym} 1620 -250 0 0 {name=l19a lab=E2}
+C {lab_pin.sym} 1620 -280 0 0 {name=l20a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1760 -280 0 0 {name=QA4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1780 -310 0 0 {name=l17b lab=XP}
+C {lab_pin.sym} 1740 -280 0 0 {name=l18b lab=AN}
+C {lab_pin.sym} 1780 -250 0 0 {name=l19b lab=E2}
+C {lab_pin.sym} 1780 -280 0 0 {name=l20b lab=VSS}
+T {upper quad; two units A and B (R20): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} 1640 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -500 -80 0 0 {name=QB1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 -110 0 0 {name=l21a lab=E1}
+C {lab_pin.sym} -520 -80 0 0 {name=l22a lab=BP}
+C {lab_pin.sym} -480 -50 0 0 {name=l23a lab=EX}
+C {lab_pin.sym} -480 -80 0 0 {name=l24a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -340 -80 0 0 {name=QB1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -320 -110 0 0 {name=l21b lab=E1}
+C {lab_pin.sym} -360 -80 0 0 {name=l22b lab=BP}
+C {lab_pin.sym} -320 -50 0 0 {name=l23b lab=EX}
+C {lab_pin.sym} -320 -80 0 0 {name=l24b lab=VSS}
+T {lower pair, Nx=1, bases at L1; two units A and B (R20): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -460 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -80 -80 0 0 {name=QB2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -60 -110 0 0 {name=l25a lab=E2}
+C {lab_pin.sym} -100 -80 0 0 {name=l26a lab=BN}
+C {lab_pin.sym} -60 -50 0 0 {name=l27a lab=EX}
+C {lab_pin.sym} -60 -80 0 0 {name=l28a lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 80 -80 0 0 {name=QB2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 100 -110 0 0 {name=l25b lab=E2}
+C {lab_pin.sym} 60 -80 0 0 {name=l26b lab=BN}
+C {lab_pin.sym} 100 -50 0 0 {name=l27b lab=EX}
+C {lab_pin.sym} 100 -80 0 0 {name=l28b lab=VSS}
+T {lower pair; two units A and B (R20): the kit draws an npn13G2's mismatch once an instance, so two a device halve the pair's offset variance and let the layout put the pair on one centroid} -40 -20 0 0 0.15 0.15 {}
 T {INJEN = 0: forcing device QZ takes the tail current from XP (idle output). Its base VBZ = VCC - Vbe, the top of L1, like the lower pair high base} -600 200 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} -500 320 0 0 {name=QZ model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -480 290 0 0 {name=l29 lab=XP}

@@ -2,8 +2,8 @@ Tanlock design review: findings and what covers them
 ====================================================
 
 One row per finding of the Tanlock design review (review of the plan, R1-R10; review of
-the first landed chain, R11-R18; second review, cases 1-2; review of the drawn core, R19 and
-R23, with R20-R22 on ``signoff/pending``). Severity: *high* breaks a
+the first landed chain, R11-R18; second review, cases 1-2; review of the drawn core, R19-R23, with
+R21 on ``signoff/pending``). Severity: *high* breaks a
 binding row, *medium* breaks a budget or a review bound with a binding row at risk, *low*
 costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
 clean-clone ``.ci/run`` runs of commits 56393ad and 03a8135 (schematic core), runs 9 and 10 of
@@ -171,6 +171,49 @@ of earlier findings keep the runs that gave their results. A finding whose bench
        every binding transistor row met at five corners and in mismatch (DDJ 0.999-1.323 ps,
        1.185-4.833 ps in mismatch; startup 9.21 ns at ff_hot, code 127), SIGNOFF OPEN on
        the project row freerun_step alone (27.37 MHz at ff_cold)
+   * - R20 the pairs were not common-centroid
+     - the T-F/F's read pair 20 um apart along its row; the EX-OR's quad gave each pair two
+       centroids
+     - medium
+     - every device of the T-F/F's read, hold and injection pairs and of its four followers,
+       and of the EX-OR's quad and lower pair, is two npn13G2 units (repeated instances);
+       both layouts redrawn with every pair on one centroid (unit positions below); the
+       timing MIMs 9.9 um a side (were 10.4) for the added junction and wiring capacitance
+     - ``signoff run signoff/tff.toml`` and ``signoff/xor.toml`` (DRC, LVS, pex, the leaves'
+       rows); tff_fr and xor_pulse at the crossing corners (``make crossings``); fcover's
+       code range and every macro row in ``.ci/run``
+     - DRC clean, LVS matched, the planted layout faults caught (2026-12-23, build/work
+       tffcc-signoff, xorcc-signoff5, tffcc-faults, xorcc-faults2); timing-node wiring
+       24.07 / 24.12 fF (MP / MN), 23.84 / 24.14 fF (SP / SN), 14.21 / 13.81 fF (XP / XN);
+       tff_fr at tt 3450.2 / 4887.9 / 6597.4 MHz (codes 0 / 64 / 127), every corner and
+       crossing corner met; xor_pulse 42.14-45.10 ps, asymmetry <= 1.19 ps at every corner
+       and crossing corner (2026-12-23); bench lock at the five corners on this core: codes 65 / 94 /
+       108 / 28 / 32, DDJ 0.93-1.83 ps (``signoff sim``, build/work/cc-lock); the whole
+       ``.ci/run`` on this core was not run before this commit
+   * - R21 the model read committed parameters
+     - benches model and detune read model/params, made outside CI
+     - high
+     - not built here: block runs inside the CI run that uses them, and the fault that moves a
+       model figure
+     - pending ``R21_model_runs``, ``fault_model``
+     - model/params remade from the common-centroid core (``make -j5 model_params``,
+       ``make model_params_temp``, 2026-12-23)
+   * - R22 DDJ under mismatch was the clock's duty error
+     - bench lock at ss_hot, 40 mVpp, seed 1001, drawn core of commit a178707: DDJ 1.91-9.92
+       ps, 6 of 10 samples over 5 ps; duty error -6.76 to +9.79 ps (5.5 ps rms)
+     - high
+     - the clock pins AC-coupled (cells/ckac.sch: 400 fF in series, 5 kohm to the mean of
+       the followers' outputs): no static offset of the T-F/F reaches the crossings, and no
+       loop is added; the followers split as well (R20). Sources found with mismatch kept in
+       one group at a time (same seeds): the T-F/F's pairs 3.80 ps rms, its followers 3.39,
+       its loads and MIMs 0.59, every other leaf 0.02 (doc/failures.md)
+     - lockfig's ``duty_err_ps`` beside ``ddj_rms_ps`` (tests/lockfig_test.tcl); ``make
+       lock_mc`` (tt and ss_hot, 10 samples of seed 1001 each); rows ddj, ddj_mc in ``.ci/run``
+     - ``make lock_mc`` (2026-12-23, common-centroid core, AC-coupled pins): tt DDJ 1.245-2.135
+       ps, duty error -0.103 to +0.211 ps; ss_hot DDJ 1.830-2.555 ps, duty error -0.082 to
+       +0.222 ps: every sample within 3.5 ps; the same ten ss_hot seeds on the core of commit
+       a178707 with only the pins AC-coupled: DDJ 1.32-1.82 ps (6 of 10 over 5 ps without);
+       ``make lockrange-ss_hot``: half-range 137.0 MHz, R18's budget 31.7 MHz
    * - R23 the changed plan's extraction route and ledger did not close
      - Magic's ``ext2spice merge`` leaves the npn13G2 emitters open and merges npn13G2
        units; the ledger counted 195-205 core-minutes against 200 without a cut
@@ -222,3 +265,82 @@ of earlier findings keep the runs that gave their results. A finding whose bench
      - model_test: locked at 4899.511 MHz against 4899.5 (with sin(phi) instead 4917.7 MHz,
        which fails, 2026-12-22); drift -0.1265 UI against -31 x 20 / 4899.5 = -0.1266 UI;
        cid 0.016-0.068 UI at five corners (sign-off run 5)
+
+Unit positions of the common-centroid pairs (R20)
+-------------------------------------------------
+
+Emitter centres in um of each unit as the layout scripts place and name it (read from the
+Magic cell each script saves, 2026-12-23); LVS merges parallel units, so it passes any
+placement and does not check these.
+
+T-F/F (layout/tff.tcl): one row of 16 slots a latch, x = (k - 8.5) x 5.8, the master at y = +5.2
+and the slave its mirror at y = -5.2; a shorted dummy at each row end and at each cascode-row
+end. The cascodes and QB stay single.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Unit A
+     - Unit B
+     - Centroid
+   * - QM1 / QM2 (master read)
+     - (-8.7, 5.2) / (-2.9, 5.2)
+     - (8.7, 5.2) / (2.9, 5.2)
+     - (0, 5.2) both
+   * - QM3 / QM4 (master hold)
+     - (-14.5, 5.2) / (-20.3, 5.2)
+     - (14.5, 5.2) / (20.3, 5.2)
+     - (0, 5.2) both
+   * - QS1-QS4 (slave)
+     - as QM1-QM4, y = -5.2
+     - as QM1-QM4, y = -5.2
+     - (0, -5.2)
+   * - QF4 / QF3 (CDN / CDP followers)
+     - (-43.5, 5.2) / (-37.7, 5.2)
+     - (-26.1, 5.2) / (-31.9, 5.2)
+     - (-34.8, 5.2) both
+   * - QF2 / QF1 (CKN / CKP followers)
+     - as QF4 / QF3, y = -5.2
+     - as QF4 / QF3, y = -5.2
+     - (-34.8, -5.2) both
+   * - QI1 / QI2 (injection, a cross-quad over both rows)
+     - (26.1, 5.2) / (31.9, 5.2)
+     - (31.9, -5.2) / (26.1, -5.2)
+     - (29.0, 0) both
+
+EX-OR (layout/xor.tcl): the quad in two rows of four, the second the first reversed (rows
+D QA1A QA2A QA4A QA3A D and D QA3B QA4B QA2B QA1B D), the lower pair a cross-quad in two rows
+of two with a dummy at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Unit A
+     - Unit B
+     - Centroid
+   * - QA1
+     - (-8.7, 0.0)
+     - (8.7, -17.8)
+     - (0, -8.9)
+   * - QA2
+     - (-2.9, 0.0)
+     - (2.9, -17.8)
+     - (0, -8.9)
+   * - QA3
+     - (8.7, 0.0)
+     - (-8.7, -17.8)
+     - (0, -8.9)
+   * - QA4
+     - (2.9, 0.0)
+     - (-2.9, -17.8)
+     - (0, -8.9)
+   * - QB1
+     - (2.9, -28.2)
+     - (-2.9, -41.4)
+     - (0, -34.8)
+   * - QB2
+     - (-2.9, -28.2)
+     - (2.9, -41.4)
+     - (0, -34.8)

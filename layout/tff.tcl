@@ -1,16 +1,19 @@
 # tff: Tanlock T-F/F layout (Magic Tcl), as build/netlist/tff.spice; writes build/layout/tff.gds
 # Sizes that the schematic may change (design review R14): timing MIM side, load rppd.
-set cap_side 10.4 ;# CM1 CM2 CS1 CS2 cap_cmim w = l (um)
+set cap_side 9.9 ;# CM1 CM2 CS1 CS2 cap_cmim w = l (um)
 set res_l 1.66     ;# RM1 RM2 RS1 RS2 rppd l (um)
 set res_w 2.0      ;# rppd w (um)
 set cb_side 14.0   ;# CB cap_cmim w = l (um)
 set out [expr {[info exists ::env(TFF_OUT)] ? $::env(TFF_OUT) : "build/layout"}]
 
 # Floor plan (um). Two pair rows, master above y = 0 and slave its mirror below; their bases
-# meet in one channel at y = 0 that carries only the four timing nets MP MN SN SP.
-set P 6.7          ;# npn13G2 slot pitch: the rings' pSD abut, the gap between their Activ is filled
+# meet in one channel at y = 0 that carries the four timing nets MP MN SN SP.
+set P 5.8          ;# npn13G2 slot pitch: neighbours share one side of their Activ/pSD rings (as xor)
 set yR 5.2         ;# pair row centre (emitter), master +, slave -
-proc sx {k} { global P; expr {($k - 3.5) * $P} }
+# 16 slots a row (R20): dummy, followers A B B A, hold and read pairs A B B A nested about x = 0
+# (every pair's centroid there), the injection pair's two units, dummy
+proc sx {k} { global P; expr {($k - 8.5) * $P} }
+proc cx {k} { global P; expr {($k - 3.5) * $P} }   ;# cascode row, slots 2..5
 
 file mkdir $out
 file delete -force $out/tff.mag
@@ -41,16 +44,15 @@ proc Q {name x y flip} {
     getcell npn13G2 $o child 0 0 parent ${x}um [expr {$s*$y}]um
     identify $name
 }
-# substrate ties (the kit cell's pSD/Activ ring has no contacts) along a row of slots k0..k1 at y: the Activ gap between two rings is filled and
-# contacted (the row's two outer ring sides stay as the kit drew them)
-proc ties {k0 k1 y flip} {
+# substrate ties (the kit cell's ring has no contacts): a contact strip on each side of the ring
+# of slots k0..k1 at y, where neighbours share the side
+proc ties {slot k0 k1 y flip} {
     global P
-    set ya [expr {$flip ? $y - 3.58 : $y - 3.13}]; set yb [expr {$flip ? $y + 3.13 : $y + 3.58}]
-    set ca [expr {$flip ? $y - 2.95 : $y - 2.5}];  set cb [expr {$flip ? $y + 2.5 : $y + 2.95}]
-    for {set k [expr {$k0 + 1}]} {$k <= $k1} {incr k} {
-        set xb [expr {[sx $k] - $P/2}]
-        R psd [expr {$xb-0.7}] $ya [expr {$xb+0.7}] $yb
-        R psc [expr {$xb-0.6}] $ca [expr {$xb+0.6}] $cb
+    set ya [expr {$flip ? $y - 3.45 : $y - 3.0}]; set yb [expr {$flip ? $y + 3.0 : $y + 3.45}]
+    for {set k $k0} {$k <= $k1 + 1} {incr k} {
+        set xb [expr {[$slot $k] - $P/2}]
+        R psc [expr {$xb-0.08}] $ya [expr {$xb+0.08}] $yb
+        R m1 [expr {$xb-0.2}] [expr {$ya-0.1}] [expr {$xb+0.2}] [expr {$yb+0.1}]
     }
 }
 # device pins, local: E plate (M2) at 0, B bar y -1.14, C bar y +1.13 (signs follow the flip)
@@ -68,6 +70,37 @@ proc coll_via {x y flip {xo 0}} {
 proc emit_riser {x y xo yt} {
     V via2 [expr {$x+$xo}] $y
     R m3 [expr {$x+$xo-0.15}] $y [expr {$x+$xo+0.15}] $yt
+}
+# Metal2 riser from y0 up to a Metal3 track at yt
+proc riser {x y0 yt} {
+    R m2 [expr {$x-0.15}] $y0 [expr {$x+0.15}] $yt
+    V via2 $x $yt
+}
+# two tracks on layer l at ya and yb from xa to xb that change places at each x in ts, so that
+# both nets have the same length beside the same neighbours: at a twist the net leaving ya
+# jumps on layer hl (via2), the other jogs on layer jl (via jv), which may cross a third track
+# lying between ya and yb
+proc twisted {l hl ya yb xa ts xb {jl ""} {jv ""}} {
+    set xs [concat $xa $ts $xb]
+    set n [expr {[llength $xs] - 1}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x1 [lindex $xs $i]; set x2 [lindex $xs [expr {$i+1}]]
+        set last [expr {$i == $n - 1}]
+        R $l [expr {$x1-0.15}] [expr {$ya-0.15}] [expr {$last ? $x2+0.15 : $x2-0.7}] [expr {$ya+0.15}]
+        R $l [expr {$i == 0 ? $x1-0.15 : $x1+0.7}] [expr {$yb-0.15}] [expr {$x2+0.15}] [expr {$yb+0.15}]
+    }
+    foreach t $ts {
+        if {$jl eq ""} {
+            R $l [expr {$t-0.15}] [expr {min($ya,$yb)-0.15}] [expr {$t+0.15}] [expr {max($ya,$yb)+0.15}]
+        } else {
+            R $jl [expr {$t-0.15}] [expr {min($ya,$yb)-0.15}] [expr {$t+0.15}] [expr {max($ya,$yb)+0.15}]
+            V $jv $t $ya; V $jv $t $yb
+        }
+        V via2 [expr {$t-0.7}] $ya
+        R $hl [expr {$t-0.85}] [expr {min($ya,$yb)-0.15}] [expr {$t-0.55}] [expr {max($ya,$yb)+0.15}]
+        R $hl [expr {$t-0.85}] [expr {$yb-0.15}] [expr {$t+0.85}] [expr {$yb+0.15}]
+        V via2 [expr {$t+0.7}] $yb
+    }
 }
 # sg13_hv_nmos from the generator, centre (x, y): sources and drains are Metal2 strips 1.38 um
 # apart (drain first); drains strapped on Metal3 at yd, sources at ys (down to the Metal4 VSS
@@ -92,90 +125,119 @@ proc dummy {name x y flip} {
     set yb [expr {$flip ? $y + 1.14 : $y - 1.14}]
     R m1 [expr {$x-2.9}] [expr {$yb-0.12}] [expr {$x+2.9}] [expr {$yb+0.12}]
 }
-# VSS from the ties at the boundary between slots k and k+1 up to the row's Metal4 rail
+# VSS from the ties at a ring side up to the row's Metal4 rail
 proc vss_stack {xb yv} {
     V via1 $xb $yv 0.4 0.4; V via2 $xb $yv 0.4 0.4; V via3 $xb $yv 0.4 0.4
 }
 
 # ---- the two latches ------------------------------------------------------------------------
-# Mid channel tracks (Metal2, absolute y, 1.2-1.5 um apart against coupling): each latch's own
-# nodes nearer its row.
-array set trk {MP 2.55 MN 0.75 SN -0.75 SP -2.55}
-set xlink 13.4      ;# collector bus to mid channel (Metal3) and to the timing MIM, at +-xlink
+# Mid channel (Metal2, absolute y): four tracks 2.13 um apart, the two latches' pairs interleaved
+# (master's at yb1 and -yb2, slave's at yb2 and -yb1), so that no P track runs beside its own N
+# (a differential neighbour counts twice) and every timing net's neighbours are the other
+# latch's nodes. Each pair changes places at x = xtw1 and x = 0 (twisted; the slave's pair 2 um
+# right of the master's): the followers (own bases only) then reach each net's near track once
+# and its far track once, the slots of the pairs (own and other latch's bases alike) stay
+# balanced on either side of x = 0, and each net runs as far near as far from its row (left end
+# set for that). At its link each net is on the track next to its own row.
+set xtw1 [expr {[sx 2] + $P/2}]
+set xlink [expr {[sx 12] + $P/2}]  ;# each timing net's collector track comes down to its base
+                                   ;# track at -xlink (N) or +xlink (P), and there meets its MIM
+                                   ;# and load resistor
+set yb1 3.2; set yb2 1.07
+set xbt0 [expr {2*$xtw1 + $xlink}]  ;# base tracks' left end
+proc base_y {net x} {
+    global xtw1 yb1 yb2
+    set r [expr {$x < $xtw1 ? 0 : ($x < 0 ? 1 : 2)}]
+    if {$r == 1} { set y [list MN $yb1 SP $yb2 MP -$yb2 SN -$yb1] } else { set y [list MP $yb1 SN $yb2 MN -$yb2 SP -$yb1] }
+    return [dict get $y $net]
+}
+# Over each row (local y, Metal3): the inner collector track, the read and hold tails, the outer
+# collector track; the tails keep the two collector tracks 3.9 um apart. The collector tracks
+# change places at x = 0 (own N inner on the left, own P inner on the right, each net with two
+# drops to each; the jog on Metal4); both tails span the same about x = 0 over them, and the
+# read tail, which runs on past the P link to the injection pair, runs as far past the N link.
+set yCi 7.1; set yER 8.4; set yEH 9.4; set yCo 11.0
+proc coll_y {net x nP} { global yCi yCo; expr {(($x < 0) == ($net ne $nP)) ? $yCi : $yCo} }
+# follower outputs over the followers, twisted between their units the same way
+proc out_y {net x oP} { global yCi yCo xtw1; expr {(($x < $xtw1) == ($net ne $oP)) ? $yCi : $yCo} }
 set yRes [expr {9.45 + $res_l/2 + 0.61}]  ;# load resistor centre: its pSD 0.31 over the row's
 set yC [expr {$yRes + $res_l/2 + 0.61 + 0.35 + 3.78}] ;# cascode row centre, above the resistor
-set yER [expr {$yRes - $res_l/2 + 0.32}]  ;# read tail track (ERM, ERS), Metal2, between the
-set yEH [expr {$yER + 0.7}]               ;# resistor's terminals; hold tail track (EHM, EHS)
-set ycap 8.0        ;# timing MIM centre, x = +-(0.975 + side/2): Via4 0.81 um off the MIM
-set xcap [expr {0.975 + $cap_side/2}]
+set ycap 8.0        ;# timing MIM centre: its edge 2.525 um from the link's via stack
+set xcap [expr {$xlink - 2.525 - $cap_side/2}]
 set yVB [expr {$yC + 3.5}]     ;# VB1 track over the cascode row
 set yVss 5.0        ;# Metal4 VSS rail along each pair row
 set yVssC [expr {$yC + 1.7}]   ;# Metal4 VSS rail over each cascode row
-set yVcc 11.8       ;# Metal4 VCC rail
-set xL -28.2        ;# left edge: VSS spine
-set xRt 42.4        ;# right edge of the core: VCC spine (Metal5)
+set yVcc 12.5       ;# Metal4 VCC rail, over the outer collector track
+set xL [expr {[sx 0] - $P/2 - 1.85}] ;# left edge: VSS spine
+set xRt [expr {[sx 15] + $P/2 + 2.35}] ;# right edge of the core: VCC spine (Metal5)
 set yMos [expr {$yC + 2.5}]    ;# follower sinks' centre
 set yVbh [expr {$yC + 9.5}]    ;# VBH track (Metal2) over each half
 set yVb1 [expr {$yC + 10.5}]   ;# VB1 run (Metal3) over each half
-foreach n {MP MN SN SP} { set tx($n,A) {}; set tx($n,B) {} }
+# follower sinks: N output's left, P output's right of the followers' centre; the output drops
+# down a drain strip 1.38 (6 fingers) or 2.76 um (8) from the sink's centre, mirror images
+set xmN [expr {[sx 2.5] - 7.4}]; set xmP [expr {[sx 2.5] + 7.4}]
+# the two injection units in a row: the own one (collector into this latch's read tail) in
+# slot 13, the other latch's in slot 14, whose collector crosses to that latch's read tail at a
+# ring side (master: right of it, slave: left, as the two would meet on one line)
+set xfx(1) [expr {[sx 14] + $P/2}]; set xfx(-1) [expr {[sx 13] + $P/2}]
 
 proc latch {sign rowdevs cdevs me} {
-    global s P yR yC trk tx xlink yER yEH yRes yVB yVss yVssC yVcc xL xRt yVbh yVb1 ycap xcap cap_side
+    global s P yR yC xlink yRes yVB yVss yVssC yVcc xL xRt yVbh yVb1 ycap xcap cap_side
+    global yCi yCo yEH yER xfx xmN xmP xtw1
     set s $sign
-    lassign $me nP nN ER EH TAIL HOLD
-    set flip [expr {$s < 0}]
-    set erx {}; set ehx {}
+    lassign $me nP nN ER EH TAIL HOLD oP oN
+    set xo [expr {-0.45 * $s}]   ;# base stubs: master left, slave right of the emitter
     foreach d $rowdevs {
         lassign $d k name C B E
         set x [sx $k]
         if {$name eq "D"} { dummy D[expr {$s>0 ? "M" : "S"}]$k $x $yR 0; continue }
         Q $name $x $yR 0
-        # base to its mid-channel track (A: pairs, B: follower); master and slave stubs sit
-        # 0.9 um apart
-        if {[info exists trk($B)]} {
-            set xo [expr {($k < 4 ? -0.45 : 0.45) * $s}]
-            set yt [expr {$s * $trk($B)}]
-            base_stub $x $yR 0 $xo $yt
-            lappend tx($B,[expr {$C eq "VCC" ? "B" : "A"}]) [expr {$x + $xo}]
-        }
+        set yc [coll_via $x $yR 0 0.55]
         if {$C eq "VCC"} {
-            set xo [expr {$k < 4 ? -0.55 : 0.55}]
-            coll_via $x $yR 0 $xo
-            V m2 [expr {$x+$xo}] [expr {$yR+1.18}] 0.6 0.3
-            V via2 [expr {$x+$xo}] [expr {$yR+1.13}]
-            R m3 [expr {$x+$xo-0.15}] [expr {$yR+1.13}] [expr {$x+$xo+0.15}] $yVcc
-            V via3 [expr {$x+$xo}] $yVcc
-            # emitter (follower output) up to its sink
-            set xe [expr {$k < 4 ? 0.3 : -0.3}]
-            emit_riser $x $yR $xe [expr {$::yMos - 3.85}]
-            L $E m3 [expr {$x+$xe}] [expr {$::yMos - 5.2}] 1
+            # follower: collector to the VCC rail, emitter to its output track, base to its node
+            riser [expr {$x+0.55}] $yc $yVcc
+            V via3 [expr {$x+0.55}] $yVcc; V m3 [expr {$x+0.55}] $yVcc 0.3 0.5   ;# M3.d area
+            riser [expr {$x-0.45}] [expr {$yR+0.6}] [out_y $E $x $oP]
+            base_stub $x $yR 0 $xo [expr {$s * [base_y $B [expr {$x+$xo}]]}]
+        } elseif {$E eq "TINJ"} {
+            # injection unit: emitter to TINJ (Metal3 across the channel, below), base to INP/INN
+            V via2 $x $yR
+            if {$C eq $ER} {
+                riser [expr {$x+0.55}] $yc $yER
+                base_stub $x $yR 0 $xo 0.3
+            } else {
+                set xf $xfx($s)
+                R m2 [expr {$x+0.55}] [expr {$yc-0.12}] $xf [expr {$yc+0.12}]
+                V via2 $xf $yc
+                R m3 [expr {$xf-0.15}] [expr {-$yER}] [expr {$xf+0.15}] $yc
+                base_stub $x $yR 0 $xo -0.3
+            }
         } else {
-            coll_via $x $yR 0
-            if {$E eq $ER} { emit_riser $x $yR 0 $yER; V via2 $x $yER; lappend erx $x }
-            if {$E eq $EH} { emit_riser $x $yR 0 $yEH; V via2 $x $yEH; lappend ehx $x }
+            # pair unit: collector and emitter up to their tracks, base down to the channel
+            riser [expr {$x+0.55}] $yc [coll_y $C $x $nP]
+            riser [expr {$x-0.45}] [expr {$yR+0.6}] [expr {$E eq $ER ? $yER : $yEH}]
+            base_stub $x $yR 0 $xo [expr {$s * [base_y $B [expr {$x+$xo}]]}]
         }
     }
-    # collector buses (Metal2 on the collector bars): down to the mid channel at the row's
-    # centre (track A, the pairs' bases) and at the bus end (track B, the follower's base),
-    # and at the bus end up to the timing MIM and the load resistor
-    set yb [expr {$yR + 1.13}]
-    foreach {n xa xb} [list $nN [expr {-$xlink}] -0.5 $nP 0.5 $xlink] {
-        R m2 [expr {$xa-0.2}] [expr {$yb-0.12}] [expr {$xb+0.2}] [expr {$yb+0.12}]
-    }
-    foreach {n xk xm} [list $nN [expr {-$xlink}] -0.5 $nP $xlink 0.5] {
-        set yt [expr {$s * $trk($n)}]
-        foreach {xl tr} [list $xk B $xm A] {
-            V via2 $xl $yb
-            R m3 [expr {$xl-0.15}] $yb [expr {$xl+0.15}] $yt
-            V via2 $xl $yt
-            lappend tx($n,$tr) $xl
-        }
+    set xco [expr {-[sx 5]+0.35}]   ;# outer track's ends: past the last drop, clear of the resistor
+    twisted m3 m2 $yCo $yCi [expr {-$xco}] 0 $xco m4 via3
+    R m3 [expr {-$xlink-0.15}] [expr {$yCi-0.15}] [expr {-$xco}] [expr {$yCi+0.15}]   ;# inner on to the links
+    R m3 $xco [expr {$yCi-0.15}] [expr {$xlink+0.15}] [expr {$yCi+0.15}]
+    R m3 [expr {[sx 5]-0.65}] [expr {$yEH-0.15}] [expr {-[sx 5]+0.65}] [expr {$yEH+0.15}]
+    R m3 [expr {-$xlink-1.8}] [expr {$yER-0.15}] [expr {$xfx(1)+0.15}] [expr {$yER+0.15}]
+    twisted m3 m2 $yCo $yCi [expr {[sx 1] - 0.65}] $xtw1 [expr {2*$xtw1 - [sx 1] + 0.65}] m4 via3
+    # each timing net at its link: down to its base track, up to its MIM and load resistor
+    foreach {n xk} [list $nN [expr {-$xlink}] $nP $xlink] {
+        set yb $yCi
+        V via2 $xk $yb
+        R m3 [expr {$xk-0.15}] $::yb1 [expr {$xk+0.15}] $yb
+        V via2 $xk $::yb1
         # up to the timing MIM's top plate
         V via3 $xk $yb 0.4 0.4; V via4 $xk $yb 0.4 0.4; V via5 $xk $yb 0.62 0.62; V m6 $xk $yb 1.64 1.64
         set xc [expr {$xk < 0 ? -$xcap : $xcap}]
         set xe [expr {$cap_side/2 - 0.6}]
         R m6 $xk [expr {$yb-0.82}] [expr {$xc + ($xk < 0 ? -$xe : $xe)}] [expr {$yb+0.82}]
-        # load resistor: MIM side terminal down to the bus, VCC side to the rail
+        # load resistor: MIM side terminal down to the link, VCC side to the rail
         set yt [expr {$::res_l/2 + 0.28}]  ;# its terminals' centres
         R m2 [expr {$xk-0.15}] $yb [expr {$xk+0.15}] [expr {$yRes-$yt}]
         V via2 $xk [expr {$yRes+$yt}] 0.6 0.3
@@ -183,62 +245,53 @@ proc latch {sign rowdevs cdevs me} {
         R m3 [expr {$xk-0.3}] [expr {$yRes+$yt}] [expr {$xk+0.3}] $yVcc
         L $n m2 $xk [expr {$yb+0.8}]
     }
-    # cascode row (collectors down) with a dummy at each end
-    dummy DC[expr {$s>0 ? "M" : "S"}]2 [sx 2] $yC 1
-    dummy DC[expr {$s>0 ? "M" : "S"}]5 [sx 5] $yC 1
-    foreach {k name net yt port xo} [list 3 [lindex $cdevs 0] $ER $yER $TAIL -0.45 4 [lindex $cdevs 1] $EH $yEH $HOLD 0.45] {
-        set x [sx $k]
+    # cascode row (collectors down) with a dummy at each end; collectors down to the tails
+    dummy DC[expr {$s>0 ? "M" : "S"}]2 [cx 2] $yC 1
+    dummy DC[expr {$s>0 ? "M" : "S"}]5 [cx 5] $yC 1
+    foreach {k name yt port xo} [list 3 [lindex $cdevs 0] $yER $TAIL -0.45 4 [lindex $cdevs 1] $yEH $HOLD 0.45] {
+        set x [cx $k]
         Q $name $x $yC 1
         R m1 [expr {$x+$xo-0.15}] [expr {$yt-0.15}] [expr {$x+$xo+0.15}] [expr {$yC-1.13}]
-        V via1 [expr {$x+$xo}] $yt
-        if {$net eq $ER} { lappend erx [expr {$x+$xo}] } else { lappend ehx [expr {$x+$xo}] }
+        V via1 [expr {$x+$xo}] $yt; V via2 [expr {$x+$xo}] $yt; V m2 [expr {$x+$xo}] $yt 0.3 0.5
         base_stub $x $yC 1 $xo $yVB
         emit_riser $x $yC 0 [expr {$yVB + 1.2}]
         L $port m3 $x [expr {$yVB + 1.0}] 1
     }
-    R m2 [expr {[sx 3]-0.6}] [expr {$yVB-0.15}] [expr {[sx 4]+0.6}] [expr {$yVB+0.15}]
-    # injection device in slot 8 and a dummy in slot 9
-    set x [sx 8]
-    Q [lindex $cdevs 2] $x $yR 0
-    R m1 [expr {$x-0.15}] [expr {$yR+1.13}] [expr {$x+0.15}] [expr {$yER+0.15}]
-    V via1 $x $yER
-    lappend erx $x
-    R m1 [expr {$x-0.15}] 1.0 [expr {$x+0.15}] [expr {$yR-1.14}]
-    L [lindex $cdevs 3] m1 $x 1.2 1
-    V via2 $x $yR
-    dummy D[expr {$s>0 ? "M" : "S"}]9 [sx 9] $yR 0
-    # tail tracks
-    foreach {lst y} [list $erx $yER $ehx $yEH] {
-        R m2 [expr {[tcl::mathfunc::min {*}$lst]-0.2}] [expr {$y-0.15}] [expr {[tcl::mathfunc::max {*}$lst]+0.2}] [expr {$y+0.15}]
-    }
-    # VSS: ties up to the Metal4 rails (not at +-xlink, where the collector links pass)
-    foreach k {0 1 2 3 4 5 6 7 8} {
+    R m2 [expr {[cx 3]-0.6}] [expr {$yVB-0.15}] [expr {[cx 4]+0.6}] [expr {$yVB+0.15}]
+    # VSS: ties up to the Metal4 rails at every ring side, the rows' outer ones too (not where a
+    # link or a crossing passes)
+    for {set k -1} {$k < 16} {incr k} {
         set xb [expr {[sx $k] + $P/2}]
-        if {abs(abs($xb) - $xlink) < 0.1 || abs($xb) < 0.1} continue
+        if {abs(abs($xb) - $xlink) < 0.1 || abs($xb - $xfx(1)) < 0.1 || abs($xb - $xfx(-1)) < 0.1} continue
         vss_stack $xb $yVss
     }
-    foreach k {2 3 4} { vss_stack [expr {[sx $k] + $P/2}] $yVssC }
-    R m4 $xL [expr {$yVss-0.4}] 50.4 [expr {$yVss+0.4}]
-    ties 0 9 $yR 0
-    ties 2 5 $yC 1
-    R m4 $xL [expr {$yVssC-0.4}] 27.5 [expr {$yVssC+0.4}]
+    foreach k {2 3 4} { vss_stack [expr {[cx $k] + $P/2}] $yVssC }
+    R m4 $xL [expr {$yVss-0.4}] [expr {$xRt+8.0}] [expr {$yVss+0.4}]
+    ties sx 0 15 $yR 0
+    ties cx 2 5 $yC 1
+    R m4 $xL [expr {$yVssC-0.4}] [expr {[cx 5]+$P/2+0.4}] [expr {$yVssC+0.4}]
     R m4 [expr {$xL+1.4}] [expr {$yVcc-0.3}] $xRt [expr {$yVcc+0.3}]
     V via4 [expr {$xRt-0.3}] $yVcc 0.4 0.4
     # VBH over the half; VB1 from the cascode bases up and over to the right side
-    R m2 -21.65 [expr {$yVbh-0.15}] 53.65 [expr {$yVbh+0.15}]
+    R m2 [expr {$xmN+0.39}] [expr {$yVbh-0.15}] [expr {$xRt+11.25}] [expr {$yVbh+0.15}]
     V via2 0 $yVB
     R m3 -0.15 $yVB 0.15 $yVb1
-    R m3 -0.15 [expr {$yVb1-0.15}] 52.15 [expr {$yVb1+0.15}]
-    # follower sinks (sg13_hv_nmos, gate VBH) above the followers; drain straps meet the risers
-    foreach {k cell nf} [list 1 $::mos_n $::nf_n 6 $::mos_p $::nf_p] {
-        set xm [expr {$k < 4 ? -20.3 : 20.3}]
-        mos $cell $xm $::yMos $nf [expr {$::yMos - 4.0}] $yVssC 1
+    R m3 -0.15 [expr {$yVb1-0.15}] [expr {$xRt+9.75}] [expr {$yVb1+0.15}]
+    # follower sinks (sg13_hv_nmos, gate VBH) over the followers; a drain strip drops to the
+    # output track, which carries the port label
+    set dx [expr {$::nf_n == 6 ? 1.38 : 2.76}]
+    foreach {xm o xd} [list $xmN $oN [expr {$xmN+$dx}] $xmP $oP [expr {$xmP-$dx}]] {
+        mos $::mos_n $xm $::yMos $::nf_n [expr {$::yMos - 4.0}] $yVssC 1
+        set yo [out_y $o $xd $oP]
+        R m2 [expr {$xd-0.15}] $yo [expr {$xd+0.15}] [expr {$::yMos - 4.8}]
+        V via2 $xd $yo
+        L $o m3 $xd $yo 1
     }
-    # timing MIMs over the pair row; their Metal5 bottom plates join and meet the VSS rail
-    foreach x [list -$xcap $xcap] { getcell $::capcell [expr {$s>0 ? "0" : "v"}] child 0 0 parent ${x}um [expr {$s*$ycap}]um }
-    set h [expr {$cap_side/2 + 0.6}]
-    R m5 -0.6 [expr {$ycap-$h}] 0.6 [expr {$ycap+$h}]
-    V via4 0 $yVss 0.3 0.6
+    # timing MIMs over the pair row; their Metal5 bottom plates down to the VSS rail
+    foreach x [list -$xcap $xcap] {
+        getcell $::capcell [expr {$s>0 ? "0" : "v"}] child 0 0 parent ${x}um [expr {$s*$ycap}]um
+        V via4 $x $yVss 0.4 0.6
+    }
     foreach x [list [expr {-$xlink}] $xlink] { getcell $::rescell [expr {$s>0 ? "0" : "v"}] child 0 0 parent ${x}um [expr {$s*$yRes}]um }
 }
 
@@ -253,11 +306,10 @@ proc gen {args} {
 set capcell [gen sg13g2::cap_cmim tmpc w $cap_side l $cap_side]
 set cbcell [gen sg13g2::cap_cmim tmpb w $cb_side l $cb_side]
 # MF1 MF2 w=80u ng=8, MF3 MF4 w=60u ng=6, MB w=20u ng=2: 10 um fingers, l = 1 um
-set nf_n 6; set nf_p 6
+set nf_n 6
 set mos_n [gen sg13g2::sg13_hv_nmos tmpm6 w 10 l 1 nf 6 guard 1 conn_gates 1 viagate 0]
 set mos_s [gen sg13g2::sg13_hv_nmos tmpm8 w 10 l 1 nf 8 guard 1 conn_gates 1 viagate 0]
 set mos_b [gen sg13g2::sg13_hv_nmos tmpm2 w 10 l 1 nf 2 guard 1 conn_gates 1 viagate 0]
-set mos_p $mos_n
 set rescell [gen sg13g2::rppd tmpr w $res_w l $res_l bar 0 guard 0]
 # Magic writes rppd without EXTBlock (111/0): write the cell, add the layer over its pSD box
 # in the GDS, and take it back read-only, as the kit's own cells
@@ -285,30 +337,54 @@ add_extblock $out/tff_rppd_raw.gds $out/tff_rppd.gds -$ex -$ey $ex $ey
 gds read $out/tff_rppd.gds
 load tff
 
-# pairs interleaved (read outside, hold inside), followers beside them, dummies at the ends
-latch 1 {{0 D} {1 QF4 VCC MN CDN} {2 QM1 MN SN ERM} {3 QM3 MN MP EHM} {4 QM4 MP MN EHM} {5 QM2 MP SP ERM} {6 QF3 VCC MP CDP} {7 D}} \
-    {QCM1 QCM2 QI1 INP} {MP MN ERM EHM TAILM HOLDM}
-set mos_n $mos_s; set mos_p $mos_s; set nf_n 8; set nf_p 8
-latch -1 {{0 D} {1 QF2 VCC SN CKN} {2 QS1 SN MP ERS} {3 QS3 SN SP EHS} {4 QS4 SP SN EHS} {5 QS2 SP MN ERS} {6 QF1 VCC SP CKP} {7 D}} \
-    {QCS1 QCS2 QI2 INN} {SP SN ERS EHS TAILS HOLDS}
+# Rows (R20): followers A B B A; the read pair A B B A innermost (its four units side by side),
+# the hold pair A B . . . . B A around it, so that both pairs centre on x = 0 and the collectors
+# run P N N P P N N P (each net as far from x = 0 on average); the injection units (own, other
+# latch's) beside them. The slave row is the master's mirror, device for device (QM1 -> QS1, ...).
+latch 1 {{0 D} {1 QF4A VCC MN CDN} {2 QF3A VCC MP CDP} {3 QF3B VCC MP CDP} {4 QF4B VCC MN CDN}
+         {5 QM4A MP MN EHM} {6 QM3A MN MP EHM} {7 QM1A MN SN ERM} {8 QM2A MP SP ERM}
+         {9 QM2B MP SP ERM} {10 QM1B MN SN ERM} {11 QM3B MN MP EHM} {12 QM4B MP MN EHM}
+         {13 QI1A ERM INP TINJ} {14 QI2A ERS INN TINJ} {15 D}} \
+    {QCM1 QCM2} {MP MN ERM EHM TAILM HOLDM CDP CDN}
+set mos_n $mos_s; set nf_n 8
+latch -1 {{0 D} {1 QF2A VCC SN CKN} {2 QF1A VCC SP CKP} {3 QF1B VCC SP CKP} {4 QF2B VCC SN CKN}
+          {5 QS4A SP SN EHS} {6 QS3A SN SP EHS} {7 QS1A SN MP ERS} {8 QS2A SP MN ERS}
+          {9 QS2B SP MN ERS} {10 QS1B SN MP ERS} {11 QS3B SN SP EHS} {12 QS4B SP SN EHS}
+          {13 QI2B ERS INN TINJ} {14 QI1B ERM INP TINJ} {15 D}} \
+    {QCS1 QCS2} {SP SN ERS EHS TAILS HOLDS CKP CKN}
+# the four base tracks, each pair twisted (jog on Metal1 across the other latch's track), the
+# slave's pair drawn mirrored and its twists 2 um right
 set s 1
-foreach n {MP MN SN SP} {
-    foreach tr {A B} {
-        set xs $tx($n,$tr)
-        R m2 [expr {[tcl::mathfunc::min {*}$xs]-0.2}] [expr {$trk($n)-0.15}] [expr {[tcl::mathfunc::max {*}$xs]+0.2}] [expr {$trk($n)+0.15}]
-    }
+twisted m2 m3 $yb1 -$yb2 $xbt0 [list [expr {$xtw1-1.0}] -1.0] $xlink m1 via1
+set s -1
+twisted m2 m3 $yb1 -$yb2 $xbt0 [list [expr {$xtw1+1.0}] 1.0] $xlink m1 via1
+set s 1
+# Injection cross-quad (R4, R20): QI1A QI2A in the master row, QI2B QI1B below them in the
+# slave's, so both devices centre on one point in x and y, each latch row holds one unit of each
+# and the two latches stay mirror images (A B B A in one row would put all four units and both
+# read-tail crossings in one latch's row); the cost is one crossing to the other latch's read
+# tail a row. TINJ: the four emitters on Metal3 across the channel, joined on Metal4; INP and INN:
+# base stubs (Metal1) and two Metal2 runs that cross them.
+foreach x [list [sx 13] [sx 14]] {
+    R m3 [expr {$x-0.15}] -$yR [expr {$x+0.15}] $yR
+    V via3 $x 0
 }
-# TINJ: the injection pair's emitters joined on Metal3 across the mid channel
-R m3 [expr {[sx 8]-0.15}] -5.2 [expr {[sx 8]+0.15}] 5.2
-L TINJ m3 [sx 8] 0 1
+R m4 [sx 13] -0.2 [sx 14] 0.2
+L TINJ m3 [sx 13] 0 1
+R m2 [expr {[sx 13]-0.6}] 0.15 [expr {[sx 14]+0.6}] 0.45
+R m2 [expr {[sx 13]+0.3}] -0.45 [expr {[sx 14]-0.3}] -0.15
+L INP m1 [expr {[sx 13]-0.45}] 1.2 1
+L INN m1 [expr {[sx 13]+0.45}] -1.2 1
 # spines: VSS (Metal4, left and right) joins the VSS rails, VCC (Metal5) the two VCC rails
+set xr [expr {$xRt + 7.2}]   ;# right VSS spine
 R m4 $xL [expr {-$yVssC-0.4}] [expr {$xL+0.8}] [expr {$yVssC+0.4}]
-R m4 49.6 -23.0 50.4 13.4
-R m5 [expr {$xRt-0.6}] -12.1 $xRt 12.1
+R m4 $xr -23.0 [expr {$xr+0.8}] 13.4
+R m5 [expr {$xRt-0.6}] [expr {-$yVcc-0.3}] $xRt [expr {$yVcc+0.3}]
 L VSS m4 [expr {$xL+0.4}] 0 1
 L VCC m5 [expr {$xRt-0.3}] 0 1
 # VB1: QB (collector and base at VCC), MB (gate VBH) and CB, right of the core
-set xq 46.5
+set xq [expr {$xRt + 4.1}]
+set xv [expr {$xRt + 9.6}]   ;# VB1 spine (Metal3)
 Q QB $xq 0 0
 R m1 [expr {$xq+0.6}] -1.26 [expr {$xq+0.9}] 1.25
 coll_via $xq 0 0 -0.5
@@ -317,32 +393,28 @@ V via2 [expr {$xq-0.5}] 1.18; V m3 [expr {$xq-0.5}] 1.18 0.5 0.4; V via3 [expr {
 R m4 [expr {$xRt-0.6}] 0.9 [expr {$xq-0.2}] 1.5
 V via4 [expr {$xRt-0.3}] 1.2 0.4 0.4
 V via2 $xq 0
-R m3 $xq -0.15 52.15 0.15
-R m3 51.85 -$yVb1 52.15 $yVb1
-set s -1
-R m3 -0.15 $yVB 0.15 $yVb1
-V via2 0 $yVB
-R m3 -0.15 [expr {$yVb1-0.15}] 52.15 [expr {$yVb1+0.15}]
-set s 1
-R m2 53.35 -$yVbh 53.65 $yVbh
-L VBH m2 53.5 0 1
-L VB1 m3 52.0 -20.0
-# MB: drains to VB1 (Metal3 strap out to x = 52), source down to the VSS rail
+R m3 $xq -0.15 [expr {$xv+0.15}] 0.15
+R m3 [expr {$xv-0.15}] -$yVb1 [expr {$xv+0.15}] $yVb1
+R m2 [expr {$xRt+10.95}] -$yVbh [expr {$xRt+11.25}] $yVbh
+L VBH m2 [expr {$xRt+11.1}] 0 1
+L VB1 m3 $xv -20.0
+# MB: drains to VB1 (Metal3 strap out to the spine), source down to the VSS rail
 mos $mos_b $xq 11.0 2 8.0 13.0 0
-R m3 [expr {$xq-1.38}] 7.85 52.15 8.15
+R m3 [expr {$xq-1.38}] 7.85 [expr {$xv+0.15}] 8.15
 V via3 $xq 13.0 0.4 0.4
-R m4 $xq 12.6 50.4 13.4
-# CB: top plate VB1 through a via stack at x = 52, bottom plate down to a VSS Metal4 tab
+R m4 $xq 12.6 [expr {$xr+0.8}] 13.4
+# CB: top plate VB1 through a via stack on the spine, bottom plate down to a VSS Metal4 tab
 set ycb -14.0
-getcell $cbcell child 0 0 parent 61.0um ${ycb}um
-V via3 52.0 $ycb 0.4 0.4; V via4 52.0 $ycb 0.4 0.4; V via5 52.0 $ycb 0.62 0.62; V m6 52.0 $ycb 1.64 1.64
-R m6 51.18 [expr {$ycb-0.82}] 56.0 [expr {$ycb+0.82}]
-R m5 57.0 -23.2 65.0 [expr {$ycb-7.0}]
-V via4 61.0 -22.6 0.4 0.4
-R m4 49.6 -23.0 61.2 -22.2
+set xcb [expr {$xRt + 18.6}]
+getcell $cbcell child 0 0 parent ${xcb}um ${ycb}um
+V via3 $xv $ycb 0.4 0.4; V via4 $xv $ycb 0.4 0.4; V via5 $xv $ycb 0.62 0.62; V m6 $xv $ycb 1.64 1.64
+R m6 [expr {$xv-0.82}] [expr {$ycb-0.82}] [expr {$xcb-5.0}] [expr {$ycb+0.82}]
+R m5 [expr {$xcb-4.0}] -23.2 [expr {$xcb+4.0}] [expr {$ycb-7.0}]
+V via4 $xcb -22.6 0.4 0.4
+R m4 $xr -23.0 [expr {$xcb+0.2}] -22.2
 # VBN is not used inside the T-F/F: a labelled pad keeps its port
-V m2 -26.0 0 0.6 0.6
-L VBN m2 -26.0 0 1
+V m2 [sx 0] 0 0.6 0.6
+L VBN m2 [sx 0] 0 1
 
 select top cell
 if {[info exists ::env(TFF_FEEDBACK)]} { feedback save $out/tff.feedback }

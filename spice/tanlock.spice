@@ -4,7 +4,7 @@
 * (Tanlock architecture, section Blocks); CODE6..CODE0 are the DAC code, MSB first.
 *
 * Signal path: DINP/N -> inbuf -> D (L1) -> xor B and delay -> DD (L0) -> xor A ->
-* E (L1) -> tff injection pair; tff CK -> CKP/N, tff CD -> div32 -> CKDIV.
+* E (L1) -> tff injection pair; tff CK -> ckac -> CKP/N, tff CD -> div32 -> CKDIV.
 * The DAC sets the T-F/F read and hold tails (its free-running frequency) and the
 * injection tail; INJEN = 0 holds the EX-OR idle (calibration).
 .subckt tanlock VCC VDDD VSS DINP DINN IREF CKP CKN CKDIV
@@ -15,7 +15,9 @@ Xdel  VCC VSS DP DN DDP DDN VBN VBH delay
 Xxor  VCC VDDD VSS DDP DDN DP DN EP EN INJEN VBN VBH xor
 Xdac  VCC VDDD VSS CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 +     TAILM HOLDM TAILS HOLDS TINJ VBN dac
-Xtff  VCC VSS EP EN TAILM HOLDM TAILS HOLDS TINJ CKP CKN CDP CDN VBN VBH tff
+Xtff  VCC VSS EP EN TAILM HOLDM TAILS HOLDS TINJ CKIP CKIN CDP CDN VBN VBH tff
+* the clock pins AC-coupled: no offset upstream reaches the crossings (R22)
+Xck   VSS CKIP CKIN CKP CKN ckac
 Xdiv  VCC VDDD VSS CDP CDN CKDIV VBN div32
 * Wire loads (estimated, first floor plan: blocks in a row, about 50-100 um apart;
 * 0.1 fF/um on Metal3 to substrate). Removed from a net once both its ends are drawn and

@@ -157,6 +157,14 @@ lassign [crossings [expr {2*$ui}] 0.3 4e-12] r f
 writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
 set x [run $d]
 check "ddj: 4 ps duty error reads 2.00 ps rms" [expr {[dict exists $x ddj_rms_ps] && [near [dict get $x ddj_rms_ps] 2.0 0.01]}] $x
+check "duty: falling crossings 4 ps late read duty_err_ps -2.00" [expr {[dict exists $x duty_err_ps] && [near [dict get $x duty_err_ps] -2.0 0.01]}] $x
+# and 4 ps early: the rising crossings then sit late on the grid, +2.00
+set d [case duty_early]
+lassign [crossings [expr {2*$ui}] 0.3 -4e-12] r f
+writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+set x [run $d]
+check "duty: falling crossings 4 ps early read duty_err_ps +2.00" [expr {[dict exists $x duty_err_ps] && [near [dict get $x duty_err_ps] 2.0 0.01]}] $x
+check "ddj: 4 ps early duty error reads 2.00 ps rms" [expr {[dict exists $x ddj_rms_ps] && [near [dict get $x ddj_rms_ps] 2.0 0.01]}] $x
 check "ddj: no jitter reads 0" [expr {[dict exists [run [file join $out phase]] ddj_rms_ps] && [near [dict get [run [file join $out phase]] ddj_rms_ps] 0.0 0.001]}] ""
 # every other rising crossing 6 ps late: rising deviations +-3 ps about their mean, the
 # falling ones with them: rms 3.0 ps
@@ -167,6 +175,7 @@ lassign [crossings [expr {2*$ui}] 0.3 0.0 alt] r f
 writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
 set x [run $d]
 check "ddj: alternate cycles 6 ps late read 3.00 ps rms" [expr {[dict exists $x ddj_rms_ps] && [near [dict get $x ddj_rms_ps] 3.0 0.01]}] $x
+check "duty: alternate cycles late on both edges read duty_err_ps 0" [expr {[dict exists $x duty_err_ps] && [near [dict get $x duty_err_ps] 0.0 0.01]}] $x
 
 # 5. Power: 40 mW, then 50 mW from the window's middle: the mean over the window is 45 mW.
 set d [case power]

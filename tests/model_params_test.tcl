@@ -225,21 +225,20 @@ if {[info exists m] && [dict exists $pts 40.0]} {
 check model_detune_no_run [expr {[catch {exec tclsh scripts/model_detune.tcl $work/nosuch $work/md/x.txt 2>@1}]}] "missing run folder"
 check model_detune_zero_step [expr {[catch {exec tclsh scripts/model_detune.tcl $case $work/md/x.txt --step 0 2>@1}]}] "step 0"
 set rc [catch {exec tclsh scripts/model_lockedges.tcl $case --corners tt 2>@1} out]
-check model_lockedges_tt [expr {!$rc && [regexp -line {^tt code 50: edges -163.8 / \+130.0 MHz} $out]}] "exit $rc: $out"
+check model_lockedges_tt [expr {!$rc && [regexp -line {^tt code 50: edges -197.5 / \+144.1 MHz} $out]}] "exit $rc: $out"
 check model_lockedges_no_run [expr {[catch {exec tclsh scripts/model_lockedges.tcl $work/nosuch 2>@1}]}] "missing run folder"
 set rc [catch {exec tclsh scripts/model_startphase.tcl $case --corners tt 2>@1} out]
 check model_startphase_tt [expr {!$rc && [llength [regexp -all -inline -line {^tt .*: 8 of 8 start phases locked} $out]] == 3}] "exit $rc"
 
-# model_range at tt, code 50 (the committed parameters): scripts/model_detune.tcl in 5 MHz
-# steps holds lock from -165 to +130 MHz and not at -170 or +135 (2026-12-23, parameters of
-# the drawn core), so the edges, found to 2.8 MHz from inside, lie in [127, 135) and
-# (-170, -162]
+# model_range at tt, code 50 (the committed parameters of the common-centroid drawn core,
+# 2026-12-23): its edges, found to 2.8 MHz from inside, read -197.5 / +144.06 MHz
+# (scripts/model_lockedges.tcl, the same search); the bounds hold them within one step
 if {[catch {model_range $root [file join $root model params tt.txt] [read_params [file join $root model params tt.txt]] \
                 50 5e-9 45e-9 $work/mr 7} r]} {
     check model_range_tt 0 $r
 } else {
-    check model_range_tt [expr {[dict get $r hi] >= 127 && [dict get $r hi] < 135 && [dict get $r lo] > -170
-                                && [dict get $r lo] <= -162 && abs([dict get $r halfrange] - ([dict get $r hi] - [dict get $r lo]) / 2) < 1e-9}] \
+    check model_range_tt [expr {[dict get $r hi] >= 141 && [dict get $r hi] < 147 && [dict get $r lo] > -200.5
+                                && [dict get $r lo] <= -194.5 && abs([dict get $r halfrange] - ([dict get $r hi] - [dict get $r lo]) / 2) < 1e-9}] \
         "edges [dict get $r lo] / [dict get $r hi] MHz, half-range [dict get $r halfrange]"
 }
 

@@ -10,8 +10,8 @@ calibration that counts the divided clock, puts the T-F/F's free-running frequen
 target. There is no VCO, charge pump or loop filter.
 
 ```
- DINP/N ─► inbuf ──► D (L1) ─┬──────────────────────► xor B ─► E (L1) ─► tff ─┬─► CKP/N  4.8995 GHz
- 100 Ω     4 limiting        └─► delay (0.5 UI) ─► DD (L0) ─► xor A   inj. pair │   (slave followers)
+ DINP/N ─► inbuf ──► D (L1) ─┬──────────────────────► xor B ─► E (L1) ─► tff ─┬─► ckac ─► CKP/N  4.8995 GHz
+ 100 Ω     4 limiting        └─► delay (0.5 UI) ─► DD (L0) ─► xor A   inj. pair │   (slave followers, AC-coupled pins)
            stages                                              ▲       ▲      └─► CDP/N ─► div32 ─► CKDIV
                                                                 │       │          (master)   ÷32, CML→CMOS   153.1 MHz
  IREF ─► bias ─► VBN, VBH                                    INJEN   TAILM/HOLDM, TAILS/HOLDS, TINJ
@@ -24,7 +24,9 @@ target. There is no VCO, charge pump or loop filter.
 
 The EX-OR of the data with a half-bit delayed copy gives a pulse at every transition; a
 small pair steers the injection tail TINJ into the master latch's read tail during a pulse
-and into the slave's otherwise, so the idle and pulse states are mirror images. Each
+and into the slave's otherwise, so the idle and pulse states are mirror images. The clock
+pins are AC-coupled to the slave latch's followers (`ckac`), so no offset of the latches
+reaches the clock's crossings. Each
 T-F/F latch has a read tail and a hold tail under npn cascodes; the DAC steers a fixed
 1 mA per latch between them, so the swing (1 mA x 250 ohm) is the same at every code and
 the free-running frequency follows the read share of the current (cells/tff.sch).
@@ -153,6 +155,50 @@ DAC (bench `dacout`, five corners, 2026-12-22, before the share change): output 
 0.25 V within 0.52-1.50 % of that at 0.8 V (R10: 2 %); latch total 0.996-1.061 mA after the
 copy's cascode (was 0.905-1.202 mA); TINJ 0.0996-0.1060 mA. Loop stability on the final DAC:
 sign-off run 10 above.
+
+## Clock duty error under mismatch (design review R22) and common-centroid pairs (R20)
+
+Bench lock prints `duty_err_ps` beside `ddj_rms_ps`: half the difference between the mean
+offsets of the rising and of the falling clock crossings from the fitted 1-UI grid. On the
+drawn core of commit a178707, ten mismatch samples at ss_hot (seed 1001, a draw that CI's rows
+do not make) read DDJ 1.91-9.92 ps, six over 5 ps, with duty errors from -6.76 to +9.79 ps:
+static offsets of the T-F/F against a clock crossing at about 2.2 mV/ps. Mismatch kept in one
+group at a time over the same seeds put 3.80 ps rms on the T-F/F's pairs, 3.39 on its
+followers, 0.59 on its loads and MIMs and 0.02 on every other leaf (doc/failures.md). Two
+units a device can take off at most a factor of the square root of 2, so the clock pins are
+now AC-coupled (`cells/ckac.sch`: 400 fF in series, 5 kohm to the mean of the followers'
+outputs): no static offset reaches the crossings, and no feedback loop is added. The pins
+carry about 0.89 of the followers' swing.
+
+`make lock_mc` (bench lock at 40 mVpp, ten samples of seed 1001 and the nominal run at each
+corner, on the common-centroid drawn core with the AC-coupled pins; 2026-12-23, 73
+core-minutes):
+
+| sample | tt: code, DDJ (ps), duty error (ps) | ss_hot: code, DDJ (ps), duty error (ps) |
+|---|---|---|
+| nominal | 65, 1.257, +0.007 | 108, 1.830, +0.014 |
+| 1 | 65, 1.855, +0.211 | 107, 2.452, +0.222 |
+| 2 | 66, 1.650, +0.123 | 111, 1.968, +0.141 |
+| 3 | 69, 1.775, +0.149 | 111, 2.415, +0.126 |
+| 4 | 67, 1.706, +0.195 | 109, 2.355, +0.126 |
+| 5 | 65, 1.751, +0.207 | 107, 2.035, +0.179 |
+| 6 | 69, 1.394, -0.008 | 111, 2.026, -0.009 |
+| 7 | 66, 1.437, +0.047 | 108, 2.132, +0.099 |
+| 8 | 64, 1.245, -0.103 | 107, 1.924, -0.082 |
+| 9 | 65, 2.135, +0.017 | 108, 2.555, +0.058 |
+| 10 | 62, 1.379, +0.026 | 106, 2.052, -0.035 |
+
+Every sample is within 3.5 ps (largest 2.555 ps at ss_hot) and every duty error within 0.23 ps.
+
+Every device of the T-F/F's read, hold and injection pairs and of its four followers, and of
+the EX-OR's quad and lower pair, is now two npn13G2 units, and both layouts place each pair on
+one centroid (unit positions: doc/design_review.rst). The timing MIMs went from 10.4 to 9.9 um
+a side for the added junction and wiring capacitance (about 24 fF of wiring per timing node,
+against 11.5 fF before): the T-F/F alone with ideal tails, extracted, runs 3450.2 / 4887.9 /
+6597.4 MHz at codes 0 / 64 / 127 at tt (bench tff_fr), and bench lock reaches code 65 there.
+The EX-OR's longer wiring shortened its pulses to 42.14-45.10 ps over the five corners and the
+crossing corners (row floor 40.8 ps). `make lockrange-ss_hot` on this core: PRBS7 half-range
+137.0 MHz, centre -12.7 MHz, R18's budget 31.7 MHz (107.5, -5.6 and 16.3 MHz on the schematic).
 
 ## Calibration logic and phase model
 
@@ -369,9 +415,12 @@ with its results recorded above: `make soa`, `make -j5 model_params` and `make
 model_params_temp` (the phase model's block runs, committed under model/params), `make -j2
 trimcheck` (the secant trim search against the binary one), `make -j5 lockrange`, `make
 startphase`, `make freerun_mc`, `make -j2 crossings`, `make plots`, `make model_startphase`,
-`make model_lockedges`. Of these, model_params, model_params_temp, trimcheck, soa and
-freerun_mc simulate the drawn T-F/F and EX-OR; lockrange, startphase (signoff/blocks.toml) and
-crossings still simulate the schematics, and their recorded results predate the drawn core.
+`make model_lockedges`, `make lock_mc`. Of these, model_params, model_params_temp, trimcheck,
+soa, freerun_mc, lock_mc, lockrange and startphase (signoff/blocks.toml, since 2026-12-23) and
+crossings' tff_fr and xor_pulse simulate the drawn T-F/F and EX-OR; crossings' macro benches
+(signoff/crossings.toml) still simulate the schematics. Results recorded before 2026-12-23 predate
+the common-centroid core and the AC-coupled pins: lockrange at ss_hot and crossings' tff_fr and
+xor_pulse were run again on it, the rest were not.
 
 The project's sign-off is the machine's `signoff` command, a tool that the project needs
 and does not contain. Its last line is its verdict, and only **SIGNOFF PASS** is signed off;
@@ -383,7 +432,7 @@ yet, with its reason and best figure.
 
 | path | what |
 |---|---|
-| `cells/*.sch` | leaf cells (xschem): bias, inbuf, delay, xor, tff, dac, div2, cml2cmos |
+| `cells/*.sch` | leaf cells (xschem): bias, inbuf, delay, xor, tff, dac, div2, cml2cmos, ckac |
 | `spice/` | the levels above: `div32.spice`, `tanlock.spice` (the macro) |
 | `layout/` | the drawn leaves, one Magic Tcl script each (`tff.tcl`, `xor.tcl`), `extract.tcl` (their extraction with MOS fingers merged, `make pex`), and the scripts of their pictures |
 | `model/params/` | the phase model's parameters at each corner, generated by `make model_params` (block runs; do not edit) |

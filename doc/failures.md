@@ -437,3 +437,54 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   with a fresh build.
 - **Fix:** they moved to tests/cases/extract/ and tests/cases/trim/ (commit 38e5d65); the check
   is unchanged. Sign-off runs 9-12: rebuilt 9 of 9 passed.
+
+## DDJ under mismatch at ss_hot: the clock's duty error
+- **What:** bench lock at ss_hot, 40 mVpp, on the drawn core of commit a178707, ten mismatch
+  samples of seed 1001 (a draw that CI's rows do not make; `signoff sim ... lock --corner
+  ss_hot --samples 10 --seed 1001`, 2026-12-23): DDJ 1.91-9.92 ps, 6 of 10 over 5 ps; the
+  clock's duty error (lockfig's duty_err_ps) -6.76 to +9.79 ps, 5.5 ps rms, while the
+  nominal run read 1.32 ps and 0.02 ps.
+- **Cause:** static offsets of the T-F/F against the clock's crossing slope (about 2.2 mV/ps at
+  ss_hot's 140 mV). Mismatch kept in one group at a time over the same ten seeds (direct
+  ngspice runs of those decks, every other instance at mm_ok=0): the T-F/F's switching pairs
+  with the injection pair and cascodes 3.80 ps rms (up to 9.36), the four followers with
+  their sinks 3.39 ps rms (up to 7.87), its loads and MIMs 0.59 ps rms, every other leaf
+  0.02 ps. Two units a device (R20) divide each share by at most the square root of 2,
+  which leaves about 3.9 ps rms: not enough for 3.5 ps in every sample.
+- **Fix:** the clock pins AC-coupled (cells/ckac.sch: 400 fF in series, 5 kohm to the mean of
+  the followers' outputs), so no static offset upstream reaches the crossings; no loop is
+  added. The same ten samples with it (commit a178707 plus ckac only): DDJ 1.32-1.82 ps,
+  duty error within 0.33 ps; the trim codes unchanged. The swing at the pins falls to about
+  0.89 of the followers'.
+
+## EX-OR pulse width after the common-centroid redraw
+- **What:** the EX-OR's cross-quad layout (R20) shortened its pulses at tt from 47.18 / 47.86
+  ps to 43.78 / 44.59 ps and lengthened its delay from 13.6 to 19.2 ps (bench xor_pulse).
+- **Cause:** longer emitter (E1, E2: 12.4 fF against 3.3 fF) and collector (XP, XN: 14.2 /
+  13.8 fF against 7.1 / 6.4 fF) wiring between two quad rows; removing the E1/E2 wiring
+  capacitance in the extracted netlist gave back 2.9 ps of width.
+- **Fix:** the shields and the E1-E2 gaps opened from 0.4 to 0.8 um (0.5 ps back). Every
+  corner now holds 42.14-45.10 ps against the row's 40.8 ps floor (least at ss_hot).
+
+## T-F/F common-centroid draft: MP-MN coupling
+- **What:** the first common-centroid T-F/F layout coupled MP to MN by 6.9 fF, which counts
+  twice on a differential timing node.
+- **Cause:** its collector tracks of the two nets ran side by side along the whole row;
+  Magic's sidewall capacitance falls only as 1/gap out to 8 um.
+- **Fix:** the channel tracks interleaved so that a P track never runs beside its own N
+  track, and the tail tracks placed between the two collector tracks: 1.25 fF.
+
+## model_params: no operating point at some temperatures after the split
+- **What:** `make model_params_temp` on the common-centroid core (2026-12-23): the block run
+  at tt, 15 C (deck `table`: five T-F/F copies with ideal tails, one a code) found no
+  operating point: gmin and source stepping failed, then "timestep too small" at a slave
+  read unit of the first copy; the 17 other temperatures and the five corners solved.
+- **Cause:** the five balanced T-F/F copies solved together. The same deck at 45 C with the
+  first copy alone solved (3450.08 MHz at code 0) and with the other four failed at the next
+  first copy; with more Newton iterations and source steps (itl1=500, itl6=500) 15 C solved
+  but 45, 50 and 55 C failed: the joint solve is fragile, not one temperature.
+- **Fix:** one deck a code, each with one T-F/F copy (benches/model_params.tcl); the bias
+  cell's VBN and VBH are read from the first. Not taken: the iteration limits above, the
+  injection bases 0.15 V apart (15 C still failed), .nodeset on the latch and tail nodes (45 C
+  still failed), and the supplies ramped from zero with uic (the bias cell did not start:
+  VBN and VBH at 0.02 V).
