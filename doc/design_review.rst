@@ -7,7 +7,8 @@ R21 on ``signoff/pending``). Severity: *high* breaks a
 binding row, *medium* breaks a budget or a review bound with a binding row at risk, *low*
 costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
 clean-clone ``.ci/run`` runs of commits 56393ad and 03a8135 (schematic core), runs 9 and 10 of
-commits 38e5d65 and 07704c4 (drawn T-F/F and EX-OR in every macro run; README, Results). Rows
+commits 38e5d65 and 07704c4 (drawn T-F/F and EX-OR in every macro run; README, Results), run 13 of
+commit 517225c (the common-centroid core, AC-coupled clock pins). Rows
 of earlier findings keep the runs that gave their results. A finding whose bench is not built is on
 ``signoff/pending`` under its own key.
 
@@ -188,8 +189,10 @@ of earlier findings keep the runs that gave their results. A finding whose bench
        tff_fr at tt 3450.2 / 4887.9 / 6597.4 MHz (codes 0 / 64 / 127), every corner and
        crossing corner met; xor_pulse 42.14-45.10 ps, asymmetry <= 1.19 ps at every corner
        and crossing corner (2026-12-23); bench lock at the five corners on this core: codes 65 / 94 /
-       108 / 28 / 32, DDJ 0.93-1.83 ps (``signoff sim``, build/work/cc-lock); the whole
-       ``.ci/run`` on this core was not run before this commit
+       108 / 28 / 32, DDJ 0.93-1.83 ps (``signoff sim``); sign-off run 13 (clean-clone
+       ``.ci/run`` of commit 517225c): tff and xor SIGNOFF PASS, every binding macro row met,
+       fcover f(0) <= 4179.7 / f(127) >= 5310.8 MHz, SIGNOFF OPEN on freerun_step alone
+       (28.6 MHz at ff_cold), 130.8 core-minutes
    * - R21 the model read committed parameters
      - benches model and detune read model/params, made outside CI
      - high
@@ -213,7 +216,9 @@ of earlier findings keep the runs that gave their results. A finding whose bench
        ps, duty error -0.103 to +0.211 ps; ss_hot DDJ 1.830-2.555 ps, duty error -0.082 to
        +0.222 ps: every sample within 3.5 ps; the same ten ss_hot seeds on the core of commit
        a178707 with only the pins AC-coupled: DDJ 1.32-1.82 ps (6 of 10 over 5 ps without);
-       ``make lockrange-ss_hot``: half-range 137.0 MHz, R18's budget 31.7 MHz
+       ``make lockrange-ss_hot``: half-range 137.0 MHz, R18's budget 31.7 MHz; sign-off run 13:
+       ddj 0.93-1.83 ps at five corners, 1.28-2.30 ps over CI's ten samples at tt (duty error
+       within 0.33 ps)
    * - R23 the changed plan's extraction route and ledger did not close
      - Magic's ``ext2spice merge`` leaves the npn13G2 emitters open and merges npn13G2
        units; the ledger counted 195-205 core-minutes against 200 without a cut

@@ -34,59 +34,55 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 ## Results
 
 Transistor-level figures, each run with the code that its own trim search reached.
-**Sign-off run 10** is `bash .ci/run` on a clean clone of commit 07704c4 (2026-12-23, empty
-HOME, CI=true): the drawn T-F/F and EX-OR signed off alone on their extracted netlists
-(`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each), then `signoff run
-signoff/tanlock.toml` (SIGNOFF OPEN on freerun_step alone), whose whole-macro rows simulate
-**the drawn T-F/F and EX-OR extracted** (Magic's extraction with each MOS device's gate fingers
-merged, `make pex`, layout/extract.tcl; capacitance only) and the schematics of the leaves not
-drawn yet (bias, inbuf, delay, dac, div2, cml2cmos).
+**Sign-off run 13** is `bash .ci/run` on a clean clone of commit 517225c (2026-12-23, empty
+HOME, CI=true; 20 min 15 s, 130.8 core-minutes): the drawn T-F/F and EX-OR, common-centroid,
+signed off alone on their extracted netlists (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF
+PASS each), then `signoff run signoff/tanlock.toml` (SIGNOFF OPEN on freerun_step alone),
+whose whole-macro rows simulate **the drawn T-F/F and EX-OR extracted** (Magic's extraction
+with each MOS device's gate fingers merged, `make pex`, layout/extract.tcl; capacitance only)
+and the schematics of the leaves not drawn (bias, inbuf, delay, dac, div2, cml2cmos, ckac).
+The clock pins are AC-coupled (ckac, design review R22).
 
 | row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| code reached (trim search, in bench lock) | | 60 | 95 | 112 | 21 | 22 | 58-65 |
-| freerun: fosc_mhz (lock at 40 mVpp, its trim search) | 4879.5-4919.5 MHz | 4892.1 | 4902.7 | 4902.8 | 4888.9 | 4899.6 | 4888.9-4909.9 |
-| step to the next code (lock; project row, R12) | 7-26 MHz | 22.8 | 22.3 | 17.2 | **27.4** (open) | 22.3 | 20.4-23.7 |
-| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0064 / 0.0130 | 0.0047 / 0.0050 | 0.0017 / 0.0018 | 0.0104 / 0.0098 | 0.0115 / 0.0109 | <= 0.0185 |
-| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0020 / 0.0012 | 0.0005 / 0.0004 | 0.0018 / 0.0016 | 0.0012 / 0.0016 | 0.0007 / 0.0003 | <= 0.0049 |
-| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.31 | 1.28 | 1.32 | 1.00 | 1.02 | 1.18-4.83 (1) |
-| CKDIV over the window, 40 mVpp / 1 Vpp (lock; project rows ckdiv, ckdiv_mc) | 153.0097-153.2090 MHz | 153.111 / 153.120 | 153.124 / 153.128 | 153.117 / 153.120 | 153.110 / 153.113 | 153.093 / 153.096 | 153.075-153.127 |
-| clock swing at CKP/CKN, 40 mVpp (lock; printed, no row) | | 226.9 mV | 215.4 | 142.5 | 274.4 | 216.7 | 220.6-248.6 |
-| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0011 / 0.0103 | 0.0038 / 0.0060 | 0.0020 / 0.0006 | 0.0026 / 0.0091 | 0.0012 / 0.0027 | |
-| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0019 / 0.0018 | 0.0001 / 0.0009 | 0.0021 / 0.0015 | 0.0010 / 0.0021 | 0.0024 / 0.0005 | |
-| loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.0 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
-| startup, codes 0 / 127 (startup) | <= 10 ns | 0.70 / 1.66 ns | 0.66 / 1.21 | 1.16 / 4.35 | 0.46 / 0.87 | 0.92 / 9.21 (2) | |
-| power, tt only (power) | <= 110 mW | 45.3 mW | | | | | |
-| fcover: f at code 0 / 127, injection off (project rows, R11) | <= 4488 / >= 5113 MHz | 3609.1 / 6482.8 | 2975.0 / 5620.7 | 3040.9 / 5154.3 | 4335.2 / 8230.9 | 4415.7 / 7440.4 | |
-| cal_code, cal_time (model: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.62 us | 0, 41.62 | 0, 41.61 | 0, 41.59 | 0, 41.61 | |
-| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0190 UI | 0.0474 | 0.0322 | 0.0588 | 0.0395 | |
+| code reached (trim search, in bench lock) | | 65 | 94 | 108 | 28 | 32 | 62-68 |
+| freerun: fosc_mhz (lock at 40 mVpp, its trim search) | 4879.5-4919.5 MHz | 4907.5 | 4906.2 | 4902.0 | 4896.3 | 4900.9 | 4890.0-4911.7 |
+| step to the next code (lock; project row, R12) | 7-26 MHz | 24.8 | 25.5 | 21.1 | **28.6** (open) | 23.8 | 24.4-27.3 (1) |
+| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0098 / 0.0102 | 0.0052 / 0.0054 | 0.0014 / 0.0017 | 0.0079 / 0.0084 | 0.0057 / 0.0059 | <= 0.0175 |
+| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0004 / 0.0004 | 0.0018 / 0.0020 | 0.0003 / 0.0000 | 0.0005 / 0.0004 | 0.0007 / 0.0007 | <= 0.0029 |
+| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.26 | 1.73 | 1.83 | 0.93 | 1.02 | 1.28-2.30 |
+| clock's duty error, 40 mVpp (lock; printed, no row; R22) | | +0.007 ps | +0.013 | +0.014 | +0.007 | +0.008 | -0.136 to +0.331 |
+| CKDIV over the window, 40 mVpp / 1 Vpp (lock; project rows ckdiv, ckdiv_mc) | 153.0097-153.2090 MHz | 153.080 / 153.083 | 153.100 / 153.104 | 153.122 / 153.121 | 153.106 / 153.104 | 153.107 / 153.108 | 153.065-153.156 |
+| clock swing at CKP/CKN, 40 mVpp (lock; printed, no row) | | 199.5 mV | 196.1 | 147.7 | 232.3 | 184.9 | 193.0-213.4 |
+| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0016 / 0.0037 | 0.0040 / 0.0044 | 0.0019 / 0.0003 | 0.0059 / 0.0033 | 0.0021 / 0.0027 | |
+| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0003 / 0.0004 | 0.0018 / 0.0016 | 0.0007 / 0.0000 | 0.0008 / 0.0006 | 0.0006 / 0.0008 | |
+| loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.1 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
+| startup, codes 0 / 127 (startup) | <= 10 ns | 0.58 / 1.20 ns | 0.66 / 0.92 | 0.86 / 2.44 | 0.47 / 0.70 | 0.73 / 3.35 (2) | |
+| power, tt only (power) | <= 110 mW | 45.4 mW | | | | | |
+| fcover: f at code 0 / 127, injection off (project rows, R11) | <= 4488 / >= 5113 MHz | 3444.6 / 6594.2 | 2843.9 / 5790.2 | 2904.1 / 5310.8 | 4134.2 / 8262.0 | 4179.7 / 7458.4 | |
+| cal_code, cal_time (model: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.59 us | 0, 41.61 | 0, 41.62 | 0, 41.61 | 0, 41.60 | |
+| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0611 UI | 0.0453 | 0.0333 | 0.0493 | 0.0248 | |
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
-| model_match, -40 / +40 MHz (detune: the model beside the transistors) (3) | <= 0.05 UI | 0.0310 / 0.0208 | 0.0267 / 0.0157 | 0.0318 / 0.0200 | 0.0202 / 0.0144 | 0.0327 / 0.0250 | |
-| templock_stretch (model, tt; stretch row, no gate) (4) | >= 0 MHz | 10.9 MHz | | | | | |
+| model_match, -40 / +40 MHz (detune: the model beside the transistors) (3) | <= 0.05 UI | 0.0279 / 0.0210 | 0.0238 / 0.0156 | 0.0140 / 0.0071 | 0.0213 / 0.0174 | 0.0249 / 0.0202 | |
+| templock_stretch (model, tt; stretch row, no gate) (4) | >= 0 MHz | 28.6 MHz | | | | | |
 
-(1) On the schematic core the ten samples gave 1.44-3.32 ps (sign-off run 4); on the drawn
-core samples 7 and 8 read 4.75 and 4.83 ps, 0.17 ps inside the limit: the clock's duty error
-under mismatch (design review R22, signoff/pending R22_duty_mc).
+(1) The row reads the nominal run at each corner; over the ten samples at tt the step reaches
+27.3 MHz (sample 10), over 26 as at ff_cold (signoff/pending, freerun_step). The mismatch
+duty errors and DDJ at ss_hot, which CI does not run: `make lock_mc` (below).
 
-(2) At code 127, ff_hot, the T-F/F runs at 7.44 GHz and its clock swings only 47.5 mV
-differential peak-to-peak (it grows from 1.6 mV at 2-4 ns to 48.9 mV at 10-12 ns and holds),
-so t_osc is 9.21 ns against 10; bench startup counts a final swing under 5 mV as no
-oscillation (doc/failures.md; signoff/pending, clock_swing_top). Locked at the codes reached
-the clock swings 142.5 (ss_hot) to 274.4 mV (ff_cold).
+(2) At code 127, ff_hot, the T-F/F runs far above the target and its clock swings 71.4 mV at
+the pins, so t_osc is 3.35 ns; bench startup counts a final swing under 5 mV as no oscillation
+(doc/failures.md; signoff/pending, clock_swing_top). Locked at the codes reached the clock
+swings 147.7 (ss_hot) to 232.3 mV (ff_cold).
 
 (3) Bench detune's post script (benches/detunefig.tcl) runs the model at each detune run's
-corner, code and detuning with the parameters of `make model_params`, which are now made from
-the drawn T-F/F and EX-OR (2026-12-23); the model's phase sits 0.014-0.033 UI ahead of the
-transistors' at every one.
+corner, code and detuning with the parameters of `make model_params`, made from the drawn
+common-centroid T-F/F and EX-OR (2026-12-23).
 
 (4) Bench model at tt with the block runs over 0-85 C of `make model_params_temp` (drawn
-T-F/F and EX-OR, 2026-12-23): calibrated at 27 C (code 60), the least margin is at 85 C. On
-the drawn core the frequency at the code reached falls about 120 MHz from 25 to 85 C (f(60)
-4899.8 MHz at 25 C, about 4778 MHz at 85 C by the block runs' table) against about 78 MHz on
-the schematic, so the margin fell from 68.4 MHz (sign-off run 8, schematic) to 10.9 MHz, less
-than the 10-16 MHz by which the model's locking range is wider than the transistors'
-(signoff/pending, model_lockedge).
+common-centroid core, 2026-12-23): calibrated at 27 C, the least margin is at 85 C: 28.6 MHz
+(10.9 MHz in sign-off run 10 on the core before it, 68.4 MHz on the schematic core).
 
 At ff_cold every trim pass still solves its operating point only by source stepping (dynamic
 and true gmin stepping fail): signoff/pending, R16_margin.
@@ -96,8 +92,11 @@ device (the EX-OR's 124 MOS fingers, the T-F/F's 30); `layout/extract.tcl` merge
 device's parallel fingers into one instance (13 and 5), each finger's drain and source areas
 summed on its own node, keeps every npn13G2 as its own instance (the kit draws HBT mismatch
 once an instance) and leaves out the shorted dummies; the sign-off matches it against the
-schematic and checks that it keeps at least half of Magic's capacitance. Free-running frequency, injection
-off (bench fcover; the rows read codes 0 and 127):
+schematic and checks that it keeps at least half of Magic's capacitance. On the common-centroid
+core, bench fcover reads f(0) 2843.9-4179.7 MHz and f(127) 5310.8-8262.0 MHz over the five corners
+(sign-off run 13, table above). The comparison below, of the merged netlist against Magic's own
+extraction, was made on the core before the common-centroid redraw (commit 07704c4) and was not
+repeated: free-running frequency, injection off (bench fcover; the rows read codes 0 and 127):
 
 | corner | code 0 | code 64 | code 127 | source |
 |---|---|---|---|---|
@@ -129,17 +128,17 @@ share law): 111 MHz (2.8 %) at code 0 and 91 MHz (1.45 %) at code 127. The T-F/F
 with ideal tails (bench `tff_fr`, 10 samples, three T-F/Fs a sample) gives 1.0-1.15 %; the
 rest comes from outside the T-F/F and is not isolated yet (pending, sigma_cut).
 
-The drawn T-F/F and EX-OR alone (signoff/tff.toml, signoff/xor.toml; sign-off run 10): DRC
+The drawn T-F/F and EX-OR alone (signoff/tff.toml, signoff/xor.toml; sign-off run 13): DRC
 clean (KLayout, one thread), LVS matched, extracted with capacitance only (the merged netlist
-of `make pex`), and their own rows met at five corners: the T-F/F's free-running frequency
-with ideal tails at code 0 3003.1-4377.4 MHz (the fastest at ff_hot) and at code 127
-5195.0-8212.9 MHz (the slowest at ss_hot): 4.8995 GHz inside with 522 and 296 MHz to spare;
-the EX-OR's pulse asymmetry 0.61-0.80 ps against 2 ps and widths 46.3-48.7 ps, read 25 ns
-after its supplies ramp up (the npn13G2's thermal time constant is about 5 ns:
-doc/failures.md).
-The first extraction of the T-F/F ran 4.3-5.3 % slow at tt and ss_hot (11.4-11.6 fF of
-wiring per timing node); its timing MIMs went from 10.75 to 10.4 um a side to take that back
-(R14). Layouts: doc/tff_layout.png, doc/xor_layout.png.
+of `make pex`; wiring 324.8 and 398.9 fF, areas 6679.9 and 7547.1 um2), and their own rows met
+at five corners: the T-F/F's free-running frequency with ideal tails at code 0 2873.9-4153.6
+MHz (the fastest at ff_cold) and at code 127 5349.8-8228.3 MHz (the slowest at ss_hot): 4.8995
+GHz inside with 746 and 450 MHz to spare; the EX-OR's pulse asymmetry 0.54-1.19 ps against 2
+ps and widths 42.14-45.91 ps, read 25 ns after its supplies ramp up (the npn13G2's thermal
+time constant is about 5 ns: doc/failures.md). The first extraction of the T-F/F ran 4.3-5.3 %
+slow (11.4-11.6 fF of wiring per timing node), so its timing MIMs went from 10.75 to 10.4 um;
+the common-centroid redraw added two units a pair device and about 24 fF of wiring per timing
+node, and they went to 9.9 um (R14, R20). Layouts: doc/tff_layout.png, doc/xor_layout.png.
 
 ![T-F/F layout](doc/tff_layout.png)
 
@@ -154,7 +153,7 @@ The misses are on signoff/pending.
 DAC (bench `dacout`, five corners, 2026-12-22, before the share change): output current at
 0.25 V within 0.52-1.50 % of that at 0.8 V (R10: 2 %); latch total 0.996-1.061 mA after the
 copy's cascode (was 0.905-1.202 mA); TINJ 0.0996-0.1060 mA. Loop stability on the final DAC:
-sign-off run 10 above.
+sign-off run 13 above.
 
 ## Clock duty error under mismatch (design review R22) and common-centroid pairs (R20)
 
@@ -226,15 +225,15 @@ the front end from the data pins for latency and pulse width, and two locked run
 data for the injection strength and phase; a third locked run, outside the fit, checks it).
 The comparison with transistors: doc/model.md, section Against transistors.
 
-Results: bench `model` (sign-off run 10; cal.sv driving the model with the corner's block
+Results: bench `model` (sign-off run 13; cal.sv driving the model with the corner's block
 runs, one calibration from reset, then PRBS7 and 31 identical digits) ends on the best code
-at all five corners in 41.59-41.62 us, and drifts 0.0190-0.0588 UI through the digits (the
-most at ff_cold). Its block runs, made on 2026-12-23 from the drawn T-F/F and EX-OR
-(`make -j3 model_params`): front-end latency 33.1-49.2 ps and pulse 38.8-56.7 ps from the data
-pins, omega_l 5.19-11.23e9 rad/s (the least at ss_hot), static shift +0.02 to +0.23 MHz; the
+at all five corners in 41.59-41.62 us, and drifts 0.0248-0.0611 UI through the digits (the
+most at tt). Its block runs, made on 2026-12-23 from the drawn common-centroid T-F/F and EX-OR
+(`make -j5 model_params`): front-end latency 38.6-56.8 ps and pulse 38.9-57.1 ps from the data
+pins, omega_l 8.50-13.74e9 rad/s, static shift -8.46 to -2.58 MHz; the
 check of the fit against a third locked run (0.013 rad at +-30 and +90 MHz on the schematic
 core's parameters) was not read again for these; about 2 core-minutes a corner with the front
-end. Bench `calbench` (sign-off run 10, the same as run 4; the self-checking testbench on the five corner tables and the two edge
+end. Bench `calbench` (sign-off run 13, the same as run 4; the self-checking testbench on the five corner tables and the two edge
 tables: a full calibration, en falling mid-search, rst_n mid-search and a restart, CKDIV
 stuck low) fails no check and leaves no output bit X or Z at any clock edge after reset.
 The planted logic fault (tests/faults/cal_keep_rule_slip.patch: the keep rule's comparison
@@ -323,7 +322,9 @@ of the clean-clone run of commit e5266ae, 2026-12-23):
 The core-seconds are single runs with two to four others beside them, so they compare only
 roughly.
 
-CI: `bash .ci/run` on a clean clone (sign-off run 10, commit 07704c4, empty HOME, the machine
+CI: sign-off run 13 (commit 517225c, the common-centroid core with the AC-coupled pins, clean
+clone, empty HOME) took 20 min 15 s on 8 cores and **130.8 core-minutes** (7776.8 s user, 70.8 s
+system), within 140. Before it, `bash .ci/run` on a clean clone (sign-off run 10, commit 07704c4, empty HOME, the machine
 otherwise idle) took 22 min 7 s on 8 cores and **142.8 core-minutes** (8492.5 s user, 73.8 s
 system): within the budget of 200, over the 130 that would leave room for the model's block
 runs in CI. From its run folders (one core each, at CI's full
