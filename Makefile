@@ -1,16 +1,3 @@
-# Tanlock: clock recovery macro, 9.799 Gb/s NRZ -> 4.8995 GHz, IHP SG13G2.
-#   make netlist   leaf cells (xschem) -> build/netlist/CELL.spice
-#   make layout    drawn leaves (Magic Tcl) -> build/layout/CELL.gds
-#   make pex       drawn leaves' extraction, MOS fingers merged -> build/pex/CELL.spice
-#   make patterns  test patterns and the phase model's frequency tables (Tcl) -> tests/cases/
-#   make demo      the whole chain locking at tt (bench lock, 40 mVpp and 1 Vpp)
-#   make test      what .ci/run calls: netlists, signoff run, pending list
-#   make -j5 model_params   the phase model's parameters: block runs at each corner
-#                  -> model/params/CORNER.txt (committed; benches model and detune read them)
-#   make -j2 trimcheck      the secant trim search against the binary one (five corners, 10
-#                  samples at tt) -> build/trimcheck/summary.txt
-#   make lock_mc   bench lock at tt and ss_hot, 10 mismatch samples each of a seed CI does not
-#                  use: each sample's code, DDJ and duty error
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -23,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(filter-out extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout pex patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck lock_mc clean
+.PHONY: all netlist layout pex patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck lock_mc templock_full clean
 all: netlist layout pex
 
 SIGNOFF := signoff
@@ -56,9 +43,10 @@ unit: netlist pex
 	tclsh tests/extract_test.tcl build/tests/extract
 	tclsh tests/trim_test.tcl build/tests/trim
 
-# The phase model's parameters: bench model_params (signoff/model_params.toml) at each corner,
-# one run folder each, its params.txt committed as model/params/CORNER.txt with the fingerprint
-# of what made it (scripts/model_params_commit.tcl). About 2 core-minutes a corner.
+# The phase model's parameters outside the sign-off (benches model and detune make their own):
+# bench model_params (signoff/model_params.toml) at each corner, one run folder each, its
+# params.txt committed as model/params/CORNER.txt, the datasheet's record, with the fingerprint
+# of what made it (scripts/model_params_commit.tcl). About a core-minute a corner.
 MP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model_params: $(addprefix model_params-,$(MP_CORNERS))
 model_params-%: netlist pex
@@ -68,9 +56,9 @@ model_params-%: netlist pex
 	  || { tail -20 build/sweep/model_params-$*.log; exit 1; }
 	tclsh scripts/model_params_commit.tcl $* build/sweep/model_params-$*/spec/model_params/$*/params.txt
 
-# The phase model's parameters at tt over 0-85 C in steps of 5 C, for the temperature stretch
-# row (bench model's templock_margin_mhz): bench model_params at each temperature, committed
-# as model/params/temp/tt_T.txt. About 2 core-minutes a temperature.
+# The phase model's parameters at tt over 0-85 C in steps of 5 C (make templock_full reads
+# them against bench model's three temperatures), committed as model/params/temp/tt_T.txt.
+# About a core-minute a temperature.
 MP_TEMPS := 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
 model_params_temp: netlist pex
 	@mkdir -p build/sweep
@@ -79,6 +67,12 @@ model_params_temp: netlist pex
 	  > build/sweep/model_params_temp.log 2>&1 || { tail -20 build/sweep/model_params_temp.log; exit 1; }
 	for t in $(MP_TEMPS); do tclsh scripts/model_params_commit.tcl tt_$$t \
 	  build/sweep/model_params_temp/spec/model_params/tt_temp_$$t.0/params.txt model/params/temp || exit 1; done
+
+# The temperature stretch from the full sweep above, at the code that calibration reaches at
+# tt (TL_CODE), against bench model's three block-run temperatures. A minute.
+TL_CODE ?= 65
+templock_full:
+	tclsh scripts/templock_full.tcl $(TL_CODE)
 
 # The datasheet's plots (doc/plots/*.png) from a sign-off run folder, with the phase model's
 # locked phase against detuning (scripts/model_detune.tcl, model/params) drawn over the

@@ -1,17 +1,4 @@
 #!/usr/bin/env tclsh
-# Bench calbench: the calibration RTL (rtl/cal.sv) in Icarus around the phase model
-# (model/tanlock_model.sv) as oscillator and divider, with the self-checking bench
-# benches/calbench/cal_tb.sv, once per frequency table: each corner's, and the two edge tables
-# with the target exactly at code 0 and at code 127 (tests/cases, written by
-# scripts/ftables.tcl); about 25 s a table.
-#
-#   tclsh benches/calbench.tcl [RTL]        RTL: another source of module cal (fault tests)
-#
-# Prints each run's check lines, then
-#   failures = N               failed checks summed over the runs
-#   unknown_after_reset = N    output bits X or Z at a clock edge after reset, summed
-# A compile error, a crash, a time-out or a run without its SUMMARY line exits non-zero and
-# prints neither figure.
 
 proc fail {msg} {
     puts stderr "calbench: $msg"
@@ -19,10 +6,12 @@ proc fail {msg} {
 }
 
 set root [pwd]
+# Usage: tclsh benches/calbench.tcl [RTL]   (RTL: another source of module cal, for fault tests)
 set rtl [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root rtl cal.sv]}]
 set work [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""
                 ? $env(SIGNOFF_DIR) : [file join $root build calbench]}]
 file mkdir $work
+# each corner's frequency table, and two with the target exactly at code 0 and at code 127
 set tables {ftable_tt.txt ftable_ss_cold.txt ftable_ss_hot.txt ftable_ff_cold.txt ftable_ff_hot.txt
             ftable_edge0.txt ftable_edge127.txt}
 set srcs [list [file join $root benches calbench cal_tb.sv] \

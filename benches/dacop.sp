@@ -1,8 +1,4 @@
-Tanlock whole chain: DC operating point at codes 0, 16, 32, 64 and 127 (R16)
-* Injection off; each code set with alterparam and reset, as the trim passes do, so each
-* operating point starts from the same guess. Prints the DAC's gate line, a summing node,
-* the clock's offset and op_ok_cN = 1 when the operating point solves; an unsolved one is
-* an ngspice error and voids the run (as in the trim passes).
+Tanlock whole chain: operating point at five codes
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -25,6 +21,8 @@ foreach c 0 16 32 64 127
   let v2 = b2*vdddc
   let v1 = b1*vdddc
   let v0 = b0*vdddc
+  * alterparam and reset, as the trim passes do, so each operating point starts from the
+  * same guess
   alterparam c6v = $&v6
   alterparam c5v = $&v5
   alterparam c4v = $&v4
@@ -35,6 +33,7 @@ foreach c 0 16 32 64 127
   reset
   setplot const
   let vgc = -1
+  * an unsolved operating point is an ngspice error and voids the run, as in the trim passes
   op
   let vgc = v(xdut.xdac.vg)
   let xtmc = v(xdut.xdac.xtm)

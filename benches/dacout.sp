@@ -1,6 +1,4 @@
-Tanlock dac: output currents over 0.25-0.8 V (R10), LSB, DNL, latch totals (R13), supply currents
-* Outputs are held at voltage sources; the DAC sinks. The sign-off supplies the kit's models for
-* the corner, vdd, vddd, the temperature and the cells (bias, dac).
+Tanlock dac: output currents, LSB and DNL
 
 Vcc   vcc  0 {vdd}
 Vdd   vddd 0 {vddd}

@@ -1,14 +1,9 @@
-* div32 bench: sinusoid at 3.5, 4.8995 and 7 GHz, 150 mVpp differential at L1 -> OUT 0-VDDD at f/32 into 20 fF
-* Run with `signoff sim CONFIG div32 --corner C`: the sign-off supplies the kit's models, the
-* leaf cells' netlists, vdd, vddd and the temperature. At each frequency: fout_mhz, duty_pct,
-* trise_ps, tfall_ps (10-90 % of VDDD), and at 4.8995 GHz icc_ma (div32 only, from VCC),
-* iddd_ma and vin_mvpp; divides = 1 when all three divide by 32. The 4.8995 GHz run goes to
-* soa.raw, from which benches/soa.tcl (the post script) prints the divider's safe-operation
-* figures (Vce, base-collector forward bias, LV terminal differences, tails).
+* div32 bench: divide by 32 at 3.5, 4.8995 and 7 GHz
 .include ../spice/div32.spice
 
 .param fin=4.8995g
-* per-side amplitude at the source bases; the followers pass ~0.97 of it
+* per-side amplitude at the source bases; the followers pass ~0.97 of it (150 mVpp
+* differential at CDP/CDN)
 .param vamp=0.0385
 
 * supplies: div32 alone on VCCD and VDDD, so that icc and iddd are its own
@@ -100,6 +95,7 @@ let vdif = v(cdp)-v(cdn)
 meas tran vpp pp vdif from=$&t1 to=$&t2
 let vin_mvpp = vpp*1e3
 print icc_ma iddd_ma vin_mvpp divides
+* the 4.8995 GHz run, for benches/soa.tcl (the post script): the divider's safe-operation figures
 set filetype = binary
 write soa.raw
 .endc

@@ -1,8 +1,4 @@
-Tanlock DAC coverage: free-running frequency at codes 0, 64 and 127, injection off
-* Rows fcover_code0 and fcover_code127 (the project's own, signoff/tanlock.toml): the
-* code range must cover 4.8995 GHz with margin for mismatch and extraction (R11, R14).
-* Each reading as the trim search's: 16 cycles from the first rising crossing after 2 ns,
-* trapezoidal at 2 ps (include/trim.spice); 8.2 ns covers down to 2.7 GHz.
+Tanlock DAC coverage at codes 0, 64 and 127
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -31,6 +27,8 @@ foreach c 0 64 127
   alterparam c1v = $v
   alterparam c0v = $v
   reset
+  * each reading as the trim search's: 16 cycles from the first rising crossing after 2 ns,
+  * trapezoidal at 2 ps; 8.2 ns covers down to 2.7 GHz
   option method=trap
   tran 2p 8.2n
   meas tran ta when v(ckp)=v(ckn) rise=1 td=2n

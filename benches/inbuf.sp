@@ -1,9 +1,6 @@
-* inbuf bench: gain, bandwidth, current, L1 levels and limiting at 40 mVpp and 1 Vpp
-* Run with `signoff sim CONFIG inbuf --corner C`: the sign-off supplies the kit's models for
-* the corner, the leaf cells' netlists, vdd and the temperature.
-* Source: 50 ohm per side, DC-coupled, common mode VCC - 0.4 V, 30 ps 20-80 % edges (50 ps 0-100 %).
-* Amplitude vpp is differential peak-to-peak at the pins (the open-circuit swing is twice it).
-* Load: 40 fF per output (two CML pair bases plus wire).
+* inbuf bench: gain, bandwidth and limiting at 40 mVpp and 1 Vpp
+* vpp: differential peak-to-peak at the pins (the open-circuit swing is twice it); tedge:
+* 0-100 %, 30 ps 20-80 %; vcm: the source's common mode (50 ohm a side, DC-coupled)
 .param vcc={vdd} vpp=0.04 ui=102.0512p tedge=50p td0=100p
 .param vcm='vcc-0.4'
 
@@ -22,6 +19,7 @@ Vsn sn sna dc 0 ac -0.5 pulse({vpp/2} {-vpp/2} {td0} {tedge} {tedge} {2*ui-tedge
 Vbn sna 0 dc {vcm} pulse({vcm-vpp/2} {vcm} {td0-2*tedge} {tedge} {tedge} 1 2)
 Rsp sp inp 50
 Rsn sn inn 50
+* load: 40 fF per output (two CML pair bases plus wire)
 Clp outp 0 40f
 Cln outn 0 40f
 
@@ -112,7 +110,7 @@ if v_right_min_mv > 0
   let no_reversal = 1
 end
 print out_swing_1v_mv delay_1v_ps duty_err_1v_ps v_right_min_mv no_reversal
-* safe operation at 1 Vpp (architecture, "Headroom and safe operation"): the largest
+* safe operation at 1 Vpp (headroom limits of the HBTs): the largest
 * base-collector forward bias V(b) - V(c) and V(c) - V(e) of each stage's pair over the run
 let bcs = vector(4)
 let ces = vector(4)

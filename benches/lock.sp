@@ -1,8 +1,8 @@
-Tanlock lock bench: PRBS7 at vin_pp, code from the trim search, lock figures over the window
-* vin_pp comes from the row's `at`; the sign-off supplies the corner's models and the leaves.
+Tanlock lock bench: PRBS7 at vin_pp
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
+* vin_pp comes from the row's `at`
 .include include/chain.spice
 .control
 save ckp ckn ckdiv xdut.vbn

@@ -1,27 +1,8 @@
 #!/usr/bin/env tclsh
-# Lock figures of the Tanlock specification (section Definitions), from the clock that a
-# lock bench wrote into its run folder:
-#   lock_ck.txt   wrdata of vd = v(ckp) - v(ckn): lines "time value"
-#   lock_par.txt  wrdata of par = [ui, t_data, t_end]: lines "index value"; a bench
-#                 writes it only when its trim search kept its mismatch sample (R7)
-#   power.txt     (bench power only) wrdata of the total power: lines "time value"
-#   lock_div.txt  (bench lock only) wrdata of v(ckdiv) - VDDD/2: lines "time value"
-# Prints period_err_pct, phase_drift_ui, ddj_rms_ps (the rows' figures) and, for the
-# record, duty_err_ps (the clock's duty error: half the difference between the mean offsets of
-# the rising and of the falling crossings from the fitted grid, signed), mean_phase_ui (mean clock phase over the window, in UI modulo 2 UI),
-# window_start_ns and clock_swing_mv (the clock amplitude, a datasheet figure of the Tanlock
-# architecture: the mean over the window's 128 cycles of each cycle's peak-to-peak of vd, its
-# highest sample less its lowest, in mV differential). Exits 1, printing no figure, on any missing file, unread line or a
-# window with fewer than 129 rising crossings. With power.txt present it also prints
-# total_mw, the time average of the total power over the window (trapezoids). With
-# lock_div.txt present it also prints ckdiv_mhz, the divided clock's mean frequency from its
-# first to its last rising threshold crossing inside the window; a CKDIV that crosses fewer
-# than twice there gets no figure (a line on stderr), so its row fails for want of one.
-#
-# Usage: tclsh benches/lockfig.tcl [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 
 proc fail {msg} { puts stderr "lockfig: $msg"; exit 1 }
 
+# Usage: tclsh benches/lockfig.tcl [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 set dir [expr {$argc > 0 ? [lindex $argv 0] : ([info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "")}]
 if {$dir eq ""} { fail "no run folder (argument or SIGNOFF_DIR)" }
 
@@ -43,6 +24,8 @@ proc numbers {path ncol} {
     return $rows
 }
 
+# lock_par.txt, lines "index value": [ui, t_data, t_end]; a bench writes it only when its trim
+# search kept its mismatch sample (R7). lock_ck.txt, lines "time value": vd = v(ckp) - v(ckn).
 set par [numbers [file join $dir lock_par.txt] 2]
 if {[llength $par] != 3} { fail "lock_par.txt: 3 values wanted (ui, t_data, t_end)" }
 lassign [lmap r $par {lindex $r 1}] ui tdata tend
@@ -88,9 +71,11 @@ foreach t [lrange $w 0 127] {
 }
 proc mean {l} { expr {[tcl::mathop::+ {*}$l]/double([llength $l])} }
 set drift [expr {abs([mean [lrange $ph 64 127]] - [mean [lrange $ph 0 63]])}]
+# the mean clock phase over the window, in UI modulo 2 UI
 set mphase [mean $ph]
 
-# Clock amplitude: each cycle's highest sample less its lowest, between its rising crossings.
+# Clock amplitude: each cycle's highest sample less its lowest, between its rising crossings;
+# the mean over the window's 128 cycles, in mV differential.
 set swings {}
 set hi ""; set lo ""; set k 0
 foreach r $rows {
@@ -137,6 +122,7 @@ set ddj [expr {sqrt($ss/[llength $dev])*$ui*1e12}]
 set nr [llength $w]
 set duty [expr {([mean [lrange $dev 0 $nr-2]] - [mean [lrange $dev $nr end]])/2.0*$ui*1e12}]
 
+# power.txt (bench power only): the total power, averaged over the window (trapezoids).
 if {[file exists [file join $dir power.txt]]} {
     set prow [numbers [file join $dir power.txt] 2]
     set e 0.0; set tp ""
@@ -153,6 +139,9 @@ if {[file exists [file join $dir power.txt]]} {
     }
     set pmw [expr {$e/($t1 - $t0)*1e3}]
 }
+# lock_div.txt (bench lock only): v(ckdiv) - VDDD/2; the divided clock's mean frequency from
+# its first to its last rising threshold crossing in the window. With fewer than two crossings
+# no figure is printed, so its row fails for want of one.
 if {[file exists [file join $dir lock_div.txt]]} {
     set drise {}
     set tp ""; set vp ""

@@ -1,39 +1,4 @@
 #!/usr/bin/env tclsh
-# Block bench lockrange: the PRBS7 locking range of the T-F/F at one corner (Tanlock design
-# review, R1, R4 and R18). On transistors (the schematic netlists): the macro's front end
-# (input buffer, delay cell, EX-OR, wired and loaded as the macro wires them) driving the tff
-# with ideal tails (the DAC's share law) at the code cs whose free-running frequency lies
-# nearest 4899.5 MHz, fed by the whole-chain benches' PRBS7 source at 40 mVpp:
-#
-#   table   tff alone at codes 0, 32, 64, 96, 127, EX-OR output at rest, the bias cell at
-#           IREF = 100 uA: the frequency table (16 cycles after 2 ns), vbn and vbh; cs is the
-#           code whose interpolated frequency lies nearest 4899.5 MHz (as bench model_params)
-#   idle    the front end and the tff at cs, INJEN = 0 (the EX-OR held idle, the calibration
-#           state), PRBS7 at the pins: fr_idle, 64 cycles after 2 ns
-#   lock    the same with INJEN = 1, the bit rate 2 x (fr_idle + detuning), data from 5 ns,
-#           45.2 ns: the clock goes to lock_ck.txt and [UI, data start, data start + 40 ns]
-#           to lock_par.txt in a folder of its own, and benches/lockfig.tcl gives period_err_pct
-#           and phase_drift_ui; locked means period error <= 0.1 % and drift < 0.05 UI, both
-#           (Tanlock specification, Definitions)
-#
-# Each edge is found by bisection with a fixed count of steps between a locked inner
-# detuning (+-40 MHz; if that is not locked, 0) and an unlocked outer one (+-400 MHz), both
-# checked by a run first; the edge is the last locked detuning, within (400 - 40) / 2^7 =
-# 2.8 MHz of the true one. Near an edge the settling time grows without bound, so the edge is
-# that of lock within the specification's 40 ns, which is what the rows judge.
-#
-# Prints "name = number": code_cs, fr_idle_mhz, edge_hi_mhz, edge_lo_mhz (detunings of the
-# last locked runs), halfrange_mhz = (edge_hi - edge_lo) / 2, centre_mhz = (edge_hi +
-# edge_lo) / 2 (the centre's shift from fr_idle: R4, R18), budget_mhz = halfrange -
-# 2 x (40 + |centre|) (R18's budget, a figure, no gate), resolution_mhz, core_s. The
-# logic-divider threshold of R3 is not measured here. A failed simulation, a missing or
-# unparsed value, an inner point that does not lock at 0 MHz or an outer point that locks
-# exits non-zero.
-#
-# Run as a command bench of signoff ($SIGNOFF_HEADER holds the corner's models and parameters,
-# $SIGNOFF_NETLIST the leaves that the bench entry's cell lists, the drawn ones extracted); a
-# leaf of tff, xor, bias, inbuf and delay that it does not hold comes from the schematic
-# netlists, build/netlist/CELL.spice. About 20 ngspice runs a corner.
 
 # ---- measurement and search (tests/lockrange_test.tcl) ---------------------------------------
 # Every proc raises a Tcl error on a missing or garbled input; none returns a default.
@@ -154,6 +119,7 @@ if {![file readable [file join $root benches lockfig.tcl]]} { fail "missing benc
 if {![file readable $env(SIGNOFF_NETLIST)]} { fail "missing $env(SIGNOFF_NETLIST)" }
 set fh [open $env(SIGNOFF_NETLIST)]; set nltext [read $fh]; close $fh
 set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+# a leaf that the sign-off's netlist does not hold comes from the schematic netlists
 foreach c {tff xor bias inbuf delay} {
     if {![regexp -nocase -line "^\\.subckt\\s+$c\\s" $nltext]} {
         if {$c eq "tff"} { fail "the netlist holds no tff (bench entry: cell = \"tff\")" }
@@ -166,7 +132,7 @@ foreach c {tff xor bias inbuf delay} {
 # ---- settings --------------------------------------------------------------------------------
 set codes {0 32 64 96 127}
 set target 4899.5       ;# MHz, the clock at 9.799 Gb/s
-set tdata 5e-9          ;# data start (specification, Definitions)
+set tdata 5e-9          ;# data start, after 5 ns of logic 0
 set tend [expr {$tdata + 40e-9}]   ;# the window's end
 set tstop 45.2e-9
 set tsave 13e-9         ;# the clock is kept from here (the window starts after 16 ns)
@@ -272,6 +238,10 @@ proc locked_at {d} {
     return $ok
 }
 
+# Each edge by bisection, a fixed count of steps between a locked inner detuning (+-40 MHz;
+# 0 if that does not lock) and an unlocked outer one (+-400 MHz), both checked by a run first;
+# the edge is the last locked detuning. Near an edge the settling time grows without bound,
+# so the edge is that of lock within the 40 ns window, which is what the rows judge.
 if {[catch {edge_search locked_at $inner $outer $steps} hi]} { fail "upper edge: $hi" }
 if {[catch {edge_search locked_at [expr {-$inner}] [expr {-$outer}] $steps} lo]} { fail "lower edge: $lo" }
 set edge_hi [lindex $hi 0]
@@ -286,6 +256,7 @@ puts "edge_hi_mhz = [format %.2f $edge_hi]"
 puts "edge_lo_mhz = [format %.2f $edge_lo]"
 puts "halfrange_mhz = [format %.2f [dict get $g halfrange]]"
 puts "centre_mhz = [format %.2f [dict get $g centre]]"
+# budget_mhz = halfrange - 2 x (40 + |centre|) (R18): a figure, not gated
 puts "budget_mhz = [format %.2f [dict get $g budget]]"
 puts "resolution_mhz = [format %.2f $res]"
 puts "core_s = [format %.1f $core_s]"

@@ -1,54 +1,4 @@
 #!/usr/bin/env tclsh
-# Bench model_params: the phase model's parameters from block runs at one corner (phase model
-# rules; Tanlock architecture, section Injection and locking). The T-F/F with ideal tails as
-# the DAC's share law sets them, and the EX-OR driving its injection pair, in six short
-# ngspice transients, then the phase model in Icarus as a self-check:
-#
-#   1 table   tff alone at codes 0, 32, 64, 96, 127, EX-OR output at rest (ideal levels):
-#             fr CODE MHZ, 16 cycles after 2 ns
-#   2 inject  at the code cs whose interpolated table frequency lies nearest 4899.5 MHz, the
-#             EX-OR cell driving the tff: two data edges, then rest (latency_ps, pulse_ps and
-#             fr at cs); and a copy with the EX-OR held in its pulse state (shift_mhz)
-#   3, 4 lock 1010 data (a pulse every UI) with the clock Delta = 30 MHz above and below the
-#             centre fr(cs) + shift x pulse x bit rate: the locked clock phase at both gives
-#             omega_l and psi_rad
-#   2b front  the macro's front end (input buffer, delay cell, EX-OR driving the tff) from the
-#             whole-chain benches' PRBS7 source at 40 mVpp: latency and pulse width referred
-#             to the data pin (latency_pin_ps, pulse_pin_ps), the ones params.txt carries
-#   5 check   as 3 at 3 Delta, a detuning that the fit does not see
-#   6 model   the phase model with these parameters (the block's latency and pulse width), the same data and bit rates: its locked
-#             phases against the transistors' (at +-Delta a test of units and signs, at
-#             3 Delta of the fit itself)
-#
-# Definitions (the model's: s = 1 for pulse_ps from latency_ps after each data transition):
-#   latency_ps  the ideal data edge (the zero crossing of D, the EX-OR's undelayed input) to
-#               the rising zero crossing of the EX-OR output E = OUTP - OUTN (pulse start)
-#   pulse_ps    E's rising to falling zero crossing
-#   shift_mhz   tff frequency with E held in its pulse state less that with E at rest
-#   phase       the clock phase phi in radians, 2 pi a clock period, 0 at the rising zero
-#               crossing of CKP - CKN (the model's rising ck edge), taken at the ideal data
-#               edge, modulo pi (the two lock states are pi apart)
-#   omega_l, psi_rad  from the averaged equation, with the pulse middle's phase
-#               phi_m = phi + 2 pi f_c (latency + pulse / 2) and <s> = pulse x bit rate:
-#                   2 pi (fr + shift <s> - f_b / 2) = omega_l <s> g sin(2 phi_m - psi)
-#               g = sin(w) / w, w = 2 pi f_c pulse: sin(2 phi - psi) averaged over the pulse,
-#               through which phi advances by w. The stable state has cos(2 phi_m - psi) > 0,
-#               so 2 phi_m at -Delta lies ahead of that at +Delta by asin(k-/omega_l) +
-#               asin(k+/omega_l), k = 2 pi Delta / (<s> g): that gap gives omega_l, then psi.
-#               This first fit is then refined on the model's equation itself over one UI
-#               (see "refined" below), which matches both phases exactly.
-#
-# Prints "name = number" lines (fr at the codes, code_inj, latency_ps, pulse_ps, shift_mhz,
-# omega_l in 1e9 rad/s, psi_rad, the transistor and model phases at +-Delta and 3 Delta and
-# their gaps) and writes $SIGNOFF_DIR/params.txt in the model's format (+params=FILE), the
-# macro's model, and params_block.txt, the self-check's. `make model_params` runs this at each
-# corner (signoff/model_params.toml) and commits params.txt as model/params/CORNER.txt. A failed
-# simulation, a missing measure, an unparsed value, a run that is not locked, or no solution
-# for omega_l exits non-zero.
-#
-# Run as a command bench of signoff: $SIGNOFF_HEADER holds the corner's models and
-# parameters, $SIGNOFF_NETLIST every leaf that the bench entry's cell lists (tff, xor, bias,
-# inbuf, delay), the drawn tff and xor extracted.
 
 proc fail {msg} {
     puts stderr "model_params: $msg"
@@ -60,20 +10,68 @@ set root [pwd]
 source [file join $root benches model_params fit.tcl]
 # fr_interp, prbs_edges, front_pulses
 source [file join $root benches model_params params.tcl]
-foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($v)] || $env($v) eq ""} { fail "$v not set (run it from signoff)" }
+
+# Options (signoff runs it with none; bench model and detune's post script call it):
+#   -code C      block runs at code C alone: one table deck there (fr and the bias readings),
+#                then injection, front end and lock runs at C; params.txt then carries f_fr at C
+#                as a flat table (a model run at code C only)
+#   -fr F        with -code: f_fr at C given (MHz, a macro run's own trim reading), so no
+#                table deck (a bias deck gives the bias readings)
+#   -inject 0|1  with -code: 0 stops after the table deck at C, which prints fr alone
+#   -check 0|1   the lock run at 3 Delta and the model's self-check (default 1)
+#   -temp T      every deck at T degrees C instead of the header's .temp
+#   -header F -netlist F -out DIR -corner NAME   instead of SIGNOFF_HEADER, SIGNOFF_NETLIST,
+#                SIGNOFF_DIR, SIGNOFF_CORNER
+set opt [dict create -code "" -fr "" -inject 1 -check 1 -temp "" -header "" -netlist "" -out "" -corner ""]
+if {[llength $argv] % 2} { fail "options come in pairs: $argv" }
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { fail "unknown option $k" }
+    dict set opt $k $v
 }
-set work $env(SIGNOFF_DIR)
-set corner $env(SIGNOFF_CORNER)
+foreach {k e} {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -out SIGNOFF_DIR -corner SIGNOFF_CORNER} {
+    if {[dict get $opt $k] eq ""} {
+        if {![info exists env($e)] || $env($e) eq ""} { fail "$e not set and no $k given" }
+        dict set opt $k $env($e)
+    }
+}
+set one_code [dict get $opt -code]
+if {$one_code ne "" && (![string is integer -strict $one_code] || $one_code < 0 || $one_code > 127)} {
+    fail "-code $one_code is not a code 0..127"
+}
+set given_fr [dict get $opt -fr]
+if {$given_fr ne "" && ($one_code eq "" || ![string is double -strict $given_fr])} {
+    fail "-fr wants a number and -code"
+}
+set do_inject [dict get $opt -inject]
+if {$do_inject ni {0 1} || (!$do_inject && ($one_code eq "" || $given_fr ne ""))} {
+    fail "-inject 0 wants -code and a table deck"
+}
+set do_check [dict get $opt -check]
+if {$do_check ni {0 1}} { fail "-check $do_check is not 0 or 1" }
+set work [file normalize [dict get $opt -out]]
+set corner [dict get $opt -corner]
 file mkdir $work
 foreach tool {ngspice iverilog vvp /usr/bin/time} {
     if {[auto_execok $tool] eq ""} { fail "$tool not found" }
 }
 # what the parameters are made from (params_sources), before anything runs
 if {[catch {params_fingerprint $root} fingerprint]} { fail $fingerprint }
-set fh [open $env(SIGNOFF_NETLIST)]; set nltext [read $fh]; close $fh
-set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-foreach c {tff xor bias inbuf delay} {
+set header [dict get $opt -header]
+set netlist [dict get $opt -netlist]
+foreach f [list $header $netlist] { if {![file readable $f]} { fail "missing $f" } }
+# another temperature: a copy of the header with its one .temp line replaced
+set temp [dict get $opt -temp]
+if {$temp ne ""} {
+    if {![string is double -strict $temp]} { fail "-temp $temp is not a number" }
+    set fh [open $header]; set htext [read $fh]; close $fh
+    if {[regexp -all -line {^\.temp\s} $htext] != 1} { fail "$header: one .temp line wanted" }
+    regsub -line {^\.temp\s.*$} $htext ".temp $temp" htext
+    set header [file join $work header_temp.spice]
+    set fh [open $header w]; puts -nonewline $fh $htext; close $fh
+}
+set fh [open $netlist]; set nltext [read $fh]; close $fh
+set includes [list $header $netlist]
+foreach c {tff xor bias inbuf delay dac} {
     if {![regexp -nocase -line "^\\.subckt\\s+$c\\s" $nltext]} {
         fail "the netlist holds no $c (the bench entry's cell lists every leaf it simulates)"
     }
@@ -91,7 +89,12 @@ set delta 30.0          ;# MHz, the clock's offset from the centre in the lock r
 set tsk 51e-12          ;# the delay cell's copy DD: 0.5 UI at 9.799 Gb/s, as bench xor_pulse
 set tedge 20e-12        ;# ideal data edges, 0-100 %
 set tdata 1e-9          ;# 1010 data from here (the tff's start kick settles in about 1 ns)
-set tstop_lock 40e-9    ;# lock runs: 40 ns; lock_check fails a run not settled by its window
+# Transients: trapezoidal at 2 ps at most, as the whole-macro lock runs (trapezoidal at 3 ps):
+# at tt it reads f_fr within 0.15 MHz, omega_l within 0.1 % and psi within 2 mrad of the
+# sign-off's gear method at 1 ps, at 0.6 of the cost; gear at 2 ps read f(127) 9 MHz low.
+set tmax 2p
+set meth "option method=trap\n"
+set tstop_lock 10e-9    ;# lock runs: 10 ns (40 ns moved omega_l by 0.15 % and psi by 2 mrad at tt)
 set nwin 32             ;# lock runs: the phase is read over the last nwin clock cycles
 
 set core_s 0.0
@@ -175,25 +178,113 @@ EVBH vbh 0 vbhb 0 1
 }
 
 # 16 clock cycles from td: frequency in MHz as variable f$tag.
-proc freq_meas {tag td} {
-    return "let dk$tag = v(ckp$tag) - v(ckn$tag)\nmeas tran a$tag when dk$tag=0 rise=1 td=$td\nmeas tran b$tag when dk$tag=0 rise=17 td=$td\nlet f$tag = 16/(b$tag - a$tag)/1e6\n"
+proc freq_meas {tag td {n 16}} {
+    return "let dk$tag = v(ckp$tag) - v(ckn$tag)\nmeas tran a$tag when dk$tag=0 rise=1 td=$td\nmeas tran b$tag when dk$tag=0 rise=[expr {$n + 1}] td=$td\nlet f$tag = $n/(b$tag - a$tag)/1e6\n"
 }
 
 proc fmt {x} { return [format %.6g $x] }
 
+# ---- 0: the DAC's tail currents ----------------------------------------------------------------
+# The DAC's operating point (dac_op_copy) at the codes asked, one deck, the code bits altered
+# between operating points; the tff copies of every transient then run on ideal tails
+# carrying these currents. A transient with the DAC itself took four times as long (its PSP
+# devices), and the DAC's outputs are cascoded sources that the oscillation does not move.
+set dcur [dict create]
+set tails_n {tm hm ts hs ti}
+proc dac_ops {name codes} {
+    global supplies biascell dcur tails_n
+    set body "$supplies$biascell[dac_op_copy s 0]"
+    append body ".control\nset num_threads=1\n"
+    foreach c $codes {
+        for {set b 6} {$b >= 0} {incr b -1} {
+            append body "alter vc${b}s dc = [expr {(($c >> $b) & 1) ? "\$&vdddc" : 0}]\n"
+        }
+        append body "op\n"
+        foreach n $tails_n { append body "let i_${n}_$c = -i(vl${n}s)\necho \"i_${n}_$c = \$&i_${n}_$c\"\n" }
+    }
+    append body ".endc\n"
+    # the digital supply's value for the control block
+    set body [string map [list ".control\n" ".csparam vdddc = {vddd}\n.control\n"] $body]
+    set r [run_deck $name $body]
+    foreach c $codes {
+        set cur [dict create]
+        foreach n $tails_n {
+            need $r $name [list i_${n}_$c]
+            set i [dict get $r i_${n}_$c]
+            # every tail sinks 10 uA to 1.5 mA
+            if {$i < 10e-6 || $i > 1.5e-3} { fail "$name: at code $c tail $n carries $i A" }
+            dict set cur $n $i
+        }
+        dict set dcur $c $cur
+    }
+}
+proc dac_note {c} {
+    global dcur
+    set cur [dict get $dcur $c]
+    puts [format "note: DAC at code %d: read %.4f / %.4f mA, hold %.4f / %.4f mA, injection %.4f mA" $c \
+              [expr {[dict get $cur tm] * 1e3}] [expr {[dict get $cur ts] * 1e3}] \
+              [expr {[dict get $cur hm] * 1e3}] [expr {[dict get $cur hs] * 1e3}] [expr {[dict get $cur ti] * 1e3}]]
+}
+proc dac_currents {c} {
+    global dcur
+    if {[dict exists $dcur $c]} return
+    dac_ops dac_c$c [list $c]
+    dac_note $c
+}
+if {$one_code eq ""} {
+    # The DAC's law at every code: one DC sweep of a code voltage K over 0..127, each bit a
+    # B-source of it at 0 or vddd (K + 0.5 floored, so no bit flips on a rounding).
+    set body "$supplies$biascell[dac_op_copy s 0]"
+    for {set b 6} {$b >= 0} {incr b -1} {
+        set body [string map [list "VC${b}s c${b}s 0 0\n" "BC${b}s c${b}s 0 V = vddd*(floor((v(k)+0.5)/[expr {1 << $b}]) - 2*floor((v(k)+0.5)/[expr {1 << ($b + 1)}]))\n"] $body]
+    }
+    append body "VK k 0 0\n.control\nset num_threads=1\ndc vk 0 127 1\n"
+    set sfile [file join $work dac_sweep.txt]
+    foreach n $tails_n { append body "let s_$n = -i(vl${n}s)\n" }
+    append body "set wr_singlescale\nwrdata $sfile [join [lmap n $tails_n {string cat s_$n}]]\n.endc\n"
+    run_deck dac_sweep $body
+    if {![file readable $sfile]} { fail "dac_sweep: no $sfile" }
+    set fh [open $sfile]; set rows [split [string trim [read $fh]] \n]; close $fh
+    if {[llength $rows] != 128} { fail "dac_sweep: [llength $rows] rows in $sfile, 128 wanted" }
+    foreach row $rows {
+        set w [regexp -all -inline {\S+} $row]
+        if {[llength $w] != 6 || ![string is double -strict [lindex $w 0]]} { fail "dac_sweep: unread row: $row" }
+        set c [expr {round([lindex $w 0])}]
+        set cur [dict create]
+        foreach n $tails_n i [lrange $w 1 end] {
+            if {![string is double -strict $i] || $i < 10e-6 || $i > 1.5e-3} { fail "dac_sweep: at code $c tail $n carries $i A" }
+            dict set cur $n $i
+        }
+        dict set dcur $c $cur
+    }
+    if {[dict size $dcur] != 128} { fail "dac_sweep: [dict size $dcur] codes read" }
+    foreach c {0 32 64 96 127} { dac_note $c }
+}
+
 # ---- 1: frequency table ----------------------------------------------------------------------
-# One deck a code, each with one T-F/F copy: with the five copies in one deck the operating
-# point failed at some temperatures (tt at 15 C, and at 45-55 C with more Newton iterations),
-# while each copy alone solved (doc/failures.md).
+# One deck a code, each with one T-F/F copy: with five copies in one deck the operating point
+# failed at some temperatures (tt at 15 C, and at 45-55 C with more Newton iterations), while
+# each copy alone solved (doc/failures.md).
 set fr [dict create]
-foreach c $codes {
+set tcodes [expr {$one_code eq "" ? $codes : [list $one_code]}]
+if {$given_fr ne ""} {
+    # f_fr given: the bias cell's readings from its operating point alone
+    set tcodes {}
+    dict set fr $one_code $given_fr
+    set r1 [run_deck bias "$supplies$biascell.control\nset num_threads=1\nop\nlet vbn_v = v(vbn)\nlet vbh_v = v(vbh)\necho \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"]
+    need $r1 bias {vbn_v vbh_v}
+    set vbn [dict get $r1 vbn_v]
+    set vbh [dict get $r1 vbh_v]
+}
+foreach c $tcodes {
+    dac_currents $c
     set body "$supplies$biascell"
     # EX-OR output at rest, ideal levels as bench tff_fr: INN high, so TINJ flows into the
     # slave's read tail; 0.2 V apart so that the off injection device keeps about 50 nA
     append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
-    append body [tff_copy $c $c inp inn]
-    # 2 ns to settle, then 16 cycles: 8 ns covers down to 2.7 GHz
-    append body ".control\nset num_threads=1\nsave ckp$c ckn$c vbn vbh\ntran 1p 8n\n[freq_meas $c 2n]"
+    append body [tff_copy $c $c inp inn [dict get $dcur $c]]
+    # 2 ns to settle, then 8 cycles: 5.5 ns covers down to 2.4 GHz
+    append body ".control\nset num_threads=1\nsave ckp$c ckn$c vbn vbh\n${meth}tran 1p 5.5n 0 $tmax\n[freq_meas $c 2n 8]"
     append body "echo \"fr_code${c}_mhz = \$&f$c\"\n"
     append body "meas tran vbn_v find v(vbn) at=1n\nmeas tran vbh_v find v(vbh) at=1n\n"
     append body "echo \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"
@@ -207,19 +298,46 @@ foreach c $codes {
     }
 }
 puts "note: bias cell at 100 uA: vbn $vbn V, vbh $vbh V"
+if {!$do_inject} {
+    foreach c $tcodes { puts "fr_code${c}_mhz = [format %.2f [dict get $fr $c]]" }
+    puts "note: ngspice core time [format %.1f $core_s] s"
+    exit 0
+}
 set common "$supplies[fixedbias $vbn $vbh]"
 
-# The code whose interpolated frequency (linear between the listed codes, as the model
-# interpolates: fr_interp; the share a is linear in the code) lies nearest the target.
-set cs -1
-set best 1e99
-for {set c 0} {$c < 128} {incr c} {
-    set e [expr {abs([fr_interp $fr $c] - $target)}]
-    if {$e < $best} { set best $e; set cs $c }
+if {$one_code ne ""} {
+    set cs $one_code
+    # a flat table: the model at code cs alone
+    set frtab [dict create 0 [dict get $fr $cs] 127 [dict get $fr $cs]]
+} else {
+    # The table at every code: f_fr against the read tail's current, linear between the five
+    # transients (ordered by current), at each code's current from the DAC's law.
+    set pts {}
+    foreach c $codes { lappend pts [list [dict get $dcur $c tm] [dict get $fr $c]] }
+    set pts [lsort -real -index 0 $pts]
+    set frtab [dict create]
+    for {set c 0} {$c < 128} {incr c} {
+        set i [dict get $dcur $c tm]
+        for {set k 1} {$k < [llength $pts] - 1} {incr k} { if {$i <= [lindex $pts $k 0]} break }
+        lassign [lindex $pts [expr {$k - 1}]] i0 f0
+        lassign [lindex $pts $k] i1 f1
+        if {$i1 <= $i0} { fail "table: two codes' read currents coincide ($i0 A)" }
+        dict set frtab $c [expr {$f0 + ($f1 - $f0) * ($i - $i0) / ($i1 - $i0)}]
+    }
+    # the code whose frequency lies nearest the target
+    set cs -1
+    set best 1e99
+    for {set c 0} {$c < 128} {incr c} {
+        set e [expr {abs([dict get $frtab $c] - $target)}]
+        if {$e < $best} { set best $e; set cs $c }
+    }
+    if {$best > 60.0} {
+        fail "no code within 60 MHz of $target MHz (nearest: code $cs at [fmt [dict get $frtab $cs]] MHz)"
+    }
 }
-if {$best > 60.0} {
-    fail "no code within 60 MHz of $target MHz (nearest: code $cs at [fmt [fr_interp $fr $cs]] MHz)"
-}
+
+dac_currents $cs
+set ccur [dict get $dcur $cs]
 
 # ---- 2: latency, pulse width, frequencies at rest and in the pulse state at code cs ----------
 set t1 0.6e-9
@@ -230,9 +348,9 @@ set ta [expr {$t1 - $tedge / 2}]
 set tb [expr {$t2 - $tedge / 2}]
 set pwl_d "PWL(0 -1 $ta -1 [expr {$ta + $tedge}] 1 $tb 1 [expr {$tb + $tedge}] -1)"
 set pwl_dd "PWL(0 -1 [expr {$ta + $tsk}] -1 [expr {$ta + $tsk + $tedge}] 1 [expr {$tb + $tsk}] 1 [expr {$tb + $tsk + $tedge}] -1)"
-append body [xor_copy r $pwl_d $pwl_dd] [tff_copy r $cs epr enr]
+append body [xor_copy r $pwl_d $pwl_dd] [tff_copy r $cs epr enr $ccur]
 # copy p: D high, DD low: the EX-OR held in its pulse state
-append body [xor_copy p "DC 1" "DC -1"] [tff_copy p $cs epp enp]
+append body [xor_copy p "DC 1" "DC -1"] [tff_copy p $cs epp enp $ccur]
 set ctl "let ve = v(epr) - v(enr)\n"
 append ctl "meas tran td1 when v(dr)=0 rise=1\nmeas tran td2 when v(dr)=0 fall=1\n"
 append ctl "meas tran te1 when ve=0 rise=1 td=[expr {$t1 - 0.1e-9}]\nmeas tran te2 when ve=0 fall=1 td=[expr {$t1 - 0.1e-9}]\n"
@@ -243,7 +361,7 @@ append ctl [freq_meas r 2.2n] [freq_meas p 2.2n]
 append ctl "meas tran epv find ve at=2n\nlet sh = fp - fr\n"
 foreach k {lat pw pwr pwf fr fp sh} { append ctl "echo \"x_$k = \$&$k\"\n" }
 append ctl "echo \"x_ep = \$&epv\"\n"
-append body ".control\nset num_threads=1\nsave dr epr enr ckpr cknr ckpp cknp\ntran 1p 7n\n$ctl.endc\n"
+append body ".control\nset num_threads=1\nsave dr epr enr ckpr cknr ckpp cknp\n${meth}tran 1p 6n 0 $tmax\n$ctl.endc\n"
 set r2 [run_deck inject $body]
 need $r2 inject {x_lat x_pw x_pwr x_pwf x_fr x_fp x_sh x_ep}
 set lat [dict get $r2 x_lat]
@@ -252,14 +370,14 @@ set frs [dict get $r2 x_fr]
 set shift [dict get $r2 x_sh]
 if {$pw < 10 || $pw > 100} { fail "inject: pulse width $pw ps out of any sense" }
 if {$lat < 0 || $lat > 100} { fail "inject: latency $lat ps out of any sense" }
-puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict get $r2 x_pwf]] ps (falling D); E at rest [fmt [dict get $r2 x_ep]] V; fr $frs MHz here against [fmt [fr_interp $fr $cs]] MHz interpolated"
+puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict get $r2 x_pwf]] ps (falling D); E at rest [fmt [dict get $r2 x_ep]] V; fr $frs MHz here against [fmt [fr_interp $frtab $cs]] MHz in the table"
 
 # ---- 2b: the macro's front end: data pin to EX-OR output -----------------------------------------
 # The input buffer, the delay cell and the EX-OR as spice/tanlock.spice wires them (wire
 # capacitors too), the EX-OR driving a tff copy at code cs, from the whole-chain benches' PRBS7
 # source (tests/cases/prbs7.spice: 50 ohm a side, 50 ps edges centred on tdata + K UI) at
 # 40 mVpp and 9.799 Gb/s. latency_pin: each transition's centre to its E pulse's rising zero
-# crossing; pulse_pin: that pulse's width; means over the transitions from 4 UI to 60 UI after
+# crossing; pulse_pin: that pulse's width; means over the transitions from 4 UI to 36 UI after
 # data start (front_pulses). These are the macro's latency and pulse width, referred to the
 # data pin as the clock phase of the Tanlock specification is (section Definitions); the
 # block runs' latency_ps and pulse_ps (ideal D and DD at the EX-OR) serve the fit only.
@@ -271,13 +389,13 @@ append body "Xin vcc 0 dinp dinn dp dn vbn vbh inbuf\n"
 append body "Xdel vcc 0 dp dn ddp ddn vbn vbh delay\n"
 append body "Xxf vcc vddd 0 ddp ddn dp dn epf enf injen vbn vbh xor\n"
 append body "CwDP dp 0 10f\nCwDN dn 0 10f\nCwDDP ddp 0 8f\nCwDDN ddn 0 8f\nCwEP epf 0 8f\nCwEN enf 0 8f\n"
-append body [tff_copy f $cs epf enf]
+append body [tff_copy f $cs epf enf $ccur]
 # gmin 1e-11 against the sign-off's 1e-10: with 1e-10 this deck's operating point gave NaN
 # at tt and 75 C alone of 0-85 C (doc/failures.md); 1e-11 perturbs the junctions less.
 append body ".option gmin=1e-11\n"
-set tfront [expr {$tdata + 64 * $ui0}]
+set tfront [expr {$tdata + 40 * $ui0}]
 set efile [file join $work front_e.txt]
-append body ".control\nset num_threads=1\nsave epf enf\ntran 1p $tfront\n"
+append body ".control\nset num_threads=1\nsave epf enf\n${meth}tran 1p $tfront 0 $tmax\n"
 append body "let ve = v(epf) - v(enf)\nset wr_singlescale\nwrdata $efile ve\n.endc\n"
 run_deck front $body
 if {![file readable $efile]} { fail "front: no $efile" }
@@ -291,7 +409,7 @@ while {[gets $fh line] >= 0} {
 }
 close $fh
 if {[catch {front_pulses $rows $tdata $ui0 [prbs_edges [file join $root tests cases prbs7.spice]] \
-                [expr {$tdata + 4 * $ui0}] [expr {$tdata + 60 * $ui0}]} fp]} {
+                [expr {$tdata + 4 * $ui0}] [expr {$tdata + 36 * $ui0}]} fp]} {
     fail "front: $fp"
 }
 set lat_pin [expr {[dict get $fp lat] * 1e12}]
@@ -339,7 +457,8 @@ proc lock_check {name rises fc tdata lat pw} {
 set fb [dict create]
 set xtr [dict create]
 set twin [dict create]
-foreach sgn {plus minus check} d [list $delta [expr {-$delta}] [expr {3 * $delta}]] {
+set sgns [expr {$do_check ? {plus minus check} : {plus minus}}]
+foreach sgn $sgns d [lrange [list $delta [expr {-$delta}] [expr {3 * $delta}]] 0 [llength $sgns]-1] {
     set f_b [bitrate $frs $shift $pw $d]
     set ui [expr {1.0 / $f_b}]
     set fc [expr {$f_b / 2}]
@@ -350,7 +469,7 @@ foreach sgn {plus minus check} d [list $delta [expr {-$delta}] [expr {3 * $delta
     set td [expr {$tdata - $tedge / 2}]
     set pd "PULSE(-1 1 $td $tedge $tedge [expr {$ui - $tedge}] [expr {2 * $ui}])"
     set pdd "PULSE(-1 1 [expr {$td + $tsk}] $tedge $tedge [expr {$ui - $tedge}] [expr {2 * $ui}])"
-    append body [xor_copy l $pd $pdd] [tff_copy l $cs epl enl]
+    append body [xor_copy l $pd $pdd] [tff_copy l $cs epl enl $ccur]
     set ctl "let dk = v(ckpl) - v(cknl)\nlet ve = v(epl) - v(enl)\n"
     for {set i 1} {$i <= $nwin} {incr i} {
         append ctl "meas tran r$i when dk=0 rise=$i td=$tw\necho \"rise$i = \$&r$i\"\n"
@@ -359,7 +478,7 @@ foreach sgn {plus minus check} d [list $delta [expr {-$delta}] [expr {3 * $delta
     append ctl "meas tran ea when ve=0 rise=1 td=$tw\nmeas tran eb when ve=0 fall=1 td=$tw\n"
     append ctl "meas tran ec when ve=0 fall=2 td=$tw\n"
     append ctl "echo \"erise = \$&ea\"\necho \"efall = \$&eb\"\necho \"efall2 = \$&ec\"\n"
-    append body ".control\nset num_threads=1\nsave ckpl cknl epl enl\ntran 1p $tstop_lock\n$ctl.endc\n"
+    append body ".control\nset num_threads=1\nsave ckpl cknl epl enl\n${meth}tran 1p $tstop_lock 0 $tmax\n$ctl.endc\n"
     set r [run_deck lock_$sgn $body]
     set keys {erise efall efall2}
     for {set i 1} {$i <= $nwin} {incr i} { lappend keys rise$i }
@@ -395,14 +514,22 @@ proc phase_d {x fc lat pw} {
 # ---- parameter files ----------------------------------------------------------------------------
 # params.txt: the macro's model (latency and pulse width of the front end, referred to the
 # data pin); params_block.txt: the same with the block runs' own latency and pulse width, for
-# the self-check against the block lock runs below.
-set frall $fr
-dict set frall $cs $frs
+# the self-check against the block lock runs below, whose table holds at cs the T-F/F's
+# frequency with the EX-OR cell at rest (deck inject). With one code both are flat; with -fr,
+# params.txt's is flat at the frequency given.
+if {$one_code eq ""} {
+    set frall $frtab
+    set frblock $frall
+    dict set frblock $cs $frs
+} else {
+    set frblock [dict create 0 $frs 127 $frs]
+    set frall [expr {$given_fr eq "" ? $frblock : [dict create 0 $given_fr 127 $given_fr]}]
+}
 proc write_params {path corner frall omega_g psi lat pw shift what} {
     set fh [open $path w]
     puts $fh "# phase model parameters, corner $corner: block runs of benches/model_params.tcl"
     puts $fh "# fingerprint: $::fingerprint"
-    puts $fh "# fr: tff with ideal tails, EX-OR output at rest; omega_l, psi: EX-OR driving the tff"
+    puts $fh "# fr: the T-F/F on ideal tails at the DAC's currents, EX-OR output at rest; omega_l, psi: EX-OR driving the tff"
     puts $fh "# latency_ps, pulse_ps: $what"
     foreach c [lsort -integer [dict keys $frall]] { puts $fh "fr $c [format %.2f [dict get $frall $c]]" }
     puts $fh "omega_l [format %.6g $omega_g]"
@@ -416,7 +543,7 @@ set pfile [file join $work params.txt]
 set bfile [file join $work params_block.txt]
 write_params $pfile $corner $frall $omega_g $psi $lat_pin $pw_pin $shift \
     "the macro's front end, from the data pin (deck front)"
-write_params $bfile $corner $frall $omega_g $psi $lat $pw $shift \
+write_params $bfile $corner $frblock $omega_g $psi $lat $pw $shift \
     "the EX-OR from ideal D and DD (deck inject)"
 
 # ---- 5: the model with these parameters ---------------------------------------------------------
@@ -426,7 +553,7 @@ if {[catch {exec iverilog -g2012 -Wall -o $vvp [file join $root benches model_pa
     fail "model compile failed:\n$out"
 }
 set xmod [dict create]
-foreach sgn {plus minus check} {
+foreach sgn $sgns {
     set f_b [dict get $fb $sgn]
     set log [file join $work model_$sgn.log]
     set rc [catch {exec vvp -n $vvp +params=$bfile +code=$cs +ui_ps=[expr {1e12 / $f_b}] \
@@ -444,7 +571,7 @@ foreach sgn {plus minus check} {
 }
 
 # ---- figures ------------------------------------------------------------------------------------
-foreach c $codes { puts "fr_code${c}_mhz = [format %.2f [dict get $fr $c]]" }
+foreach c [lsort -integer [dict keys $fr]] { puts "fr_code${c}_mhz = [format %.2f [dict get $fr $c]]" }
 puts "code_inj = $cs"
 puts "fr_inj_mhz = [format %.2f $frs]"
 puts "latency_ps = [format %.3f $lat]"
@@ -454,7 +581,7 @@ puts "pulse_pin_ps = [format %.3f $pw_pin]"
 puts "shift_mhz = [format %.3f $shift]"
 puts "omega_l = [format %.5g $omega_g]"
 puts "psi_rad = [format %.5f $psi]"
-foreach sgn {plus minus check} {
+foreach sgn $sgns {
     set fc [expr {[dict get $fb $sgn] / 2}]
     set pt [phase_d [dict get $xtr $sgn] $fc $lat $pw]
     set pm [phase_d [dict get $xmod $sgn] $fc $lat $pw]

@@ -1,10 +1,4 @@
-Tanlock total power: locked to PRBS7 at 40 mVpp, typical corner
-* Tanlock specification, row power: total_mw, the mean of VCC*I(VCC) + VDDD*I(VDDD) +
-* VCC*IREF over the lock window while locked to PRBS7 at 40 mVpp (the data source's power
-* not counted). The run is the lock bench's; the power waveform goes to power.txt and the
-* post script benches/lockfig.tcl averages it over the same window as the lock figures
-* (which it prints too, so the figure is known to come from a locked run).
-* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
+Tanlock total power, locked to PRBS7 at 40 mVpp
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -22,8 +16,11 @@ alter vinj dc = $&vdddc
 option method=trap
 tran 1p 45.2n 0 3p
 set ui_s = "$&uic"
-* supply currents flow out of the sources' + nodes: i(vcc) < 0 while it supplies
+* supply currents flow out of the sources' + nodes: i(vcc) < 0 while it supplies; VCC x IREF
+* counted, the data source's power not
 let ptot = -vddc*i(vcc) - vdddc*i(vddd) + vddc*100u
+* benches/lockfig.tcl averages it over the lock window and prints the lock figures too, so
+* the figure is known to come from a locked run
 wrdata power.txt ptot
 .endc
 .include include/lockout.spice

@@ -1,31 +1,12 @@
-Tanlock settle: free-running frequency after a calibration step (bias + dac + tff, injection off)
-* Review case: calibration waits 104 ns after each code change, then counts the divided
-* clock for about 5 us. Requirement: after any search step the free-running frequency is
-* within 2 MHz of its final value 100 ns after the step.
-* Two transients in one control block, each from the DC point at code 64 (the first trial of
-* the binary search, so every search step starts from a settled code): run 1 steps to 96,
-* run 2 to 32, at 10 ns, all bits together with 20 ps CMOS edges. Each run: 272 ns.
-* Prints for each step (up: 64 -> 96, dn: 64 -> 32), from the zero crossings of ckp - ckn,
-* every mean over whole cycles inside its window:
-*   settle_X_mhz       settled frequency, mean over 160..260 ns after the step
-*   settle_X_100_mhz   mean frequency over 100..150 ns after the step
-*   settle_X_err_mhz   the latter less the former (requirement: |err| <= 2)
-*   settle_X_ns        time after the step after which the 16-cycle mean frequency (a
-*                      window started every 1 ns up to 240 ns) stays within 2 MHz of the
-*                      settled value: the end of the last window that is off
-*   settle_X_pre_mhz   mean frequency over 5..10 ns, at code 64 before the step (a check)
-* Time step: max 1 ps (tran 1p; the step then stays at 1 ps, 272k points a run). Gear-2 phase
-* error makes the mean frequency read low by ~h^2: at tt the settled 64 -> 96 value moves by
-* +5.2 MHz from 2 ps to 1 ps and +1.4 MHz from 1 ps to 0.5 ps, so at 1 ps it is ~1.8 MHz
-* (0.03 %) below the h -> 0 value. The err figures are differences inside one run, where that
-* bias cancels: 2 ps, 1 ps and 0.5 ps give them within 0.02 MHz. Crossings are interpolated
-* between points 1 ps apart; 2 MHz is 20 ps over a 50 ns window and 1.3 ps over 16 cycles.
+Tanlock settle: free-running frequency after a code step
 .include include/models_tt.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/tff.spice
 .include ../build/netlist/dac.spice
 .param tstep = 10n
-* code bits before (a) and after (b) the step, 0 or 1; control block sets b per run
+* code bits before (a) and after (b) the step, 0 or 1; control block sets b per run. Each run
+* starts from the DC point at code 64, the first trial of the search, so every search step
+* starts from a settled code.
 .param a6 = 1 a5 = 0 a4 = 0 a3 = 0 a2 = 0 a1 = 0 a0 = 0
 .param b6 = 1 b5 = 1 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
 VCC  vcc  0 {vdd}
@@ -68,9 +49,17 @@ foreach k 1 2
     alterparam b5 = 1
     reset
   end
+  * max 1 ps: gear-2 phase error makes the mean frequency read low by ~h^2 (at tt the settled
+  * 64 -> 96 value moves by +5.2 MHz from 2 ps to 1 ps and +1.4 MHz from 1 ps to 0.5 ps, so at
+  * 1 ps it is ~1.8 MHz, 0.03 %, below the h -> 0 value). The err figures are differences
+  * inside one run, where that bias cancels: 2, 1 and 0.5 ps give them within 0.02 MHz.
+  * Crossings are interpolated between points 1 ps apart; 2 MHz is 20 ps over a 50 ns window
+  * and 1.3 ps over 16 cycles.
   tran 1p 272n
   * vectors live in the current plot, so these are made anew after each tran
-  * tst: step time, as tstep (not "ts", the slave tail net); tol: the requirement, 2 MHz
+  * tst: step time, as tstep (not "ts", the slave tail net); tol: the requirement, within
+  * 2 MHz of the final value 100 ns after a step (calibration waits 104 ns after each code
+  * change, then counts the divided clock for about 5 us)
   let tst = 10e-9
   let tol = 2e6
   let vd = v(ckp) - v(ckn)

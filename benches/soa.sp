@@ -1,11 +1,9 @@
-Tanlock safe operation: the whole macro at code `code`, injection on, PRBS7 at vin_pp
-* Figures: benches/soa.tcl (post) reads soa.raw with the run folder's netlists; the swing is below.
-* 5 ns of logic 0, then 8 ns of PRBS7 (78 bits; CKDIV toggles about twice); code and vin_pp from `at`.
-* Start-up imbalance: the specification's 1 uA for 10 ps, not the lock benches' 0.5 mA kick.
+Tanlock safe operation: the whole macro, injection on
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
 .include include/chain.spice
+* code and vin_pp from the row's `at`
 .csparam codec = {code}
 * Static swing (R2, R13): the oscillating T-F/F never rests (its outputs swing about half
 * the static swing at 4.9 GHz, RC-limited), so each latch is held at rest in a transient of
@@ -46,10 +44,13 @@ alterparam c2v = $&v2
 alterparam c1v = $&v1
 alterparam c0v = $&v0
 alterparam injv = $&vdddc
+* start-up imbalance: 1 uA for 10 ps, as the start-up bench's, not the lock benches' 0.5 mA kick
 alterparam kick = 1u
 alterparam kickr = 1p
 alterparam kickw = 9p
 reset
+* 5 ns of logic 0, then 8 ns of PRBS7 (78 bits; CKDIV toggles about twice); soa.raw for
+* benches/soa.tcl, the post script, which reads it with the run folder's netlists
 tran 1p 13n 0 2p
 set filetype = binary
 write soa.raw

@@ -1,26 +1,8 @@
 #!/usr/bin/env tclsh
-# Safe-operation figures of the whole macro (bench soa; architecture, "Headroom and safe
-# operation"; design review R2, R6), from a run folder that holds:
-#   run.sp (and the files that it .includes, counted from the folder): the netlists, from
-#          which every npn13G2 and every sg13_lv_nmos / sg13_lv_pmos instance is listed with
-#          its terminal nets, flattened as ngspice names them (xdut.xin.c1n; ground is 0)
-#   soa.raw  ngspice's binary raw file of the transient (the first point is the operating
-#          point), with the voltage of every net that such a terminal touches
-# Prints, over every time point:
-#   vce_max_v   largest V(c) - V(e) of any npn13G2
-#   vbc_max_v   largest V(b) - V(c) (base-collector forward bias) of any npn13G2
-#   lv_max_v    largest |V(x) - V(y)| over the d, g, s, b terminals of any LV MOS
-#   tail_min_v  least voltage of any two-level tail: the emitter net of an npn whose
-#               collector is the emitter net of another npn (lower pair or cascode)
-# and for each a line "soa: ..." naming the device (or tail net), its nets and the time; then
-# every tail's least and operating-point voltage (R6), and the worst of each in every cell.
-# Exits 1, printing no figure, on a missing or garbled input, a net with no voltage, or a
-# netlist with no npn13G2, no LV MOS or no two-level tail.
-#
-# Usage: tclsh benches/soa.tcl [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 
 proc fail {msg} { puts stderr "soa: $msg"; exit 1 }
 
+# Usage: tclsh benches/soa.tcl [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 set dir [expr {$argc > 0 ? [lindex $argv 0] : ([info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "")}]
 if {$dir eq ""} { fail "no run folder (argument or SIGNOFF_DIR)" }
 
@@ -77,6 +59,7 @@ proc xparse {l} {
     return [list [lindex $w 0] [lrange $w 1 [expr {$k - 2}]] [lindex $w [expr {$k - 1}]]]
 }
 
+# run.sp and the files that it .includes, counted from the folder
 set lines [readdeck [file join $dir run.sp] 0]
 set top {}
 set cur ""
@@ -108,6 +91,8 @@ array set kind {npn13g2 npn sg13_lv_nmos lv sg13_lv_pmos lv}
 set termnames(npn) {c b e}
 set termnames(lv) {d g s b}
 
+# Every npn13G2 and LV MOS with its terminal nets, flattened as ngspice names them
+# (xdut.xin.c1n; ground is 0).
 set devs {}
 proc flatten {insts path map depth} {
     global sub kind devs termnames
@@ -162,6 +147,7 @@ foreach d $npn {
 if {[dict size $tails] == 0} { fail "no two-level tail in the netlist" }
 
 # ---- waveforms ------------------------------------------------------------------------
+# soa.raw: ngspice's binary raw file of the transient; its first point is the operating point.
 set raw [file join $dir soa.raw]
 if {![file readable $raw]} { fail "missing $raw" }
 set f [open $raw rb]

@@ -1,20 +1,12 @@
-Tanlock dac: phase margin of each feedback loop at code `code` (R17, row loop_stability)
-* The bias cell, the DAC and the T-F/F whose tails the DAC feeds (its npn cascodes are the
-* outputs' loads), with the macro's wire loads on the tail lines. Each loop
-* of the DAC has a 0 V probe source in cells/dac.sch where its amplifier drives its gate
-* line (VPRx, + side on the gate line gx, - side on the driver ox); Tian's method breaks it
-* there in AC: a voltage injection in the probe and a current injection into the gate line,
-* both loads in place, DC closed. T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(ox)/v(gx),
-* Ti = i(VPRx)/(1 - i(VPRx)). The margin is 180 deg plus the phase of T where |T| falls
-* through 1; a loop with no such crossing, or with T < 1 at low frequency, prints no margin
-* and the least is not printed. code comes from the row's `at` (0 and 127).
-* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
+Tanlock dac: phase margin of each feedback loop
+* code from the row's `at` (0 and 127)
 .csparam codec = {code}
 VCC  vcc  0 {vdd}
 VDDD vddd 0 {vddd}
 IIREF 0 iref 100u
 Xb vcc 0 iref vbn vbh bias
 Xd vcc vddd 0 c6 c5 c4 c3 c2 c1 c0 tm hm ts hs ti vbn dac
+* the T-F/F whose tails the DAC feeds: its npn cascodes are the outputs' loads
 Xt vcc 0 ep en tm hm ts hs ti ckp ckn cdp cdn vbn vbh tff
 * Injection pair's bases balanced at the mean of the EX-OR's idle levels (VCC - 1.13 V and
 * VCC - 0.88 V, whole-chain operating point at ff_cold): TINJ's emitter node then presents
@@ -62,6 +54,11 @@ set all_ok = 1
 set nl = ( vg r tm hm ts hs i )
 set gl = ( xd.vg xd.gr xd.gtm xd.ghm xd.gts xd.ghs xd.gi )
 set ol = ( xd.vgo xd.or xd.otm xd.ohm xd.ots xd.ohs xd.oi )
+* Tian's method: each loop is broken in AC at its 0 V probe VPRx in cells/dac.sch, where its
+* amplifier drives its gate line (+ side on the gate line gx, - side on the driver ox): a
+* voltage injection in the probe, then a current injection into the gate line, both loads in
+* place, DC closed. T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(ox)/v(gx),
+* Ti = i(VPRx)/(1 - i(VPRx)).
 while k <= 7
   set kk = "$&k"
   set lp = $nl[$kk]
@@ -84,6 +81,8 @@ while k <= 7
   let fu = -1
   let ph1 = 0
   let ph2 = 0
+  * the margin: 180 deg plus the phase of T where |T| falls through 1; a loop with no such
+  * crossing, or with T < 1 at low frequency, prints no margin and the least is not printed
   meas ac fu when tdb=0 fall=1
   meas ac ph1 find tph when tdb=0 fall=1
   meas ac ph2 find tph when tdb=0 cross=last

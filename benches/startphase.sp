@@ -1,17 +1,11 @@
-Tanlock start-phase bench: the lock bench with the data start moved by dstart UI
-* Design review R1: the data's start phase against the free-running clock swept over 2 UI in
-* 8 steps at tt (make startphase: dstart = 0, 0.25, ... 1.75 from the bench's `at`). Otherwise
-* the lock bench (benches/lock.sp): the trim search reaches the code with injection off; then
-* injection on, 40 mVpp PRBS7 from data start tdata = 5 ns + dstart UI to 40 ns after it; the
-* clock and [ui, tdata, tend] go to lock_ck.txt and lock_par.txt for benches/lockfig.tcl,
-* which reads the clock phase against this data start.
-* The sign-off supplies the kit's models for the corner and the leaf cells' netlists.
+Tanlock start phase: the lock bench, data start moved by dstart UI
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
 .param vin_pp = 0.04
 .include include/chain.spice
-* the data start, after chain.spice's 5 ns (the later .param is the one ngspice keeps)
+* the data start, after chain.spice's 5 ns (the later .param is the one ngspice keeps);
+* benches/lockfig.tcl reads the clock phase against it
 .param dstartui = {dstart}
 .param tdata = {5n + dstartui*ui}
 .control

@@ -1,15 +1,4 @@
-Tanlock start-up: the T-F/F from its balanced operating point after a 1 uA, 10 ps imbalance
-* Row startup (t_osc_ns), Tanlock specification, Definitions: injection off, code `code`
-* (the row's `at`), the whole macro from its solved operating point; a current of 1 uA for
-* 10 ps (1 ps edges, 9 ps flat) into the master latch node MP at t = 0; t_osc_ns is the
-* time from the pulse's start until |v(ckp) - v(ckn)| first reaches 90 % of half its final
-* peak-to-peak swing (the swing's envelope at 90 %), the final swing taken over the last
-* 2 ns of a 20 ns run. No oscillation prints no figure: a final swing under 5 mV. The kick
-* alone moves a latch node by about 0.1 mV (10 fC into some 100 fF), and a T-F/F that settles
-* to a static state leaves max - min near zero, so 5 mV is far above both and below any
-* sustained oscillation (the smallest seen, code 127 at ff_hot on the drawn core, saturates
-* at 47.5 mV). The swing itself is printed (swing_final_mv); the clock's swing at the codes
-* that calibration reaches is bench lock's clock_swing_mv.
+Tanlock start-up after a 1 uA, 10 ps imbalance
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice
@@ -40,6 +29,8 @@ alterparam c3v = $&v3
 alterparam c2v = $&v2
 alterparam c1v = $&v1
 alterparam c0v = $&v0
+* injection off; from the solved operating point, 1 uA for 10 ps (1 ps edges, 9 ps flat)
+* into the master latch node MP at t = 0
 alterparam injv = 0
 alterparam kick = 1u
 alterparam kickr = 1p
@@ -49,9 +40,15 @@ tran 2p 20n
 let vd = v(ckp) - v(ckn)
 meas tran vmax max vd from=18n to=20n
 meas tran vmin min vd from=18n to=20n
+* the final swing: peak-to-peak over the last 2 ns
 let pp = vmax - vmin
 echo "startup: code $&codec final swing $&pp V"
+* under 5 mV: no oscillation, no figure. The kick alone moves a latch node by about 0.1 mV
+* (10 fC into some 100 fF), and a T-F/F that settles to a static state leaves max - min near
+* zero, so 5 mV is far above both and below any sustained oscillation (the smallest seen,
+* code 127 at ff_hot on the drawn core, saturates at 47.5 mV).
 if pp > 0.005
+  * t_osc: from the pulse's start until |vd| first reaches 90 % of half the final swing
   let thr = 0.45*pp
   let avd = abs(vd)
   meas tran tosc when avd=thr cross=1

@@ -1,4 +1,4 @@
-Tanlock trim check: the secant trim search against the binary one, in one run
+Tanlock trim check: secant against binary trim search
 .include ../spice/div32.spice
 .include ../spice/tanlock.spice
 .include ../tests/cases/prbs7.spice

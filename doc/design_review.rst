@@ -196,11 +196,16 @@ of earlier findings keep the runs that gave their results. A finding whose bench
    * - R21 the model read committed parameters
      - benches model and detune read model/params, made outside CI
      - high
-     - not built here: block runs inside the CI run that uses them, and the fault that moves a
-       model figure
-     - pending ``R21_model_runs``, ``fault_model``
-     - model/params remade from the common-centroid core (``make -j5 model_params``,
-       ``make model_params_temp``, 2026-12-23)
+     - bench model makes its block runs at the run's corner on the sign-off's netlists
+       (benches/model_params.tcl; at tt also at 0 and 85 C for the stretch); bench detune's
+       post script makes them at its run's code on the run folder's netlists; the T-F/F
+       copies run on the DAC's own currents (a DC sweep of the DAC), so a DAC slip reaches
+       the model; model/params stays as the datasheet's record
+     - benches model and detune (every corner); planted fault dac_msb_swap_slip (the DAC's two
+       top bits' unit arrays exchanged) on row cal_code; tests/model_params_test.tcl
+     - signoff sim, 2026-12-23: cal_code 0 LSB at five corners, cid 0.0066-0.0622 UI,
+       model_match 0.0202 / 0.0265 (tt), 0.0236 / 0.0177 UI (ss_hot); the fault gives
+       cal_err_lsb 62 at tt; stretch 35.0 MHz (35.9 from the full 0-85 C sweep)
    * - R22 DDJ under mismatch was the clock's duty error
      - bench lock at ss_hot, 40 mVpp, seed 1001, drawn core of commit a178707: DDJ 1.91-9.92
        ps, 6 of 10 samples over 5 ps; duty error -6.76 to +9.79 ps (5.5 ps rms)

@@ -1,4 +1,3 @@
-# tff: Tanlock T-F/F layout (Magic Tcl), as build/netlist/tff.spice; writes build/layout/tff.gds
 # Sizes that the schematic may change (design review R14): timing MIM side, load rppd.
 set cap_side 9.9 ;# CM1 CM2 CS1 CS2 cap_cmim w = l (um)
 set res_l 1.66     ;# RM1 RM2 RS1 RS2 rppd l (um)

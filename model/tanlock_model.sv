@@ -1,25 +1,5 @@
+// Timed phase model of the macro: the clock phase under injection from the EX-OR's pulses.
 `timescale 1ps/1fs
-// Timed phase model of Tanlock (Tanlock architecture, section Injection and locking; phase
-// model rules: clock phase phi in radians, 2 pi per clock period = 2 UI):
-//
-//     d phi / dt = 2 pi (f_fr(code) + shift * s(t)) - omega_L * s(t) * sin(2 phi - psi)
-//
-// s(t) = 1 for pulse_ps after each din transition delayed by latency_ps, only while
-// injen = 1. ck = 1 in the first half of each 2 pi period; ckdiv = ck / 32. With injection
-// off the phase is linear in time, so the next half-period boundary is computed, not
-// stepped to; with injection on phi is stepped by dt_ps.
-//
-// Parameters, from the file named by +params=FILE, lines "KEY VALUE...", '#' comments:
-//   fr CODE MHZ     free-running frequency, injection off (codes 0 and 127 at least;
-//                   linear between the codes listed)
-//   omega_l GRAD/S  injection strength, 1e9 rad/s     psi_rad     phase of the injection
-//   latency_ps      EX-OR to tail delay     pulse_ps    EX-OR pulse width
-//   shift_mhz       added to f_fr while s = 1: a pulse moves the injection tail from the
-//                   slave's read tail to the master's, so the locking range's centre sits
-//                   off f_fr by shift x the pulse density (design review R18), and a run
-//                   of identical digits (s = 0) runs at f_fr, the state calibration saw
-// A missing file, fr missing at code 0 or 127, or an unparsed line is fatal; so is a din
-// transition with injen = 1 when an injection key is missing.
 module tanlock_model #(
     parameter real dt_ps = 1.0
 ) (
@@ -36,6 +16,8 @@ module tanlock_model #(
     bit  have_fr[0:127];
     bit  have_inj;
 
+    // d phi / dt = 2 pi (f_fr(code) + shift * s(t)) - omega_L * s(t) * sin(2 phi - psi), phi in
+    // radians, 2 pi per clock period = 2 UI; ck = 1 in the first half of each 2 pi period.
     real    phi;             // clock phase, rad (not wrapped)
     longint half;            // half periods completed: ck = 1 when even
     logic   s_on;            // EX-OR pulse, before the injen gate
@@ -43,6 +25,10 @@ module tanlock_model #(
     int     ndiv;
 
     // ---- parameters ---------------------------------------------------------------------------
+    // +params=FILE, lines "KEY VALUE...", '#' comments: fr CODE MHZ (injection off; codes 0 and
+    // 127 at least, linear between the codes listed), omega_l (injection strength, 1e9 rad/s),
+    // psi_rad (phase of the injection), latency_ps (EX-OR to tail delay), pulse_ps (EX-OR pulse
+    // width), shift_mhz. A missing file, fr missing at code 0 or 127, or an unparsed line is fatal.
     function automatic void read_params();
         string path, line, key, extra;
         int fd, n, c, lineno, hash, last;
@@ -95,7 +81,10 @@ module tanlock_model #(
         end
     endfunction
 
-    // Frequency in cycles per ps.
+    // Frequency in cycles per ps. shift_mhz while s = 1: a pulse moves the injection tail from
+    // the slave's read tail to the master's, so the locking range's centre sits off f_fr by
+    // shift x the pulse density (design review R18), and a run of identical digits (s = 0) runs
+    // at f_fr, the state calibration saw.
     function automatic real f_per_ps();
         return (fr_mhz[code] + (s === 1'b1 ? shift_mhz : 0.0)) * 1.0e-6;
     endfunction
@@ -114,7 +103,9 @@ module tanlock_model #(
         ck = (half % 2 == 0);
     endfunction
 
-    // EX-OR pulses: transport delays, so a pulse per data transition.
+    // EX-OR pulses: transport delays, so a pulse per data transition; s = 1 for pulse_ps after
+    // each din transition delayed by latency_ps, only while injen = 1. A transition with injen = 1
+    // and an injection key missing is fatal.
     always @(din) begin
         if (injen === 1'b1 && !have_inj)
             $fatal(1, "tanlock_model: injection on but omega_l, psi_rad, latency_ps, pulse_ps or shift_mhz missing");
@@ -133,7 +124,8 @@ module tanlock_model #(
                 // No frequency to run at (before a reset, say): the phase holds.
                 @(code or injen);
             end else if (s === 1'b1) begin
-                // An EX-OR pulse is on: phi stepped by dt_ps (forward Euler).
+                // An EX-OR pulse is on: phi stepped by dt_ps (forward Euler); omega_l is in
+                // 1e9 rad/s and time in ps, hence the 1e-3.
                 #(dt_ps);
                 phi = phi + (2.0 * PI * f_per_ps()
                              - omega_l * 1.0e-3 * $sin(2.0 * phi - psi_rad)) * dt_ps;

@@ -1,20 +1,4 @@
-// Start-up calibration of the T-F/F's free-running frequency (Tanlock architecture, section
-// Frequency plan and calibration). REFCLK = bit rate / 64 and CKDIV = clock / 32 are both
-// 153.109375 MHz on target, so both edges of CKDIV over N REFCLK cycles count 2N on target
-// (one count = 3.19 MHz). The frequency rises with the code.
-//
-// Binary search from the MSB: set the bit, settle, count. A count below 2N is a slow
-// oscillator: the bit is kept. Above 2N it is cleared. Tie (exactly 2N): kept. After the
-// LSB the neighbour of the last measured code T is measured (T+1 if T was slow, T-1 if it
-// was fast; none past code 127) and the code whose count is nearer 2N is taken; on a tie
-// the lower code.
-//
-// CKDIV never toggling: each count handshake times out after NWAIT cycles and reads 0, so
-// every bit is kept and the search ends at code 127 with done (no extra flag).
-// en falling while busy: abort; the code on the DAC is held, injen = 1, busy = 0, done = 0.
-// rst_n (asynchronous): code 64 (mid-range), injen = 0, busy = 0, done = 0. A calibration
-// starts on a rising edge of en as seen after its synchroniser, whose history resets to 0,
-// so en held high through a reset release also starts one.
+// Start-up calibration of the T-F/F's free-running frequency.
 module cal (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -28,6 +12,8 @@ module cal (
     localparam int NWIN   = 768;        // gate window in REFCLK cycles: 5.0 us, 1536 counts
     localparam int NSET   = 16;         // DAC and oscillator settle after a code step
     localparam int NWAIT  = 64;         // count handshake timeout: CKDIV below ~10 MHz reads 0
+    // REFCLK = bit rate / 64 and CKDIV = clock / 32 are both 153.109375 MHz on target, so both
+    // CKDIV edges over N = NWIN REFCLK cycles count 2N on target (one count = 3.19 MHz).
     localparam int TARGET = 2 * NWIN;
     localparam logic [6:0] CODE_RST = 7'd64;
 
@@ -87,7 +73,9 @@ module cal (
     logic [12:0] cnt_t;                 // count of the last code of the search, T
     logic [6:0]  code_t;
 
-    // Distance of a count from 2N, and the decision of the current trial.
+    // Distance of a count from 2N, and the decision of the current trial. The frequency rises
+    // with the code: a count at or below 2N is a slow oscillator and keeps the bit under trial
+    // (a tie keeps it); above 2N clears it.
     logic        below;
     logic [12:0] err, err_t;
     logic [6:0]  kept;
@@ -112,6 +100,8 @@ module cal (
             busy <= 1'b0;
             done <= 1'b0;
         end else if (en_s && !en_d) begin
+            // a rising edge of en after its synchroniser, whose history resets to 0: en held
+            // high through a reset release also starts a calibration; binary search from the MSB
             state <= SETTLE;
             timer <= '0;
             bitn <= 3'd6;
@@ -122,6 +112,7 @@ module cal (
             busy <= 1'b1;
             done <= 1'b0;
         end else if (busy && !en_s) begin
+            // en falling while busy: abort; the code on the DAC is held, done stays 0
             state <= IDLE;
             gate <= 1'b0;
             injen <= 1'b1;
@@ -153,6 +144,8 @@ module cal (
                         ack <= 1'b1;
                         state <= RELEASE;
                     end else if (timer == 10'(NWAIT - 1)) begin
+                        // CKDIV not toggling: the count reads 0, so every bit is kept and the
+                        // search ends at code 127 with done (no extra flag)
                         cnt <= '0;
                         state <= DECIDE;
                     end
@@ -170,6 +163,8 @@ module cal (
                             bitn <= bitn - 3'd1;
                             state <= SETTLE;
                         end else begin
+                            // after the LSB: the neighbour of the last code T, T+1 if T was
+                            // slow, T-1 if it was fast
                             code_t <= code;
                             cnt_t <= cnt;
                             if (below && code == 7'd127) begin
@@ -184,6 +179,7 @@ module cal (
                             end
                         end
                     end else begin
+                        // the code whose count is nearer 2N; on a tie the lower code
                         if (err > err_t || (err == err_t && code > code_t)) code <= code_t;
                         state <= IDLE;
                         injen <= 1'b1;

@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Bench calflow: the calibration logic through the stock OpenROAD flow on sg13g2_stdcell, then
-# the routed result timed at each extreme corner alone, with 5 % derates early and late on cells
-# and nets. Prints route_violations and the worst setup and hold slack (ns) at slow and fast.
-# Any step that fails, a missing result or an unparsed line stops it with a non-zero exit.
 
 proc fail {msg} {
     puts stderr "calflow: $msg"
@@ -49,6 +45,7 @@ if {[catch {read_route_violations $logs/5_2_route.json $reports/5_route_drc.rpt}
     fail $metric
 }
 
+# each extreme corner alone, with 5 % derates early and late on cells and nets
 set libdir $flow_home/platforms/ihp-sg13g2/lib
 set libs [dict create \
     slow $libdir/sg13g2_stdcell_slow_1p08V_125C.lib \

@@ -1,6 +1,3 @@
-# Readers of bench calflow (sourced by scripts/calflow.tcl and tests/calflow_test.tcl). Each
-# returns its figures or raises an error naming what it could not read.
-
 # Violations left after detailed routing: the router's metric in its JSON log, checked
 # against the violations listed in its DRC report when there is one.
 proc read_route_violations {jf drc} {

@@ -1,25 +1,22 @@
 #!/usr/bin/env tclsh
-# Frequency tables of the phase model for the calibration bench: the free-running frequency
-# against the code, injection off, one file a corner, as tests/cases/ftable_CORNER.txt (or
-# into the folder given as argument). Each corner is a quadratic through (0, f0),
-# (code reached, 4899.5 MHz) and (127, f127), from whole-macro readings (schematic core);
-# tabulated at every code. Two edge tables put the target
-# exactly at code 0 and at code 127 (linear, the tt span).
 
 set here [file dirname [file normalize [info script]]]
 set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. tests cases]}]
 file mkdir $out
 set ftarget 4899.5
 
-# corner f(0) f(127) code_reached note: bench fcover (codes 0 and 127) and bench freerun's
-# trim search (the code reached) in sign-off run 4 (README, Results), schematic core.
+# Each corner is a quadratic through (0, f0), (code reached, 4899.5 MHz) and (127, f127), from
+# whole-macro readings on the drawn core: bench fcover (codes 0 and 127) and bench lock's trim
+# search (the code reached), sign-off run 13. Two edge tables put the target exactly at code 0
+# and at code 127 (linear, the tt span).
 set corners {
-    tt      3765.56 6861.85 50 "sign-off run 4"
-    ss_cold 3078.96 5904.61 85 "sign-off run 4"
-    ss_hot  3175.79 5443.17 97 "sign-off run 4"
-    ff_cold 4516.34 8724.48 14 "sign-off run 4"
-    ff_hot  4664.04 7960.71 10 "sign-off run 4"
+    tt      3444.6 6594.2  65 "sign-off run 13, drawn core"
+    ss_cold 2843.9 5790.2  94 "sign-off run 13, drawn core"
+    ss_hot  2904.1 5310.8 108 "sign-off run 13, drawn core"
+    ff_cold 4134.2 8262.0  28 "sign-off run 13, drawn core"
+    ff_hot  4179.7 7458.4  32 "sign-off run 13, drawn core"
 }
+set ttspan [expr {6594.2 - 3444.6}]
 
 proc quad {x0 y0 x1 y1 x2 y2 x} {
     expr {$y0*($x-$x1)*($x-$x2)/double(($x0-$x1)*($x0-$x2))
@@ -48,7 +45,7 @@ foreach {name f0 f127 c note} $corners {
 }
 
 # Edge tables: the target exactly at an end of the range; the tt span.
-set span [expr {6861.85 - 3765.56}]
+set span $ttspan
 foreach {name f0} [list edge0 $ftarget edge127 [expr {$ftarget - $span}]] {
     set f127 [expr {$f0 + $span}]
     write_table [file join $out ftable_$name.txt] [list \

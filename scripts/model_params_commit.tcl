@@ -1,19 +1,15 @@
 #!/usr/bin/env tclsh
-# Commits one corner's phase model parameters: copies the params.txt that bench model_params
-# wrote (signoff/model_params.toml, `make model_params`) to model/params/CORNER.txt, under a
-# header that names its generator. The file carries the fingerprint of what made it
-# (params_fingerprint, benches/model_params/params.tcl), taken when the block runs started;
-# it must still be that of the project's files, or nothing is copied. Benches model and
-# detune refuse a file whose fingerprint is not that of the project's files then.
-#   tclsh scripts/model_params_commit.tcl CORNER RUN_PARAMS_TXT [OUT_DIR]   (default model/params)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_params params.tcl]
 proc fail {msg} { puts stderr "model_params_commit: $msg"; exit 1 }
+# Usage: tclsh scripts/model_params_commit.tcl CORNER RUN_PARAMS_TXT [OUT_DIR]   (default model/params)
 if {$argc < 2 || $argc > 3} { fail "usage: CORNER RUN_PARAMS_TXT \[OUT_DIR\]" }
 lassign $argv corner src out
 if {$out eq ""} { set out [file join $root model params] }
 if {![regexp {^[a-z0-9_]+$} $corner]} { fail "bad corner name $corner" }
 if {[catch {read_params $src} p]} { fail $p }
+# the fingerprint taken when the block runs started must still be that of the project's
+# files, or nothing is copied: benches model and detune would refuse the file
 if {[catch {params_fingerprint $root} fp]} { fail $fp }
 if {[dict get $p fingerprint] ne $fp} {
     fail "$src was made from other sources than the project's now (fingerprint [dict get $p fingerprint], now $fp)"

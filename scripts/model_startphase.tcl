@@ -1,21 +1,10 @@
 #!/usr/bin/env tclsh
-# The phase model's start-phase sweep (design review R1: the model sweeps the data's start
-# phase at every corner): at each corner, at the code that bench detune's trim search reached
-# there (RUN_FOLDER/detune/CORNER_detune_mhz_40/run.log), with the committed parameters
-# (model/params/CORNER.txt, fingerprint checked), the model locked to the whole-chain PRBS7
-# at detunings -40, 0 and +40 MHz (model_lock, as bench detune runs it), the data start moved
-# over 2 UI in 8 steps: t_data = 5 ns + k UI / 4, k = 0..7, the window 40 ns after it. Prints
-# one line a run, "CORNER DETUNE K locked|unlocked PHASE_MOD1", then per corner and detuning
-# the number locked and the spread of the locked phase modulo 1 UI (its largest circular
-# distance from the circular mean), and exits 1 if any run is unlocked or the spread at a
-# corner and detuning is 0.05 UI or more (a start phase that lands in another state than the
-# two 1 UI apart).
-#   tclsh scripts/model_startphase.tcl RUN_FOLDER [--corners LIST]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_params params.tcl]
 source [file join $root benches model_params modelrun.tcl]
 proc fail {msg} { puts stderr "model_startphase: $msg"; exit 1 }
 
+# Usage: tclsh scripts/model_startphase.tcl RUN_FOLDER [--corners LIST]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set pos {}
 for {set i 0} {$i < $argc} {incr i} {
@@ -38,12 +27,15 @@ file delete -force $work
 
 set bad 0
 foreach c $corners {
+    # the code that bench detune's trim search reached at this corner
+    # (RUN_FOLDER/detune/CORNER_detune_mhz_40/run.log); the committed parameters, fingerprint checked
     if {[catch {detune_run_code $run $c} rc]} { fail $rc }
     set code [dict get $rc code]
     set pfile [file join $root model params $c.txt]
     if {[catch {checked_params $root $c $fp} p]} { fail $p }
     foreach d {-40 0 40} {
         set phs {}; set nlock 0
+        # the data start moved over 2 UI in 8 steps, t_data = 5 ns + k UI / 4; the window 40 ns after it
         for {set k 0} {$k < 8} {incr k} {
             # the UI of this detuning, as model_lock sets it
             set uim [expr {1.0 / (2 * ([fr_interp [dict get $p fr] $code] + $d) * 1e6)}]
@@ -60,6 +52,9 @@ foreach c $corners {
             }
             puts [format "%s %+d %d %s %.4f" $c $d $k $st $ph]
         }
+        # the spread: the locked phases' largest circular distance from their circular mean,
+        # modulo 1 UI; 0.05 UI or more is a start phase that lands in another state than the
+        # two 1 UI apart
         set w [expr {[llength $phs] ? [spread_mod1 $phs] : 1.0}]
         if {$w >= 0.05} { incr bad }
         puts [format "%s %+d MHz: %d of 8 start phases locked, locked phase spread %.4f UI (modulo 1 UI)" $c $d $nlock $w]

@@ -1,16 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes the data patterns of the benches into tests/cases/ (generated files; run
-# `make patterns` after changing this script, and commit both). With a folder as its
-# argument it writes there instead (the sign-off's rebuilt check compares the two).
-#
-# PRBS7 is x^7 + x^6 + 1 with the register seeded all ones (Tanlock specification,
-# Conditions). Each pattern is a subcircuit: a PWL of the normalised data d = -1/+1,
-# 50 ps linear edges (0-100 %, that is 30 ps 20-80 %) centred on the bit boundaries,
-# a steady logic 0 before data start, and a 50 ohm source per side whose open-circuit
-# swing is twice vin_pp (differential peak-to-peak at the pins into the macro's own
-# 100 ohm termination), common mode vcc - 0.4 V. Bit times are expressions of the
-# parameter ui, so a deck can change the bit rate with alterparam.
 
+# n bits of PRBS7, x^7 + x^6 + 1, the register seeded all ones.
 proc prbs7 {n} {
     set r 0x7f
     set bits {}
@@ -22,7 +12,12 @@ proc prbs7 {n} {
     return $bits
 }
 
-# bits: list of 0/1 after data start; before it the line rests at 0.
+# bits: list of 0/1 after data start; before it the line rests at 0. The pattern is a
+# subcircuit: a PWL of the normalised data d = -1/+1, 50 ps linear edges (0-100 %, that is
+# 30 ps 20-80 %) centred on the bit boundaries, and a 50 ohm source per side whose open-circuit
+# swing is twice vin_pp (differential peak-to-peak at the pins into the macro's own 100 ohm
+# termination), common mode vcc - 0.4 V. Bit times are expressions of the parameter ui, so a
+# deck can change the bit rate with alterparam.
 proc write_source {path name bits comment} {
     set f [open $path w]
     puts $f "* $name: $comment"
@@ -52,6 +47,8 @@ proc write_source {path name bits comment} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# tests/cases/ holds generated files: run `make patterns` after changing this script and commit
+# both. The sign-off's rebuilt check writes into a folder of its own (the argument) and compares.
 set out [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root tests cases]}]
 file mkdir $out
 # 430 bits cover 40 ns after data start at the lowest bit rate of the detune row.

@@ -1,36 +1,11 @@
 #!/usr/bin/env tclsh
-# The datasheet's plots (specification, plots for the datasheet), from a sign-off run folder
-# of the macro (signoff/tanlock.toml): PNGs of 800 x 500 pixels, rendered by ImageMagick.
-#   fr_code.png         free-running frequency against code: the trim search's readings
-#                       (bench lock at 40 mVpp, coarse readings left out) and the phase model's
-#                       table (model/params/CORNER.txt)
-#                       at the five corners, the 4899.5 MHz target
-#   lock_transient.png  clock phase of every rising crossing against time from data start,
-#                       tt, 40 mVpp and 1 Vpp (bench lock), the lock window marked
-#   phase_detune.png    locked mean clock phase (modulo 1 UI) against detuning, five corners
-#                       (bench detune at its detunings, bench lock at 40 mVpp at bit rate / 2
-#                       - f_fr); with --model FILE also the model's curves
-#   ddj.png             histogram of the window's crossings against the fitted 1-UI grid,
-#                       tt, 40 mVpp, rising and falling crossings apart
-# The measurements are those of benches/lockfig.tcl (scripts/plots_lib.tcl); each lock run's
-# mean phase, window start and DDJ are checked against its post.log.
-#
-# Usage: tclsh scripts/plots.tcl [RUN_FOLDER [OUT_FOLDER]] [--model FILE] [--label TEXT]
-#                                [--params DIR]
-#   RUN_FOLDER  default build/signoff/tanlock/spec (bench folders lock, detune)
-#   OUT_FOLDER  default doc/plots
-#   --model     lines "corner detune_mhz phase_ui": the model's curves in phase_detune.png
-#   --label     the run's name in the captions (default: "run folder RUN_FOLDER")
-#   --params    the phase model's parameter files, DIR/CORNER.txt (default model/params, the
-#               committed ones that benches model and detune read)
-# Exits 1 with "plots: ..." on a missing or garbled input, or without `magick` on PATH.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here plots_lib.tcl]
 
 proc fail {msg} { puts stderr "plots: $msg"; exit 1 }
 
-# Arguments.
+# Usage: tclsh scripts/plots.tcl [RUN_FOLDER [OUT_FOLDER]] [--model FILE] [--label TEXT] [--params DIR]
 set pos {}
 set modelfile ""
 set label ""
@@ -68,7 +43,8 @@ proc main {} {
     set t0 [clock milliseconds]
 
     # ---------------------------------------------------------------------------------
-    # 1. fr_code.png
+    # 1. fr_code.png: the trim search's readings (bench lock at 40 mVpp, coarse readings left
+    # out) and the phase model's tables, five corners
     set reads [dict create]; set tables [dict create]; set zeros [dict create]
     set all {}
     foreach c $corners {

@@ -1,19 +1,3 @@
-# Procs of scripts/plots.tcl (the datasheet's plots), sourced by it and by
-# tests/plots_test.tcl: readers of a sign-off run folder's files, the measurements (clock
-# crossings, clock phase, lock window, deviations from a 1-UI grid, histogram bins, axis
-# scaling) and a small plotter that writes ImageMagick's own vector format (MVG) and renders
-# it with `magick` (its SVG renderer, MSVG, draws no polylines or dashes on this machine).
-# Every reader and measurement raises a Tcl error with a clear message on a missing file, an
-# unread line or too few crossings; plots.tcl turns it into "plots: ..." and exit 1.
-#
-# Definitions (specification, Definitions; benches/lockfig.tcl does the same arithmetic):
-#   crossings     zero crossings of v(ckp) - v(ckn), linear interpolation between points
-#   lock window   the last 128 clock cycles that end at or before t_end (129 rising crossings)
-#   clock phase   of a rising crossing t_k: ((t_k - t_data) mod 2 UI)/UI, unwrapped against
-#                 the window's first rising crossing
-#   DDJ           every rising and falling crossing in the window against a grid of exactly
-#                 one UI, fitted in offset only (least squares: the mean deviation); rms
-
 namespace eval plots {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     # one colour and one marker shape a corner (shapes for readers without colour)
@@ -149,7 +133,7 @@ proc plots::readcurves {path} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Measurements
+# Measurements: the same arithmetic as benches/lockfig.tcl
 
 # Zero crossings of rows {{t v} ...}: {rise fall}, linear interpolation (as lockfig.tcl).
 proc plots::crossings {rows} {
@@ -166,7 +150,7 @@ proc plots::crossings {rows} {
     return [list $rise $fall]
 }
 
-# The lock window: the last 129 rising crossings at or before tend.
+# The lock window: the last 128 clock cycles that end at or before tend (129 rising crossings).
 proc plots::window {rise tend} {
     set before {}
     foreach t $rise { if {$t <= $tend} { lappend before $t } }
@@ -174,7 +158,7 @@ proc plots::window {rise tend} {
     return [lrange $before end-128 end]
 }
 
-# Clock phase (UI) of one crossing, modulo 2 UI, in [0, 2).
+# Clock phase (UI) of one crossing, ((t - t_data) mod 2 UI)/UI, in [0, 2).
 proc plots::phase2 {t tdata ui} {
     set x [expr {fmod(($t - $tdata)/$ui, 2.0)}]
     if {$x < 0} { set x [expr {$x + 2.0}] }
@@ -253,6 +237,7 @@ proc plots::lockrun {dir} {
     set mphase [mean [lrange $ph $i0 [expr {$i0 + 127}]]]
     set fw {}
     foreach t $fall { if {$t >= $t0 && $t <= $t1} { lappend fw $t } }
+    # DDJ: the rms deviation of every rising and falling crossing in the window
     set dev [deviations [concat $w $fw] $tdata $ui]
     set nr [llength $w]
     set devr [lmap x [lrange $dev 0 [expr {$nr - 1}]] {expr {$x*$ui*1e12}}]
@@ -359,7 +344,9 @@ proc plots::decimals {step} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Plotter: one plot at a time in namespace variable P; MVG commands collected in P(mvg).
+# Plotter: one plot at a time in namespace variable P; MVG commands collected in P(mvg). It writes
+# ImageMagick's own vector format (MVG) and renders it with `magick`: its SVG renderer, MSVG,
+# draws no polylines or dashes on this machine.
 
 namespace eval plots::fig { variable P }
 

@@ -1,18 +1,12 @@
-* Tanlock: injection-locked half-rate clock recovery, 9.799 Gb/s NRZ in, 4.8995 GHz out.
-* The analog macro: the leaf cells (xschem, cells/) and the divider (spice/div32.spice),
-* with estimated wire loads on the nets between blocks. Ports as in the architecture
-* (Tanlock architecture, section Blocks); CODE6..CODE0 are the DAC code, MSB first.
-*
-* Signal path: DINP/N -> inbuf -> D (L1) -> xor B and delay -> DD (L0) -> xor A ->
-* E (L1) -> tff injection pair; tff CK -> ckac -> CKP/N, tff CD -> div32 -> CKDIV.
-* The DAC sets the T-F/F read and hold tails (its free-running frequency) and the
-* injection tail; INJEN = 0 holds the EX-OR idle (calibration).
 .subckt tanlock VCC VDDD VSS DINP DINN IREF CKP CKN CKDIV
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INJEN
+* CODE6..CODE0: the DAC code, MSB first
 Xbias VCC VSS IREF VBN VBH bias
 Xin   VCC VSS DINP DINN DP DN VBN VBH inbuf
 Xdel  VCC VSS DP DN DDP DDN VBN VBH delay
+* INJEN = 0 holds the EX-OR idle (calibration)
 Xxor  VCC VDDD VSS DDP DDN DP DN EP EN INJEN VBN VBH xor
+* the DAC sets the T-F/F's read and hold tails (its free-running frequency) and the injection tail
 Xdac  VCC VDDD VSS CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 +     TAILM HOLDM TAILS HOLDS TINJ VBN dac
 Xtff  VCC VSS EP EN TAILM HOLDM TAILS HOLDS TINJ CKIP CKIN CDP CDN VBN VBH tff

@@ -1,11 +1,8 @@
 #!/usr/bin/env tclsh
-# Tests of bench calflow's readers (scripts/calflow_read.tcl), on small files written here:
-# known answers, a negative slack, lines in either order, and missing or garbled inputs,
-# which must fail.
-#   tclsh tests/calflow_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts calflow_read.tcl]
+# Usage: tclsh tests/calflow_test.tcl [WORKDIR]
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests calflow]}]]
 file mkdir $work
 set failed 0

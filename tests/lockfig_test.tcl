@@ -1,12 +1,8 @@
 #!/usr/bin/env tclsh
-# Short tests of benches/lockfig.tcl, the lock figures' measurement: synthetic clocks with
-# known answers, written into a scratch folder (argument, default build/tests/lockfig).
-# Each clock is v(ckp) - v(ckn) sampled 1 ps either side of each crossing (+-0.1 V), so
-# linear interpolation puts the crossing exactly where it was placed.
-# Prints one line a case and ends with "N passed, M failed"; exits 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
 set lockfig [expr {[info exists ::env(LOCKFIG)] ? $::env(LOCKFIG) : [file join $here .. benches lockfig.tcl]}]
+# Usage: tclsh tests/lockfig_test.tcl [BUILD_DIR]   (default build/tests/lockfig)
 set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. build tests lockfig]}]
 file mkdir $out
 
@@ -21,7 +17,9 @@ proc check {name ok detail} {
     if {$ok} { incr npass; puts "pass: $name" } else { incr nfail; puts "FAIL: $name ($detail)" }
 }
 
-# A clock from lists of rising and falling crossing times (s).
+# A clock from lists of rising and falling crossing times (s): v(ckp) - v(ckn) sampled 1 ps
+# either side of each crossing (+-0.1 V), so linear interpolation puts the crossing exactly
+# where it was placed.
 proc writeclock {dir rise fall {tlast ""}} {
     set pts {}
     foreach t $rise { lappend pts [list [expr {$t - 1e-12}] -0.1] [list [expr {$t + 1e-12}] 0.1] }

@@ -1,23 +1,7 @@
 #!/usr/bin/env tclsh
-# Short tests of bench lockrange's own measurement and search (benches/lockrange.tcl), no
-# simulator (a few seconds):
-#   - the bisection on synthetic predicates with known edges, above and below, each side
-#     found within the resolution, the last locked point never past the edge; the fallback
-#     to 0 when the inner point does not lock; an outer point that locks, no lock at 0 and a
-#     predicate that answers neither 0 nor 1 fail;
-#   - half-range, centre and R18's budget from known edges, a centre shift of either sign;
-#     edges in the wrong order fail;
-#   - the lock verdict from benches/lockfig.tcl on synthetic clocks: a clock at exactly 2 UI
-#     locks, one 0.5 % slow and one that slips 0.1 UI do not; a missing or garbled clock file
-#     and garbled or missing figures fail;
-#   - the ngspice log check and the figure parser: an error line, "nan" and a missing value
-#     fail;
-#   - the bench itself with a stand-in ngspice that fails, prints garbage or prints nothing:
-#     it exits non-zero.
-# Prints one line a case and ends with "N passed, M failed"; exits 1 on any failure.
-#   tclsh tests/lockrange_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# Usage: tclsh tests/lockrange_test.tcl [WORKDIR]
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests lockrange]}]]
 file delete -force $work
 file mkdir $work

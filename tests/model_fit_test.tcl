@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# Tests of the injection fit of bench model_params (benches/model_params/fit.tcl), known
-# answers: readings made by the model's own one-UI map from known omega_l and psi must give
-# them back; the two readings swapped (the detunings' signs crossed) and readings with no
-# stable solution must fail. A few seconds.
-#   tclsh tests/model_fit_test.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_params fit.tcl]

@@ -1,21 +1,4 @@
 #!/usr/bin/env tclsh
-# Tests of the phase model's parameter files and of bench detune's model error (a few seconds):
-#   - benches/model_params/params.tcl, known answers: fr_interp, prbs_edges on the committed
-#     PRBS7 source, the EX-OR pulses' latency and width (front_pulses) from a synthetic E with
-#     known pulses, unequal ones in both orders; a stray or a missing pulse, garbled rows,
-#     files and parameter lines fail; the fingerprint follows a netlist's devices and a
-#     script's code, not their comment lines, and fails on a missing source;
-#   - scripts/model_params_commit.tcl copies a file made from the project's files now and
-#     refuses one made from others;
-#   - benches/detunefig.tcl on synthetic transistor runs whose clock sits a known distance
-#     from the model's locked phase: model_err_ui is that distance modulo 1 UI; a stale
-#     parameter file, a run that lost its mismatch sample, no detuning and a garbled
-#     lock_par.txt fail; scripts/model_detune.tcl gives detunefig's phase at the same point and
-#     model_startphase.tcl locks at tt on a synthetic run folder; benches/model.tcl refuses a
-#     stale parameter file, a corner with none
-#     and a sign-off tff netlist other than the one the parameters were made from.
-# Needs the leaf netlists (make netlist) and the committed model/params/tt.txt.
-#   tclsh tests/model_params_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests model_params]}]]
@@ -181,33 +164,46 @@ proc detune_run {dir {corner tt} {detune 40}} {
     set env(SIGNOFF_CORNER) $corner
     if {$detune eq ""} { catch {unset env(SIGNOFF_DETUNE_MHZ)} } else { set env(SIGNOFF_DETUNE_MHZ) $detune }
     set rc [catch {exec tclsh [file join $root benches detunefig.tcl] $dir 2>@1} out]
-    set d [dict create rc $rc]
+    set d [dict create rc $rc out $out]
     foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] { dict set d $k $v }
     return $d
 }
-# first the model's own phase, with the transistor clock at 0.3 UI
+# The transistors' phase as detunefig reads it (lockfig.tcl on the run folder), against the
+# model at tt, code 50, +40 MHz, t_data 5 ns, t_end 45 ns (model_against, with the committed
+# tt parameters standing in for the block runs that detunefig makes): first the model's own
+# phase, then transistor clocks at a known distance from it
+proc tr_phase {dir} {
+    global root
+    if {[catch {exec tclsh [file join $root benches lockfig.tcl] $dir 2>@1} out]} { return "" }
+    set d [lockfig_figures $out]
+    return [expr {[dict exists $d mean_phase_ui] ? [dict get $d mean_phase_ui] : ""}]
+}
+set tpf [file join $root model params tt.txt]
+set tpar [read_params $tpf]
 fake_run $work/dt0 101.0e-12 0.3
-set d0 [detune_run $work/dt0]
-if {[dict get $d0 rc] || ![dict exists $d0 model_mean_phase_ui] || ![dict exists $d0 model_ui_ps]} {
+set t0 [tr_phase $work/dt0]
+check detune_transistors [expr {$t0 ne "" && abs($t0 - 0.3) < 1e-3}] "synthetic clock reads $t0 (0.3)"
+if {[catch {model_against $root $tpf $tpar 50 40 5e-9 45e-9 $work/dt0/model 0.3} d0] || [dict get $d0 err] eq ""} {
     check detune_model_runs 0 "no model phase: $d0"
 } else {
-    set m [dict get $d0 model_mean_phase_ui]
-    set uim [expr {[dict get $d0 model_ui_ps] * 1e-12}]
-    check detune_transistors [expr {abs([dict get $d0 mean_phase_ui] - 0.3) < 1e-3}] \
-        "synthetic clock reads [dict get $d0 mean_phase_ui] (0.3)"
+    set m [dict get $d0 mean_phase_ui]
+    set uim [expr {[dict get $d0 ui_ps] * 1e-12}]
     # the clock at the model's phase + delta, on the model's UI: the error is delta mod 1 UI
     foreach {name delta want} {same 0.0 0.0  ahead 0.2 0.2  behind -0.2 0.2  other_state 1.0 0.0
                                near_other 0.7 0.3  far 1.45 0.45} {
         set ph [expr {fmod($m + $delta + 4.0, 2.0)}]
         fake_run $work/dt_$name $uim $ph
-        set d [detune_run $work/dt_$name]
-        set e [expr {[dict exists $d model_err_ui] ? [dict get $d model_err_ui] : "none"}]
-        check detune_err_$name [expr {$e ne "none" && abs($e - $want) < 2e-3}] "model_err_ui $e against $want"
+        set tp [tr_phase $work/dt_$name]
+        set e [expr {$tp eq "" ? "none" : [phase_err_mod1 $m $tp]}]
+        check detune_err_$name [expr {$e ne "none" && abs($e - $want) < 2e-3}] "model error $e against $want"
     }
+}
+foreach {a b want} {0.10 0.35 0.25  0.35 0.10 0.25  0.05 0.95 0.10  0.95 0.05 0.10  1.2 0.1 0.1} {
+    check phase_err_mod1_${a}_$b [expr {abs([phase_err_mod1 $a $b] - $want) < 1e-12}] "[phase_err_mod1 $a $b] against $want"
 }
 # scripts/model_detune.tcl and model_startphase.tcl on the plots' synthetic run folder (code 50
 # at tt, t_data 5 ns, t_end 45 ns, as the runs above): the sweep's +40 MHz point is the phase
-# that detunefig's model gave; a missing run folder and a zero step fail
+# that model_against gave; a missing run folder and a zero step fail
 set case [file join $root tests cases plots run]
 set rc [catch {exec tclsh scripts/model_detune.tcl $case $work/md/curve.txt --corners tt --span 40 --step 40 2>@1} out]
 set pts {}
@@ -218,7 +214,7 @@ if {!$rc} {
 }
 check model_detune_points [expr {!$rc && [dict size $pts] == 3}] "exit $rc, points $pts"
 if {[info exists m] && [dict exists $pts 40.0]} {
-    check model_detune_same_phase [expr {abs([dict get $pts 40.0] - $m) < 1e-4}] "+40 MHz: [dict get $pts 40.0] against detunefig's $m"
+    check model_detune_same_phase [expr {abs([dict get $pts 40.0] - $m) < 1e-4}] "+40 MHz: [dict get $pts 40.0] against model_against's $m"
 } else {
     check model_detune_same_phase 0 "no +40 MHz point or no detunefig phase"
 }
@@ -242,63 +238,87 @@ if {[catch {model_range $root [file join $root model params tt.txt] [read_params
         "edges [dict get $r lo] / [dict get $r hi] MHz, half-range [dict get $r halfrange]"
 }
 
+# detunefig fails before any block run on a garbled or incomplete run folder
+proc with_deck {dir text} { write $dir/run.sp $text; write $dir/cells.spice "* leaves\n" }
+set hdr "* run at tt\n.lib /nokit/models.lib mos_tt\n.temp 27\n.param vdd=2.5\n.include cells.spice\n"
 fake_run $work/dt_lost 101.0e-12 0.3 0
+with_deck $work/dt_lost $hdr
 check detune_mismatch_lost [expr {[dict get [detune_run $work/dt_lost] rc] != 0}] "mismatch kept 0"
 fake_run $work/dt_nodet 101.0e-12 0.3
+with_deck $work/dt_nodet $hdr
 check detune_no_detuning [expr {[dict get [detune_run $work/dt_nodet tt ""] rc] != 0}] "SIGNOFF_DETUNE_MHZ unset"
 fake_run $work/dt_par 101.0e-12 0.3 1 " 1.0e+00  1.0e-10\n 2.0e+00  abc\n 3.0e+00  4.5e-08\n"
+with_deck $work/dt_par $hdr
 check detune_garbled_par [expr {[dict get [detune_run $work/dt_par] rc] != 0}] "lock_par.txt garbled"
-check detune_no_params [expr {[dict get [detune_run $work/dt0 nokit] rc] != 0}] "no parameter file for corner nokit"
+fake_run $work/dt_nodeck 101.0e-12 0.3
+set d [detune_run $work/dt_nodeck]
+check detune_no_deck [expr {[dict get $d rc] != 0 && [regexp {missing .*run\.sp} [dict get $d out]]}] "no run.sp"
+fake_run $work/dt_nohdr 101.0e-12 0.3
+with_deck $work/dt_nohdr "* run at tt\n.include cells.spice\n"
+set d [detune_run $work/dt_nohdr]
+check detune_no_header [expr {[dict get $d rc] != 0 && [regexp {no corner header} [dict get $d out]]}] "no .lib or .temp before the cells"
+fake_run $work/dt_twotemp 101.0e-12 0.3
+with_deck $work/dt_twotemp [string map {".temp 27\n" ".temp 27\n.temp 85\n"} $hdr]
+set d [detune_run $work/dt_twotemp]
+check detune_two_temps [expr {[dict get $d rc] != 0 && [regexp {no corner header} [dict get $d out]]}] "two .temp lines"
+# a header whose models do not exist: the block runs fail, and so does detunefig
+fake_run $work/dt_nomodels 101.0e-12 0.3
+with_deck $work/dt_nomodels $hdr
+set d [detune_run $work/dt_nomodels]
+check detune_block_runs_fail [expr {[dict get $d rc] != 0 && [regexp {block runs failed} [dict get $d out]]
+                                    && ![regexp -line {^model_err_ui} [dict get $d out]]}] "models missing"
 
-# stale parameters: a scratch root with the scripts, the sources and model/params/tt.txt, one
-# netlist changed
-set sr $work/staleroot
-copy_sources $sr
-foreach f {benches/detunefig.tcl benches/lockfig.tcl benches/model.tcl benches/model_params/model_tb.sv
-           benches/model_params/modelrun.tcl
-           model/tanlock_model.sv model/params/tt.txt benches/calbench/cal_tb.sv rtl/cal.sv} {
-    file mkdir [file dirname [file join $sr $f]]
-    file copy -force [file join $root $f] [file join $sr $f]
+# ---- benches/model_params.tcl's options: refused before any simulation ------------------------
+proc mp {args} {
+    global root work
+    set rc [catch {exec tclsh [file join $root benches model_params.tcl] -header $work/p_good.txt \
+                       -netlist $work/p_good.txt -out $work/mp -corner tt {*}$args 2>@1} out]
+    return [list $rc $out]
 }
-set nl [file join $sr build pex xor.spice]
-set fh [open $nl]; set t [read $fh]; close $fh
-write $nl "$t\n* a device line changed\nRstale a b 1\n"
-fake_run $work/dt_stale 101.0e-12 0.3
-set env(SIGNOFF_CORNER) tt; set env(SIGNOFF_DETUNE_MHZ) 40
-set rc [catch {exec tclsh [file join $sr benches detunefig.tcl] $work/dt_stale 2>@1} out]
-check detune_stale [expr {$rc && [regexp {make model_params} $out] && ![regexp -line {^model_err_ui} $out]}] "exit $rc"
-set env(SIGNOFF_DIR) $work/model_stale
-set env(SIGNOFF_NETLIST) [file join $root build pex tff.spice]
-cd $sr
-set rc [catch {exec tclsh [file join $sr benches model.tcl] 2>@1} out]
-cd $root
-check model_bench_stale [expr {$rc && [regexp {make model_params} $out] && ![regexp -line {^cal_err_lsb} $out]}] "exit $rc"
-# the sign-off's netlist: the tff and xor that the parameters were made from (in the
-# sign-off's lower case), then one with a device of the tff changed, one with a device of the
-# xor changed, and one with no xor
-proc signoff_form {t cell} { string tolower [string map [list ".ends" ".ends $cell"] $t] }
-set fh [open [file join $root build pex tff.spice]]; set t [read $fh]; close $fh
-set fh [open [file join $root build pex xor.spice]]; set x [read $fh]; close $fh
-write $work/signoff_same.spice "* leaves\n[signoff_form $t tff]\n[signoff_form $x xor]"
-write $work/other_tff.spice "[regsub {w=2u} $t {w=2.1u}]\n$x"
-write $work/other_xor.spice "$t\n[regsub {(w=[0-9.]+)u} $x {\11u}]"
-write $work/no_xor.spice $t
-set env(SIGNOFF_CORNER) tt
-set env(SIGNOFF_NETLIST) $work/signoff_same.spice
-set env(SIGNOFF_DIR) $work/model_same
-set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
-check model_bench_same_leaves [expr {!$rc && [regexp -line {^cal_err_lsb = 0$} $out]}] "exit $rc"
-foreach {name why} {other_tff "a tff with a device changed" other_xor "an xor with a device changed"
-                    no_xor "no xor"} {
-    set env(SIGNOFF_NETLIST) $work/$name.spice
-    set env(SIGNOFF_DIR) $work/model_$name
-    set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
-    check model_bench_$name [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "$why: exit $rc"
+foreach {name a want} {
+    odd        {-code}                     {options come in pairs}
+    unknown    {-codes 5}                  {unknown option}
+    code_range {-code 128}                 {not a code}
+    code_word  {-code x}                   {not a code}
+    fr_nocode  {-fr 4900}                  {-fr wants}
+    fr_word    {-code 5 -fr abc}           {-fr wants}
+    inject_all {-inject 0}                 {-inject 0 wants}
+    inject_fr  {-code 5 -fr 4900 -inject 0} {-inject 0 wants}
+    check_word {-check 2}                  {not 0 or 1}
+    temp_word  {-temp hot}                 {not a number}
+    no_leaves  {}                          {holds no tff}
+} {
+    lassign [mp {*}$a] rc out
+    check model_params_opt_$name [expr {$rc && [string match "*$want*" $out]}] "$a: exit $rc"
 }
-set env(SIGNOFF_CORNER) nokit
+lassign [mp -header $work/none.spice] rc out
+check model_params_opt_no_header [expr {$rc && [string match "*missing*" $out]}] "missing header: exit $rc"
+
+# ---- temperature interpolation and flat parameter files ----------------------------------------
+proc pset {f om} { dict create fr [dict create 0 $f] omega_l $om psi_rad 3.0 latency_ps 47 pulse_ps 48 shift_mhz -5 }
+set tp [dict create 0 [pset 4960 12.0] 27 [pset 4900 11.4] 85 [pset 4770 10.2]]
+foreach {t wf wo} {0 4960 12.0  27 4900 11.4  85 4770 10.2  10 4937.777778 11.777778  56 4835 10.8} {
+    set p [temp_interp $tp $t]
+    check temp_interp_$t [expr {abs([dict get $p fr 0] - $wf) < 1e-5 && abs([dict get $p omega_l] - $wo) < 1e-5}] \
+        "fr [dict get $p fr 0] ($wf), omega_l [dict get $p omega_l] ($wo)"
+}
+# the same points given in the other order
+set tq [dict create 85 [pset 4770 10.2] 0 [pset 4960 12.0] 27 [pset 4900 11.4]]
+check temp_interp_order [expr {abs([dict get [temp_interp $tq 56] fr 0] - 4835) < 1e-5}] "points in another order"
+check temp_interp_below [fails {temp_interp $tp -5}] "below the span"
+check temp_interp_above [fails {temp_interp $tp 90}] "above the span"
+check temp_interp_one [fails {temp_interp [dict create 27 [pset 4900 11.4]] 27}] "one temperature"
+check temp_interp_table [fails {temp_interp [dict create 0 [dict replace [pset 4960 12] fr {0 1 127 2}] 27 [pset 4900 11.4]] 10}] "a table, not one entry"
+check temp_interp_missing [fails {temp_interp [dict create 0 [dict remove [pset 4960 12] shift_mhz] 27 [pset 4900 11.4]] 10}] "no shift_mhz"
+write_flat_params $work/flat.txt [temp_interp $tp 56] "test"
+set fp [read_params $work/flat.txt]
+check flat_params [expr {abs([fr_interp [dict get $fp fr] 77] - 4835) < 0.01 && abs([dict get $fp omega_l] - 10.8) < 1e-4}] \
+    "fr at code 77 [fr_interp [dict get $fp fr] 77], omega_l [dict get $fp omega_l]"
+
+# ---- benches/model.tcl refuses to run outside the sign-off ---------------------------------------
+foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_DETUNE_MHZ SIGNOFF_NETLIST SIGNOFF_HEADER} { catch {unset env($v)} }
 set rc [catch {exec tclsh [file join $root benches model.tcl] 2>@1} out]
-check model_bench_no_params [expr {$rc && ![regexp -line {^cal_err_lsb} $out]}] "corner nokit: exit $rc"
-foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_DETUNE_MHZ SIGNOFF_NETLIST} { catch {unset env($v)} }
+check model_bench_no_env [expr {$rc && [regexp {not set} $out] && ![regexp -line {^cal_err_lsb} $out]}] "exit $rc"
 
 puts "model_params_test: $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -1,13 +1,7 @@
 #!/usr/bin/env tclsh
-# Tests of the phase model and of the calibration benches' scripts (a few seconds):
-#   - known answers of model/tanlock_model.sv (tests/model_test.sv): free-running frequency,
-#     the divider, injection on without data, and lock to 1010 data at half the bit rate;
-#   - a missing, garbled or incomplete parameter file stops the model ($fatal);
-#   - benches/calbench.tcl exits non-zero, printing no figure, on an RTL that does not
-#     compile, and benches/model.tcl without the sign-off's run folder and corner.
-#   tclsh tests/model_test.tcl [WORKDIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# Usage: tclsh tests/model_test.tcl [WORKDIR]
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests model]}]]
 file mkdir $work
 cd $root

@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# Short tests of scripts/plots_lib.tcl (the datasheet plots' measurements) and of
-# scripts/plots.tcl end to end: synthetic signals with known answers, garbled and missing
-# inputs, and the tiny synthetic run folder tests/cases/plots/run/ plotted into the scratch
-# folder (argument, default build/tests/plots).
-# Prints one line a case and ends with "N passed, M failed"; exits 1 on any failure.
-#
-# Usage: tclsh tests/plots_test.tcl [BUILD_DIR]
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
@@ -13,6 +6,7 @@ set script [file join $root scripts plots.tcl]
 set case [file join $root tests cases plots run]
 set curves [file join $root tests cases plots model_phase.txt]
 set params [file join $root tests cases plots params]
+# Usage: tclsh tests/plots_test.tcl [BUILD_DIR]
 set out [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests plots]}]]
 file delete -force $out
 file mkdir $out

@@ -1,13 +1,8 @@
 #!/usr/bin/env tclsh
-# Short tests of benches/soa.tcl, the safe-operation figures: a small synthetic netlist (two
-# instances of a two-level gate, a follower, an LV pmos, two levels of hierarchy, an .include)
-# and a binary raw file of three time points with known answers, written into a scratch
-# folder (argument, default build/tests/soa); then the worst moved to the other instance, and
-# missing or garbled inputs, which must fail with exit 1 and print no figure.
-# Prints one line a case and ends with "N passed, M failed"; exits 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
 set soa [expr {[info exists ::env(SOA)] ? $::env(SOA) : [file join $here .. benches soa.tcl]}]
+# Usage: tclsh tests/soa_test.tcl [BUILD_DIR]   (default build/tests/soa)
 set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. build tests soa]}]
 file mkdir $out
 set npass 0

@@ -1,12 +1,7 @@
-* Fixture of the whole-macro benches (lock, power, detune, freerun): supplies, IREF,
-* the PRBS7 source, the macro, its loads and its code and INJEN sources.
-* Conditions: Tanlock specification, section Conditions. The deck that includes this
-* gives vin_pp (signoff's `at`, or a .param of its own) and includes tests/cases/prbs7.spice.
-*
-* CODE and INJEN sources take their values from parameters, so that `alter` (trim passes,
-* no reset) and `alterparam` + `reset` (detune: a new bit rate) both reach them.
 .param ui = 102.0512p
 .param tdata = 5n
+* CODE and INJEN take their values from parameters, so that both `alter` (trim passes, no
+* reset) and `alterparam` + `reset` (detune: a new bit rate) reach them
 .param c6v = 0 c5v = 0 c4v = 0 c3v = 0 c2v = 0 c1v = 0 c0v = 0 injv = 0
 .csparam vdddc = {vddd}
 .csparam uic = {ui}
@@ -16,7 +11,8 @@ VDDD vddd 0 {vddd}
 * IREF: 100 uA into the macro's IREF pin, ideal
 IIREF 0 iref 100u
 * PRBS7, 50 ohm a side, DC-coupled, common mode vdd - 0.4 V, 30 ps 20-80 % edges;
-* logic 0 until tdata
+* logic 0 until tdata; vin_pp from the including deck, which also includes
+* tests/cases/prbs7.spice
 Xsrc dinp dinn prbs7_src ui={ui} tdata={tdata} vin_pp={vin_pp} vcc={vdd}
 Xdut vcc vddd 0 dinp dinn iref ckp ckn ckdiv c6 c5 c4 c3 c2 c1 c0 injen tanlock
 * clock load 50 fF a side; CKDIV drives 20 fF (the calibration logic's input and wire)
@@ -35,6 +31,6 @@ VINJ injen 0 {injv}
 * operating point, 0.5 mA drawn from the master latch's MP node for 50 ps at t = 0 (the
 * node by its flattened name). An .ic on the latch nodes instead left the operating point
 * unsolved at 1 Vpp (doc/failures.md).
-* (The start-up bench replaces it with the specification's 1 uA for 10 ps: parameters.)
+* (The start-up and soa benches set 1 uA for 10 ps through these parameters.)
 .param kick = 0.5m kickr = 10p kickw = 50p
 IKICK xdut.xtff.mp 0 PULSE(0 {kick} 0 {kickr} {kickr} {kickw} 1)

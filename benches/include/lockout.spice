@@ -1,17 +1,18 @@
-* Writes what benches/lockfig.tcl reads, after a deck's lock run (Tanlock specification,
-* Definitions): lock_ck.txt, the clock v(ckp) - v(ckn) against time, and lock_par.txt, the
-* three values [UI, data start, end of the window] = [$ui_s, tdata, tdata + 40 ns]. The
-* deck sets the variable ui_s, the UI of its bit rate. lock_par.txt is written only when the
-* trim search kept its mismatch sample (trim_ok = 1, include/trim.spice), so that otherwise
-* the post script fails and no figure is printed (R7).
+* This comment stays above .control: with .control on the first line of an included file,
+* ngspice-45 drops every $ substitution in the block (if $x reads "if").
 .control
+* the clock for benches/lockfig.tcl
 let vd = v(ckp) - v(ckn)
 wrdata lock_ck.txt vd
+* the window's end, 40 ns after data start
 let tendv = tdatac + 40n
 set tend_s = "$&tendv"
 * a new plot, so that par is its own scale and wrdata writes its three values
 setplot new
+* [UI, data start, window end]; ui_s, the UI of the bit rate, is set by the including deck
 compose par values $ui_s $&tdatac $tend_s
+* written only when the trim search kept its mismatch sample: otherwise the post script
+* fails and no figure is printed (R7)
 if $trim_ok = 1
   wrdata lock_par.txt par
 end

@@ -1,36 +1,5 @@
-* Needs chain.spice's VC6..VC0 (parameters c6v..c0v), injv and vdddc. Leaves code_final,
-* ffr_mhz, fstep_mhz, trim_ok and vbn_first (the mismatch probe at the first pass), the
-* chosen code applied (alterparam + reset) and the method back at gear.
-* The bracket: lo, the largest code read at or below the target, hi, the smallest read above
-* it (-1 and 128 while unknown). Passes 1 and 2 read codes 32 and 96 coarsely; each later
-* pass reads the secant of the two latest readings to the target, rounded and clamped into
-* lo+1..hi-1, or the bracket's midpoint when those two readings do not rise with code.
-* A coarse reading (trapezoidal at 4 ps, to 3.6 ns, 8 cycles from the first rising crossing
-* after 1 ns: about half a pass's cost) reads some MHz high, so it only aims the secant: it
-* neither moves the bracket nor counts as the code's reading, and a code read coarsely is
-* read again if the search comes back to it. With fewer than 9 crossings by 3.6 ns
-* (f < 3.1 GHz) the pass runs again as a normal one. The search stops
-* when hi = lo + 1, or lo = 127 (pair 126/127), or hi = 0 (pair 0/1); then both codes of the
-* pair hold 16-cycle readings and the nearer to the target is kept (a tie keeps the bracket's
-* lower end, or 127 when lo = 127). On a rising f(code) that is the binary search's code:
-* the same decision (f at or below the target goes low) and the same pair.
-* A normal reading is the freerun definition's, 16 cycles from the first rising crossing after
-* 2 ns, by the trapezoidal method at 2 ps (whose phase error equals the gear method's at
-* 1 ps); a pass runs to 5.5 ns. With fewer than 17 crossings by then (f < 4857 MHz), the
-* first 8 cycles give the reading, enough for a search decision and a secant step; with
-* fewer than 9, and for a pair code with fewer than 17, the pass runs again to 8.2 ns
-* (17 crossings down to 2.7 GHz). The 8-cycle window reads a few MHz high (the frequency
-* still drifts after the start), so only 16-cycle readings choose the code and give the
-* step. A code is simulated normally once, the same code, mismatch and reset giving the same
-* reading.
-* The search stops after 12 simulations with trim_ok = 0. A pass whose operating point or
-* transient fails raises an ngspice error, which voids the whole run under the sign-off.
-* Codes are set by alterparam and reset (an alter made the next operating point fail at
-* ff_cold); the sign-off keeps the mismatch sample across reset, and trim_ok drops to 0 if
-* the mismatch probe v(xdut.vbn) moves by 1 uV between simulations (R7).
-* Hazards of the control language: vectors made by `let` after a tran live in that tran's
-* plot and vanish at the next, so the search's state lives in the const plot, made before
-* its first tran; a failed meas keeps the vector's old value, so tb is set to 0 before each.
+* This comment stays above .control: with .control on the first line of an included file,
+* ngspice-45 drops every $ substitution in the block (if $x reads "if").
 .control
 * ten digits in $& strings, so values carried in variables keep their precision
 set numdgt = 10
@@ -38,13 +7,16 @@ set target_mhz = 4899.5
 set trim_ok = 1
 set vbn_first = 0
 alterparam injv = 0
+* the search's state lives in the const plot, made before the first tran: vectors made by
+* let after a tran live in that tran's plot and vanish at the next
 setplot const
 * readings by code, MHz (-1: none), their cycles (16, 8; 0: none) and whether the code ran
 * to 8.2 ns
 let tr_f = vector(128)*0 - 1
 let tr_n = vector(128)*0
 let tr_long = vector(128)*0
-* the bracket; the two latest readings (1 the older, 2 the latest)
+* the bracket: lo, the largest code read at or below the target, hi, the smallest read
+* above it (-1 and 128 while unknown); the two latest readings (1 the older, 2 the latest)
 let tr_lo = -1
 let tr_hi = 128
 let tr_c1 = -1
@@ -79,6 +51,9 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     * the next code to read (-1: none)
     let tr_code = -1
     if tr_state = 0
+      * passes 1 and 2 read codes 32 and 96 coarsely; each later pass the secant of the two
+      * latest readings to the target, rounded and clamped into lo+1..hi-1, or the bracket's
+      * midpoint when those two readings do not rise with code
       let tr_need = 8
       if tr_reads = 0
         let tr_code = 32
@@ -105,7 +80,8 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       end
     end
     if tr_state = 1
-      * a pair code still without a 16-cycle reading that has not yet run to 8.2 ns
+      * a pair code still without a 16-cycle reading that has not yet run to 8.2 ns (a code
+      * is simulated normally once: the same code, mismatch and reset give the same reading)
       let tr_need = 16
       set tr_c = "$&tr_pu"
       if tr_n[$tr_c] < 16 & tr_long[$tr_c] = 0
@@ -146,6 +122,7 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       let tr_v2 = tr_b2*vdddc
       let tr_v1 = tr_b1*vdddc
       let tr_v0 = tr_b0*vdddc
+      * alterparam and reset, not alter: an alter made the next operating point fail at ff_cold
       alterparam c6v = $&tr_v6
       alterparam c5v = $&tr_v5
       alterparam c4v = $&tr_v4
@@ -154,6 +131,10 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       alterparam c1v = $&tr_v1
       alterparam c0v = $&tr_v0
       reset
+      * a normal reading is the freerun definition's, 16 cycles from the first rising
+      * crossing after 2 ns; trapezoidal at 2 ps, whose phase error equals the gear method's
+      * at 1 ps. A failed operating point or transient is an ngspice error, which voids the
+      * whole run under the sign-off.
       option method=trap
       let tr_again = 1
       foreach tr_try 1 2 3
@@ -171,8 +152,12 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
           let tr_sims = tr_sims + 1
           meas tran vbnp find v(xdut.vbn) at=0
           if tr_coarse = 1
-            * the coarse reading: 8 cycles after 1 ns, or a normal pass next
+            * the coarse reading: 8 cycles after 1 ns, or a normal pass next; at 4 ps to 3.6 ns
+            * it costs about half a pass but reads some MHz high, so it only aims the secant:
+            * it neither moves the bracket nor counts as the code's reading, and a code read
+            * coarsely is read again if the search comes back to it
             meas tran ta when v(ckp)=v(ckn) rise=1 td=1n
+            * a failed meas keeps the vector's old value: tb is cleared before each
             let tb = 0
             meas tran tb when v(ckp)=v(ckn) rise=9 td=1n
             if tb > 0
@@ -190,7 +175,10 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
               let tr_fr = 16/(tb - ta)/1e6
               let tr_got = 16
             else
-              * fewer than 17 rising crossings: the first 8 cycles
+              * fewer than 17 rising crossings (f < 4857 MHz): the first 8 cycles, enough for
+              * a search decision and a secant step; they read a few MHz high (the frequency
+              * still drifts after the start), so only 16-cycle readings choose the code and
+              * give the step
               let tb = 0
               meas tran tb when v(ckp)=v(ckn) rise=9 td=2n
               if tb > 0
@@ -206,12 +194,14 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
             let tr_vbn0 = vbnp
             set vbn_first = "$&vbnp"
           end
+          * the sign-off keeps the mismatch sample across reset; the probe moving by 1 uV
+          * means it did not (R7)
           let tr_moved = abs(vbnp - tr_vbn0)
           if tr_moved > 1e-6
             set trim_ok = 0
           end
           if tr_coarse = 1
-            * too few crossings by 3.6 ns: a normal pass, inside the limit
+            * too few crossings by 3.6 ns (f < 3.1 GHz): a normal pass, inside the limit
             if tr_got = 0
               let tr_coarse = 0
               if tr_sims < tr_limit
@@ -221,7 +211,8 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
               end
             end
           else
-            * too few cycles at 5.5 ns: once more to 8.2 ns, inside the limit
+            * too few cycles at 5.5 ns: once more to 8.2 ns (17 crossings down to 2.7 GHz),
+            * inside the limit
             if tr_got < tr_need & tr_len < 8
               if tr_sims < tr_limit
                 let tr_len = 8.2
@@ -258,7 +249,8 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
         let tr_f1 = tr_f2
         let tr_c2 = tr_code
         let tr_f2 = tr_fr
-        * the bracket closed: its pair
+        * the bracket closed: its pair, when hi = lo + 1, or lo = 127 (pair 126/127), or
+        * hi = 0 (pair 0/1); both codes of the pair then get 16-cycle readings
         if tr_lo = 127
           let tr_state = 1
           let tr_pl = 126
@@ -285,8 +277,10 @@ foreach tr_slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     end
   end
 end
-* the code kept: the nearer of the pair to the target, both at 16 cycles; at the limit,
-* the latest reading's code, with trim_ok = 0
+* the code kept: the nearer of the pair to the target, both at 16 cycles (a tie keeps the
+* bracket's lower end, or 127 when lo = 127); on a rising f(code) that is the binary
+* search's code: the same decision (f at or below the target goes low) and the same pair.
+* At the limit: the latest reading's code, with trim_ok = 0.
 if tr_state = 2
   set tr_c = "$&tr_res"
   let tr_dres = abs(tr_f[$tr_c] - $target_mhz)

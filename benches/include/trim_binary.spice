@@ -1,21 +1,10 @@
-* Names of its own (bin_*, echo lines "trim_binary:"), so that include/trim.spice can run
-* in the same deck; it applies its final code (alterparam + reset, method gear) only when
-* the deck sets bin_apply before including it.
-* Each reading is the freerun definition's: 16 cycles from the first rising crossing after
-* 2 ns, by the trapezoidal method at 2 ps, whose phase error (w h)^2/12 equals the gear
-* method's at 1 ps, (w h)^2/3: the two read within 0.32 MHz of each other at codes 0, 64
-* and 127 at ss_cold and ff_cold (README), at half the cost. The deck's own runs go back to
-* gear. A pass runs to 5.5 ns; fewer than 17 crossings by then means f < 17/3.5 ns =
-* 4857 MHz, below the target, which is all a search decision needs (passes 8 and 9 then
-* run to 8.2 ns: 17 cycles down to 2.7 GHz). A code measured once is not simulated again:
-* the same code, mismatch and reset give the same reading. A pass whose operating point or
-* transient fails raises an ngspice error, which voids the whole run under the sign-off.
-* Codes are set by alterparam and reset (an alter made the next operating point fail at
-* ff_cold: doc/failures.md); the sign-off keeps the mismatch sample across reset, and
-* bin_trim_ok drops to 0 if the mismatch probe v(xdut.vbn) moves by 1 uV between passes (R7).
+* This comment stays above .control: with .control on the first line of an included file,
+* ngspice-45 drops every $ substitution in the block (if $x reads "if").
 .control
 * ten digits in $& strings, so values carried in variables keep their precision
 set numdgt = 10
+* names of its own (bin_*, echo lines "trim_binary:"), so that include/trim.spice can run
+* in the same deck
 set bin_target_mhz = 4899.5
 set bin_code = 0
 set bin_trim_ok = 1
@@ -61,6 +50,8 @@ foreach bin_step 1 2 3 4 5 6 7 8 9 10
   end
   set bin_trial = "$&bin_trial"
   if $bin_step < 10
+    * a code measured once is not simulated again: the same code, mismatch and reset give
+    * the same reading
     let bin_known = bin_fread[$bin_trial]
     if bin_known > 0
       let bin_f = bin_known
@@ -80,6 +71,8 @@ foreach bin_step 1 2 3 4 5 6 7 8 9 10
       let bin_v2 = bin_b2*vdddc
       let bin_v1 = bin_b1*vdddc
       let bin_v0 = bin_b0*vdddc
+      * alterparam and reset, not alter: an alter made the next operating point fail at
+      * ff_cold (doc/failures.md)
       alterparam c6v = $&bin_v6
       alterparam c5v = $&bin_v5
       alterparam c4v = $&bin_v4
@@ -88,6 +81,11 @@ foreach bin_step 1 2 3 4 5 6 7 8 9 10
       alterparam c1v = $&bin_v1
       alterparam c0v = $&bin_v0
       reset
+      * the freerun definition's reading, 16 cycles from the first rising crossing after
+      * 2 ns, trapezoidal at 2 ps: its phase error (w h)^2/12 equals the gear method's at
+      * 1 ps, (w h)^2/3; the two read within 0.32 MHz of each other at codes 0, 64 and 127
+      * at ss_cold and ff_cold, at half the cost. A failed operating point or transient is
+      * an ngspice error, which voids the whole run under the sign-off.
       option method=trap
       tran 2p 5.5n
       let bin_nsim = $bin_sims + 1
@@ -119,6 +117,8 @@ foreach bin_step 1 2 3 4 5 6 7 8 9 10
       if $bin_step = 1
         set bin_vbn_first = "$&bin_vbnp"
       end
+      * the sign-off keeps the mismatch sample across reset; the probe moving by 1 uV
+      * between passes means it did not (R7)
       let bin_moved = abs(bin_vbnp - $bin_vbn_first)
       if bin_moved > 1e-6
         set bin_trim_ok = 0
@@ -152,7 +152,8 @@ foreach bin_step 1 2 3 4 5 6 7 8 9 10
     let bin_v2 = bin_b2*vdddc
     let bin_v1 = bin_b1*vdddc
     let bin_v0 = bin_b0*vdddc
-    * applied only for a deck that asks (bench trimcheck does not: include/trim.spice follows)
+    * applied only for a deck that sets bin_apply before including this (bench trimcheck
+    * does not: include/trim.spice follows); the deck's own runs then go back to gear
     if $?bin_apply
       alterparam c6v = $&bin_v6
       alterparam c5v = $&bin_v5

@@ -1,17 +1,3 @@
-# The injection fit of bench model_params (sourced by benches/model_params.tcl and by
-# tests/model_fit_test.tcl): omega_l and psi of the phase model
-#     d phi / dt = 2 pi (f_fr + shift s) - omega_l s sin(2 phi - psi)
-# from the locked clock phase at two detunings. Units: seconds, hertz, radians.
-#
-# The readings are 2 phi_m, twice the clock phase at the middle of a pulse, modulo 2 pi, as
-# the decks read them from the rising crossings of CKP - CKN: phi_m = phi + 2 pi f_c
-# (latency + pulse / 2). A first fit from the averaged equation
-#     2 pi (f_fr + shift <s> - f_b / 2) = omega_l <s> g sin(2 phi_m - psi),
-# <s> = pulse x f_b, g = sin(w) / w with w = 2 pi f_c pulse (sin averaged over the pulse,
-# through which phi advances by w), is refined by Newton's method on the model's own
-# equation over one UI (ui_map), since omega_l x pulse near 0.4 rad leaves phi far from
-# linear through a pulse: the averaged fit alone sat 0.1 rad off the transistors at tt.
-
 set PI 3.14159265358979323846
 
 # x modulo m, in [0, m).
@@ -21,6 +7,8 @@ proc wrap {x m} {
     return $y
 }
 
+# The phase model: d phi / dt = 2 pi (f_fr + shift s) - omega_l s sin(2 phi - psi), in
+# seconds, hertz and radians.
 # One UI of the model from phi0 at a data edge: linear at 2 pi f to the pulse (lat), through
 # the pulse (pw) by the equation (RK4, 200 steps), then linear to the next edge (tb). Returns
 # phi at the next edge and the time of the first clock crossing (phi through a multiple of
@@ -75,12 +63,19 @@ proc map_x {om psi f fsh lat pw tb} {
     return [wrap [expr {4 * $PI * $fc * ($lat + $pw / 2 - $tau)}] [expr {2 * $PI}]]
 }
 
-# The fit. xp, xm: 2 phi_m read with the clock delta above and below the centre, at bit rates
+# The fit. The readings are 2 phi_m, twice the clock phase at the middle of a pulse, modulo
+# 2 pi, as the decks read them from the rising crossings of CKP - CKN:
+# phi_m = phi + 2 pi f_c (latency + pulse / 2).
+# xp, xm: 2 phi_m read with the clock delta above and below the centre, at bit rates
 # fbp and fbm; frs, shift (Hz), lat, pw (s), delta (Hz). Returns a dict with omega (rad/s),
 # psi (rad, in [-pi, pi)) and the averaged fit's omega_avg and psi_avg; an error when the
 # readings allow no stable solution or Newton's method does not converge.
 proc fit_injection {xp xm fbp fbm frs shift lat pw delta} {
     global PI
+    # first fit, from the averaged equation
+    #     2 pi (f_fr + shift <s> - f_b / 2) = omega_l <s> g sin(2 phi_m - psi),
+    # <s> = pulse x f_b, g = sin(w) / w with w = 2 pi f_c pulse (sin averaged over the pulse,
+    # through which phi advances by w)
     set dgap [wrap [expr {$xm - $xp}] [expr {2 * $PI}]]
     foreach sgn {p m} f_b [list $fbp $fbm] {
         set s_avg [expr {$pw * $f_b}]
@@ -105,6 +100,9 @@ proc fit_injection {xp xm fbp fbm frs shift lat pw delta} {
     set omega_avg $omega
     set psi_avg $psi
 
+    # refined by Newton's method on the model's own equation over one UI (ui_map): omega_l x
+    # pulse near 0.4 rad leaves phi far from linear through a pulse, and the averaged fit
+    # alone sat 0.1 rad off the transistors at tt
     set conv 0
     for {set it 0} {$it < 30} {incr it} {
         set r0 [fit_resid $omega $psi $xp $xm $fbp $fbm $frs $shift $lat $pw]

@@ -177,3 +177,78 @@ proc checked_params {root name fp} {
     }
     return $p
 }
+
+# Parameter dicts (read_params' form) at a few temperatures, tp: temperature -> dict, each
+# with a one-entry fr {0 F} (f_fr at the code in question); the dict at temp, every value
+# linear in temperature between the two nearest given (none outside the given span).
+proc temp_interp {tp temp} {
+    set ts [lsort -real [dict keys $tp]]
+    if {[llength $ts] < 2} { error "two temperatures at least wanted: $ts" }
+    if {$temp < [lindex $ts 0] || $temp > [lindex $ts end]} { error "$temp C outside [lindex $ts 0]..[lindex $ts end] C" }
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set t1 [lindex $ts $i]
+        if {$temp <= $t1} break
+    }
+    set t0 [lindex $ts [expr {$i - 1}]]
+    set a [expr {($temp - $t0) / double($t1 - $t0)}]
+    set p0 [dict get $tp $t0]; set p1 [dict get $tp $t1]
+    set out [dict create]
+    foreach k {omega_l psi_rad latency_ps pulse_ps shift_mhz} {
+        foreach p [list $p0 $p1] { if {![dict exists $p $k]} { error "no $k" } }
+        dict set out $k [expr {[dict get $p0 $k] + $a * ([dict get $p1 $k] - [dict get $p0 $k])}]
+    }
+    foreach p [list $p0 $p1] {
+        if {[dict keys [dict get $p fr]] ne "0"} { error "fr must hold one entry, code 0 (f_fr at the code in question)" }
+    }
+    set f0 [dict get $p0 fr 0]; set f1 [dict get $p1 fr 0]
+    dict set out fr [dict create 0 [expr {$f0 + $a * ($f1 - $f0)}]]
+    return $out
+}
+
+# A parameter file whose table is flat at f_fr (p's fr entry 0): a model run at one code.
+proc write_flat_params {path p what} {
+    set f [dict get $p fr 0]
+    set fh [open $path w]
+    puts $fh "# phase model parameters: $what"
+    puts $fh "# fr: flat, the model runs at one code alone"
+    puts $fh [format "fr 0 %.2f\nfr 127 %.2f" $f $f]
+    foreach k {omega_l psi_rad latency_ps pulse_ps shift_mhz} { puts $fh "$k [format %.6g [dict get $p $k]]" }
+    close $fh
+}
+
+# The temperature stretch at one temperature: the model (parameter file pfile, read as par)
+# at code, its PRBS7 lock edges in detuning from its own f_fr there (model_range, 7 steps,
+# 2.8 MHz), the margin = half-range - |f_fr - 4899.5 MHz|, and the fixed bit rate's detuning
+# from f_fr against the nearer edge (edge_margin, which counts the centre shift). A dict:
+# margin, edge_margin, line (a readable summary).
+proc templock_at {root pfile par code mdir} {
+    set frt [fr_interp [dict get $par fr] $code]
+    set r [model_range $root $pfile $par $code 5e-9 45e-9 $mdir 7]
+    set m [expr {[dict get $r halfrange] - abs($frt - 4899.5)}]
+    set d [expr {4899.5 - $frt}]
+    set me [expr {min([dict get $r hi] - $d, $d - [dict get $r lo])}]
+    set line [format "code %d f_fr %.1f MHz (offset %+.1f), edges %+.1f / %+.1f MHz, half-range %.1f, centre %+.1f, margin %.1f MHz (to the nearer edge %.1f)" \
+                  $code $frt [expr {$frt - 4899.5}] [dict get $r lo] [dict get $r hi] \
+                  [dict get $r halfrange] [dict get $r centre] $m $me]
+    return [dict create margin $m edge_margin $me line $line]
+}
+
+# The model (parameter file pfile, read as par) locked at code and detune (model_lock), and its
+# error against a transistor run's mean clock phase tr_ui: the distance modulo 1 UI (the two
+# lock states lie 1 UI apart). model_lock's dict with err added: "" when the model is not
+# locked by the window (period error over 0.1 % or drift 0.05 UI or more).
+proc model_against {root pfile par code detune tdata tend mdir tr_ui} {
+    set md [model_lock $root $pfile $par $code $detune $tdata $tend $mdir]
+    if {[dict get $md period_err_pct] > 0.1 || [dict get $md phase_drift_ui] >= 0.05} {
+        dict set md err ""
+    } else {
+        dict set md err [phase_err_mod1 [dict get $md mean_phase_ui] $tr_ui]
+    }
+    return $md
+}
+
+# |a - b| modulo 1 UI: the distance to the nearest whole UI.
+proc phase_err_mod1 {a b} {
+    set d [expr {$a - $b}]
+    return [expr {abs($d - round($d))}]
+}

@@ -174,13 +174,42 @@ proc tails {tag code} {
 }
 
 # One tff copy: injection inputs INP INN, its tails, clock and divider loads, start kick.
-proc tff_copy {tag code inp inn} {
+# cur, when given, holds the tail currents (tails_i); else the share law at the code (tails).
+proc tff_copy {tag code inp inn {cur ""}} {
     set s "Xt$tag vcc 0 $inp $inn tm$tag hm$tag ts$tag hs$tag ti$tag ckp$tag ckn$tag cdp$tag cdn$tag vbn vbh tff\n"
-    append s [tails $tag $code]
+    append s [expr {$cur eq "" ? [tails $tag $code] : [tails_i $tag $cur]}]
     # loads: clock 50 fF a side, divider input about 20 fF a side (as bench tff_fr)
     append s "CLP$tag ckp$tag 0 50f\nCLN$tag ckn$tag 0 50f\nCDP$tag cdp$tag 0 20f\nCDN$tag cdn$tag 0 20f\n"
     # defined start: 0.5 mA from the master node MP for 50 ps (as the whole-chain benches)
     append s "IK$tag xt$tag.mp 0 PULSE(0 0.5m 0 10p 10p 50p 1)\n"
+    return $s
+}
+
+# The DAC at a code for its operating point alone: the code bits as ideal levels at vddd, each
+# tail held by a source VL<TAIL><tag> at the level where the tff holds it (at tt, 2.5 V: read
+# and hold tails 0.86 V, injection tail 0.74 V), its current the DAC's sink current. The
+# outputs are cascoded, so 0.1 V moves them by well under 0.1 %. With the tff itself as the
+# load the operating point failed at tt, 0 C (NaN in the HBT temperature limiting).
+proc dac_op_copy {tag code} {
+    set s "Xd$tag vcc vddd 0"
+    for {set b 6} {$b >= 0} {incr b -1} { append s " c$b$tag" }
+    append s " tm$tag hm$tag ts$tag hs$tag ti$tag vbn dac\n"
+    for {set b 6} {$b >= 0} {incr b -1} {
+        append s "VC$b$tag c$b$tag 0 [expr {(($code >> $b) & 1) ? "{vddd}" : "0"}]\n"
+    }
+    foreach n {tm hm ts hs ti} {
+        set v [expr {$n eq "ti" ? "{vdd - 1.76}" : "{vdd - 1.64}"}]
+        append s "VL[string toupper $n]$tag $n$tag 0 $v\n"
+    }
+    return $s
+}
+
+# Tails of one tff copy with given currents (a dict tm hm ts hs ti, amperes).
+proc tails_i {tag cur} {
+    set s ""
+    foreach {n src} {tm ITM hm IHM ts ITS hs IHS ti ITI} {
+        append s "$src$tag $n$tag 0 [format %.6e [dict get $cur $n]]\n"
+    }
     return $s
 }
 

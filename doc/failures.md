@@ -488,3 +488,56 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   injection bases 0.15 V apart (15 C still failed), .nodeset on the latch and tail nodes (45 C
   still failed), and the supplies ramped from zero with uic (the bias cell did not start:
   VBN and VBH at 0.02 V).
+
+## Block runs with the DAC in the transient: four times the cost
+- **What:** the model's frequency table with the DAC itself driving each T-F/F copy (so that a
+  DAC slip reaches the model) took 28-37 core-seconds a deck against 7 with ideal tails, and
+  at tt its operating point failed (NaN in the HBT temperature limiting) while the EX-OR's
+  output levels stood apart from t = 0.
+- **Cause:** the DAC's PSP devices are costly to evaluate at every time step; the DAC,
+  EX-OR and T-F/F solved together are a fragile operating point.
+- **Fix:** the DAC's currents from its operating point alone (a DC sweep over the 128 codes,
+  2 core-seconds), then the transients on ideal tails carrying them. The DAC's outputs are
+  cascoded and regulated, so the oscillation does not move them.
+
+## DAC operating point with the T-F/F as its load: none at 0 C
+- **What:** bench model at tt, block runs at 0 C: the DAC's operating point with a T-F/F copy
+  as its load failed ("timestep too small"; NaN in the HBT temperature limiting); 27 C solved.
+- **Cause:** the T-F/F's HBTs in the DC solve, as in the failure above.
+- **Fix:** each tail held by a source at the level where the T-F/F holds it (0.86 V read and
+  hold, 0.74 V injection at tt); at tt the currents agree with the T-F/F-loaded solve within
+  0.02 %.
+
+## Bit weights summed: 6 MHz off at code 127
+- **What:** the DAC's law built from its bit weights (code 0, each bit alone) was 0.26 % off
+  the hold tail's own operating point at code 127, which moved f(127) by 6.5 MHz.
+- **Cause:** the DAC's bits do not add exactly (the hold side at its least current).
+- **Fix:** a DC sweep of all 128 codes in one deck (B-source bits of a swept code voltage),
+  2 core-seconds.
+
+## The first planted model fault was not caught
+- **What:** the DAC's two top bits' unit arrays exchanged: with the model's table at codes 0,
+  32, 64, 96, 127 and the injection code's own reading merged in, the calibration ended at
+  code 85 (f 4882.7 MHz), which was also the best code of that table: cal_err_lsb 0, cid
+  0.098 UI. Only the temperature stretch (a stretch row, no gate) moved.
+- **Cause:** five table points interpolated linearly in code cannot show what the DAC does
+  between them; the merged point made a local best where the search ended.
+- **Fix:** the table at every code: the T-F/F's frequency against its read current (five
+  transients), at each code's current from the DAC's DC sweep. With the fault the
+  calibration ends at code 95 while the best code is 33: cal_err_lsb 62.
+
+## Bench model voided its calibration figures when the model did not lock
+- **What:** with the planted DAC fault, the model did not lock to PRBS7 at the code reached
+  (31 MHz off), and bench model exited 1 before printing cal_err_lsb, so the fault stopped a
+  bench instead of moving a figure.
+- **Fix:** the calibration figures are printed first; a model that does not lock prints a
+  note and no cid_drift_ui (the cid row then fails for want of a value).
+
+## An included file that opens with `.control` loses its `$` substitutions
+- **What:** with the summary headers taken out, benches/include/trim.spice, trim_binary.spice
+  and lockout.spice opened with `.control`, and tests/trim_test.tcl's direct ngspice runs
+  stopped ("missing if condition"): `if $x` read as `if`.
+- **Cause:** ngspice 45 drops every `$` substitution of a `.control` block that stands on an
+  included file's first line; a blank first line does not help. The sign-off inlines its
+  includes, so its runs were not affected.
+- **Fix:** each of the three files opens with a two-line comment naming this trap.

@@ -52,47 +52,77 @@ pulse_ps, shift_mhz. A missing file, an unparsed line, an unknown key or no fr a
 127 stops it; so does a data transition with injection on while an injection key is
 missing.
 
-## Parameters from block runs (bench model_params, benches/model_params.tcl)
-`make -j5 model_params` runs bench model_params (signoff/model_params.toml, the
-specification's corners) at each corner, on the corner's models and the leaves' schematic
-netlists, in six short ngspice transients (about 2 core-minutes a corner), and commits its
-params.txt as model/params/CORNER.txt (scripts/model_params_commit.tcl). Each file carries the
-fingerprint (md5) of what made it, taken when its block runs started: the netlists of bias,
-inbuf, delay, xor, tff and dac, the block-run scripts
-(benches/model_params.tcl, benches/model_params/fit.tcl and params.tcl), the PRBS7 source, the
-corners and the simulator settings, each with its comment and blank lines left out (a
-comment does not move a parameter). Benches model and detune, and the plots' sweep, refuse a
-file whose fingerprint is not that of the project's files then ("run make model_params"), and
-bench model also refuses a sign-off tff netlist other than build/netlist/tff.spice. The block
-runs:
-- f_fr: the T-F/F with ideal tails set by the DAC's share law, EX-OR output at rest, at codes
-  0, 32, 64, 96 and 127 (16 cycles after 2 ns), plus the code cs nearest 4899.5 MHz measured
-  with the EX-OR cell at rest; linear between them.
+## Parameters from block runs (benches/model_params.tcl)
+Every figure of the model's rows comes from block runs made in the same sign-off run, at the
+run's corner, on the netlists that the sign-off gives that run (the drawn T-F/F and EX-OR
+extracted, the other leaves' schematics):
+- bench `model` (every corner) runs benches/model_params.tcl on `$SIGNOFF_HEADER` and
+  `$SIGNOFF_NETLIST` (its entry's `cell` lists tff, xor, bias, inbuf, delay and dac), then
+  the model;
+- bench `detune`'s post script (benches/detunefig.tcl) runs it with `-code C -fr F` at the
+  code C that the transistor run's trim search reached, on the run folder's own corner lines
+  (run.sp before its cells) and cells.spice; f_fr at C is F, the run's own trim reading, so
+  its block runs are those of omega_l, psi, latency, pulse width and shift alone.
+No row reads a committed parameter file. `make -j5 model_params` and `make model_params_temp`
+run the same block runs outside the sign-off (signoff/model_params.toml) and commit them as
+model/params/CORNER.txt and model/params/temp/tt_T.txt with the fingerprint of what made
+them: the datasheet's record and the input of the plots' sweeps (scripts/model_detune.tcl,
+model_lockedges.tcl, model_startphase.tcl, templock_full.tcl), which refuse a file whose
+fingerprint is not that of the project's files.
+
+The block runs, all transients trapezoidal at 2 ps at most (the whole-macro lock runs use
+trapezoidal at 3 ps; at tt this reads f_fr within 0.15 MHz, omega_l within 0.1 % and psi
+within 2 mrad of the sign-off's gear method at 1 ps, at 0.6 of the cost):
+- the DAC's currents: one DC sweep of the DAC alone over the 128 codes (each bit a B-source
+  of a swept code voltage), each tail held at the level where the T-F/F holds it. Every
+  T-F/F copy below runs on ideal tails carrying the DAC's currents at its code, so a slip in
+  the DAC reaches the model.
+- f_fr: the T-F/F at codes 0, 32, 64, 96 and 127 with the EX-OR output at rest (ideal
+  levels), 8 cycles after 2 ns; the table at every code is f_fr against the read tail's
+  current, linear between those five, at each code's current from the sweep.
 - the EX-OR's own latency and pulse width, for the fit below: ideal data edge (the EX-OR's
-  undelayed input) to the rising zero crossing of the EX-OR output, and the pulse's width at
-  the zero crossing, the delayed copy an ideal 51 ps (deck inject).
-- latency_ps and pulse_ps of the parameter file, the macro's: the input buffer, the delay cell
-  and the EX-OR as spice/tanlock.spice wires them, the EX-OR driving the T-F/F at cs, from the
-  whole-chain benches' PRBS7 source at 40 mVpp (50 ohm a side, 50 ps edges): each data
-  transition's centre at the source, tdata + K UI, to its pulse's rising zero crossing, and
-  the pulse's width, averaged over the 27 transitions from 4 to 60 UI after data start (deck
-  front; front_pulses in benches/model_params/params.tcl). This is the reference of the
-  specification's clock phase (t_data at the pins), so the model's clock phase and the
-  transistors' are read alike. 30.1-45.5 ps and 39.0-56.8 ps over five corners (make
-  model_params of 2026-12-22); at tt 37.2 ps, spread 32.7-41.6 ps by the input buffer's
-  intersymbol interference at 40 mVpp, which the model's one mean leaves out.
-- shift_mhz: the T-F/F at cs with the EX-OR held in its pulse state, less at rest. It reads
-  -0.07 to -0.41 MHz: the pulse only moves TINJ between two like latches. A centre shift of
-  the PRBS7 locking range that comes from the dynamics is not measured (R4, R18; pending).
+  undelayed input) to the rising zero crossing of E = OUTP - OUTN, and the pulse's width at
+  the zero crossing, the delayed copy an ideal 51 ps (deck inject), at the code cs nearest
+  4899.5 MHz.
+- latency_ps and pulse_ps of the parameter file, the macro's: the input buffer, the delay
+  cell and the EX-OR as spice/tanlock.spice wires them, the EX-OR driving the T-F/F at cs,
+  from the whole-chain benches' PRBS7 source at 40 mVpp (50 ohm a side): each data
+  transition's centre at the source to its pulse's rising zero crossing, and the pulse's
+  width, averaged over the transitions from 4 to 36 UI after data start (deck front;
+  front_pulses in benches/model_params/params.tcl). This is the reference of the clock
+  phase (t_data at the pins), so the model's clock phase and the transistors' are read alike.
+- shift_mhz: the T-F/F at cs with the EX-OR held in its pulse state, less at rest.
 - omega_l, psi_rad: the locked clock phase with 1010 data at the clock 30 MHz above and below
-  the centre: a first fit from the averaged equation, refined by Newton's method on the
-  model's own equation over one UI (benches/model_params/fit.tcl; tests/model_fit_test.tcl
-  gives back known omega_l and psi from readings made by that map, and fails on swapped
-  readings). A third run at +90 MHz, outside the fit, checks it: the
-  model lands within 0.013 rad of the transistors there (five corners, 2026-12-22).
+  the centre fr(cs) + shift x pulse x bit rate, over the last 32 clock cycles of a 10 ns run
+  (40 ns moved omega_l by 0.15 % and psi by 2 mrad at tt). With the pulse middle's phase
+  phi_m = phi + 2 pi f_c (latency + pulse / 2) and <s> = pulse x bit rate, the averaged
+  equation 2 pi (fr + shift <s> - f_b / 2) = omega_l <s> g sin(2 phi_m - psi), g = sin(w) /
+  w, w = 2 pi f_c pulse, gives a first fit from the gap between the two locked phases; it is
+  refined by Newton's method on the model's own equation over one UI
+  (benches/model_params/fit.tcl; tests/model_fit_test.tcl gives back known omega_l and psi
+  from readings made by that map, and fails on swapped readings). `make model_params` adds a
+  third locked run at +90 MHz, outside the fit, and the model's phase there against it.
 The phase of these runs is the clock phase in radians at the ideal data edge, 0 at the rising
 zero crossing of CKP - CKN, modulo pi. The self-check runs the model with the block's own
 latency and pulse width (params_block.txt in the run folder).
+
+Options of benches/model_params.tcl (the sign-off runs it with none): `-code C` (block runs at
+code C alone: a table deck there, then inject, front and lock at C; a flat table), `-fr F`
+(with -code: f_fr given, no table deck), `-inject 0` (the table deck alone), `-check 0` (no
+third locked run), `-temp T` (every deck at T C), `-header`, `-netlist`, `-out`, `-corner`.
+A failed simulation, a missing measure, an unparsed value, a run that is not locked by its
+window or no solution for omega_l exits non-zero.
+
+Parameters of `make model_params` (2026-12-23, drawn common-centroid core; the code cs nearest
+the target is the code the transistors' trim search reaches at every corner):
+
+| corner | f(0) / f(127) MHz | cs | latency / pulse from the pins (ps) | shift (MHz) | omega_l (1e9 rad/s) |
+|---|---|---|---|---|---|
+| tt | 3447.8 / 6593.8 | 65 | 47.21 / 47.49 | -5.78 | 11.58 |
+| ss_cold | 2849.7 / 5791.1 | 94 | 52.65 / 55.22 | -5.87 | 12.27 |
+| ss_hot | 2905.9 / 5311.0 | 108 | 56.91 / 56.95 | -2.65 | 8.55 |
+| ff_cold | 4139.8 / 8259.7 | 28 | 38.77 / 38.87 | -9.07 | 13.97 |
+| ff_hot | 4178.5 / 7455.0 | 32 | 42.89 / 40.68 | -4.96 | 10.17 |
 
 ## Against transistors: bench detune (row model_match)
 benches/detunefig.tcl, bench detune's post script, prints the transistor run's lock figures
