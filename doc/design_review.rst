@@ -8,7 +8,8 @@ binding row, *medium* breaks a budget or a review bound with a binding row at ri
 costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
 clean-clone ``.ci/run`` runs of commits 56393ad and 03a8135 (schematic core), runs 9 and 10 of
 commits 38e5d65 and 07704c4 (drawn T-F/F and EX-OR in every macro run; README, Results), run 13 of
-commit 517225c (the common-centroid core, AC-coupled clock pins). Rows
+commit 517225c (the common-centroid core, AC-coupled clock pins), run 14 of commit c32bd16 (the
+model's block runs inside the sign-off). Rows
 of earlier findings keep the runs that gave their results. A finding whose bench is not built is on
 ``signoff/pending`` under its own key.
 
@@ -203,9 +204,9 @@ of earlier findings keep the runs that gave their results. A finding whose bench
        the model; model/params stays as the datasheet's record
      - benches model and detune (every corner); planted fault dac_msb_swap_slip (the DAC's two
        top bits' unit arrays exchanged) on row cal_code; tests/model_params_test.tcl
-     - signoff sim, 2026-12-23: cal_code 0 LSB at five corners, cid 0.0066-0.0622 UI,
-       model_match 0.0202 / 0.0265 (tt), 0.0236 / 0.0177 UI (ss_hot); the fault gives
-       cal_err_lsb 62 at tt; stretch 35.0 MHz (35.9 from the full 0-85 C sweep)
+     - sign-off run 14: cal_code 0 LSB at five corners, cid 0.0066-0.0622 UI, model_match
+       0.0146-0.0267 UI; the fault caught by cal_code (62 LSB at tt, 34 at ss_cold); stretch
+       35.0 MHz (35.9 from the full 0-85 C sweep, make templock_full)
    * - R22 DDJ under mismatch was the clock's duty error
      - bench lock at ss_hot, 40 mVpp, seed 1001, drawn core of commit a178707: DDJ 1.91-9.92
        ps, 6 of 10 samples over 5 ps; duty error -6.76 to +9.79 ps (5.5 ps rms)

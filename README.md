@@ -34,14 +34,16 @@ the free-running frequency follows the read share of the current (cells/tff.sch)
 ## Results
 
 Transistor-level figures, each run with the code that its own trim search reached.
-**Sign-off run 13** is `bash .ci/run` on a clean clone of commit 517225c (2026-12-23, empty
-HOME, CI=true; 20 min 15 s, 130.8 core-minutes): the drawn T-F/F and EX-OR, common-centroid,
-signed off alone on their extracted netlists (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF
-PASS each), then `signoff run signoff/tanlock.toml` (SIGNOFF OPEN on freerun_step alone),
-whose whole-macro rows simulate **the drawn T-F/F and EX-OR extracted** (Magic's extraction
-with each MOS device's gate fingers merged, `make pex`, layout/extract.tcl; capacitance only)
-and the schematics of the leaves not drawn (bias, inbuf, delay, dac, div2, cml2cmos, ckac).
-The clock pins are AC-coupled (ckac, design review R22).
+**Sign-off run 14** is `bash .ci/run` on a clean clone of commit c32bd16 (2026-12-23, empty
+HOME, CI=true; exit 0 in 49 min 30 s): the drawn T-F/F and EX-OR, common-centroid, signed off
+alone on their extracted netlists (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each),
+then `signoff run signoff/tanlock.toml` (SIGNOFF OPEN on freerun_step alone), whose
+whole-macro rows simulate **the drawn T-F/F and EX-OR extracted** (Magic's extraction with
+each MOS device's gate fingers merged, `make pex`; capacitance only) and the schematics of
+the leaves not drawn (bias, inbuf, delay, dac, div2, cml2cmos, ckac). The clock pins are
+AC-coupled (ckac, design review R22). The phase model's rows take every parameter from block
+runs made inside the same run (doc/model.md). The four planted faults (two circuit, one of
+them moving a model figure, one layout, one logic) are caught.
 
 | row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|---|
@@ -60,29 +62,41 @@ The clock pins are AC-coupled (ckac, design review R22).
 | startup, codes 0 / 127 (startup) | <= 10 ns | 0.58 / 1.20 ns | 0.66 / 0.92 | 0.86 / 2.44 | 0.47 / 0.70 | 0.73 / 3.35 (2) | |
 | power, tt only (power) | <= 110 mW | 45.4 mW | | | | | |
 | fcover: f at code 0 / 127, injection off (project rows, R11) | <= 4488 / >= 5113 MHz | 3444.6 / 6594.2 | 2843.9 / 5790.2 | 2904.1 / 5310.8 | 4134.2 / 8262.0 | 4179.7 / 7458.4 | |
-| cal_code, cal_time (model: cal.sv on the model with the corner's block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.59 us | 0, 41.61 | 0, 41.62 | 0, 41.61 | 0, 41.60 | |
-| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0611 UI | 0.0453 | 0.0333 | 0.0493 | 0.0248 | |
+| cal_code, cal_time (model: cal.sv on the model, parameters from the run's own block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.59 us | 0, 41.62 | 0, 41.61 | 0, 41.60 | 0, 41.59 | |
+| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0546 UI | 0.0622 | 0.0449 | 0.0332 | 0.0066 | |
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
-| model_match, -40 / +40 MHz (detune: the model beside the transistors) (3) | <= 0.05 UI | 0.0279 / 0.0210 | 0.0238 / 0.0156 | 0.0140 / 0.0071 | 0.0213 / 0.0174 | 0.0249 / 0.0202 | |
-| templock_stretch (model, tt; stretch row, no gate) (4) | >= 0 MHz | 28.6 MHz | | | | | |
+| model_match, -40 / +40 MHz (detune: the model beside the transistors) (3) | <= 0.05 UI | 0.0267 / 0.0204 | 0.0244 / 0.0161 | 0.0236 / 0.0177 | 0.0219 / 0.0189 | 0.0182 / 0.0146 | |
+| templock_stretch (model, tt; stretch row, no gate) (4) | >= 0 MHz | 35.0 MHz | | | | | |
 
 (1) The row reads the nominal run at each corner; over the ten samples at tt the step reaches
 27.3 MHz (sample 10), over 26 as at ff_cold (signoff/pending, freerun_step). The mismatch
-duty errors and DDJ at ss_hot, which CI does not run: `make lock_mc` (below).
+duty errors and DDJ at ss_hot, which CI does not run: `make lock_mc` (doc/runs.md).
 
 (2) At code 127, ff_hot, the T-F/F runs far above the target and its clock swings 71.4 mV at
-the pins, so t_osc is 3.35 ns; bench startup counts a final swing under 5 mV as no oscillation
-(doc/failures.md; signoff/pending, clock_swing_top). Locked at the codes reached the clock
-swings 147.7 (ss_hot) to 232.3 mV (ff_cold).
+the pins, so t_osc is 3.35 ns (signoff/pending, clock_swing_top). Locked at the codes
+reached the clock swings 147.7 (ss_hot) to 232.3 mV (ff_cold).
 
-(3) Bench detune's post script (benches/detunefig.tcl) runs the model at each detune run's
-corner, code and detuning with the parameters of `make model_params`, made from the drawn
-common-centroid T-F/F and EX-OR (2026-12-23).
+(3) Bench detune's post script makes block runs at each detune run's code on that run's own
+netlists (injection strength and phase, latency, pulse width, shift), then runs the model at
+the same code and detuning with the run's trim reading as f_fr.
 
-(4) Bench model at tt with the block runs over 0-85 C of `make model_params_temp` (drawn
-common-centroid core, 2026-12-23): calibrated at 27 C, the least margin is at 85 C: 28.6 MHz
-(10.9 MHz in sign-off run 10 on the core before it, 68.4 MHz on the schematic core).
+(4) Calibrated at 27 C; block runs at 0, 27 and 85 C, the model's parameters linear between
+them: the least margin is at 85 C, 35.0 MHz (11.0 MHz from the fixed bit rate to the nearer
+lock edge). The full sweep every 5 C (`make model_params_temp`, `make templock_full`) gives
+35.9 MHz. The model's lower lock edges lie 20-37 MHz outside the transistors'
+(signoff/pending, model_lockedge).
+
+CI's cost: run 14 used **346 core-minutes** (20762.6 s user, 120.7 s system) against the
+project's budget of 200, and 49 min 30 s on 8 cores. The same decks cost 130.8 core-minutes
+in sign-off run 13 (20 min 15 s); in run 14 every whole-macro run took 1.8-2.5 times as long
+as in runs 10 and 13 (lock: 20 runs, 9348 s against about 3800; fcover alone on the idle
+machine after it: 123 s against 95-120 s with seven others beside it in run 10), so the
+machine ran slower. What this run added took at most 2034 of its 20883 core-seconds (10 %):
+bench detune's block runs 710 s, bench model 776 s (all of it, its calibration and stretch
+runs included), the planted model fault 548 s; at run 13's speed, about 2.3 times as fast,
+the run would have taken about 146 core-minutes. signoff/pending, ci_budget. Earlier
+runs' costs and the per-bench times: doc/runs.md.
 
 ## Set-up and use
 
@@ -102,17 +116,14 @@ packages where missing):
 pex`: the sign-off's extraction, MOS fingers merged by layout/extract.tcl), runs the measurement
 scripts' own tests (`make unit`), then `signoff run` on `signoff/tff.toml`,
 `signoff/xor.toml` and `signoff/tanlock.toml` (every bench at every corner and mismatch
-sample, and the planted faults), and prints `signoff/pending`. Longer sweeps outside CI, each
-with its results recorded above: `make soa`, `make -j5 model_params` and `make
-model_params_temp` (the phase model's block runs, committed under model/params), `make -j2
-trimcheck` (the secant trim search against the binary one), `make -j5 lockrange`, `make
-startphase`, `make freerun_mc`, `make -j2 crossings`, `make plots`, `make model_startphase`,
-`make model_lockedges`, `make lock_mc`. Of these, model_params, model_params_temp, trimcheck,
-soa, freerun_mc, lock_mc, lockrange and startphase (signoff/blocks.toml, since 2026-12-23) and
-crossings' tff_fr and xor_pulse simulate the drawn T-F/F and EX-OR; crossings' macro benches
-(signoff/crossings.toml) still simulate the schematics. Results recorded before 2026-12-23 predate
-the common-centroid core and the AC-coupled pins: lockrange at ss_hot and crossings' tff_fr and
-xor_pulse were run again on it, the rest were not.
+sample, the phase model's block runs inside benches model and detune, and the planted
+faults), and prints `signoff/pending`. Longer sweeps outside CI are make targets whose results
+are recorded in doc/runs.md (failures too): `make soa`, `make -j5 model_params` and `make
+model_params_temp` (the phase model's block runs, kept under model/params as the datasheet's
+record), `make templock_full`, `make -j2 trimcheck`, `make -j5 lockrange`, `make startphase`,
+`make freerun_mc`, `make -j2 crossings`, `make plots`, `make model_startphase`, `make
+model_lockedges`, `make lock_mc`. What each script and bench does: doc/code_notes.md and
+doc/model.md.
 
 The project's sign-off is the machine's `signoff` command, a tool that the project needs
 and does not contain. Its last line is its verdict, and only **SIGNOFF PASS** is signed off;
@@ -127,20 +138,23 @@ yet, with its reason and best figure.
 | `cells/*.sch` | leaf cells (xschem): bias, inbuf, delay, xor, tff, dac, div2, cml2cmos, ckac |
 | `spice/` | the levels above: `div32.spice`, `tanlock.spice` (the macro) |
 | `layout/` | the drawn leaves, one Magic Tcl script each (`tff.tcl`, `xor.tcl`), `extract.tcl` (their extraction with MOS fingers merged, `make pex`), and the scripts of their pictures |
-| `model/params/` | the phase model's parameters at each corner, generated by `make model_params` (block runs; do not edit) |
-| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim searches (`trim.spice`, the secant search every whole-macro deck runs; `trim_binary.spice`, the binary one, bench `trimcheck`'s reference); `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench), `model_params.tcl` (the model's block runs, bench `model_params` of signoff/model_params.toml, `make model_params`; `model_params/fit.tcl` the injection fit, `model_params/params.tcl` the parameter files and front-end readings, `model_params/modelrun.tcl` the model run beside a transistor run, `model_params/model_tb.sv` its testbench), `detunefig.tcl` (bench detune's figures and model_err_ui), `lockrange.tcl` and `startphase.sp` (block and sweep benches of signoff/blocks.toml: the PRBS7 locking range and centre shift, the data's start phase) |
+| `model/params/` | the phase model's parameters at each corner and, at tt, every 5 C, generated by `make model_params` and `make model_params_temp` (block runs; the datasheet's record and the plots' input; no row reads them) |
+| `benches/` | ngspice decks: `lock`, `freerun`, `detune`, `power`, `startup`, `stability` (rows of the specification), `fcover` (project rows), `tff_fr`, `xor_pulse` (the drawn leaves' rows), block benches `soa`, `dacout`, `dacop`, `inbuf`, `div32`, `settle`; `include/` holds the whole-chain fixture and the trim searches (`trim.spice`, the secant search every whole-macro deck runs; `trim_binary.spice`, the binary one, bench `trimcheck`'s reference); `lockfig.tcl` and `soa.tcl` compute figures; `calbench.tcl` and `model.tcl` (Icarus benches of the calibration around the phase model; `calbench/cal_tb.sv` is their testbench; bench model makes its block runs first), `model_params.tcl` (the model's block runs, run by benches model and detune, and by `make model_params`; `model_params/fit.tcl` the injection fit, `model_params/params.tcl` the parameter files and front-end readings, `model_params/modelrun.tcl` the model run beside a transistor run, `model_params/model_tb.sv` its testbench), `detunefig.tcl` (bench detune's figures, its block runs and model_err_ui), `lockrange.tcl` and `startphase.sp` (block and sweep benches of signoff/blocks.toml: the PRBS7 locking range and centre shift, the data's start phase) |
 | `rtl/cal.sv` | the start-up calibration (SystemVerilog) |
 | `model/tanlock_model.sv` | the timed phase model (doc/model.md) |
 | `flow/cal/` | the stock OpenROAD flow's configuration and constraints for `rtl/cal.sv` |
 | `scripts/patterns.tcl` | writes the PRBS7 and CID patterns into `tests/cases/` |
 | `scripts/ftables.tcl` | writes the phase model's frequency tables (`tests/cases/ftable_*.txt`) |
 | `scripts/model_params_commit.tcl` | commits one corner's block-run parameters to model/params (`make model_params`) |
+| `scripts/templock_full.tcl` | the temperature stretch from the full 0-85 C sweep (`make templock_full`) |
 | `scripts/plots.tcl`, `plots_lib.tcl`, `model_detune.tcl` | the datasheet's plots, doc/plots/*.png (`make plots`), and the model's locked phase against detuning for them |
 | `scripts/trimcheck_summary.tcl` | the summary of `make trimcheck` |
 | `scripts/calflow.tcl` | bench `calflow`: the stock flow on `rtl/cal.sv`, then timing at slow and fast Liberty; `calflow_read.tcl` reads its reports |
 | `tests/` | `lockfig_test.tcl`, `soa_test.tcl`, `model_test.tcl`, `model_fit_test.tcl`, `model_params_test.tcl`, `plots_test.tcl`, `lockrange_test.tcl`, `calflow_test.tcl`, `extract_test.tcl`, `trim_test.tcl` (the measurement scripts', the model's, its fit's and parameters', the plots', the extraction's and the trim searches' tests), `faults/` (planted faults), `cases/` (generated patterns and tables; hand-written inputs under `cases/extract/`, `cases/trim/`) |
 | `signoff/` | `tanlock.toml` (cells, benches, project rows, faults), the locked `tanlock.limits.toml`, `tff.toml` and `xor.toml` (the drawn leaves alone), `model_params.toml` (the phase model's block runs, make model_params), `blocks.toml` (block and sweep benches outside CI: lockrange, startphase), `crossings.toml`, `crossings_tff.toml`, `crossings_xor.toml` (the crossing corners, make crossings), `pending` |
-| `doc/datasheet.md` | the datasheet (pins, conditions, calibration sequence, results; plots not made yet) |
+| `doc/datasheet.md` | the datasheet (pins, conditions, calibration sequence, results, plots) |
 | `doc/design_review.rst` | each design-review finding, what covers it and its result |
 | `doc/failures.md` | each design failure: what, cause, fix |
-| `doc/model.md` | the phase model: its equation, parameters, tests, and what is not built yet |
+| `doc/model.md` | the phase model: its equation, block runs, tests, and what is not built yet |
+| `doc/runs.md` | the record of runs: comparisons, sweeps outside CI, earlier sign-off runs and their cost |
+| `doc/code_notes.md` | what each script, bench and include does, its inputs and figures |

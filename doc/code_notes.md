@@ -1,7 +1,9 @@
 # Code notes
 
 What each source file does, with its inputs, outputs and figures. The reasons for particular
-lines (units, chosen values, simulator traps) are comments beside those lines.
+lines (units, chosen values, simulator traps) are comments beside those lines. The phase
+model's benches and block runs (benches/model.tcl, model_params.tcl, detunefig.tcl and
+benches/model_params/) are described in doc/model.md.
 
 ## benches/dacop.sp
 
@@ -22,8 +24,9 @@ Rows detune_period and detune_phase: the trim search reaches the code and measur
 free-running frequency f_fr at it (INJEN = 0); the bit rate is then set to
 2 x (f_fr + detune_mhz), injection enabled, and the lock run and its figures are those of the
 lock bench, with the UI of that bit rate, at 40 mVpp. The post script benches/detunefig.tcl
-prints the lock figures and runs the phase model at the same corner, code and detuning:
-model_err_ui (row model_match). The sign-off supplies the kit's models for the corner and the
+prints the lock figures, makes block runs at the run's code on the run folder's netlists and
+runs the phase model with them at the same corner, code and detuning: model_err_ui (row
+model_match; doc/model.md). The sign-off supplies the kit's models for the corner and the
 leaf cells' netlists.
 
 ## benches/div32.sp
@@ -290,8 +293,9 @@ s(t) = 1 for pulse_ps after each din transition delayed by latency_ps, only whil
 Inputs: code, injen, din; outputs: ck (1 in the first half of each 2 pi period) and
 ckdiv = ck / 32. With injection off the phase is linear in time, so the next half-period
 boundary is computed, not stepped to; with injection on phi is stepped by dt_ps. The
-parameters come from the file named by +params=FILE (model/params/CORNER.txt, written by
-`make model_params`). Benches calbench and model, and tests/model_test.tcl, run it.
+parameters come from the file named by +params=FILE (in bench model and detune, the
+params.txt of the run's own block runs; in calbench, a frequency table of tests/cases).
+Benches calbench, model and detune, and tests/model_test.tcl, run it.
 
 ## layout/tff.tcl
 

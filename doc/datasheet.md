@@ -6,11 +6,13 @@ edge detector (IHP SG13G2, npn13G2 current-mode logic, 2.5 V). A 7-bit tail DAC,
 start-up by the calibration logic `cal`, puts its free-running frequency on target. There is
 no VCO, charge pump or loop filter.
 
-Every figure below names the run that made it. Sign-off run 13 is the clean-clone `.ci/run`
-of commit 517225c (README, Results): the drawn common-centroid T-F/F and EX-OR extracted
+Every figure below names the run that made it. Sign-off run 14 is the clean-clone `.ci/run`
+of commit c32bd16 (README, Results): the drawn common-centroid T-F/F and EX-OR extracted
 (capacitance only, MOS fingers merged), the schematics of the other leaves, the clock pins
-AC-coupled. The phase model's parameters are those of `make model_params` (model/params, block
-runs of 2026-12-23 on that core). The plots are from sign-off run 13.
+AC-coupled; its transistor figures are those of sign-off run 13 (commit 517225c, the same
+circuits and decks) to the last digit. The phase model's rows take their parameters from
+block runs made in the same run, at the same corner, on the same netlists. The plots are
+from sign-off run 14.
 
 ## Pins
 
@@ -57,71 +59,76 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
    both CKDIV edges over 768 REFCLK cycles and keeps the bit if the count is at most 1536
    (the oscillator is then at or below 4.8995 GHz). After the LSB it measures the neighbouring
    code and keeps the nearer one.
-3. done and injen rise 41.6 us after en (bench model, five corners, sign-off run 13); the macro
+3. done and injen rise 41.6 us after en (bench model, five corners, sign-off run 14); the macro
    then locks to the data. A CKDIV that never toggles ends the search at code 127 with done.
 
 ## Results
 
 | figure | limit | result (five corners; mismatch 10 samples at tt) | run |
 |---|---|---|---|
-| free-running frequency at the code reached | 4879.5-4919.5 MHz | 4896.3-4907.5 MHz; 4890.0-4911.7 MHz in mismatch | run 13, lock |
-| code reached | | tt 65, ss_cold 94, ss_hot 108, ff_cold 28, ff_hot 32; 62-68 in mismatch | run 13, lock |
-| step to the next code | 7-26 MHz (project row) | 21.1-25.5 MHz; **28.6 MHz at ff_cold** (open); 24.4-27.3 MHz in mismatch | run 13, lock |
-| lock: mean period off 2 UI, 40 mVpp and 1 Vpp | <= 0.1 % | <= 0.0102 %; <= 0.0175 % in mismatch | run 13, lock |
-| lock: phase drift over the window | < 0.05 UI | <= 0.0020 UI; <= 0.0029 UI in mismatch | run 13, lock |
-| data-dependent jitter, 40 mVpp | <= 5 ps rms | 0.93-1.83 ps; 1.28-2.30 ps in mismatch; at ss_hot 1.92-2.56 ps over ten samples of another seed (make lock_mc) | run 13, lock |
-| clock's duty error, 40 mVpp (printed, no row) | | +0.007 to +0.014 ps; -0.136 to +0.331 ps in mismatch; within 0.23 ps at tt and ss_hot (make lock_mc) | run 13, lock |
-| CKDIV over the lock window (project rows) | 153.0097-153.2090 MHz | 153.080-153.122 MHz; 153.065-153.156 MHz in mismatch | run 13, lock |
-| lock held at +-40 MHz detuning | <= 0.1 %, < 0.05 UI | <= 0.0059 %, <= 0.0018 UI | run 13, detune |
-| loop phase margin, codes 0 and 127 | >= 45 deg | 64.0-75.1 deg | run 13, stability |
-| oscillation start, codes 0 and 127 | <= 10 ns | 0.47-3.35 ns | run 13, startup |
-| total power, tt, locked to PRBS7 at 40 mVpp | <= 110 mW | 45.4 mW | run 13, power |
-| f at code 0 / 127, injection off | <= 4488 / >= 5113 MHz (project rows) | 2843.9-4179.7 / 5310.8-8262.0 MHz | run 13, fcover |
-| calibration: final code against the best code | <= 1 LSB | 0 LSB | run 13, model |
-| calibration time | <= 50 us | 41.59-41.62 us | run 13, model |
-| clock phase drift through 31 identical digits | <= 0.15 UI | 0.0248-0.0611 UI | run 13, model |
-| calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 13, calbench |
-| calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 13, calflow |
-| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 28.6 MHz (at 85 C) | run 13, model at tt (model/params/temp) |
-| model against transistors at +-40 MHz | <= 0.05 UI | 0.0071-0.0279 UI (tt 0.0210 / 0.0279 at +40 / -40 MHz) | run 13, detune (1) |
+| free-running frequency at the code reached | 4879.5-4919.5 MHz | 4896.3-4907.5 MHz; 4890.0-4911.7 MHz in mismatch | run 14, lock |
+| code reached | | tt 65, ss_cold 94, ss_hot 108, ff_cold 28, ff_hot 32; 62-68 in mismatch | run 14, lock |
+| step to the next code | 7-26 MHz (project row) | 21.1-25.5 MHz; **28.6 MHz at ff_cold** (open); 24.4-27.3 MHz in mismatch | run 14, lock |
+| lock: mean period off 2 UI, 40 mVpp and 1 Vpp | <= 0.1 % | <= 0.0102 %; <= 0.0175 % in mismatch | run 14, lock |
+| lock: phase drift over the window | < 0.05 UI | <= 0.0020 UI; <= 0.0029 UI in mismatch | run 14, lock |
+| data-dependent jitter, 40 mVpp | <= 5 ps rms | 0.93-1.83 ps; 1.28-2.30 ps in mismatch; at ss_hot 1.92-2.56 ps over ten samples of another seed (make lock_mc) | run 14, lock |
+| clock's duty error, 40 mVpp (printed, no row) | | +0.007 to +0.014 ps; -0.136 to +0.331 ps in mismatch; within 0.23 ps at tt and ss_hot (make lock_mc) | run 14, lock |
+| CKDIV over the lock window (project rows) | 153.0097-153.2090 MHz | 153.080-153.122 MHz; 153.065-153.156 MHz in mismatch | run 14, lock |
+| lock held at +-40 MHz detuning | <= 0.1 %, < 0.05 UI | <= 0.0059 %, <= 0.0018 UI | run 14, detune |
+| loop phase margin, codes 0 and 127 | >= 45 deg | 64.0-75.1 deg | run 14, stability |
+| oscillation start, codes 0 and 127 | <= 10 ns | 0.47-3.35 ns | run 14, startup |
+| total power, tt, locked to PRBS7 at 40 mVpp | <= 110 mW | 45.4 mW | run 14, power |
+| f at code 0 / 127, injection off | <= 4488 / >= 5113 MHz (project rows) | 2843.9-4179.7 / 5310.8-8262.0 MHz | run 14, fcover |
+| calibration: final code against the best code | <= 1 LSB | 0 LSB | run 14, model |
+| calibration time | <= 50 us | 41.59-41.62 us | run 14, model |
+| clock phase drift through 31 identical digits | <= 0.15 UI | 0.0066-0.0622 UI | run 14, model |
+| calibration logic: failed checks; X/Z outputs after reset | 0; 0 | 0; 0 | run 14, calbench |
+| calibration logic, stock flow: route violations; setup / hold slack slow, fast | 0; >= 0 | 0; 0.776 / 0.259 ns, 1.386 / 0.110 ns | run 14, calflow |
+| stretch: lock margin over 0-85 C after calibration at 27 C (model, tt) | >= 0 MHz (printed, no gate) | 35.0 MHz (at 85 C; 35.9 MHz from the full sweep every 5 C, make templock_full) | run 14, model at tt (block runs at 0, 27 and 85 C) |
+| model against transistors at +-40 MHz | <= 0.05 UI | 0.0146-0.0267 UI (tt 0.0204 / 0.0267 at +40 / -40 MHz) | run 14, detune (1) |
 
-(1) Bench detune's post script (benches/detunefig.tcl) runs the phase model beside each
-transistor run with the parameters of model/params.
+(1) Bench detune's post script (benches/detunefig.tcl) makes block runs at each transistor
+run's code on that run's netlists and runs the phase model beside it, with the run's trim
+reading as f_fr.
 
-The drawn T-F/F and EX-OR alone, extracted (signoff/tff.toml, signoff/xor.toml, run 13): the
+The drawn T-F/F and EX-OR alone, extracted (signoff/tff.toml, signoff/xor.toml, run 14): the
 T-F/F with ideal tails runs 2873.9-4153.6 MHz at code 0 and 5349.8-8228.3 MHz at code 127;
 the EX-OR's pulse asymmetry (0.54-1.19 ps) and widths (42.14-45.91 ps) meet their rows at five
 corners.
 
 Clock amplitude at the pins, locked to PRBS7 at 40 mVpp at the code reached (clock_swing_mv:
 each window cycle's peak-to-peak of v(CKP) - v(CKN), averaged over the lock window's 128
-cycles; 50 fF a side; bench lock, run 13): 199.5 (tt), 196.1 (ss_cold), 147.7 (ss_hot), 232.3
+cycles; 50 fF a side; bench lock, run 14): 199.5 (tt), 196.1 (ss_cold), 147.7 (ss_hot), 232.3
 (ff_cold), 184.9 mV (ff_hot), 193.0-213.4 mV over the ten samples at tt. The pins carry about
 0.89 of the followers' swing (the AC coupling). div32 reads the master's followers, not the
 pins. At code 127 at ff_hot, far from any code reached, the free-running clock swings only
-71.4 mV at the pins (startup, run 13).
+71.4 mV at the pins (startup, run 14).
 
-## Phase model parameters (make model_params, model/params, 2026-12-23, drawn common-centroid T-F/F and EX-OR)
+## Phase model parameters (bench model's block runs, sign-off run 14)
 
 | corner | f_fr at codes 0 / 64 / 127 (MHz) | latency from the pin (ps) | pulse (ps) | omega_L (1e9 rad/s) | psi (rad) | shift (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 3450.4 / 4884.7 / 6587.1 | 47.01 | 47.56 | 11.422 | +3.064 | -5.43 |
-| ss_cold | 2874.4 / 4193.9 / 5789.2 | 52.50 | 55.33 | 12.324 | +3.070 | -5.85 |
-| ss_hot | 2896.7 / 4028.5 / 5341.5 | 56.77 | 57.06 | 8.498 | +2.868 | -2.58 |
-| ff_cold | 4154.5 / 5987.9 / 8215.1 | 38.58 | 38.87 | 13.744 | -3.027 | -8.46 |
-| ff_hot | 4134.5 / 5677.7 / 7483.2 | 42.69 | 40.70 | 9.938 | +3.057 | -4.57 |
+| tt | 3447.79 / 4882.94 / 6593.78 | 47.21 | 47.49 | 11.577 | +3.071 | -5.78 |
+| ss_cold | 2849.74 / 4178.24 / 5791.09 | 52.65 | 55.22 | 12.274 | +3.070 | -5.87 |
+| ss_hot | 2905.94 / 4018.62 / 5311.01 | 56.91 | 56.95 | 8.548 | +2.871 | -2.65 |
+| ff_cold | 4139.76 / 5993.25 / 8259.70 | 38.77 | 38.87 | 13.973 | -3.014 | -9.06 |
+| ff_hot | 4178.53 / 5687.49 / 7454.97 | 42.89 | 40.67 | 10.167 | +3.060 | -4.96 |
 
 The latency and pulse width that the model uses are the front end's: from each PRBS7
 transition at the data pins (40 mVpp) through the input buffer, the delay cell and the
 EX-OR to the EX-OR's output pulse. The EX-OR driving the T-F/F gives the fit of omega_L and psi
-(the EX-OR alone's latency and pulse are not tabulated for these parameters). f_fr at codes 0, 32, 64, 96 and 127 is in each file and in the plot below.
+(the EX-OR alone's latency and pulse are not tabulated for these parameters). f_fr is the
+T-F/F's frequency against its read current (transients at codes 0, 32, 64, 96 and 127), at
+every code's current from the DAC's own DC sweep; `make model_params` keeps the same block
+runs under model/params, from which the plot below draws the model's table.
 The model's equation and definitions: doc/model.md.
 
 ## Plots
 
 Made by `make plots` (scripts/plots.tcl, with scripts/model_detune.tcl for the model's
-curves) from the run folder of sign-off run 13 (commit 517225c, drawn common-centroid T-F/F and
-EX-OR, AC-coupled clock pins) and the model's parameter files of 2026-12-23 (model/params). The clock phase and the DDJ follow the
+curves) from the run folder of sign-off run 14 (commit c32bd16, drawn common-centroid T-F/F and
+EX-OR, AC-coupled clock pins) and the model's parameter files of `make model_params`
+(model/params, 2026-12-23, the same block runs as bench model's at each corner). The clock phase and the DDJ follow the
 specification's Definitions and benches/lockfig.tcl; the script checks its own mean phase,
 lock-window start and DDJ against each lock run's post.log before it plots.
 
@@ -135,5 +142,5 @@ lock-window start and DDJ against each lock run's post.log before it plots.
 ## Layout
 
 The drawn T-F/F (doc/tff_layout.png) and EX-OR (doc/xor_layout.png), every pair
-common-centroid (unit positions: doc/design_review.rst), DRC clean and LVS matched (run 13), and simulated extracted in every macro run. The rest of the macro is not
+common-centroid (unit positions: doc/design_review.rst), DRC clean and LVS matched (run 14), and simulated extracted in every macro run. The rest of the macro is not
 drawn yet.

@@ -4,7 +4,8 @@ The timed SystemVerilog phase model of Tanlock (Tanlock specification, Requireme
 architecture, section Injection and locking) is model/tanlock_model.sv. It runs in Icarus as
 the oscillator and divider of the calibration benches (calbench, model) and beside the
 transistors in bench detune (row model_match). Its parameters come from block runs at each
-corner (benches/model_params.tcl, `make model_params`, committed as model/params/CORNER.txt).
+corner made in the same sign-off run (benches/model_params.tcl; `make model_params` keeps a
+record under model/params).
 Its lock edges lie wider than the transistors' on the low side (section Lock edges;
 signoff/pending, model_lockedge).
 
@@ -126,18 +127,21 @@ the target is the code the transistors' trim search reaches at every corner):
 
 ## Against transistors: bench detune (row model_match)
 benches/detunefig.tcl, bench detune's post script, prints the transistor run's lock figures
-(benches/lockfig.tcl), then runs the model at the same corner (model/params/CORNER.txt), the
-code that the run's trim search reached, and the same detuning against the model's own f_fr
-at that code: bit rate 2 (f_fr,model + detune), the same PRBS7 transitions
-(tests/cases/prbs7.spice) from the same t_data, to the same t_end. The model's clock edges
-are written as a clock waveform and read by lockfig.tcl with the model's UI, so both mean
-phases come from one measurement. model_err_ui is their difference taken modulo 1 UI. A model
-that is not locked by the window prints no model_err_ui (the row then fails). Sign-off run 6
-(clean-clone `.ci/run` of commit 6139ca8): 0.0128-0.0327 UI at the ten corner and detuning
-pairs, the model's phase 0.01-0.03 UI earlier than the transistors' at every one; the most at
-ss_hot, -40 MHz.
+(benches/lockfig.tcl), then makes its own block runs at the run's code (section above:
+`-code C -fr F`, F the run's trim reading, on the run folder's corner lines and cells), and
+runs the model with them at the same code and detuning against that f_fr: bit rate
+2 (f_fr + detune), the same PRBS7 transitions (tests/cases/prbs7.spice) from the same
+t_data, to the same t_end. Nothing in it is fitted to the run it is judged on. The model's
+clock edges are written as a clock waveform and read by lockfig.tcl with the model's UI, so
+both mean phases come from one measurement (model_against in
+benches/model_params/modelrun.tcl). model_err_ui is their difference taken modulo 1 UI. A
+model that is not locked by the window prints no model_err_ui (the row then fails); a run
+folder without run.sp, without the corner's lines (.lib and one .temp) before its cells, or
+whose block runs fail, fails the post script. Sign-off run 14 (commit c32bd16):
+0.0146-0.0267 UI at the ten corner and detuning pairs (tt 0.0267 / 0.0204 UI at -40 / +40
+MHz); the block runs took 59-88 core-seconds a run.
 scripts/model_detune.tcl sweeps the model over -150..+150 MHz for the datasheet's plot
-(doc/plots/phase_detune.png).
+(doc/plots/phase_detune.png), with the committed parameters.
 
 ## Lock edges (make model_lockedges, against bench lockrange)
 scripts/model_lockedges.tcl finds the model's PRBS7 lock edges (model_range: edge_search
@@ -161,15 +165,21 @@ stretch, which reads the model's range, is that much optimistic (signoff/pending
 model_lockedge).
 
 ## Temperature stretch (bench model at tt, row templock_stretch)
-`make model_params_temp` runs the block runs at tt from 0 to 85 C in steps of 5 C
-(model/params/temp/tt_T.txt). Bench model, at tt, takes the code that its calibration reached
-at 27 C (code 50) and at each temperature reads the model's lock edges there (model_range)
-and f_fr at that code: templock_margin_mhz is the least of (half-range - |f_fr - 4899.5 MHz|),
-the specification's definition. At 85 C f_fr is 4830.8 MHz (68.7 MHz low), the half-range
-137.0 MHz: 68.4 MHz, the least (bench model, tt, 2026-12-22). Counting the centre shift, the
-fixed bit rate's detuning (+68.7 MHz) sits 52.9 MHz inside the upper edge (+121.6 MHz); the
-bench prints that too (templock_edge_margin_mhz). With the model's edges 10-16 MHz wide
-(above), the transistors' margin would be about 40-50 MHz: the row holds either way.
+Bench model, at tt, keeps the code that its calibration reached at 27 C and makes block runs
+at that code at 0 and 85 C (`-code C -temp T`) and the table deck at that code at 27 C
+(`-inject 0`; the injection parameters at 27 C are the corner's own). Every parameter is
+taken linear in temperature between the three (temp_interp), and at 0, 5, ... 85 C the
+model's lock edges (model_range) and f_fr give templock_margin_mhz, the least of (half-range
+- |f_fr - 4899.5 MHz|). The bench prints also templock_edge_margin_mhz, the fixed bit rate's
+detuning from f_fr against the nearer edge, which counts the centre shift. The interpolation
+is checked against the full sweep once: `make model_params_temp` (block runs every 5 C,
+committed under model/params/temp) and `make templock_full` (scripts/templock_full.tcl, the
+same margin from those 18 files at code 65) gave 35.9 MHz at 85 C (2026-12-23), against
+35.0 MHz from the three temperatures in sign-off run 14 (code 65, least at 85 C, where f_fr
+is 4774.9 MHz, 124.6 MHz low, and the half-range 159.5 MHz; 11.0 MHz from the fixed bit
+rate's detuning to the nearer edge). With the model's lower edges 20-37 MHz further out than the
+transistors' (section above), the transistors' margin would be smaller by about that much
+(signoff/pending, model_lockedge).
 
 ## Calibration and identical digits in the model (bench model)
 cal.sv calibrates the model (injection off), then PRBS7 at 9.799 Gb/s for 400 bits, a
@@ -181,7 +191,8 @@ run's end is extrapolated from the last two edges in it. cid_drift_ui is the dif
 ## Frequency tables for the calibration bench
 tests/cases/ftable_CORNER.txt, written by scripts/ftables.tcl: a quadratic in code through
 f(0), the trim search's code reached at 4899.5 MHz, and f(127), from whole-macro runs on the
-schematic core (sign-off run 4), and two edge tables with the target at code 0 and at 127.
+drawn common-centroid core (sign-off run 13: codes 65, 94, 108, 28, 32), and two edge tables
+with the target at code 0 and at 127.
 
 ## Its tests (tests/model_test.tcl, tests/model_params_test.tcl, in `make unit`)
 Known answers with f_fr = 4919.5 MHz at every code: the clock at 4919.5 MHz and ckdiv at
@@ -193,7 +204,11 @@ place of sin(2 phi) the last reads 4917.7 MHz and fails (a copy patched by hand,
 tests/model_params_test.tcl: fr_interp, the PRBS7 transitions read from the source file, the
 EX-OR pulses' latency and width from a synthetic waveform of known pulses (unequal ones first
 and last), a stray or missing pulse; the fingerprint against a copy, a comment line, a
-device change and a missing netlist; the commit script on a current and a stale file; and
-detunefig on synthetic transistor runs whose clock sits 0, +-0.2, 0.7, 1.0 and 1.45 UI from
-the model's locked phase (model_err_ui 0, 0.2, 0.3, 0 and 0.45), and its failures on a stale
-file, a lost mismatch sample, no detuning, a garbled lock_par.txt and no parameter file.
+device change and a missing netlist; the commit script on a current and a stale file; the
+model against synthetic transistor runs whose clock sits 0, +-0.2, 0.7, 1.0 and 1.45 UI from
+the model's locked phase (errors 0, 0.2, 0.3, 0 and 0.45), the modulo-1 distance in both
+orders; detunefig's failures on a lost mismatch sample, no detuning, a garbled
+lock_par.txt, no run.sp, no corner lines, two .temp lines and block runs that fail;
+benches/model_params.tcl's options, each bad one refused before any simulation; temp_interp
+at known points, with the points given in another order, outside the span, with one point, a
+table in place of one entry and a missing key; a flat parameter file read back.

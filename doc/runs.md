@@ -5,6 +5,17 @@ of earlier sign-off runs. Each figure names the run that made it; a run recorded
 2026-12-23 predates the common-centroid core and the AC-coupled clock pins unless it says
 otherwise.
 
+## Sign-off run 14: the cost of CI with the model's block runs
+Clean-clone `bash .ci/run` of commit c32bd16 (2026-12-23, empty HOME): exit 0, 49 min 30 s on
+8 cores, 346 core-minutes (20762.6 s user, 120.7 s system). Per bench, from its run folders
+(each run on one core; the time from its command file to its last log): lock 20 runs 9348 s,
+detune 10 runs 5034 s (their block runs 59-88 s each, 710 s in all), startup 10 runs 1773 s,
+fcover 5 runs 977 s, model 5 runs 776 s (tt 322 s with the stretch's block runs), power 368
+s, stability 320 s, calbench 316 s, calflow 303 s; the planted model fault (bench model at
+five corners) 548 s. Run 10 had lock at about 3780 s, detune 1980 s, startup 840 s, fcover
+540 s for the same decks: every whole-macro run took 1.8-2.5 times as long. fcover at tt,
+run alone on the idle machine after CI: 123 s (run 10: 95-120 s with seven others beside it).
+
 ## Notes on the sign-off runs
 At ff_cold every trim pass still solves its operating point only by source stepping (dynamic
 and true gmin stepping fail): signoff/pending, R16_margin.
