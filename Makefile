@@ -107,9 +107,8 @@ lockrange-%: netlist
 	  || { tail -20 build/sweep/lockrange-$*.log; exit 1; }
 	@head -1 build/sweep/lockrange-$*.log
 
-# Crossing corners, once outside CI (Tanlock specification, section Conditions, row
-# "crossings (once, outside CI)"; Tanlock architecture, section on corners): each block's
-# shortest bench at the corners that cross the passives and HBT against the MOS (x_ss_bcs_*,
+# Crossing corners, once outside CI: each block's shortest bench at the corners that cross
+# the passives and HBT against the MOS (x_ss_bcs_*,
 # x_ff_wcs_*) and at skewed MOS for the DAC (x_sf, x_fs): the macro's fcover, soa (codes 0 and
 # 127, 1 Vpp), dacout, dacop and stability (signoff/crossings.toml), the drawn T-F/F's tff_fr
 # and EX-OR's xor_pulse (signoff/crossings_tff.toml, signoff/crossings_xor.toml). One run

@@ -185,38 +185,20 @@ proc freq_meas {tag td {n 16}} {
 proc fmt {x} { return [format %.6g $x] }
 
 # ---- 0: the DAC's tail currents ----------------------------------------------------------------
-# The DAC's operating point (dac_op_copy) at the codes asked, one deck, the code bits altered
-# between operating points; the tff copies of every transient then run on ideal tails
-# carrying these currents. A transient with the DAC itself took four times as long (its PSP
-# devices), and the DAC's outputs are cascoded sources that the oscillation does not move.
-set dcur [dict create]
-set tails_n {tm hm ts hs ti}
-proc dac_ops {name codes} {
-    global supplies biascell dcur tails_n
-    set body "$supplies$biascell[dac_op_copy s 0]"
-    append body ".control\nset num_threads=1\n"
-    foreach c $codes {
-        for {set b 6} {$b >= 0} {incr b -1} {
-            append body "alter vc${b}s dc = [expr {(($c >> $b) & 1) ? "\$&vdddc" : 0}]\n"
-        }
-        append body "op\n"
-        foreach n $tails_n { append body "let i_${n}_$c = -i(vl${n}s)\necho \"i_${n}_$c = \$&i_${n}_$c\"\n" }
-    }
-    append body ".endc\n"
-    # the digital supply's value for the control block
-    set body [string map [list ".control\n" ".csparam vdddc = {vddd}\n.control\n"] $body]
-    set r [run_deck $name $body]
-    foreach c $codes {
-        set cur [dict create]
-        foreach n $tails_n {
-            need $r $name [list i_${n}_$c]
-            set i [dict get $r i_${n}_$c]
-            # every tail sinks 10 uA to 1.5 mA
-            if {$i < 10e-6 || $i > 1.5e-3} { fail "$name: at code $c tail $n carries $i A" }
-            dict set cur $n $i
-        }
-        dict set dcur $c $cur
-    }
+# The DAC's operating point at the codes asked (a DC sweep, dac_sweep_copy); the tff copies of
+# every transient then run on ideal tails carrying these currents. A transient with the DAC
+# itself took four times as long (its PSP devices), and the DAC's outputs are cascoded sources
+# that the oscillation does not move.
+proc dac_sweep {name from to} {
+    global supplies biascell work tails_n
+    set sfile [file join $work $name.txt]
+    set body "$supplies$biascell[dac_sweep_copy].control\nset num_threads=1\ndc vk $from $to 1\n"
+    foreach n $tails_n { append body "let s_$n = -i(vl$n)\n" }
+    append body "set wr_singlescale\nwrdata $sfile [join [lmap n $tails_n {string cat s_$n}]]\n.endc\n"
+    run_deck $name $body
+    if {[catch {read_dac_sweep $sfile} d]} { fail "$name: $d" }
+    if {[dict size $d] != $to - $from + 1} { fail "$name: [dict size $d] codes read, [expr {$to - $from + 1}] wanted" }
+    return $d
 }
 proc dac_note {c} {
     global dcur
@@ -225,40 +207,14 @@ proc dac_note {c} {
               [expr {[dict get $cur tm] * 1e3}] [expr {[dict get $cur ts] * 1e3}] \
               [expr {[dict get $cur hm] * 1e3}] [expr {[dict get $cur hs] * 1e3}] [expr {[dict get $cur ti] * 1e3}]]
 }
-proc dac_currents {c} {
-    global dcur
-    if {[dict exists $dcur $c]} return
-    dac_ops dac_c$c [list $c]
-    dac_note $c
-}
+set tails_n {tm hm ts hs ti}
 if {$one_code eq ""} {
-    # The DAC's law at every code: one DC sweep of a code voltage K over 0..127, each bit a
-    # B-source of it at 0 or vddd (K + 0.5 floored, so no bit flips on a rounding).
-    set body "$supplies$biascell[dac_op_copy s 0]"
-    for {set b 6} {$b >= 0} {incr b -1} {
-        set body [string map [list "VC${b}s c${b}s 0 0\n" "BC${b}s c${b}s 0 V = vddd*(floor((v(k)+0.5)/[expr {1 << $b}]) - 2*floor((v(k)+0.5)/[expr {1 << ($b + 1)}]))\n"] $body]
-    }
-    append body "VK k 0 0\n.control\nset num_threads=1\ndc vk 0 127 1\n"
-    set sfile [file join $work dac_sweep.txt]
-    foreach n $tails_n { append body "let s_$n = -i(vl${n}s)\n" }
-    append body "set wr_singlescale\nwrdata $sfile [join [lmap n $tails_n {string cat s_$n}]]\n.endc\n"
-    run_deck dac_sweep $body
-    if {![file readable $sfile]} { fail "dac_sweep: no $sfile" }
-    set fh [open $sfile]; set rows [split [string trim [read $fh]] \n]; close $fh
-    if {[llength $rows] != 128} { fail "dac_sweep: [llength $rows] rows in $sfile, 128 wanted" }
-    foreach row $rows {
-        set w [regexp -all -inline {\S+} $row]
-        if {[llength $w] != 6 || ![string is double -strict [lindex $w 0]]} { fail "dac_sweep: unread row: $row" }
-        set c [expr {round([lindex $w 0])}]
-        set cur [dict create]
-        foreach n $tails_n i [lrange $w 1 end] {
-            if {![string is double -strict $i] || $i < 10e-6 || $i > 1.5e-3} { fail "dac_sweep: at code $c tail $n carries $i A" }
-            dict set cur $n $i
-        }
-        dict set dcur $c $cur
-    }
-    if {[dict size $dcur] != 128} { fail "dac_sweep: [dict size $dcur] codes read" }
+    # the DAC's law at every code
+    set dcur [dac_sweep dac_sweep 0 127]
     foreach c {0 32 64 96 127} { dac_note $c }
+} else {
+    set dcur [dac_sweep dac_c$one_code $one_code $one_code]
+    dac_note $one_code
 }
 
 # ---- 1: frequency table ----------------------------------------------------------------------
@@ -277,7 +233,6 @@ if {$given_fr ne ""} {
     set vbh [dict get $r1 vbh_v]
 }
 foreach c $tcodes {
-    dac_currents $c
     set body "$supplies$biascell"
     # EX-OR output at rest, ideal levels as bench tff_fr: INN high, so TINJ flows into the
     # slave's read tail; 0.2 V apart so that the off injection device keeps about 50 nA
@@ -311,19 +266,10 @@ if {$one_code ne ""} {
     set frtab [dict create 0 [dict get $fr $cs] 127 [dict get $fr $cs]]
 } else {
     # The table at every code: f_fr against the read tail's current, linear between the five
-    # transients (ordered by current), at each code's current from the DAC's law.
+    # transients, at each code's current from the DAC's law.
     set pts {}
     foreach c $codes { lappend pts [list [dict get $dcur $c tm] [dict get $fr $c]] }
-    set pts [lsort -real -index 0 $pts]
-    set frtab [dict create]
-    for {set c 0} {$c < 128} {incr c} {
-        set i [dict get $dcur $c tm]
-        for {set k 1} {$k < [llength $pts] - 1} {incr k} { if {$i <= [lindex $pts $k 0]} break }
-        lassign [lindex $pts [expr {$k - 1}]] i0 f0
-        lassign [lindex $pts $k] i1 f1
-        if {$i1 <= $i0} { fail "table: two codes' read currents coincide ($i0 A)" }
-        dict set frtab $c [expr {$f0 + ($f1 - $f0) * ($i - $i0) / ($i1 - $i0)}]
-    }
+    if {[catch {fr_by_current $pts $dcur} frtab]} { fail "table: $frtab" }
     # the code whose frequency lies nearest the target
     set cs -1
     set best 1e99
@@ -336,7 +282,6 @@ if {$one_code ne ""} {
     }
 }
 
-dac_currents $cs
 set ccur [dict get $dcur $cs]
 
 # ---- 2: latency, pulse width, frequencies at rest and in the pulse state at code cs ----------
@@ -379,8 +324,7 @@ puts "note: code $cs: pulse [fmt [dict get $r2 x_pwr]] ps (rising D), [fmt [dict
 # 40 mVpp and 9.799 Gb/s. latency_pin: each transition's centre to its E pulse's rising zero
 # crossing; pulse_pin: that pulse's width; means over the transitions from 4 UI to 36 UI after
 # data start (front_pulses). These are the macro's latency and pulse width, referred to the
-# data pin as the clock phase of the Tanlock specification is (section Definitions); the
-# block runs' latency_ps and pulse_ps (ideal D and DD at the EX-OR) serve the fit only.
+# data pin, the reference of the clock phase (t_data at the pins); the block runs' latency_ps and pulse_ps (ideal D and DD at the EX-OR) serve the fit only.
 set ui0 [expr {1.0 / ($target * 2e6)}]
 set body $common
 append body ".include [file join $root tests cases prbs7.spice]\n"

@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 
-# The temperature stretch from the full sweep: the model at one code (calibrated at 27 C) with
-# the committed parameters of every temperature, 0-85 C in steps of 5 C (model/params/temp,
-# `make model_params_temp`, fingerprints checked), f_fr read from each temperature's table at
-# the code. Bench model reads the same figure from block runs at 0, 27 and 85 C alone; this
-# is the check of that interpolation. Prints a line a temperature and the least margin.
-#   tclsh scripts/templock_full.tcl CODE
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_params params.tcl]
 source [file join $root benches model_params modelrun.tcl]
@@ -13,6 +7,8 @@ proc fail {msg} { puts stderr "templock_full: $msg"; exit 1 }
 if {$argc != 1 || ![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 0 || [lindex $argv 0] > 127} {
     fail "usage: CODE (0..127)"
 }
+# tclsh scripts/templock_full.tcl CODE: the stretch at CODE from every committed temperature's
+# parameters (model/params/temp), f_fr from each temperature's table
 set code [lindex $argv 0]
 if {[catch {params_fingerprint $root} fp]} { fail $fp }
 set work [file join $root build templock_full]

@@ -80,6 +80,37 @@ foreach {name phs want} {
 }
 check spread_empty [fails {spread_mod1 {}}] "no phases"
 
+# ---- the DAC's sweep and the table by current -------------------------------------------------
+proc sweep_rows {rows} { join [lmap r $rows {join $r "  "}] \n }
+set rows {}
+for {set c 0} {$c < 4} {incr c} { lappend rows [list $c [expr {5e-4 + $c * 1e-5}] 5e-4 5e-4 5e-4 1e-4] }
+write $work/sw_good.txt [sweep_rows $rows]
+set d [read_dac_sweep $work/sw_good.txt]
+check dac_sweep_read [expr {[dict size $d] == 4 && abs([dict get $d 3 tm] - 5.3e-4) < 1e-15 && [dict get $d 2 ti] == 1e-4}] \
+    "[dict size $d] codes, code 3 read [dict get $d 3 tm] A"
+foreach {name text} [list five_cols "0 5e-4 5e-4 5e-4 5e-4" word "0 5e-4 x 5e-4 5e-4 1e-4" \
+                         half_code "0.5 5e-4 5e-4 5e-4 5e-4 1e-4" code_128 "128 5e-4 5e-4 5e-4 5e-4 1e-4" \
+                         twice "1 5e-4 5e-4 5e-4 5e-4 1e-4\n1 5e-4 5e-4 5e-4 5e-4 1e-4" \
+                         dead_tail "0 5e-4 5e-4 5e-4 5e-4 1e-7" huge_tail "0 5e-3 5e-4 5e-4 5e-4 1e-4" empty ""] {
+    write $work/sw_$name.txt $text
+    check dac_sweep_$name [fails {read_dac_sweep $work/sw_$name.txt}] "must fail"
+}
+check dac_sweep_missing [fails {read_dac_sweep $work/none.txt}] "missing file"
+# f = 4000 + 2e6 x (I - 5e-4) MHz through three points, given in both orders; a code at 5.15e-4 A
+# lies on the first segment (4030), one at 5.5e-4 A beyond the last point (extrapolated, 4100)
+set cur [dict create 0 {tm 5.15e-4} 1 {tm 5.5e-4} 2 {tm 5.0e-4}]
+foreach {name pts} {rising {{5e-4 4000} {5.2e-4 4040} {5.4e-4 4080}} falling {{5.4e-4 4080} {5.2e-4 4040} {5e-4 4000}}} {
+    set t [fr_by_current $pts $cur]
+    check fr_by_current_$name [expr {abs([dict get $t 0] - 4030) < 1e-6 && abs([dict get $t 1] - 4100) < 1e-6
+                                    && abs([dict get $t 2] - 4000) < 1e-6}] "[dict get $t 0], [dict get $t 1], [dict get $t 2]"
+}
+# a table whose codes' currents are out of order (two bits exchanged) stays out of order in code
+set t [fr_by_current {{5e-4 4000} {6e-4 4200}} [dict create 0 {tm 5e-4} 1 {tm 5.8e-4} 2 {tm 5.4e-4}]]
+check fr_by_current_not_monotonic [expr {[dict get $t 1] > [dict get $t 2] && abs([dict get $t 1] - 4160) < 1e-6}] \
+    "code 1 [dict get $t 1], code 2 [dict get $t 2]"
+check fr_by_current_one_point [fails {fr_by_current {{5e-4 4000}} $cur}] "one point"
+check fr_by_current_same_current [fails {fr_by_current {{5e-4 4000} {5e-4 4100}} $cur}] "two points at one current"
+
 # ---- read_params ----------------------------------------------------------------------------
 set good "# fingerprint: 0123456789abcdef0123456789abcdef\nfr 0 4000\nfr 127 6000\nomega_l 9\npsi_rad -3\nlatency_ps 37\npulse_ps 47\nshift_mhz -0.2\n"
 write $work/p_good.txt $good
@@ -314,6 +345,11 @@ write_flat_params $work/flat.txt [temp_interp $tp 56] "test"
 set fp [read_params $work/flat.txt]
 check flat_params [expr {abs([fr_interp [dict get $fp fr] 77] - 4835) < 0.01 && abs([dict get $fp omega_l] - 10.8) < 1e-4}] \
     "fr at code 77 [fr_interp [dict get $fp fr] 77], omega_l [dict get $fp omega_l]"
+
+# ---- scripts/templock_full.tcl refuses a bad code ---------------------------------------------------
+foreach a {{} 128 x {5 6}} {
+    check templock_full_arg_[join [list {*}$a none] _] [expr {[catch {exec tclsh [file join $root scripts templock_full.tcl] {*}$a 2>@1}]}] "arguments {$a}"
+}
 
 # ---- benches/model.tcl refuses to run outside the sign-off ---------------------------------------
 foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_DETUNE_MHZ SIGNOFF_NETLIST SIGNOFF_HEADER} { catch {unset env($v)} }

@@ -1,10 +1,3 @@
-# The phase model locked to the whole-chain benches' PRBS7 at one code and detuning, read as
-# the transistor runs are, and the search for lock edges in detuning (sourced by
-# benches/detunefig.tcl, benches/model.tcl, benches/lockrange.tcl, scripts/model_detune.tcl and
-# scripts/model_startphase.tcl; model_lock needs
-# benches/model_params/params.tcl). Fails (Tcl error) on any missing input, compile error,
-# crash or unread output.
-
 # "name = number" lines of a lockfig run as a dict; a value that is not a number fails.
 proc lockfig_figures {text} {
     set d [dict create]

@@ -1,8 +1,3 @@
-# The phase model's parameter files, the readings that make them, and the pieces of the block
-# runs' decks (sourced by benches/model_params.tcl, benches/lockrange.tcl, benches/model.tcl,
-# benches/detunefig.tcl, scripts/model_params_commit.tcl and tests/model_params_test.tcl).
-# Every reading proc fails (Tcl error) on a missing or garbled input; none returns a default.
-
 # Frequency at a code, linear between the codes listed (the model's own rule, model/
 # tanlock_model.sv); fr is a dict code -> MHz holding codes 0 and 127.
 proc fr_interp {fr code} {
@@ -185,23 +180,69 @@ proc tff_copy {tag code inp inn {cur ""}} {
     return $s
 }
 
-# The DAC at a code for its operating point alone: the code bits as ideal levels at vddd, each
-# tail held by a source VL<TAIL><tag> at the level where the tff holds it (at tt, 2.5 V: read
+# The DAC alone for a DC sweep of its code: a code voltage K (source VK, swept by the deck),
+# each bit a B-source of it at 0 or vddd (K + 0.5 floored, so no bit flips on a rounding), and
+# each tail held by a source VL<TAIL> at the level where the tff holds it (at tt, 2.5 V: read
 # and hold tails 0.86 V, injection tail 0.74 V), its current the DAC's sink current. The
 # outputs are cascoded, so 0.1 V moves them by well under 0.1 %. With the tff itself as the
 # load the operating point failed at tt, 0 C (NaN in the HBT temperature limiting).
-proc dac_op_copy {tag code} {
-    set s "Xd$tag vcc vddd 0"
-    for {set b 6} {$b >= 0} {incr b -1} { append s " c$b$tag" }
-    append s " tm$tag hm$tag ts$tag hs$tag ti$tag vbn dac\n"
+proc dac_sweep_copy {} {
+    set s "Xd vcc vddd 0 c6 c5 c4 c3 c2 c1 c0 tm hm ts hs ti vbn dac\nVK k 0 0\n"
     for {set b 6} {$b >= 0} {incr b -1} {
-        append s "VC$b$tag c$b$tag 0 [expr {(($code >> $b) & 1) ? "{vddd}" : "0"}]\n"
+        append s "BC$b c$b 0 V = vddd*(floor((v(k)+0.5)/[expr {1 << $b}]) - 2*floor((v(k)+0.5)/[expr {1 << ($b + 1)}]))\n"
     }
     foreach n {tm hm ts hs ti} {
         set v [expr {$n eq "ti" ? "{vdd - 1.76}" : "{vdd - 1.64}"}]
-        append s "VL[string toupper $n]$tag $n$tag 0 $v\n"
+        append s "VL[string toupper $n] $n 0 $v\n"
     }
     return $s
+}
+
+# The sweep's rows as the deck writes them (wrdata, one scale): K and the five tails' currents
+# tm hm ts hs ti in amperes. A dict code -> {tm I hm I ts I hs I ti I}. A row that is not six
+# numbers, a code that is not a whole number in 0..127 or given twice, or a tail outside
+# 10 uA .. 1.5 mA fails.
+proc read_dac_sweep {path} {
+    if {![file readable $path]} { error "missing $path" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set d [dict create]
+    foreach row [split [string trim $text] \n] {
+        set w [regexp -all -inline {\S+} $row]
+        if {[llength $w] != 6} { error "$path: unread row: $row" }
+        foreach x $w { if {![string is double -strict $x]} { error "$path: not a number in: $row" } }
+        set k [lindex $w 0]
+        set c [expr {round($k)}]
+        if {abs($k - $c) > 1e-6 || $c < 0 || $c > 127} { error "$path: code $k is not one of 0..127" }
+        if {[dict exists $d $c]} { error "$path: code $c twice" }
+        set cur [dict create]
+        foreach n {tm hm ts hs ti} i [lrange $w 1 end] {
+            if {$i < 10e-6 || $i > 1.5e-3} { error "$path: at code $c tail $n carries $i A" }
+            dict set cur $n $i
+        }
+        dict set d $c $cur
+    }
+    if {![dict size $d]} { error "$path: no rows" }
+    return $d
+}
+
+# The frequency table at every code of dcur (code -> tail currents): f_fr against the read
+# tail's current (tm), linear between the points pts ({current MHz} pairs, any order, two
+# at least), extrapolated along the end segments. Two points at one current fail.
+proc fr_by_current {pts dcur} {
+    if {[llength $pts] < 2} { error "two points at least wanted" }
+    set pts [lsort -real -index 0 $pts]
+    for {set k 1} {$k < [llength $pts]} {incr k} {
+        if {[lindex $pts $k 0] <= [lindex $pts [expr {$k - 1}] 0]} { error "two points at one current: [lindex $pts $k 0] A" }
+    }
+    set tab [dict create]
+    dict for {c cur} $dcur {
+        set i [dict get $cur tm]
+        for {set k 1} {$k < [llength $pts] - 1} {incr k} { if {$i <= [lindex $pts $k 0]} break }
+        lassign [lindex $pts [expr {$k - 1}]] i0 f0
+        lassign [lindex $pts $k] i1 f1
+        dict set tab $c [expr {$f0 + ($f1 - $f0) * ($i - $i0) / ($i1 - $i0)}]
+    }
+    return $tab
 }
 
 # Tails of one tff copy with given currents (a dict tm hm ts hs ti, amperes).
