@@ -43,7 +43,10 @@ each MOS device's gate fingers merged, `make pex`; capacitance only) and the sch
 the leaves not drawn (bias, inbuf, delay, dac, div2, cml2cmos, ckac). The clock pins are
 AC-coupled (ckac, design review R22). The phase model's rows take every parameter from block
 runs made inside the same run (doc/model.md). The four planted faults (two circuit, one of
-them moving a model figure, one layout, one logic) are caught.
+them moving a model figure, one layout, one logic) are caught. **Sign-off run 15**, the
+clean-clone run of commit cbc85c1 (the review's change: one DAC sweep for every block run,
+its reader tested), gave every figure below again but model_match at ff_hot, -40 MHz: 0.0183
+UI (0.0182 in run 14); exit 0 in 49 min 33 s, 348.5 core-minutes.
 
 | row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|---|
