@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := $(filter-out extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all netlist layout pex patterns demo test unit soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck lock_mc templock_full clean
+.PHONY: all netlist layout pex patterns demo test unit injstep soa model_params plots model_startphase freerun_mc startphase model_params_temp lockrange crossings model_lockedges trimcheck lock_mc templock_full clean
 all: netlist layout pex
 
 SIGNOFF := signoff
@@ -189,6 +189,23 @@ lock_mc-%: netlist pex
 	  e=$$(sed -n 's/^duty_err_ps = //p' $$d/post.log 2>/dev/null); \
 	  if [ -z "$$c" ] || [ -z "$$j" ] || [ -z "$$e" ]; then echo "$$d: no figures"; status=1; fi; \
 	  echo "$$(basename $$d) code $$c ddj_rms_ps $$j duty_err_ps $$e"; done; exit $$status
+
+# Lock with INJEN rising 5 ns before data start and at data start (bench injstep; CI runs tt):
+# the five corners, one run folder each, both leads at once (two ngspice, one core each).
+# Prints each run's figures and fails on a run without them, not on a missed bound: read the
+# figures. About 10 core-minutes a corner; make -j4 injstep.
+IS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+injstep: $(addprefix injstep-,$(IS_CORNERS))
+injstep-%: netlist pex
+	@mkdir -p build/sweep
+	@$(SIGNOFF) sim $(CONFIG) injstep --corner $* --samples 0 -j 2 \
+	  --at inj_lead=5e-9,0 --at vin_pp=0.04 \
+	  --out build/sweep/injstep-$* > build/sweep/injstep-$*.log 2>&1; status=$$?; \
+	  for d in build/sweep/injstep-$*/spec/injstep/$*_*; do \
+	    p=$$(sed -n 's/^period_err_pct = //p' $$d/post.log 2>/dev/null); \
+	    if [ -z "$$p" ]; then echo "$$d: no figures"; status=1; fi; \
+	    echo "$$(basename $$d): $$(grep -h -E '^(code|vbn_dip_mv|vbx_dip_mv) = ' $$d/run.log | tr '\n' ' ')$$(tr '\n' ' ' < $$d/post.log)"; \
+	  done; exit $$status
 
 soa: netlist layout pex
 	for c in tt ss_cold ss_hot ff_cold ff_hot; do for k in 0 127; do \

@@ -5,7 +5,7 @@ Vdd   vddd 0 {vddd}
 * separate ammeter so icc counts the dac alone (bias has its own share)
 Vcca  vcc  vccd 0
 Iref  vcc  iref 100u
-Xb    vcc 0 iref vbn vbh bias
+Xb    vcc 0 iref vbn vbh vbx bias
 * code bits, 0 or VDDD, set by alter in the loops
 Vc6 c6 0 0
 Vc5 c5 0 0

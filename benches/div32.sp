@@ -11,7 +11,7 @@ Vccd vccd 0 {vdd}
 Vdd vddd 0 {vddd}
 Vccb vcc 0 {vdd}
 Iref 0 iref 100u
-Xbias vcc 0 iref vbn vbh bias
+Xbias vcc 0 iref vbn vbh vbx bias
 
 * source: a stand-in for the T-F/F's divider followers CDP/CDN (npn13G2, 0.4 mA each),
 * bases 125 mV below VCC (centre of L0), so CDP/CDN sit at L1 at every corner

@@ -7,7 +7,7 @@
 Vcc vcc 0 {vcc}
 Vccb vccb 0 {vcc}
 Iref 0 iref 100u
-Xb vccb 0 iref vbn vbh bias
+Xb vccb 0 iref vbn vbh vbx bias
 Xd vcc 0 inp inn outp outn vbn vbh inbuf
 
 * 2 UI pulses: 50 % to 50 % width = pw + tedge = 2 UI, period 4 UI. Vbp/Vbn cancel the pulses'

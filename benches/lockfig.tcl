@@ -159,6 +159,33 @@ if {[file exists [file join $dir lock_div.txt]]} {
         puts stderr "lockfig: CKDIV crosses its threshold rising [llength $drise] times in the window: no ckdiv_mhz"
     }
 }
+# lock_inj.txt (bench injstep only): the INJEN edge's time. The lock time is from that edge to
+# the first rising crossing from which every rising crossing up to the window's end lies within
+# 0.1 UI of the window's mean phase (modulo 2 UI): the locked state, with room for the DDJ;
+# 0 when the free-running clock already lies in that band at the edge and stays there.
+if {[file exists [file join $dir lock_inj.txt]]} {
+    set irow [numbers [file join $dir lock_inj.txt] 2]
+    if {[llength $irow] != 1} { fail "lock_inj.txt: 1 value wanted (the INJEN edge)" }
+    set tinj [lindex $irow 0 1]
+    set tsettle ""
+    foreach t $before {
+        set x [expr {fmod(($t - $tdata)/$ui - $mphase, 2.0)}]
+        if {$x < -1.0} { set x [expr {$x + 2.0}] }
+        if {$x >= 1.0} { set x [expr {$x - 2.0}] }
+        if {abs($x) > 0.1} {
+            set tsettle ""
+        } elseif {$tsettle eq ""} {
+            set tsettle $t
+        }
+    }
+    # the window's mean lies within 0.1 UI of its own crossings when locked; otherwise the
+    # last crossing may be out of the band and no lock time is printed
+    if {$tsettle eq ""} {
+        puts stderr "lockfig: the last rising crossing lies more than 0.1 UI off the window's mean phase: no lock_after_inj_ns"
+    } else {
+        set tlock [expr {max(0.0, ($tsettle - $tinj)*1e9)}]
+    }
+}
 puts [format "period_err_pct = %.5f" $perr]
 puts [format "phase_drift_ui = %.5f" $drift]
 puts [format "ddj_rms_ps = %.4f" $ddj]
@@ -168,3 +195,4 @@ puts [format "window_start_ns = %.4f" [expr {($t0 - $tdata)*1e9}]]
 puts [format "clock_swing_mv = %.1f" $swing]
 if {[info exists pmw]} { puts [format "total_mw = %.3f" $pmw] }
 if {[info exists fdiv]} { puts [format "ckdiv_mhz = %.4f" $fdiv] }
+if {[info exists tlock]} { puts [format "lock_after_inj_ns = %.3f" $tlock] }

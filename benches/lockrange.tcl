@@ -175,7 +175,7 @@ set supplies "VCC vcc 0 {vdd}\nVDDD vddd 0 {vddd}\n"
 # ---- table: frequency at five codes, bias voltages ---------------------------------------------
 set body $supplies
 append body "VINJ injen 0 {vddd}\n"
-append body "IIREF 0 iref 100u\nXbias vcc 0 iref vbnb vbhb bias\nEVBN vbn 0 vbnb 0 1\nEVBH vbh 0 vbhb 0 1\n"
+append body "IIREF 0 iref 100u\nXbias vcc 0 iref vbnb vbhb vbxb bias\nEVBN vbn 0 vbnb 0 1\nEVBH vbh 0 vbhb 0 1\n"
 # EX-OR output at rest, ideal levels as bench tff_fr: INN high, TINJ into the slave's read tail
 append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
 set save ""

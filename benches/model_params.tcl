@@ -167,12 +167,15 @@ proc xor_copy {tag dsrc ddsrc} {
 # rshunt=1e8 (10 nA/V on every node, against the sign-off's 1e9): with 1e9 the EX-OR's own
 # operating point fails at ff_hot on the schematic (bench xor_pulse alone as well); at tt
 # 1e8 moves latency and pulse by 0.04 ps and fr by 0.14 MHz. No DAC here for it to load.
+# In the macro the EX-OR's tails sit on VBX, a diode of VBN's current density whose operating
+# point lies within 1 uV of VBN's at the five corners (bias cell alone, 2026-12-24), so the
+# EX-OR copies here take the VBN reading, and INJEN stays at 1 (no edge).
 set supplies {VCC vcc 0 {vdd}
 VDDD vddd 0 {vddd}
 VINJ injen 0 {vddd}
 }
 set biascell {IIREF 0 iref 100u
-Xbias vcc 0 iref vbnb vbhb bias
+Xbias vcc 0 iref vbnb vbhb vbxb bias
 EVBN vbn 0 vbnb 0 1
 EVBH vbh 0 vbhb 0 1
 }
@@ -239,7 +242,10 @@ foreach c $tcodes {
     append body "VINP inp 0 {vdd - 1.05}\nVINN inn 0 {vdd - 0.85}\n"
     append body [tff_copy $c $c inp inn [dict get $dcur $c]]
     # 2 ns to settle, then 8 cycles: 5.5 ns covers down to 2.4 GHz
-    append body ".control\nset num_threads=1\nsave ckp$c ckn$c vbn vbh\n${meth}tran 1p 5.5n 0 $tmax\n[freq_meas $c 2n 8]"
+    # itl1=500: with the bias cell's VBX branch the copy at code 96, tt, 15 C needed more than
+    # the default 100 Newton iterations at its operating point (HBT temperature limiting);
+    # an operating point that solves within 100 is the same with 500
+    append body ".control\nset num_threads=1\nsave ckp$c ckn$c vbn vbh\noption itl1=500\n${meth}tran 1p 5.5n 0 $tmax\n[freq_meas $c 2n 8]"
     append body "echo \"fr_code${c}_mhz = \$&f$c\"\n"
     append body "meas tran vbn_v find v(vbn) at=1n\nmeas tran vbh_v find v(vbh) at=1n\n"
     append body "echo \"vbn_v = \$&vbn_v\"\necho \"vbh_v = \$&vbh_v\"\n.endc\n"

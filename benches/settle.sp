@@ -13,7 +13,7 @@ VCC  vcc  0 {vdd}
 VDDD vddd 0 {vddd}
 * IREF: 100 uA into the bias IREF pin, ideal
 IIREF 0 iref 100u
-Xb vcc 0 iref vbn vbh bias
+Xb vcc 0 iref vbn vbh vbx bias
 Xd vcc vddd 0 c6 c5 c4 c3 c2 c1 c0 tm hm ts hs ti vbn dac
 Xt vcc 0 inp inn tm hm ts hs ti ckp ckn cdp cdn vbn vbh tff
 * injection off: the EX-OR output at rest, INP low, INN high (L1 levels at tt)

@@ -4,7 +4,7 @@ Tanlock dac: phase margin of each feedback loop
 VCC  vcc  0 {vdd}
 VDDD vddd 0 {vddd}
 IIREF 0 iref 100u
-Xb vcc 0 iref vbn vbh bias
+Xb vcc 0 iref vbn vbh vbx bias
 Xd vcc vddd 0 c6 c5 c4 c3 c2 c1 c0 tm hm ts hs ti vbn dac
 * the T-F/F whose tails the DAC feeds: its npn cascodes are the outputs' loads
 Xt vcc 0 ep en tm hm ts hs ti ckp ckn cdp cdn vbn vbh tff

@@ -4,16 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Tanlock bias: IREF (100 uA in) -> VBH (sg13_hv_nmos mirror gate) and VBN (sg13_lv_nmos mirror gate).
+T {Tanlock bias: IREF (100 uA in) -> VBH (sg13_hv_nmos mirror gate), VBN (sg13_lv_nmos mirror gate) and VBX (VBN's level, for the EX-OR's switched tails alone).
 Unit currents: an sg13_hv_nmos of w=20u l=1u (per 100 uA) at VBH; an sg13_lv_nmos of w=60u l=1u (per 100 uA) at VBN.
 VBN is the DAC's reference, so its diode is sized for 0.1 V overdrive (R10: unit overdrive <= 0.12 V).
 VBN and VBH are diodes of their own fed by the pmos mirror, so each bias line has a low-impedance source and IREF only sets the current.
-VCC draw 0.3 mA, plus IREF itself (budget 0.4 mA).} -420 -420 0 0 0.25 0.25 {}
+VCC draw 0.7 mA (0.4 mA of it the VBX branch), plus IREF itself: over the cell's first budget of 0.4 mA, inside the macro's power row.} -420 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -480 -300 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -480 -270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -480 -240 0 0 {name=p3 lab=IREF}
 C {iopin.sym} -480 -210 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -480 -180 0 0 {name=p5 lab=VBH}
+C {iopin.sym} -480 -150 0 0 {name=p6 lab=VBX}
 T {IREF into an HV diode (about 0.93 V at tt); M2 copies it 1:1 into the pmos mirror} -420 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 0 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 0 {name=l1 lab=IREF}
@@ -54,6 +55,20 @@ C {lab_pin.sym} 520 -30 0 0 {name=l29 lab=VBH}
 C {lab_pin.sym} 480 0 0 0 {name=l30 lab=VBH}
 C {lab_pin.sym} 520 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l32 lab=VSS}
+T {VBX diode: the EX-OR's switched tails alone, which load it with a tail gate's charge at every INJEN edge; VBN, the DAC's reference, never sees that charge. 4 x the VBN diode at 4 x IREF (same current density, so VBX = VBN): at 1 x the line fell 115 mV after an edge at tt, at 4 x 45 mV} 660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M8 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 0 {name=l37 lab=VCC}
+C {lab_pin.sym} 680 -200 0 0 {name=l38 lab=nmir}
+C {lab_pin.sym} 720 -170 0 0 {name=l39 lab=VBX}
+C {lab_pin.sym} 720 -200 0 0 {name=l40 lab=VCC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M9 l=1u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l41 lab=VBX}
+C {lab_pin.sym} 680 0 0 0 {name=l42 lab=VBX}
+C {lab_pin.sym} 720 30 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 720 0 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 170 0 0 {name=l45 lab=VBX}
+C {lab_pin.sym} 700 230 0 0 {name=l46 lab=VSS}
 T {decoupling, 0.6 pF each: keeps tail kicks off the bias lines} 260 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l33 lab=VBN}

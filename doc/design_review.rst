@@ -3,7 +3,7 @@ Tanlock design review: findings and what covers them
 
 One row per finding of the Tanlock design review (review of the plan, R1-R10; review of
 the first landed chain, R11-R18; second review, cases 1-2; review of the drawn core, R19-R23, with
-R21 on ``signoff/pending``). Severity: *high* breaks a
+R21 on ``signoff/pending``; then INJEN's edge and the wait after power-up). Severity: *high* breaks a
 binding row, *medium* breaks a budget or a review bound with a binding row at risk, *low*
 costs margin or time only. "Result" names the run that gave it; sign-off runs 4 and 5 are
 clean-clone ``.ci/run`` runs of commits 56393ad and 03a8135 (schematic core), runs 9 and 10 of
@@ -276,6 +276,18 @@ of earlier findings keep the runs that gave their results. A finding whose bench
      - model_test: locked at 4899.511 MHz against 4899.5 (with sin(phi) instead 4917.7 MHz,
        which fails, 2026-12-22); drift -0.1265 UI against -31 x 20 / 4899.5 = -0.1266 UI;
        cid 0.016-0.068 UI at five corners (sign-off run 5)
+   * - INJEN edge moved VBN
+     - INJEN at data start: VBN -25 mV, 0.42 %, 0.74 UI (tt)
+     - high
+     - EX-OR tails on their own line, VBX
+     - rows ``injstep_*``; ``make injstep``
+     - locked, five corners: <= 0.0104 %, <= 0.0012 UI (2026-12-24)
+   * - en before the DAC settles
+     - en right after power-up: tails short for microseconds; a count can clear bit 6
+     - high
+     - datasheet: en >= 10 us after supplies, IREF
+     - bench ``powerup``, five corners
+     - tails within 0.1 % after 1.63-3.07 us (2026-12-24)
 
 Unit positions of the common-centroid pairs (R20)
 -------------------------------------------------

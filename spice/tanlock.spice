@@ -1,11 +1,13 @@
 .subckt tanlock VCC VDDD VSS DINP DINN IREF CKP CKN CKDIV
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INJEN
 * CODE6..CODE0: the DAC code, MSB first
-Xbias VCC VSS IREF VBN VBH bias
+Xbias VCC VSS IREF VBN VBH VBX bias
 Xin   VCC VSS DINP DINN DP DN VBN VBH inbuf
 Xdel  VCC VSS DP DN DDP DDN VBN VBH delay
-* INJEN = 0 holds the EX-OR idle (calibration)
-Xxor  VCC VDDD VSS DDP DDN DP DN EP EN INJEN VBN VBH xor
+* INJEN = 0 holds the EX-OR idle (calibration). INJEN swaps its two tails' gates, which takes a
+* tail gate's charge from the bias line at each edge: VBX, a line of their own, keeps it off
+* VBN, the DAC's reference and the other blocks' tails
+Xxor  VCC VDDD VSS DDP DDN DP DN EP EN INJEN VBX VBH xor
 * the DAC sets the T-F/F's read and hold tails (its free-running frequency) and the injection tail
 Xdac  VCC VDDD VSS CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 +     TAILM HOLDM TAILS HOLDS TINJ VBN dac

@@ -256,5 +256,48 @@ writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
 set x [run $d]
 check "ckdiv: no lock_div.txt, no ckdiv_mhz" [expr {![dict exists $x ckdiv_mhz] && [dict exists $x period_err_pct]}] $x
 
+# Lock time after the INJEN edge: rising crossings 0.5 UI off the grid until 12 ns, then at
+# 0.3 UI; INJEN's edge at 5 ns: the first crossing at or after 12 ns, less 5 ns. A phase
+# that comes to the grid from 0.08 UI off (inside the band) counts from its first crossing.
+set d [case injlock]
+proc late {t} { expr {$t < 12e-9 ? 0.5 : 0.0} }
+lassign [crossings [expr {2*$ui}] 0.3 0.0 late] r f
+writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 5e-9"; close $fh
+# the first crossing of the unshifted grid at or after 12 ns
+lassign [crossings [expr {2*$ui}] 0.3 0.0] r0 f0
+set first ""
+foreach t $r0 { if {$t >= 12e-9 && $first eq ""} { set first $t } }
+set want [expr {($first - 5e-9)*1e9}]
+set x [run $d]
+check "lock time: on the grid from 12 ns, INJEN at 5 ns reads [format %.3f $want] ns" [expr {[dict exists $x lock_after_inj_ns] && [near [dict get $x lock_after_inj_ns] $want 0.002]}] $x
+# a run whose crossings sit 0.5 UI early (the other side) also settles at the same crossing
+proc early {t} { expr {$t < 12e-9 ? -0.5 : 0.0} }
+lassign [crossings [expr {2*$ui}] 0.3 0.0 early] r f
+writeclock $d $r $f 46e-9
+set x [run $d]
+check "lock time: 0.5 UI early until 12 ns reads the same" [expr {[dict exists $x lock_after_inj_ns] && [near [dict get $x lock_after_inj_ns] $want 0.002]}] $x
+# INJEN at 0 reads 5 ns more
+set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 0"; close $fh
+set x [run $d]
+check "lock time: INJEN at 0 reads 5 ns more" [expr {[dict exists $x lock_after_inj_ns] && [near [dict get $x lock_after_inj_ns] [expr {$want + 5.0}] 0.002]}] $x
+# a clock on the grid throughout lies in the band before the edge: 0
+set d [case injlock_always]
+lassign [crossings [expr {2*$ui}] 0.3 0.0] r f
+writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 5e-9"; close $fh
+set x [run $d]
+check "lock time: locked throughout reads 0" [expr {[dict exists $x lock_after_inj_ns] && [near [dict get $x lock_after_inj_ns] 0.0 1e-6]}] $x
+set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 5e-9"; puts $fh "1 6e-9"; close $fh
+set x [run $d]
+check "lock time: lock_inj.txt with two values fails" [expr {[dict get $x status] == 1 && ![dict exists $x lock_after_inj_ns]}] $x
+set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 five"; close $fh
+set x [run $d]
+check "lock time: a garbled lock_inj.txt fails" [expr {[dict get $x status] == 1 && ![dict exists $x lock_after_inj_ns]}] $x
+set d [case injlock_none]
+writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+set x [run $d]
+check "lock time: no lock_inj.txt, no lock_after_inj_ns" [expr {![dict exists $x lock_after_inj_ns] && [dict exists $x period_err_pct]}] $x
+
 puts "lockfig: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

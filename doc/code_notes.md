@@ -71,6 +71,16 @@ writes the clock, the divided clock and [ui, tdata, tend] for benches/lockfig.tc
 the lock figures over the window. The sign-off supplies the corner's models and the leaf
 cells' netlists.
 
+## benches/injstep.sp
+
+Rows injstep_period and injstep_phase: the lock bench with INJEN stepped as the calibration
+raises it at done. The trim search reaches the code with injection off; the run then starts
+from the operating point at INJEN = 0, and INJEN rises from 0 to VDDD in 60 ps at data start
+less inj_lead (the row's `at`: 5 ns and 0). It prints the code reached, the INJEN edge's time,
+and how far VBN and VBX fall over the 20 ns after the edge (vbn_dip_mv, vbx_dip_mv) and their
+difference at the edge; it writes what benches/lockfig.tcl reads, with lock_inj.txt (the edge's
+time) for the lock time.
+
 ## benches/power.sp
 
 Row power: total_mw, the mean of VCC*I(VCC) + VDDD*I(VDDD) + VCC*IREF over the lock window
@@ -78,6 +88,15 @@ while locked to PRBS7 at 40 mVpp, at the typical corner (the data source's power
 counted). The run is the lock bench's; the power waveform goes to power.txt, which the post
 script benches/lockfig.tcl averages over the same window as the lock figures. The sign-off
 supplies the kit's models for the corner and the leaf cells' netlists.
+
+## benches/powerup.sp
+
+Block bench, run by hand at each corner: the bias cell and the DAC at code 64 (as cal's reset
+leaves it) from a 1 ns ramp of VCC, VDDD and IREF, the DAC's outputs held at 0.45 V, 10 us from
+the all-zero state. For VG, VBN, VBX and the five tail currents: the time after the ramp when
+each comes within 1 % of its value at 10 us for good, and within 0.1 % for the tails; prints
+vg_settle_us, vbn_settle_us, vbx_settle_us, tails_settle_us, tails_settle_fine_us and the
+largest change over the last 2 us (final_drift_pct). The datasheet's wait before en rests on it.
 
 ## benches/settle.sp
 
@@ -191,7 +210,10 @@ period_err_pct, phase_drift_ui and ddj_rms_ps (the rows' figures) and, for the r
 duty_err_ps (half the difference between the mean offsets of the rising and of the falling
 crossings from the fitted grid, signed), mean_phase_ui, window_start_ns and clock_swing_mv
 (the clock amplitude, a datasheet figure); with power.txt also total_mw, with lock_div.txt
-also ckdiv_mhz. The lock window is the last 128 clock cycles that end at or before t_end. It
+also ckdiv_mhz; with lock_inj.txt (bench injstep, the INJEN edge's time) also
+lock_after_inj_ns, the time from the edge to the first rising crossing from which every rising
+crossing to the window's end lies within 0.1 UI of the window's mean phase (0 when the clock
+already lies there at the edge). The lock window is the last 128 clock cycles that end at or before t_end. It
 exits 1, printing no figure, on a missing file, an unread line or a window with fewer than 129
 rising crossings.
 
@@ -272,7 +294,9 @@ The analog macro, an injection-locked half-rate clock recovery: 9.799 Gb/s NRZ i
 out. It holds the leaf cells (xschem, cells/) and the divider (spice/div32.spice), with
 estimated wire loads on the nets between blocks. Signal path: DINP/N -> inbuf -> D (L1) ->
 EX-OR B and delay -> DD (L0) -> EX-OR A -> E (L1) -> the T-F/F's injection pair; the T-F/F's
-CK -> ckac -> CKP/N, its CD -> div32 -> CKDIV.
+CK -> ckac -> CKP/N, its CD -> div32 -> CKDIV. The bias cell gives VBN (the DAC's reference
+and the other blocks' tails), VBH (the HV tails) and VBX, which only the EX-OR's two switched
+tails load.
 
 ## rtl/cal.sv
 

@@ -54,13 +54,24 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
 
 ## Calibration sequence
 
-1. Hold rst_n low at power-up, then release it: code 64, injection off.
+1. Hold rst_n low at power-up, then release it: code 64, injection off. Raise en no sooner
+   than 10 us after VCC, VDDD and IREF are within range, so that the DAC's currents have
+   settled: from a 1 ns ramp of the supplies and IREF, the DAC's gate line charges from the
+   reference current, and its tail currents come within 0.1 % of their final values 1.63-3.07
+   us after the ramp (bench powerup, bias cell and DAC at code 64, five corners, ff_hot the
+   slowest; 2026-12-24). A count begun earlier sees the T-F/F's tails short, can clear bit 6
+   and end far from the best code.
 2. Raise en. For each bit from the MSB, cal sets it, waits 16 REFCLK cycles (104.5 ns), counts
    both CKDIV edges over 768 REFCLK cycles and keeps the bit if the count is at most 1536
    (the oscillator is then at or below 4.8995 GHz). After the LSB it measures the neighbouring
    code and keeps the nearer one.
 3. done and injen rise 41.6 us after en (bench model, five corners, sign-off run 14); the macro
-   then locks to the data. A CKDIV that never toggles ends the search at code 127 with done.
+   then locks to the data. With injen rising at data start, the clock lies within 0.1 UI of
+   its locked phase for good at most 2.24 ns after injen's edge; with injen rising 5 ns before
+   data start, at most 6.63 ns after the edge, 1.63 ns after data start (bench injstep, 40
+   mVpp, make injstep at five corners, 2026-12-24; at ss_cold with injen at data start the
+   free-running clock already lay at its locked phase). A CKDIV that never toggles ends the
+   search at code 127 with done.
 
 ## Results
 
@@ -76,7 +87,8 @@ Calibration logic `cal` (rtl/cal.sv, sg13g2_stdcell on VDDD):
 | CKDIV over the lock window (project rows) | 153.0097-153.2090 MHz | 153.080-153.122 MHz; 153.065-153.156 MHz in mismatch | run 14, lock |
 | lock held at +-40 MHz detuning | <= 0.1 %, < 0.05 UI | <= 0.0059 %, <= 0.0018 UI | run 14, detune |
 | loop phase margin, codes 0 and 127 | >= 45 deg | 64.0-75.1 deg | run 14, stability |
-| oscillation start, codes 0 and 127 | <= 10 ns | 0.47-3.35 ns | run 14, startup |
+| oscillation start from the settled operating point, injection off, after a 1 uA, 10 ps imbalance into one latch node, codes 0 and 127 (from power-up the clock comes only once the bias lines and the DAC have settled: calibration sequence, step 1) | <= 10 ns | 0.47-3.35 ns | run 14, startup |
+| lock with injen rising at data start and 5 ns before it, 40 mVpp (project rows injstep_period, injstep_phase) | <= 0.1 %, < 0.05 UI | <= 0.0104 %, <= 0.0012 UI; locked 0-2.24 ns after injen's edge at data start | make injstep, 2026-12-24 (tt also in CI) |
 | total power, tt, locked to PRBS7 at 40 mVpp | <= 110 mW | 45.4 mW | run 14, power |
 | f at code 0 / 127, injection off | <= 4488 / >= 5113 MHz (project rows) | 2843.9-4179.7 / 5310.8-8262.0 MHz | run 14, fcover |
 | calibration: final code against the best code | <= 1 LSB | 0 LSB | run 14, model |

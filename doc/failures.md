@@ -541,3 +541,43 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   included file's first line; a blank first line does not help. The sign-off inlines its
   includes, so its runs were not affected.
 - **Fix:** each of the three files opens with a two-line comment naming this trap.
+
+## Lock missed when INJEN rose at or just before data start
+- **What:** with INJEN stepped from 0 to VDDD as cal raises it at done, from the operating
+  point at INJEN = 0, at tt (code 65, 40 mVpp) the lock rows failed: period error 0.196 % and
+  drift 0.081 UI with the edge 5 ns before data start, 0.424 % and 0.741 UI with it at data
+  start (bench injstep on commit da0bfe6's circuit, 2026-12-24). No earlier deck stepped INJEN:
+  each solved its operating point at the INJEN value that it kept throughout.
+- **Cause:** INJEN swaps the gates of the EX-OR's two 470 um tails between the bias line and
+  ground, so each edge takes a tail gate's charge from the line. That line was VBN, the DAC's
+  reference: VBN fell by 23.6-25.2 mV (of 0.306 V) after the edge, and the T-F/F's tails and
+  free-running frequency followed it for tens of ns.
+- **Fix:** the EX-OR's tails on VBX, a bias line of their own (cells/bias.sch: a diode of
+  VBN's current density at four times its current, so VBX equals VBN and recharges the gate
+  four times as fast). VBN now moves by 0.7-1.6 mV over the 20 ns after the edge (data start
+  included), VBX by 34-48 mV; both cases lock at five corners (make injstep, bench injstep).
+
+## The datasheet let en rise before the DAC had settled
+- **What:** the calibration sequence gave no wait between power-up and en. From a 1 ns ramp
+  of VCC, VDDD and IREF, the DAC's gate line VG charges from the reference current for
+  microseconds; a count begun then sees a starved T-F/F (div32 toggling by itself) and can
+  clear bit 6, ending the calibration far from the best code.
+- **Cause:** every calibration bench takes f(code) from settled runs and every transistor
+  deck starts from the operating point, so no run looked at the first microseconds.
+- **Fix:** bench powerup (bias cell and DAC from a 1 ns ramp, code 64): the tails come
+  within 0.1 % of their final values 1.63-3.07 us after the ramp (ff_hot the slowest); the
+  datasheet's calibration sequence now asks for en no sooner than 10 us after the supplies
+  and IREF are within range. The start-up row's conditions (from the settled operating point)
+  are now stated beside its figures.
+
+## model_params_temp: no operating point at 15 C with the VBX branch
+- **What:** `make model_params_temp` after the bias cell gained VBX (2026-12-24): the table
+  deck at code 96, tt, 15 C (one T-F/F copy on ideal tails, the bias cell beside it) found no
+  operating point ("timestep too small" after gmin and source stepping; NaN in the HBT
+  temperature limiting). 14 and 16 C solved, and so did 15 C with the bias cell's VBX branch
+  taken out.
+- **Cause:** the joint Newton solve of the balanced T-F/F copy is fragile (as before the
+  split into one deck a code); the added node moved its path at that one temperature.
+- **Fix:** the table decks allow 500 Newton iterations at the operating point (itl1=500):
+  15 C then reads 5758.16 MHz at code 96, the same as without the branch; a point that solved
+  within the default 100 iterations takes the same path.

@@ -5,6 +5,45 @@ of earlier sign-off runs. Each figure names the run that made it; a run recorded
 2026-12-23 predates the common-centroid core and the AC-coupled clock pins unless it says
 otherwise.
 
+## INJEN's edge: make injstep (2026-12-24)
+Bench injstep (rows injstep_period, injstep_phase): the lock bench from the operating point at
+INJEN = 0, INJEN rising from 0 to VDDD in 60 ps at data start (lead 0) or 5 ns before it
+(lead 5 ns), 40 mVpp, at the code that the trim search reaches; `make -j4 injstep`, the EX-OR's
+tails on VBX (4 x the VBN diode's current). lock_after_inj_ns: from the edge until the clock
+lies within 0.1 UI of the window's mean phase for good (0: already there at the edge).
+
+| corner | code | lead | period error | phase drift | DDJ | lock after the edge | VBN / VBX dip |
+|---|---|---|---|---|---|---|---|
+| tt | 65 | 0 / 5 ns | 0.01038 / 0.01030 % | 0.00041 / 0.00042 UI | 1.260 / 1.259 ps | 1.028 / 3.375 ns | 1.36 / 45.1 mV; 0.86 / 45.1 |
+| ss_cold | 94 | 0 / 5 ns | 0.00921 / 0.00734 | 0.00103 / 0.00043 | 1.720 / 1.723 | 0 / 5.817 | 1.34 / 33.5; 0.81 / 33.5 |
+| ss_hot | 108 | 0 / 5 ns | 0.00026 / 0.00055 | 0.00116 / 0.00069 | 1.830 / 1.828 | 1.657 / 2.168 | 1.58 / 37.2; 0.89 / 37.2 |
+| ff_cold | 28 | 0 / 5 ns | 0.00806 / 0.00804 | 0.00086 / 0.00080 | 0.929 / 0.929 | 2.028 / 6.010 | 1.45 / 48.1; 1.07 / 48.1 |
+| ff_hot | 32 | 0 / 5 ns | 0.00584 / 0.00586 | 0.00075 / 0.00079 | 1.018 / 1.018 | 2.239 / 6.625 | 1.35 / 38.0; 0.74 / 38.0 |
+
+The dips are each line's fall over the 20 ns after the edge, data start included (the data's
+own switching moves VBN by about 0.5 mV). Before the change (commit da0bfe6's circuit, the
+EX-OR's tails on VBN; bench injstep at tt, `signoff sim`, 2026-12-24): 0.196 % and 0.081 UI at
+lead 5 ns, 0.424 % and 0.741 UI at lead 0, VBN falling 23.6 and 25.2 mV. With VBX at the VBN
+diode's own current (1 x, `signoff sim` at tt): both leads locked (0.0107 / 0.0116 %), but VBX
+fell 115 mV. Not run: an edge while PRBS7 already runs (data through calibration); the window
+then starts less than 14 ns after the edge.
+
+## Power-up of the bias cell and the DAC: bench powerup (2026-12-24)
+`signoff sim signoff/tanlock.toml powerup --corner C` at each corner: VCC, VDDD and IREF from 0
+in 1 ns, code 64, the DAC's outputs at 0.45 V, 10 us. Times from the ramp's end until each line
+stays within 1 % (0.1 % for the fine figure) of its value at 10 us; no line moved over the last
+2 us.
+
+| corner | VG, 1 % | VBN / VBX, 1 % | tails, 1 % | tails, 0.1 % |
+|---|---|---|---|---|
+| tt | 1.155 us | 0.012 / 0.008 us | 1.476 us | 2.132 us |
+| ss_cold | 0.855 | 0.013 / 0.007 | 1.157 | 1.630 |
+| ss_hot | 1.513 | 0.014 / 0.009 | 1.873 | 2.730 |
+| ff_cold | 0.936 | 0.010 / 0.007 | 1.223 | 1.754 |
+| ff_hot | 1.763 | 0.011 / 0.009 | 2.083 | 3.074 |
+
+The datasheet's wait before en, 10 us, is 3.3 times the slowest fine figure (ff_hot).
+
 ## Sign-off run 14: the cost of CI with the model's block runs
 Clean-clone `bash .ci/run` of commit c32bd16 (2026-12-23, empty HOME): exit 0, 49 min 30 s on
 8 cores, 346 core-minutes (20762.6 s user, 120.7 s system). Per bench, from its run folders
