@@ -9,7 +9,7 @@ costs margin or time only. "Result" names the run that gave it; sign-off runs 4 
 clean-clone ``.ci/run`` runs of commits 56393ad and 03a8135 (schematic core), runs 9 and 10 of
 commits 38e5d65 and 07704c4 (drawn T-F/F and EX-OR in every macro run; README, Results), run 13 of
 commit 517225c (the common-centroid core, AC-coupled clock pins), run 14 of commit c32bd16 (the
-model's block runs inside the sign-off). Rows
+model's block runs inside the sign-off), run 16 of commit bc954dc (VBX, bench injstep). Rows
 of earlier findings keep the runs that gave their results. A finding whose bench is not built is on
 ``signoff/pending`` under its own key.
 
@@ -281,7 +281,7 @@ of earlier findings keep the runs that gave their results. A finding whose bench
      - high
      - EX-OR tails on their own line, VBX
      - rows ``injstep_*``; ``make injstep``
-     - locked, five corners: <= 0.0104 %, <= 0.0012 UI (2026-12-24)
+     - locked, five corners: <= 0.0104 %, <= 0.0012 UI (make injstep; tt run 16)
    * - en before the DAC settles
      - en right after power-up: tails short for microseconds; a count can clear bit 6
      - high

@@ -37,72 +37,80 @@ reference, where it was.
 ## Results
 
 Transistor-level figures, each run with the code that its own trim search reached.
-**Sign-off run 14** is `bash .ci/run` on a clean clone of commit c32bd16 (2026-12-23, empty
-HOME, CI=true; exit 0 in 49 min 30 s): the drawn T-F/F and EX-OR, common-centroid, signed off
+**Sign-off run 16** is `bash .ci/run` on a clean clone of commit bc954dc (2026-12-24, empty
+HOME, CI=true; exit 0 in 23 min 22 s): the drawn T-F/F and EX-OR, common-centroid, signed off
 alone on their extracted netlists (`signoff/tff.toml`, `signoff/xor.toml`: SIGNOFF PASS each),
 then `signoff run signoff/tanlock.toml` (SIGNOFF OPEN on freerun_step alone), whose
 whole-macro rows simulate **the drawn T-F/F and EX-OR extracted** (Magic's extraction with
 each MOS device's gate fingers merged, `make pex`; capacitance only) and the schematics of
 the leaves not drawn (bias, inbuf, delay, dac, div2, cml2cmos, ckac). The clock pins are
-AC-coupled (ckac, design review R22). The phase model's rows take every parameter from block
-runs made inside the same run (doc/model.md). The four planted faults (two circuit, one of
-them moving a model figure, one layout, one logic) are caught. **Sign-off run 15**, the
-clean-clone run of commit cbc85c1 (the review's change: one DAC sweep for every block run,
-its reader tested), gave every figure below again but model_match at ff_hot, -40 MHz: 0.0183
-UI (0.0182 in run 14); exit 0 in 49 min 33 s, 348.5 core-minutes.
+AC-coupled (ckac, design review R22); the EX-OR's switched tails sit on VBX, a bias line of
+their own. The phase model's rows take every parameter from block runs made inside the same
+run (doc/model.md). The four planted faults (two circuit, one of them moving a model figure,
+one layout, one logic) are caught: loop_stability 30.7 deg, cal_bench 21 failed checks,
+cal_code 62 LSB.
 
 | row of the specification (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch, 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| code reached (trim search, in bench lock) | | 65 | 94 | 108 | 28 | 32 | 62-68 |
-| freerun: fosc_mhz (lock at 40 mVpp, its trim search) | 4879.5-4919.5 MHz | 4907.5 | 4906.2 | 4902.0 | 4896.3 | 4900.9 | 4890.0-4911.7 |
-| step to the next code (lock; project row, R12) | 7-26 MHz | 24.8 | 25.5 | 21.1 | **28.6** (open) | 23.8 | 24.4-27.3 (1) |
-| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0098 / 0.0102 | 0.0052 / 0.0054 | 0.0014 / 0.0017 | 0.0079 / 0.0084 | 0.0057 / 0.0059 | <= 0.0175 |
-| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0004 / 0.0004 | 0.0018 / 0.0020 | 0.0003 / 0.0000 | 0.0005 / 0.0004 | 0.0007 / 0.0007 | <= 0.0029 |
-| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.26 | 1.73 | 1.83 | 0.93 | 1.02 | 1.28-2.30 |
-| clock's duty error, 40 mVpp (lock; printed, no row; R22) | | +0.007 ps | +0.013 | +0.014 | +0.007 | +0.008 | -0.136 to +0.331 |
-| CKDIV over the window, 40 mVpp / 1 Vpp (lock; project rows ckdiv, ckdiv_mc) | 153.0097-153.2090 MHz | 153.080 / 153.083 | 153.100 / 153.104 | 153.122 / 153.121 | 153.106 / 153.104 | 153.107 / 153.108 | 153.065-153.156 |
-| clock swing at CKP/CKN, 40 mVpp (lock; printed, no row) | | 199.5 mV | 196.1 | 147.7 | 232.3 | 184.9 | 193.0-213.4 |
-| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0016 / 0.0037 | 0.0040 / 0.0044 | 0.0019 / 0.0003 | 0.0059 / 0.0033 | 0.0021 / 0.0027 | |
-| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0003 / 0.0004 | 0.0018 / 0.0016 | 0.0007 / 0.0000 | 0.0008 / 0.0006 | 0.0006 / 0.0008 | |
+| code reached (trim search, in bench lock) | | 65 | 94 | 108 | 28 | 32 | 60-69 |
+| freerun: fosc_mhz (lock at 40 mVpp, its trim search) | 4879.5-4919.5 MHz | 4907.2 | 4906.1 | 4902.0 | 4895.4 | 4900.8 | 4887.0-4911.4 |
+| step to the next code (lock; project row, R12) | 7-26 MHz | 24.8 | 25.5 | 21.1 | **28.6** (open) | 23.8 | 24.3-26.3 (1) |
+| lock_period, 40 mVpp / 1 Vpp (lock) | <= 0.1 % | 0.0103 / 0.0107 | 0.0054 / 0.0057 | 0.0009 / 0.0012 | 0.0082 / 0.0087 | 0.0059 / 0.0063 | <= 0.0139 |
+| lock_phase, 40 mVpp / 1 Vpp (lock) | < 0.05 UI | 0.0003 / 0.0004 | 0.0018 / 0.0020 | 0.0006 / 0.0003 | 0.0006 / 0.0005 | 0.0009 / 0.0010 | <= 0.0033 |
+| ddj, 40 mVpp (lock) | <= 5 ps rms | 1.26 | 1.73 | 1.83 | 0.93 | 1.02 | 1.11-1.99 |
+| clock's duty error, 40 mVpp (lock; printed, no row; R22) | | +0.006 ps | +0.013 | +0.014 | +0.006 | +0.008 | -0.250 to +0.209 |
+| CKDIV over the window, 40 mVpp / 1 Vpp (lock; project rows ckdiv, ckdiv_mc) | 153.0097-153.2090 MHz | 153.078 / 153.081 | 153.100 / 153.103 | 153.121 / 153.121 | 153.106 / 153.104 | 153.107 / 153.107 | 153.084-153.127 |
+| clock swing at CKP/CKN, 40 mVpp (lock; printed, no row) | | 199.5 mV | 196.1 | 147.7 | 232.3 | 185.0 | 188.2-210.6 |
+| injstep_period, INJEN rising 5 ns before / at data start, 40 mVpp (injstep; project rows) (2) | <= 0.1 % | 0.0103 / 0.0104 | 0.0073 / 0.0092 | 0.0006 / 0.0003 | 0.0080 / 0.0081 | 0.0059 / 0.0058 | |
+| injstep_phase, the same (injstep; project rows) (2) | < 0.05 UI | 0.0004 / 0.0004 | 0.0004 / 0.0010 | 0.0007 / 0.0012 | 0.0008 / 0.0009 | 0.0008 / 0.0008 | |
+| detune_period, -40 / +40 MHz (detune) | <= 0.1 % | 0.0022 / 0.0034 | 0.0036 / 0.0043 | 0.0015 / 0.0007 | 0.0065 / 0.0031 | 0.0024 / 0.0025 | |
+| detune_phase, -40 / +40 MHz (detune) | < 0.05 UI | 0.0001 / 0.0003 | 0.0018 / 0.0016 | 0.0010 / 0.0003 | 0.0009 / 0.0007 | 0.0009 / 0.0010 | |
 | loop_stability, codes 0 / 127 (stability) | >= 45 deg | 68.7 / 65.4 | 66.1 / 64.0 | 70.8 / 66.8 | 67.4 / 64.6 | 75.1 / 71.1 | |
-| startup, codes 0 / 127 (startup) | <= 10 ns | 0.58 / 1.20 ns | 0.66 / 0.92 | 0.86 / 2.44 | 0.47 / 0.70 | 0.73 / 3.35 (2) | |
-| power, tt only (power) | <= 110 mW | 45.4 mW | | | | | |
-| fcover: f at code 0 / 127, injection off (project rows, R11) | <= 4488 / >= 5113 MHz | 3444.6 / 6594.2 | 2843.9 / 5790.2 | 2904.1 / 5310.8 | 4134.2 / 8262.0 | 4179.7 / 7458.4 | |
+| startup from the settled operating point, 1 uA for 10 ps, injection off, codes 0 / 127 (startup) (3) | <= 10 ns | 0.58 / 1.20 ns | 0.66 / 0.92 | 0.86 / 2.44 | 0.47 / 0.70 | 0.73 / 3.29 (4) | |
+| power, tt only (power) | <= 110 mW | 46.4 mW | | | | | |
+| fcover: f at code 0 / 127, injection off (project rows, R11) | <= 4488 / >= 5113 MHz | 3444.0 / 6594.1 | 2843.4 / 5790.1 | 2903.9 / 5310.8 | 4133.2 / 8261.6 | 4179.5 / 7458.5 | |
 | cal_code, cal_time (model: cal.sv on the model, parameters from the run's own block runs) | <= 1 LSB, <= 50 us | 0 LSB, 41.59 us | 0, 41.62 | 0, 41.61 | 0, 41.60 | 0, 41.59 | |
-| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0546 UI | 0.0622 | 0.0449 | 0.0332 | 0.0066 | |
+| cid (model: PRBS7, then 31 identical digits at the code reached) | <= 0.15 UI | 0.0546 UI | 0.0627 | 0.0454 | 0.0332 | 0.0066 | |
 | cal_bench, cal_reset (calbench: seven tables) | 0, 0 | 0 failed checks, 0 unknown bits | | | | | |
 | cal_route, setup / hold slack slow, fast (calflow) | 0; >= 0 ns | 0 violations; slow 0.776 / 0.259 ns, fast 1.386 / 0.110 ns | | | | | |
-| model_match, -40 / +40 MHz (detune: the model beside the transistors) (3) | <= 0.05 UI | 0.0267 / 0.0204 | 0.0244 / 0.0161 | 0.0236 / 0.0177 | 0.0219 / 0.0189 | 0.0182 / 0.0146 | |
-| templock_stretch (model, tt; stretch row, no gate) (4) | >= 0 MHz | 35.0 MHz | | | | | |
+| model_match, -40 / +40 MHz (detune: the model beside the transistors) (5) | <= 0.05 UI | 0.0264 / 0.0201 | 0.0243 / 0.0160 | 0.0234 / 0.0174 | 0.0213 / 0.0184 | 0.0179 / 0.0144 | |
+| templock_stretch (model, tt; stretch row, no gate) (6) | >= 0 MHz | 35.0 MHz | | | | | |
 
 (1) The row reads the nominal run at each corner; over the ten samples at tt the step reaches
-27.3 MHz (sample 10), over 26 as at ff_cold (signoff/pending, freerun_step). The mismatch
+26.3 MHz (sample 2), over 26 as at ff_cold (signoff/pending, freerun_step). The mismatch
 duty errors and DDJ at ss_hot, which CI does not run: `make lock_mc` (doc/runs.md).
 
-(2) At code 127, ff_hot, the T-F/F runs far above the target and its clock swings 71.4 mV at
-the pins, so t_osc is 3.35 ns (signoff/pending, clock_swing_top). Locked at the codes
+(2) The lock run from the operating point at INJEN = 0, INJEN rising in 60 ps as the
+calibration raises it at done, judged by the lock rows' window and limits. CI runs tt (sign-off
+run 16); the other corners are `make -j4 injstep` (2026-12-24, the same decks; its tt figures
+equal run 16's). The clock lies at its locked phase (within 0.1 UI) 0-2.24 ns after an edge at
+data start; the EX-OR's tails draw the edge's charge from VBX, which falls 34-48 mV, while VBN
+moves 0.7-1.6 mV (doc/runs.md). Before the mend the edge moved VBN 25 mV and the rows failed.
+
+(3) From power-up the clock comes only once the bias lines and the DAC have settled, 1.2-2.1
+us after a 1 ns supply ramp (bench powerup; the datasheet's calibration sequence waits 10 us
+before en).
+
+(4) At code 127, ff_hot, the T-F/F runs far above the target and its clock swings 71.3 mV at
+the pins, so t_osc is 3.29 ns (signoff/pending, clock_swing_top). Locked at the codes
 reached the clock swings 147.7 (ss_hot) to 232.3 mV (ff_cold).
 
-(3) Bench detune's post script makes block runs at each detune run's code on that run's own
+(5) Bench detune's post script makes block runs at each detune run's code on that run's own
 netlists (injection strength and phase, latency, pulse width, shift), then runs the model at
 the same code and detuning with the run's trim reading as f_fr.
 
-(4) Calibrated at 27 C; block runs at 0, 27 and 85 C, the model's parameters linear between
-them: the least margin is at 85 C, 35.0 MHz (11.0 MHz from the fixed bit rate to the nearer
-lock edge). The full sweep every 5 C (`make model_params_temp`, `make templock_full`) gives
-35.9 MHz. The model's lower lock edges lie 20-37 MHz outside the transistors'
-(signoff/pending, model_lockedge).
+(6) Calibrated at 27 C; block runs at 0, 27 and 85 C, the model's parameters linear between
+them: the least margin is at 85 C, 35.0 MHz (11.1 MHz from the fixed bit rate to the nearer
+lock edge). The full sweep every 5 C (`make model_params_temp`, `make templock_full`,
+2026-12-24) gives 35.9 MHz. The model's lower lock edges lie 20-37 MHz outside the
+transistors' (signoff/pending, model_lockedge).
 
-CI's cost: run 14 used **346 core-minutes** (20762.6 s user, 120.7 s system) against the
-project's budget of 200, and 49 min 30 s on 8 cores. The same decks cost 130.8 core-minutes
-in sign-off run 13 (20 min 15 s); in run 14 every whole-macro run took 1.8-2.5 times as long
-as in runs 10 and 13 (lock: 20 runs, 9348 s against about 3800; fcover alone on the idle
-machine after it: 123 s against 95-120 s with seven others beside it in run 10), so the
-machine ran slower. What this run added took at most 2034 of its 20883 core-seconds (10 %):
-bench detune's block runs 710 s, bench model 776 s (all of it, its calibration and stretch
-runs included), the planted model fault 548 s; at run 13's speed, about 2.3 times as fast,
-the run would have taken about 146 core-minutes. signoff/pending, ci_budget. Earlier
-runs' costs and the per-bench times: doc/runs.md.
+CI's cost: run 16 used **150.3 core-minutes** (8940.2 s user, 74.9 s system) against the
+project's budget of 200, and 23 min 22 s on 8 cores; the injstep rows added two whole-macro
+runs at tt. Runs 14 and 15 of the decks before it used 346 and 348.5 core-minutes (49 min 30
+s), when every whole-macro run took 1.8-2.5 times as long as in runs 10 and 13: the machine's
+speed varies by more than two to one, and at the slow speed a 2-core machine would need about
+175 min against CI's 120. Earlier runs' costs and the per-bench times: doc/runs.md.
 
 ## Set-up and use
 

@@ -5,6 +5,14 @@ of earlier sign-off runs. Each figure names the run that made it; a run recorded
 2026-12-23 predates the common-centroid core and the AC-coupled clock pins unless it says
 otherwise.
 
+## Sign-off run 16: the cost of CI with bench injstep
+Clean-clone `bash .ci/run` of commit bc954dc (2026-12-24, empty HOME, CI=true): exit 0, 23 min
+22 s on 8 cores, 150.3 core-minutes (8940.2 s user, 74.9 s system); tff and xor SIGNOFF PASS,
+tanlock SIGNOFF OPEN on freerun_step alone; the three planted faults of signoff/tanlock.toml
+caught (loop_stability 30.7 deg, cal_bench 21, cal_code 62 LSB). Against runs 14 and 15 (346
+and 348.5 core-minutes for the decks before bench injstep, on the same kind of machine a day
+earlier) the machine ran about 2.3 times as fast.
+
 ## INJEN's edge: make injstep (2026-12-24)
 Bench injstep (rows injstep_period, injstep_phase): the lock bench from the operating point at
 INJEN = 0, INJEN rising from 0 to VDDD in 60 ps at data start (lead 0) or 5 ns before it
