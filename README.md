@@ -85,11 +85,12 @@ calibration raises it at done, judged by the lock rows' window and limits. CI ru
 run 16); the other corners are `make -j4 injstep` (2026-12-24, the same decks; its tt figures
 equal run 16's). The clock lies at its locked phase (within 0.1 UI) 0-2.24 ns after an edge at
 data start; the EX-OR's tails draw the edge's charge from VBX, which falls 34-48 mV, while VBN
-moves 0.7-1.6 mV (doc/runs.md). Before the mend the edge moved VBN 25 mV and the rows failed.
+moves 0.7-1.6 mV (doc/runs.md).
 
-(3) From power-up the clock comes only once the bias lines and the DAC have settled, 1.2-2.1
-us after a 1 ns supply ramp (bench powerup; the datasheet's calibration sequence waits 10 us
-before en).
+(3) Measured from the settled operating point, not from power-up: after a 1 ns supply ramp the
+DAC's tail currents take 1.2-2.1 us to come within 1 % of their final values (bench powerup),
+and the clock settles only with them; the datasheet's calibration sequence waits 10 us before
+en.
 
 (4) At code 127, ff_hot, the T-F/F runs far above the target and its clock swings 71.3 mV at
 the pins, so t_osc is 3.29 ns (signoff/pending, clock_swing_top). Locked at the codes

@@ -556,6 +556,9 @@ corner), so the step at the code reached is that slope times the LSB wherever th
   VBN's current density at four times its current, so VBX equals VBN and recharges the gate
   four times as fast). VBN now moves by 0.7-1.6 mV over the 20 ns after the edge (data start
   included), VBX by 34-48 mV; both cases lock at five corners (make injstep, bench injstep).
+  Tried first with VBX at the VBN diode's own current (1 x, tt): both cases locked (0.0107 and
+  0.0116 %), but VBX fell 115 mV after the edge, from 306 mV, so the Gilbert cell's tail was
+  nearly off for a while; 4 x was kept for margin (1 x was not run at the other corners).
 
 ## The datasheet let en rise before the DAC had settled
 - **What:** the calibration sequence gave no wait between power-up and en. From a 1 ns ramp

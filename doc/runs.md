@@ -28,13 +28,9 @@ lies within 0.1 UI of the window's mean phase for good (0: already there at the 
 | ff_cold | 28 | 0 / 5 ns | 0.00806 / 0.00804 | 0.00086 / 0.00080 | 0.929 / 0.929 | 2.028 / 6.010 | 1.45 / 48.1; 1.07 / 48.1 |
 | ff_hot | 32 | 0 / 5 ns | 0.00584 / 0.00586 | 0.00075 / 0.00079 | 1.018 / 1.018 | 2.239 / 6.625 | 1.35 / 38.0; 0.74 / 38.0 |
 
-The dips are each line's fall over the 20 ns after the edge, data start included (the data's
-own switching moves VBN by about 0.5 mV). Before the change (commit da0bfe6's circuit, the
-EX-OR's tails on VBN; bench injstep at tt, `signoff sim`, 2026-12-24): 0.196 % and 0.081 UI at
-lead 5 ns, 0.424 % and 0.741 UI at lead 0, VBN falling 23.6 and 25.2 mV. With VBX at the VBN
-diode's own current (1 x, `signoff sim` at tt): both leads locked (0.0107 / 0.0116 %), but VBX
-fell 115 mV. Not run: an edge while PRBS7 already runs (data through calibration); the window
-then starts less than 14 ns after the edge.
+The dips are each line's fall over the 20 ns after the edge, data start included. Not run: an
+edge while PRBS7 already runs (data through calibration); the window then starts less than
+14 ns after the edge.
 
 ## Power-up of the bias cell and the DAC: bench powerup (2026-12-24)
 `signoff sim signoff/tanlock.toml powerup --corner C` at each corner: VCC, VDDD and IREF from 0
