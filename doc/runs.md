@@ -28,9 +28,12 @@ lies within 0.1 UI of the window's mean phase for good (0: already there at the 
 | ff_cold | 28 | 0 / 5 ns | 0.00806 / 0.00804 | 0.00086 / 0.00080 | 0.929 / 0.929 | 2.028 / 6.010 | 1.45 / 48.1; 1.07 / 48.1 |
 | ff_hot | 32 | 0 / 5 ns | 0.00584 / 0.00586 | 0.00075 / 0.00079 | 1.018 / 1.018 | 2.239 / 6.625 | 1.35 / 38.0; 0.74 / 38.0 |
 
-The dips are each line's fall over the 20 ns after the edge, data start included. Not run: an
-edge while PRBS7 already runs (data through calibration); the window then starts less than
-14 ns after the edge.
+The dips are each line's fall over the 20 ns after the edge, data start included. With PRBS7
+already running when INJEN rises (data through calibration; inj_lead = -5 ns, the edge 5 ns
+after data start, `signoff sim ... injstep --at inj_lead=-5e-9`, no row, 2026-12-24): tt
+0.01108 % and 0.00015 UI, in the band from the edge on (0 ns); ss_hot 0.0026 % and 0.00253 UI,
+1.961 ns after the edge. The other corners and longer runs of data before the edge were not
+run.
 
 ## Power-up of the bias cell and the DAC: bench powerup (2026-12-24)
 `signoff sim signoff/tanlock.toml powerup --corner C` at each corner: VCC, VDDD and IREF from 0
