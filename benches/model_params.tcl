@@ -168,8 +168,9 @@ proc xor_copy {tag dsrc ddsrc} {
 # operating point fails at ff_hot on the schematic (bench xor_pulse alone as well); at tt
 # 1e8 moves latency and pulse by 0.04 ps and fr by 0.14 MHz. No DAC here for it to load.
 # In the macro the EX-OR's tails sit on VBX, a diode of VBN's current density whose operating
-# point lies within 1 uV of VBN's at the five corners (bias cell alone, 2026-12-24), so the
-# EX-OR copies here take the VBN reading, and INJEN stays at 1 (no edge).
+# point lies within 1 uV of VBN's at the five corners (bias cell alone, 2026-12-24) and 3.4 uV
+# in the macro at tt (bench injstep's vbx_minus_vbn_mv), so the EX-OR copies here take the
+# VBN reading, and INJEN stays at 1 (no edge).
 set supplies {VCC vcc 0 {vdd}
 VDDD vddd 0 {vddd}
 VINJ injen 0 {vddd}
