@@ -7,7 +7,7 @@ E {}
 T {Tanlock bias: IREF (100 uA in) -> VBH (sg13_hv_nmos mirror gate), VBN (sg13_lv_nmos mirror gate) and VBX (VBN's level, for the EX-OR's switched tails alone).
 Unit currents: an sg13_hv_nmos of w=20u l=1u (per 100 uA) at VBH; an sg13_lv_nmos of w=60u l=1u (per 100 uA) at VBN.
 VBN is the DAC's reference, so its diode is sized for 0.1 V overdrive (R10: unit overdrive <= 0.12 V).
-VBN and VBH are diodes of their own fed by the pmos mirror, so each bias line has a low-impedance source and IREF only sets the current.
+VBN, VBH and VBX are diodes of their own fed by the pmos mirror, so each bias line has a low-impedance source and IREF only sets the current.
 VCC draw 0.7 mA (0.4 mA of it the VBX branch), plus IREF itself: over the cell's first budget of 0.4 mA, inside the macro's power row.} -420 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -480 -300 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -480 -270 0 0 {name=p2 lab=VSS}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 720 0 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 0 {name=l45 lab=VBX}
 C {lab_pin.sym} 700 230 0 0 {name=l46 lab=VSS}
-T {decoupling, 0.6 pF each: keeps tail kicks off the bias lines} 260 100 0 0 0.2 0.2 {}
+T {decoupling, 0.6 pF each (C1 VBN, C2 VBH, C3 VBX): keeps tail kicks off the bias lines} 260 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l33 lab=VBN}
 C {lab_pin.sym} 300 230 0 0 {name=l34 lab=VSS}

@@ -283,7 +283,7 @@ of earlier findings keep the runs that gave their results. A finding whose bench
      - rows ``injstep_*``; ``make injstep``
      - locked, five corners: <= 0.0104 %, <= 0.0012 UI (make injstep; tt run 16)
    * - en before the DAC settles
-     - en right after power-up: tails short for microseconds; a count can clear bit 6
+     - en at power-up: tails short for microseconds, bit 6 can clear
      - high
      - datasheet: en >= 10 us after supplies, IREF
      - bench ``powerup``, five corners

@@ -219,6 +219,20 @@ writepar $d $ui $tdata $tend
 set x [run $d]
 check "a clock that never crosses fails" [expr {[dict get $x status] == 1 && ![dict exists $x period_err_pct]}] $x
 
+# An optional input of lockfig's (lock_div.txt, lock_inj.txt): garbled text in it, written into
+# the case folder dir, must fail with no figure; a new case without it gives every figure but
+# its own. r and f are the clock's crossings for that new case.
+proc optional_input {label dir file figure garbled r f} {
+    global ui tdata tend
+    set fh [open [file join $dir $file] w]; puts -nonewline $fh $garbled; close $fh
+    set x [run $dir]
+    check "$label: a garbled $file fails" [expr {[dict get $x status] == 1 && ![dict exists $x $figure]}] $x
+    set d [case [string map {" " _} $label]_none]
+    writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
+    set x [run $d]
+    check "$label: no $file, no $figure" [expr {![dict exists $x $figure] && [dict exists $x period_err_pct]}] $x
+}
+
 # Divided clock: CKDIV as v(ckdiv) - VDDD/2, a square wave of period P (+-0.6 V, 10 ps
 # edges) over 0-46 ns. At 2 UI x 32 the figure is 153.1094 MHz (a half reads 76.55, a double
 # 306.2); at 2 UI x 34 it is 144.1029 (one stage too many is no near miss).
@@ -248,13 +262,7 @@ check "ckdiv: 2 UI x 34 reads 144.1029 MHz" [expr {[dict exists $x ckdiv_mhz] &&
 writediv $d [expr {64*$ui}] 10e-9
 set x [run $d]
 check "ckdiv: stopped before the window gives no ckdiv_mhz" [expr {![dict exists $x ckdiv_mhz] && [dict exists $x period_err_pct]}] $x
-set fh [open [file join $d lock_div.txt] w]; puts $fh "0 -0.6"; puts $fh "1e-9 0.6 0.6"; close $fh
-set x [run $d]
-check "ckdiv: a garbled lock_div.txt fails" [expr {[dict get $x status] == 1 && ![dict exists $x ckdiv_mhz]}] $x
-set d [case ckdiv_none]
-writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
-set x [run $d]
-check "ckdiv: no lock_div.txt, no ckdiv_mhz" [expr {![dict exists $x ckdiv_mhz] && [dict exists $x period_err_pct]}] $x
+optional_input ckdiv $d lock_div.txt ckdiv_mhz "0 -0.6\n1e-9 0.6 0.6\n" $r $f
 
 # Lock time after the INJEN edge: rising crossings 0.5 UI off the grid until 12 ns, then at
 # 0.3 UI; INJEN's edge at 5 ns: the first crossing at or after 12 ns, less 5 ns. A phase
@@ -291,13 +299,7 @@ check "lock time: locked throughout reads 0" [expr {[dict exists $x lock_after_i
 set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 5e-9"; puts $fh "1 6e-9"; close $fh
 set x [run $d]
 check "lock time: lock_inj.txt with two values fails" [expr {[dict get $x status] == 1 && ![dict exists $x lock_after_inj_ns]}] $x
-set fh [open [file join $d lock_inj.txt] w]; puts $fh "0 five"; close $fh
-set x [run $d]
-check "lock time: a garbled lock_inj.txt fails" [expr {[dict get $x status] == 1 && ![dict exists $x lock_after_inj_ns]}] $x
-set d [case injlock_none]
-writeclock $d $r $f 46e-9; writepar $d $ui $tdata $tend
-set x [run $d]
-check "lock time: no lock_inj.txt, no lock_after_inj_ns" [expr {![dict exists $x lock_after_inj_ns] && [dict exists $x period_err_pct]}] $x
+optional_input "lock time" $d lock_inj.txt lock_after_inj_ns "0 five\n" $r $f
 
 puts "lockfig: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]
